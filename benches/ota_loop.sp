@@ -1,0 +1,139 @@
+dense-bridge: integrator OTA differential loop gain (Tian), phase margin with its loads
+* The integrator as it sits in the modulator (design review R5): db_integrator with RST = 0, 1 TH across
+* each Cint for a DC operating point (a short at DC, so the bridge imbalance and a static BS cannot rail
+* the OTA; open at AC), the real bridge (db_pdsw feeding db_bridge, mid trim code, BS = 0 held) at the
+* inputs, the real comparator (db_comparator, CLK low: its precharge state) at the outputs, and db_bias.
+*
+* Tian probe. Cint (OUTN to INP, OUTP to INN) lies inside the leaf, so the series probe at Cint's OTA-side
+* plate is written as its Norton equivalent between the leaf's pins: a series source vt in series with Cint
+* equals a current jwC vt across Cint, taken from a copy of Cint (same kit device and size) driven by vt.
+* The deck checks that the copy equals the leaf's Cint, element by element, and fails the figure if not.
+* Run 1 (voltage): vt = +1 in the OUTP branch, -1 in the OUTN branch. Run 2 (current): +1 A into OUTP,
+* -1 A into OUTN. Differential returns Tv = -vod/(vod + 2), Ti = i_driver/i_cint; T = (Tv Ti - 1)/(Tv + Ti + 2)
+* (Middlebrook's general feedback theorem). The driver side holds everything at the outputs but Cint.
+* Checked once at tt against a series probe on a copy of the leaf with Cint drawn outside it (an earlier
+* sizing): UGF 8.24 against 8.23 MHz, PM 58.64 against 58.66 deg.
+* Figures: op_vdiff_mv, op_vcm_err_mv (the operating point: outputs within 5 mV differential and CM within
+* 20 mV of VDD/2, else pm_deg = -999 so the row fails); ugf_mhz and pm_deg at the highest-frequency 0 dB
+* crossing of T (the resistive source puts a zero at DC, so T can cross 0 dB more than once).
+
+Vdd vdd 0 {vdd}
+Vpd pd_n 0 {vdd}
+Vrst rst 0 0
+* ---- bias
+Xbias vdd 0 pd_n vbn vbp db_bias
+* ---- the bridge, fed through the header; mid trim code (31/31), BS = 0
+XPDSW vdd 0 pd_n vdd_br db_pdsw
+Vbs bs 0 0
+Vbsb bsb 0 {vdd}
+Vhi hi 0 {vdd}
+XBR vdd_br 0 bs bsb hi hi hi hi hi 0 hi hi hi hi hi 0 inp inn db_bridge
+* ---- the integrator, 1 TH across each Cint, the comparator as its load
+XDUT vdd 0 pd_n rst vbn vbp inp inn outp outn db_integrator
+L1tn outn inp 1e12
+L1tp outp inn 1e12
+Vclk clk 0 0
+XCMP vdd 0 clk outp outn q qb db_comparator
+* ---- Tian probe (Norton form): copies of Cint driven by vt; their currents across the leaf's Cint
+Vtp ntp 0 DC 0 AC 0
+XCCP ntp ncp sky130_fd_pr__cap_mim_m3_1 W=44 L=44
+Vcp ncp 0 0
+Vtn ntn 0 DC 0 AC 0 180
+XCCN ntn ncn sky130_fd_pr__cap_mim_m3_1 W=44 L=44
+Vcn ncn 0 0
+Fp outp inn Vcp 1
+Fn outn inp Vcn 1
+* current injection
+Iip 0 outp DC 0 AC 0
+Iin 0 outn DC 0 AC 0 180
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vcp) i(vcn)
+op
+let vdiff = (v(outp) - v(outn))*1000
+let vcmerr = ((v(outp) + v(outn))/2 - v(vdd)/2)*1000
+echo "op_vdiff_mv = $&vdiff"
+echo "op_vcm_err_mv = $&vcmerr"
+* the copies must equal the leaf's Cint
+let cdp = @c.xdut.xci2.c1[capacitance]
+let cdn = @c.xdut.xci1.c1[capacitance]
+let ccp = @c.xccp.c1[capacitance]
+let ccn = @c.xccn.c1[capacitance]
+let cint_pf = cdp*1e12
+echo "cint_pf = $&cint_pf"
+* run 1: voltage injection
+alter @vtp[acmag] = 1
+alter @vtn[acmag] = 1
+ac dec 40 1k 1g
+let vod1 = v(outp) - v(outn)
+let tv = -vod1/(vod1 + 2)
+let yp = i(vcp)
+let yn = -i(vcn)
+* run 2: current injection
+alter @vtp[acmag] = 0
+alter @vtn[acmag] = 0
+alter @iip[acmag] = 1
+alter @iin[acmag] = 1
+ac dec 40 1k 1g
+let ibp = ac1.yp*(v(outp) - v(inn))
+let ibn = ac1.yn*(v(outn) - v(inp))
+let ib = ibp - ibn
+let ia = 2 - ib
+let ti = ia/ib
+let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let mag = abs(tl)
+let ph = cph(tl)*180/pi
+let fr = frequency
+let n = length(fr)
+let i = 0
+let ix = -1
+while i < n - 1
+  if mag[i] >= 1
+    if mag[i+1] < 1
+      let ix = i
+    end
+  end
+  let i = i + 1
+end
+let ok = 1
+if abs(op1.vdiff) > 5
+  let ok = 0
+end
+if abs(op1.vcmerr) > 20
+  let ok = 0
+end
+if abs(op1.cdp/op1.ccp - 1) > 1e-9
+  let ok = 0
+end
+if abs(op1.cdn/op1.ccn - 1) > 1e-9
+  let ok = 0
+end
+if ix < 0
+  let ok = 0
+  let ugf = 0
+  let pm = -999
+else
+  let m0 = db(mag[ix])
+  let m1 = db(mag[ix+1])
+  let w = m0/(m0 - m1)
+  let lf = log10(fr[ix]) + w*(log10(fr[ix+1]) - log10(fr[ix]))
+  let ugf = 10^lf/1e6
+  let php = ph[ix] + w*(ph[ix+1] - ph[ix])
+  let pm = 180 + php
+  while pm > 180
+    let pm = pm - 360
+  end
+  while pm <= -180
+    let pm = pm + 360
+  end
+end
+let a_lf = db(mag[0])
+echo "t_lowf_db = $&a_lf"
+if ok = 0
+  let pm = -999
+end
+echo "ugf_mhz = $&ugf"
+echo "pm_deg = $&pm"
+.endc
+.end
