@@ -32,6 +32,8 @@ dense-bridge: thermal noise of a 512-cycle conversion in C rms (a .noise estimat
 * of the density plot). If either share is not above 0, or the operating point is off (outputs
 * more than 5 mV apart or their mean more than 20 mV from VDD/2, as in ota_loop), noise_c_rms
 * is printed as -1, an impossible value.
+* The deck computes the operating point and the sensitivity and writes the densities;
+* measure/post_noise.py (run after it by signoff) integrates them and prints the noise figures.
 * Figures: noise_c_rms (C), i_noise_pa_rms, sens_na_per_c, s_i_white_fa_rthz (S_I at 10 kHz),
 * s_i_10hz_fa_rthz (flicker check), noise_white_c_rms (the white density alone over 1/(2T)),
 * noise_generic_po_frac, noise_high_po_frac, n_generic_po, n_high_po (resistors found), mu,
@@ -67,6 +69,9 @@ XSNS sbr 0 sbs sbsb hi hi hi hi hi 0 hi hi hi hi hi 0 sgp sgn db_bridge
 Btp tprobe 0 V=temper
 
 .option sparse
+* the DC point as in ota_loop: nodesets at VDD/2, gmin stepping from the start
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+.option noopiter
 .control
 set num_threads=1
 * ---- operating point at the bench's temperature
@@ -85,104 +90,13 @@ echo "temp_c = $&tb"
 
 * ---- noise: 20 points a decade, 1 Hz to 1 MHz; pts_per_summary = 1 keeps each device's densities
 noise v(outp,outn) Iin dec 20 1 1meg 1
-* the integrated plot is current; the densities are the plot before it
+* the integrated plot is current; the densities are the plot before it. They go to a binary raw
+* file for measure/post_noise.py: ngspice's control language needs ~1 ms a command with tens of
+* thousands of vectors in memory, too slow to sort them by device here (see the design failures).
 setplot previous
-display > noise_vectors.txt
-let tcv = 512e-6
-let f = frequency
-let n = length(f)
-* trapezoid weights on the log grid
-let q = f*0
-let i = 1
-while i lt n - 1
-  let q[i] = (f[i+1] - f[i-1])/2
-  let i = i + 1
-end
-let q[0] = (f[1] - f[0])/2
-let q[n-1] = (f[n-1] - f[n-2])/2
-* sinc1 weight: main lobe below 1/T, the sidelobes' mean envelope above
-let x = pi*f*tcv
-let wm = (sin(x)/x)^2
-let we = 0.5/(x*x)
-let w = wm*(f lt 1/tcv) + we*(f ge 1/tcv)
-let wint = mean(w*q)*n
-let si = inoise_spectrum^2
-let sint = mean(si*w*q)*n
-let irms = sqrt(sint/wint/(2*tcv))
-* output density to input-referred power, weighted: per-device share of the conversion's noise
-let g = q*w*(inoise_spectrum/onoise_spectrum)^2
-let ptot = mean(g*onoise_spectrum^2)*n
-* white and flicker checks: S_I at the grid points nearest 10 kHz and 10 Hz
-let iw = 0
-let il = 0
-let i = 0
-while i lt n
-  if f[i] le 10.001e3
-    let iw = i
-  end
-  if f[i] le 10.001
-    let il = i
-  end
-  let i = i + 1
-end
-let siw = inoise_spectrum[iw]
-let sil = inoise_spectrum[il]
-let siw_fa = siw*1e15
-let sil_fa = sil*1e15
-let iwrms = siw*sqrt(1/(2*tcv))
-set siwfa = $&siw_fa
-set silfa = $&sil_fa
-set irmsv = $&irms
-set iwrmsv = $&iwrms
-* per-device thermal-noise densities of the kit resistors (names r.<path>.<element>):
-* res_generic_po's element is rsky130_fd_pr__res_generic_po; res_high_po's are rhead and rbody;
-* the copy XSNS is left out (its nodes are held by ideal sources: it adds nothing)
-let pgen = 0
-let phigh = 0
-let ngen = 0
-let nhigh = 0
-fopen fh noise_vectors.txt
-set st = 0
-while $st ge 0
-  fread ln $fh st
-  strstr p0 "$ln" "onoise_r."
-  strstr p1 "$ln" "_thermal"
-  if $p0 eq 4
-    if $p1 gt 0
-      let ln1 = $p1 + 4
-      strslice nm "$ln" 4 $&ln1
-      strstr pg "$nm" "rsky130_fd_pr__res_generic_po_thermal"
-      strstr ph "$nm" ".rhead_thermal"
-      strstr pb "$nm" ".rbody_thermal"
-      strstr ps "$nm" "r.xsns."
-      if $ps ge 0
-        set pg = -1
-        set ph = -1
-        set pb = -1
-      end
-      if $pg gt 0
-        let pgen = pgen + mean(g*{$nm}^2)*n
-        let ngen = ngen + 1
-      end
-      if $ph gt 0
-        let phigh = phigh + mean(g*{$nm}^2)*n
-        let nhigh = nhigh + 1
-      end
-      if $pb gt 0
-        let phigh = phigh + mean(g*{$nm}^2)*n
-        let nhigh = nhigh + 1
-      end
-    end
-  end
-end
-fclose $fh
-let fgen = pgen/ptot
-let fhigh = phigh/ptot
-set fgenv = $&fgen
-set fhighv = $&fhigh
-set ngenv = $&ngen
-set nhighv = $&nhigh
-
+set filetype=binary
+write noise_dens.raw
+destroy all
 * ---- sensitivity of the count: the copy XSNS at the bench's temperature -5 and +5 C, BS = 0 and 1
 let tlo = $tbench - 5
 let thi = $tbench + 5
@@ -212,42 +126,11 @@ let dmudt = (muhi - mulo)/10
 let idac = (($i0v0 - $i1v0) + ($i0v1 - $i1v1))/2
 let sens = abs(idac/2*dmudt)
 let sensbs0 = abs(($i0v1 - $i0v0)/2/10)
-let irms = $irmsv
-let iwrms = $iwrmsv
-let nc = irms/sens
-let ncw = iwrms/sens
-let fgen = $fgenv
-let fhigh = $fhighv
-let ok = 1
-if fgen le 0
-  let ok = 0
-end
-if fhigh le 0
-  let ok = 0
-end
-if abs($opvd) gt 5
-  let ok = 0
-end
-if abs($opvc) gt 20
-  let ok = 0
-end
-if ok = 0
-  let nc = -1
-end
-let ipa = irms*1e12
 let sna = sens*1e9
 let sna0 = sensbs0*1e9
 echo "mu = $&mu"
 echo "sens_na_per_c = $&sna"
 echo "sens_bs0_na_per_c = $&sna0"
-echo "i_noise_pa_rms = $&ipa"
-echo "s_i_white_fa_rthz = $siwfa"
-echo "s_i_10hz_fa_rthz = $silfa"
-echo "noise_white_c_rms = $&ncw"
-echo "noise_generic_po_frac = $fgenv"
-echo "noise_high_po_frac = $fhighv"
-echo "n_generic_po = $ngenv"
-echo "n_high_po = $nhighv"
-echo "noise_c_rms = $&nc"
+echo "$&sens $opvd $opvc" > noise_facts.txt
 .endc
 .end

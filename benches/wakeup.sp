@@ -10,24 +10,24 @@ dense-bridge: wake-up from power-down to the first valid comparator decision
 *   latch resolved within half a period: |BS - BSB| > 80 % of VDD 0.45 us after the edge.
 * Figures: t_wake_us, and the checks d_vbn_mv, d_vbp_mv, d_cm_mv, rst_at_dec, latch_v.
 .include include/ctrl.sp
-XA vdd 0 pd_n int_rst cmp_clk thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn db_analog
+XA vdd 0 pd_n int_rst cmp_clk thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
 Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
 Vosr1 osr1 0 0
 Vosr0 osr0 0 0
 .option trtol=1
 .control
 set num_threads=1
-save v(cmp_clk) v(int_rst) v(bs) v(bsb) v(xa.vbn) v(xa.vbp) v(xa.outp) v(xa.outn) v(vdd)
+save v(cmp_clk) v(int_rst) v(bs) v(bsb) v(xa.vbn) v(xa.vbp) v(outp) v(outn) v(vdd)
 tran 50n 30u
 meas tran t_dec when v(cmp_clk)=0.9 rise=1
 meas tran vbn_dec find v(xa.vbn) at=t_dec
 meas tran vbp_dec find v(xa.vbp) at=t_dec
 meas tran vbn_end find v(xa.vbn) at=29.9u
 meas tran vbp_end find v(xa.vbp) at=29.9u
-meas tran outp_dec find v(xa.outp) at=t_dec
-meas tran outn_dec find v(xa.outn) at=t_dec
-meas tran outp_end avg v(xa.outp) from=25u to=30u
-meas tran outn_end avg v(xa.outn) from=25u to=30u
+meas tran outp_dec find v(outp) at=t_dec
+meas tran outn_dec find v(outn) at=t_dec
+meas tran outp_end avg v(outp) from=25u to=30u
+meas tran outn_end avg v(outn) from=25u to=30u
 meas tran rst_dec find v(int_rst) at=t_dec
 let t_res = t_dec + 0.45u
 meas tran bs_res find v(bs) at=t_res

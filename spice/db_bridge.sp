@@ -107,11 +107,15 @@ XU8 N8 N7 VSS sky130_fd_pr__res_high_po W={w} L={l}
 
 .subckt db_bridge_mux2 A0 A1 S SB Y VP VN wn=4 wp=8
 * 2:1 transmission-gate switch of a trim tree (S = 1 passes A1). Taps sit anywhere from VSS
-* to VDD_BR, so both devices are needed; at mid-rail at ss_cold each has only ~0.2 V of
-* overdrive. Wide enough that six levels stay < 0.5 % of Rt (~2 Mohm) at tt, so their drift
-* over temperature moves the trim injection by < 0.2 C (the architecture's error budget,
-* slope tracking); nfet_01v8 L 0.15 at gm/ID ~10 and pfet_01v8 L 0.15 (tables/gmid.csv).
-* The trees carry DC only, so speed is no concern.
+* to VDD_BR, so both devices are needed. Near mid-rail the NMOS carries the tap (nfet_01v8
+* L 1 at VGS 0.9: gm/ID ~6, tables/gmid.csv) while the PMOS is still in weak inversion
+* (pfet_01v8 L 1 at |VGS| 0.9: gm/ID ~18); at ss_cold, with body effect, the NMOS has only
+* ~0.2 V of overdrive there, so the tree's R_on at mid codes is the corner closure's to check.
+* L = 1, not 0.15: the 63 off switches of a tree leak into strings of ~600 to 900 kohm
+* Thevenin resistance, and at L 0.15 that moved the taps by up to 15 mV at 125 C (see the
+* design failures). Coarse tree W 4/8: six levels stay < 1 % of Rt_c (~1.1 Mohm) at tt.
+* Fine tree W 1/2: its injection is 1/40 of the coarse range, so its larger R_on matters
+* little, and its smaller junctions leak less. The trees carry DC only.
 XN0 A0 SB Y VN sky130_fd_pr__nfet_01v8 W={wn} L=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XP0 A0 S Y VP sky130_fd_pr__pfet_01v8 W={wp} L=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XN1 A1 S Y VN sky130_fd_pr__nfet_01v8 W={wn} L=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}

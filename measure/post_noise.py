@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""After the noise deck: the thermal noise of a 512-cycle conversion, a .noise estimate.
+
+Reads from $SIGNOFF_DIR the density plot that the deck wrote (noise_dens.raw, ngspice binary raw:
+inoise_spectrum, onoise_spectrum and each device's output density) and noise_facts.txt (the
+count's sensitivity in A/C, the operating point's differential and common-mode errors in mV).
+
+The count of a 512-cycle conversion is the integral of the input current over T = 512 us, a
+sinc1 filter |H|^2 = (sin(pi f T)/(pi f T))^2 of noise bandwidth 1/(2T). On the log grid
+(1 Hz to 1 MHz) the weight is the main lobe below 1/T and the sidelobes' mean envelope
+1/(2 (pi f T)^2) above it; dividing by the grid integral of the weight makes a white density S
+give exactly S/(2T). The 1 Hz lower limit bounds the flicker part; it is stated, not derived.
+    i_rms^2 = [sum S_I w q / sum w q] / (2T),   noise_c_rms = i_rms / sensitivity.
+Check (kit notes: every poly resistor must make thermal noise): the shares of the weighted
+output noise power from res_generic_po and from res_high_po devices of the circuit (the
+sensitivity copy XSNS, held by ideal sources, is left out). noise_c_rms is printed as -1 if
+either share is not above 0 or the operating point is off (outputs more than 5 mV apart, or their
+mean more than 20 mV from VDD/2); any file that cannot be read is an error (exit 1)."""
+import math
+import os
+import sys
+
+import numpy as np
+
+T_CONV = 512e-6
+
+
+def read_raw(path):
+    """ngspice binary raw file of one real plot -> dict name -> numpy array."""
+    with open(path, "rb") as f:
+        data = f.read()
+    marker = b"Binary:\n"
+    at = data.find(marker)
+    if at < 0:
+        raise ValueError(f"{path}: no binary section")
+    header = data[:at].decode("ascii", "replace").splitlines()
+    nvar = npts = None
+    names = []
+    in_vars = False
+    for line in header:
+        if line.startswith("Flags:") and "complex" in line:
+            raise ValueError(f"{path}: complex plot, expected real densities")
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            in_vars = True
+        elif in_vars and line.strip():
+            parts = line.split()
+            names.append(parts[1])
+    if nvar is None or npts is None or len(names) != nvar:
+        raise ValueError(f"{path}: header gives {nvar} variables, {len(names)} names, {npts} points")
+    values = np.frombuffer(data[at + len(marker):], dtype="<f8")
+    if values.size != nvar * npts:
+        raise ValueError(f"{path}: {values.size} numbers, expected {nvar * npts}")
+    values = values.reshape(npts, nvar)
+    return {n: values[:, i] for i, n in enumerate(names)}
+
+
+def noise_figures(vec, sens, op_vd, op_vc):
+    f = vec["frequency"]
+    si = vec["inoise_spectrum"] ** 2
+    so = vec["onoise_spectrum"] ** 2
+    q = np.empty_like(f)
+    q[1:-1] = (f[2:] - f[:-2]) / 2
+    q[0] = (f[1] - f[0]) / 2
+    q[-1] = (f[-1] - f[-2]) / 2
+    x = math.pi * f * T_CONV
+    w = np.where(f < 1 / T_CONV, (np.sin(x) / x) ** 2, 0.5 / x ** 2)
+    irms = math.sqrt(float(np.sum(si * w * q) / np.sum(w * q)) / (2 * T_CONV))
+    g = q * w * si / so          # output density to the conversion's input-referred power
+    ptot = float(np.sum(g * so))
+    shares = {"generic_po": 0.0, "high_po": 0.0}
+    counts = {"generic_po": 0, "high_po": 0}
+    for name, dens in vec.items():
+        low = name.lower()
+        if not (low.startswith("onoise_r.") and low.endswith("_thermal")) or low.startswith("onoise_r.xsns."):
+            continue
+        if "res_generic_po" in low:
+            kind = "generic_po"
+        elif low.endswith(".rhead_thermal") or low.endswith(".rbody_thermal"):
+            kind = "high_po"
+        else:
+            continue
+        shares[kind] += float(np.sum(g * dens ** 2)) / ptot
+        counts[kind] += 1
+    i_w = int(np.searchsorted(f, 10e3 * 1.0001)) - 1
+    i_l = int(np.searchsorted(f, 10 * 1.0001)) - 1
+    white = math.sqrt(si[i_w])
+    ok = shares["generic_po"] > 0 and shares["high_po"] > 0 and abs(op_vd) <= 5 and abs(op_vc) <= 20
+    return {
+        "i_noise_pa_rms": irms * 1e12,
+        "s_i_white_fa_rthz": white * 1e15,
+        "s_i_10hz_fa_rthz": math.sqrt(si[i_l]) * 1e15,
+        "noise_white_c_rms": white * math.sqrt(1 / (2 * T_CONV)) / sens,
+        "noise_generic_po_frac": shares["generic_po"],
+        "noise_high_po_frac": shares["high_po"],
+        "n_generic_po": counts["generic_po"],
+        "n_high_po": counts["high_po"],
+        "noise_c_rms": irms / sens if ok else -1.0,
+    }
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vec = read_raw(os.path.join(run, "noise_dens.raw"))
+        with open(os.path.join(run, "noise_facts.txt")) as f:
+            words = f.read().split()
+        if len(words) != 3:
+            raise ValueError(f"noise_facts.txt holds {words!r}, expected sensitivity and two OP errors")
+        sens, op_vd, op_vc = (float(w) for w in words)
+        if not sens > 0:
+            raise ValueError(f"sensitivity {sens} A/C")
+        for need in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+            if need not in vec:
+                raise ValueError(f"noise_dens.raw has no {need}")
+        figs = noise_figures(vec, sens, op_vd, op_vc)
+    except (OSError, ValueError) as e:
+        print(f"post_noise: error: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
