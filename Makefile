@@ -24,7 +24,7 @@ typical: cosim
 
 ## the same conversion at every corner of the specification
 corners: cosim
-	set -e; for c in tt ss_cold ss_hot ff_hot ff_cold; do signoff sim $(CONFIG) typical --corner $$c; done
+	signoff sim $(CONFIG) typical --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
 
 ## the controller's own bench (Icarus)
 ctrl:

@@ -69,7 +69,7 @@ XSNS sbr 0 sbs sbsb hi hi hi hi hi 0 hi hi hi hi hi 0 sgp sgn db_bridge
 Btp tprobe 0 V=temper
 
 .option sparse
-* the DC point as in ota_loop: nodesets at VDD/2, gmin stepping from the start
+* the DC point as in ota_loop: nodesets at VDD/2 on the OTA's pins, gmin stepping from the start
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .option noopiter
 .control
@@ -87,6 +87,18 @@ set opvc = $&vcmerr
 echo "op_vdiff_mv = $&vdiff"
 echo "op_vcm_err_mv = $&vcmerr"
 echo "temp_c = $&tb"
+* a wrong operating point (ngspice's transient fallback) ends the deck here: the noise analysis would
+* re-solve it from scratch, and the post-processing prints noise_c_rms = -1 from these facts
+if abs(vdiff) > 5
+  echo "0 $opvd $opvc" > noise_facts.txt
+  echo "noise: the operating point is off (outputs $opvd mV apart); no noise analysis"
+  quit 0
+end
+if abs(vcmerr) > 20
+  echo "0 $opvd $opvc" > noise_facts.txt
+  echo "noise: the operating point is off (output common mode $opvc mV from VDD/2); no noise analysis"
+  quit 0
+end
 
 * ---- noise: 20 points a decade, 1 Hz to 1 MHz; pts_per_summary = 1 keeps each device's densities
 noise v(outp,outn) Iin dec 20 1 1meg 1

@@ -47,10 +47,10 @@ Fn outn inp Vcn 1
 Iip 0 outp DC 0 AC 0
 Iin 0 outn DC 0 AC 0 180
 
-* The DC point is a stiff one (the OTA in unity feedback through the inductors, against its CMFB,
-* with the bias's start-up): plain Newton from ngspice's first guess finds a railed point at some
-* corners. Nodesets at VDD/2 and gmin stepping from the start (noopiter) reach the right point at
-* every corner; a point that is still wrong fails the OP check below (pm_deg = -999).
+* The DC point is a stiff one (the OTA in unity feedback through the inductors, against its CMFB),
+* and whether ngspice finds it changed with small edits. Nodesets at VDD/2 on the OTA's pins and
+* gmin stepping from the start (noopiter) found it at all five corners, with and without the planted
+* fault (see the design failures); a wrong point fails the OP check below (pm_deg = -999).
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .option noopiter
 .control

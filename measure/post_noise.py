@@ -105,12 +105,17 @@ def noise_figures(vec, sens, op_vd, op_vc):
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vec = read_raw(os.path.join(run, "noise_dens.raw"))
         with open(os.path.join(run, "noise_facts.txt")) as f:
             words = f.read().split()
         if len(words) != 3:
             raise ValueError(f"noise_facts.txt holds {words!r}, expected sensitivity and two OP errors")
         sens, op_vd, op_vc = (float(w) for w in words)
+        if abs(op_vd) > 5 or abs(op_vc) > 20:
+            # the deck found no valid operating point and ran no noise analysis: an impossible value
+            print(f"post_noise: operating point off ({op_vd:g} mV apart, CM {op_vc:g} mV): no noise figure")
+            print("noise_c_rms = -1")
+            return 0
+        vec = read_raw(os.path.join(run, "noise_dens.raw"))
         if not sens > 0:
             raise ValueError(f"sensitivity {sens} A/C")
         for need in ("frequency", "inoise_spectrum", "onoise_spectrum"):

@@ -70,3 +70,16 @@ def test_truncated_file_fails(tmp_path):
     path.write_bytes(data[:-16])
     with pytest.raises(ValueError, match="numbers"):
         post_noise.read_raw(str(path))
+
+
+def test_wrong_operating_point_prints_impossible_value(tmp_path, monkeypatch, capsys):
+    # the deck ran no noise analysis: only the facts file, with the OP 1166 mV apart
+    (tmp_path / "noise_facts.txt").write_text("0 1166.5 1.6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_noise.main() == 0
+    assert "noise_c_rms = -1" in capsys.readouterr().out
+
+
+def test_missing_facts_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_noise.main() == 1

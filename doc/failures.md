@@ -110,10 +110,12 @@ Each failure met while designing, as symptom, cause and fix. Newest last within 
 - **ota_loop's operating point fell back to a transient one at ss_cold under the planted fault.**
   Symptom: gmin and source stepping failed and the transient operating point crept for over 20
   minutes (the uncompensated OTA oscillates), so the fault run would time out rather than fail.
-  Cause: a stiff DC point with more than one solution (the OTA in unity feedback through the 1 TH
-  inductors, against its CMFB, with the bias's start-up); the clean circuit converged only through
-  dynamic gmin stepping, and nodesets with more Newton iterations found a railed point (1.2 to
-  1.8 V apart) at tt, ss_cold and ff_cold. Fix, chosen among four variants run clean and faulty at
-  ss_cold: nodesets at VDD/2 on the OTA's inputs and outputs and gmin stepping from the start
-  (noopiter). Clean: the right point at all five corners (PM 81.9 to 86.0 deg); faulty: PM -7 to
-  -12 deg at four corners and, at ss_cold, a finished transient point that fails the OP check.
+  Cause: a stiff DC point (the OTA in unity feedback through the 1 TH inductors, against its CMFB);
+  whether ngspice finds it changed with small edits of the deck, and ngspice run by signoff (in its
+  HSPICE compatibility mode) converged where a plain ngspice run of the same deck did not, so only
+  runs through signoff count. Tried, each clean and faulty at ss_cold: nodesets with more Newton
+  iterations (railed points of 1.2 to 1.8 V at tt, ss_cold, ff_cold); nodesets on the bias as well
+  (railed); rshunt = 1 Tohm (clean converged, faulty hung even with the fallback bounded by optran);
+  nodesets on the OTA's pins with noopiter. Fix: the last, which found the right point at all five
+  corners clean (PM 81.9 to 86.0 deg) and, with the fault, PM -7 to -12 deg at four corners and a
+  wrong point at ss_cold that fails the OP check (pm_deg = -999).
