@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Wall time of each bench run of a signoff run (design review R10: CI time on 2 cores).
 
-Walks the run's folder (default build/signoff/dense-bridge) for run folders holding a deck or
-command log, and prints each run's wall time, from its first file to its last, sorted, with
+Walks the run's folder (default build/signoff/dense-bridge) for run folders holding a deck's
+run.log or a command's command.log, and prints each run's wall time, from its first file to its last, sorted, with
 the total. Exits non-zero when it finds no run (the times would be missing, not zero)."""
 import os
 import sys
@@ -10,9 +10,11 @@ import sys
 
 def runs(top):
     for folder, _dirs, files in os.walk(top):
-        if "run.log" not in files:
+        if "run.log" not in files and "command.log" not in files:
             continue
-        stamps = [os.path.getmtime(os.path.join(folder, f)) for f in files]
+        # regular files only: a run folder links to the compiled controller, whose time is older
+        paths = [os.path.join(folder, f) for f in files]
+        stamps = [os.lstat(p).st_mtime for p in paths if not os.path.islink(p)]
         yield os.path.relpath(folder, top), max(stamps) - min(stamps)
 
 

@@ -52,7 +52,51 @@ raising it again; a shorter low pulse may be missed, and READY would stay high o
 
 ## Results
 
-RESULTS_TABLE
+From the sign-off run of 2026-12-20 on this tree (`signoff run signoff/dense-bridge.toml`, its
+spec/table.md copied here; last line SIGNOFF OPEN: every failure is on signoff/pending). All figures
+are from the schematic netlists (no layout yet). The model's rows are not built. thermal_noise's
+-1 at ss_cold means no valid operating point was found there (see signoff/pending).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Wake-up from power-down to the first valid comparator decision | at most 20 | 11.203 | us | ss_cold | 11.203 | 11.203 | met on the schematic |
+| Active supply current, whole macro converting | at most 50 | 29.165 | uA | tt | 29.165 | 29.165 | met on the schematic |
+| Power-down current of the analog blocks | at most 500 | 2.1873 | nA | ff_hot | 2.1873 | 2.1873 | met on the schematic |
+| Integrator OTA phase margin with its loads | at least 55 | 81.854 | deg | ff_hot | 81.854 | 86.039 | met on the schematic |
+| Quantization step of a 512-cycle conversion, worst over -40 to 125 C (model) | at most 0.5 |  | C |  |  |  | not measured |
+| Error at the trim temperature after trim, 4096-cycle average (model) | at most 0.25 |  | C |  |  |  | not measured |
+| Error at the trim temperature after trim, every mismatch sample (model) | at most 0.25 |  | C |  |  |  | not measured |
+| Largest gap between neighbouring trim values over all codes (model) | at most 0.1 |  | C |  |  |  | not measured |
+| Largest gap between neighbouring trim values, every mismatch sample (model) | at most 0.1 |  | C |  |  |  | not measured |
+| Inaccuracy from -40 to 125 C after a one-point trim and a fixed second-order correction (model) | at most 2.5 |  | C |  |  |  | not measured |
+| Stretch: inaccuracy from -40 to 125 C after a one-point trim (model) | at most 1 |  | C |  |  |  | not measured (stretch) |
+| Model against a 128-cycle transistor conversion at typical | at most 2 |  | counts |  |  |  | not measured |
+| Thermal noise of a 512-cycle conversion, a .noise estimate (reported) | no limit | 0.028761 | C | tt | -1 | 0.042833 | measured on the schematic (stretch) |
+| Untrimmed offset at the trim temperature (reported) | no limit |  | C |  |  |  | not measured (stretch) |
+| Untrimmed offset over mismatch, mean and 3 sigma (reported) | no limit |  | C |  |  |  | not measured (stretch) |
+| 128-cycle transistor conversion against the same die's ideal bridge ratio | at most 2 | 0.99489 | counts | tt | 0.99489 | 0.99489 | met on the schematic |
+| The same conversion at the slow-cold and fast-hot corners (printed, not binding yet) | at most 2 | 0.98999 | counts | ss_cold | 0.29174 | 0.98999 | met on the schematic (stretch) |
+| Bridge density slope -d(mu)/dT at -40 C, trim mid code (design review R1) | no limit | 5640.9 | ppm/C | tt | 5581.3 | 5722 | measured on the schematic (stretch) |
+| Bridge density slope -d(mu)/dT at 25 C (design review R1) | no limit | 5222.2 | ppm/C | tt | 5174.4 | 5301.1 | measured on the schematic (stretch) |
+| Bridge density slope -d(mu)/dT at 125 C: 1/(512 x slope) is the 512-cycle step (design review R1) | at least 3906 | 4360.7 | ppm/C | ss_cold | 4360.7 | 4504.5 | met on the schematic (stretch) |
+| Density at -40 C, trim mid code (design review R1) | at most 0.97 | 1.1151 |  | ff_hot | 0.44523 | 1.1151 | missed on the schematic (stretch) |
+| Density at 125 C, trim mid code (design review R1) | at least 0.03 | -0.38568 |  | ss_cold | -0.38568 | 0.26334 | missed on the schematic (stretch) |
+| Controller bench: failing cases (design review R11) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| The controller co-simulated in ngspice counts a known stream exactly | at most 0 | 0 | counts | tt | 0 | 0 | met |
+| Integrator input-pair swing at the largest DAC ramp (design review R6) | at most 8 | 5.8992 | mV | ss_cold | 3.9319 | 5.8992 | met on the schematic |
+| Integrator supply current (the architecture, block budget) | at most 18 | 17.037 | uA | ff_hot | 8.0867 | 17.037 | met on the schematic |
+| Integrator OTA DC gain | at least 70 | 71.874 | dB | ss_cold | 71.874 | 74.835 | met on the schematic |
+| Integrator OTA gain-bandwidth with its loads | at least 5 | 11.013 | MHz | ss_cold | 11.013 | 21.339 | met on the schematic |
+| Integrator common-mode loop phase margin | at least 45 | 58.993 | deg | ff_cold | 58.993 | 65.366 | met on the schematic |
+| Integrator current in power-down | at most 100 | 1.7667 | nA | ff_hot | 0.42856 | 1.7667 | met on the schematic |
+| Bias supply current | at most 3 | 2.1969 | uA | ff_hot | 1.0594 | 2.1969 | met on the schematic |
+| Bias within 2 % of final after PD_N rises | at most 5 | 1.5255 | us | ss_hot | 1.128 | 1.5255 | met on the schematic |
+| Bias current in power-down | at most 50 | 0.28303 | nA | ff_hot | 0.011946 | 0.28303 | met on the schematic |
+| Comparator resolves 1 mV (CLK rise to Q settled) | at most 50 | 7.4059 | ns | ss_cold | 3.3591 | 7.4059 | met on the schematic |
+| Comparator delay spread with input, 1 mV against 300 mV | at most 2 | 0.32817 | ns | ss_cold | 0.16253 | 0.32817 | met on the schematic |
+| Comparator average current at 1 MHz | at most 1 | 0.14745 | uA | ff_hot | 0.079513 | 0.14745 | met on the schematic |
+| Comparator current with CLK held low | at most 50 | 0.28262 | nA | ff_hot | 0.021902 | 0.28262 | met on the schematic |
+| Every decision of the comparator bench correct (1 = all) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 ## Commands
 
