@@ -119,3 +119,12 @@ Each failure met while designing, as symptom, cause and fix. Newest last within 
   nodesets on the OTA's pins with noopiter. Fix: the last, which found the right point at all five
   corners clean (PM 81.9 to 86.0 deg) and, with the fault, PM -7 to -12 deg at four corners and a
   wrong point at ss_cold that fails the OP check (pm_deg = -999).
+- **Open: the noise deck finds no valid operating point at ss_cold.** Symptom: gmin and source
+  stepping fail and ngspice's transient fallback leaves the outputs ~1.17 V apart, so the deck
+  stops and prints noise_c_rms = -1 there (the other four corners converge). Tried, each through
+  signoff at ss_cold: rshunt = 1 Tohm (hung in the fallback); nodesets on the OTA's pins with
+  noopiter (wrong point, 1166 mV); the same with gmin = 1e-11 (the first operating point was right,
+  0.17 mV, but the noise analysis's own re-solve failed); nodesets on the bias and the OTA's inner
+  nodes from a converged ss_cold point, with and without noopiter (wrong point); without the
+  sensitivity copy of the bridge (wrong point). ota_loop, with the same DC set-up, converges at
+  ss_cold. Left on signoff/pending for the corner closure.
