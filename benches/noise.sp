@@ -28,10 +28,10 @@ dense-bridge: thermal noise of a 512-cycle conversion in C rms (a .noise estimat
 * the RDAC current's own drift.)
 * Check (the kit notes: every poly resistor must make thermal noise): the shares of the
 * conversion's noise power from res_generic_po and from res_high_po devices, summed from
-* ngspice's per-device thermal-noise densities (the vectors' names are read back from a listing
-* of the density plot). If either share is not above 0, or the operating point is off (outputs
-* more than 5 mV apart or their mean more than 20 mV from VDD/2, as in ota_loop), noise_c_rms
-* is printed as -1, an impossible value.
+* ngspice's per-device thermal-noise densities by the post-processing. If either share is not
+* above 0, or the operating point is off (outputs more than 5 mV apart or their mean more than
+* 20 mV from VDD/2, as in ota_loop; the deck then runs no noise analysis), noise_c_rms is printed
+* as -1, an impossible value.
 * The deck computes the operating point and the sensitivity and writes the densities;
 * measure/post_noise.py (run after it by signoff) integrates them and prints the noise figures.
 * Figures: noise_c_rms (C), i_noise_pa_rms, sens_na_per_c, s_i_white_fa_rthz (S_I at 10 kHz),

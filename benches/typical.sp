@@ -6,8 +6,9 @@ dense-bridge: one 128-cycle conversion of the whole macro at a fixed temperature
 * rises, switches (1 mohm on, 1e15 ohm off) hold PD_N high and INT_RST low (the reset switches
 * open, so the OTA cannot drive the nodes), so the bridge never powers down; from 141 us they force
 * the bridge nodes to VDD_BR/2, the integrator's outputs to VDD/2 (so that Cint's voltage stands
-* still and carries no current into the nodes) and BS to 0, from 147 us BS to 1. The differential currents into the
-* nodes, i0 (146.0 to 146.9 us) and i1 (152.0 to 152.9 us), give by charge balance
+* still and carries no current into the nodes) and BS to 0, from 147 us BS to 1. The
+* differential currents into the nodes, i0 (146.0 to 146.9 us) and i1 (152.0 to 152.9 us), give
+* by charge balance
 * mu = i0/(i0 - i1); ideal count 128 mu. i0 is also taken at 144.0 to 144.9 us: ideal_settle_ppm
 * is the change between the two, relative to i0 - i1 (a settled measurement reads a few ppm).
 * Figures: count (the controller's), ideal_count, count_error = |count - ideal_count| (counts),

@@ -2,8 +2,8 @@
 """Wall time of each bench run of a signoff run (design review R10: CI time on 2 cores).
 
 Walks the run's folder (default build/signoff/dense-bridge) for run folders holding a deck's
-run.log or a command's command.log, and prints each run's wall time, from its first file to its last, sorted, with
-the total. Exits non-zero when it finds no run (the times would be missing, not zero)."""
+run.log or a command's command.log, and prints each run's wall time, from its first regular file
+to its last, sorted, with the total. Exits non-zero when it finds no run (the times would be missing, not zero)."""
 import os
 import sys
 
