@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= /usr/local/bin/iverilog
 export TMPDIR ?= /tmp
 
-.PHONY: tables cosim typical corners mismatch layout model trim datasheet test pytest signoff ctrl clean
+.PHONY: tables cosim typical corners crossed mismatch layout model trim datasheet test pytest signoff ctrl clean
 
 ## gm/ID tables of the kit's MOS devices (tables/gmid.csv, tables/gmid.png)
 tables:
@@ -22,23 +22,34 @@ build/cosim/db_ctrl.vvp: rtl/db_ctrl.sv rtl/db_ctrl_cosim.sv
 typical: cosim
 	signoff sim $(CONFIG) typical --corner tt
 
-## the same conversion at every corner of the specification
+## the trimmed conversion (trim at 25 C on the bridge, then 128 cycles) at every corner
 corners: cosim
-	signoff sim $(CONFIG) typical --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
+	signoff sim $(CONFIG) trimmed --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+## each leaf's shortest bench once at the crossed corners (outside CI; the issue "Crossed corners")
+CROSSED := x_ss_cold_hv,x_ff_hot_lv,x_ss_rlow,x_ff_rhigh
+crossed: cosim
+	signoff sim signoff/crossed.toml bias comparator integrator ota_loop bridge_dc powerdown wakeup --corner $(CROSSED)
+
+## the short benches and the trimmed conversion over 30 mismatch samples at tt (outside CI, ~4 CPU-hours)
+mismatch: cosim
+	signoff sim signoff/mismatch.toml ota_loop integrator comparator bias trimmed --corner tt --samples 30 --out build/mismatch; \
+	status=$$?; $(PYTHON) measure/mismatch_table.py build/mismatch; exit $$status
 
 ## the controller's own bench (Icarus)
 ctrl:
 	$(PYTHON) tests/ctrl/run_tb.py build/ctrl
 
-mismatch layout model trim datasheet:
+layout model trim datasheet:
 	@echo "make $@: not built yet (dense-bridge's first cut has no $@ target; see signoff/pending)" >&2
 	@exit 1
 
-## pytest, then the whole sign-off; prints signoff/pending and each bench's wall time
+## pytest, then the whole sign-off; prints signoff/pending, each bench's wall time and the run's CPU-minutes
 test: cosim
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
-	signoff run $(CONFIG); status=$$?; $(PYTHON) measure/bench_times.py build/signoff/dense-bridge; exit $$status
+	signoff run $(CONFIG); status=$$?; times > build/signoff-times.txt; \
+	$(PYTHON) measure/bench_times.py build/signoff/dense-bridge build/signoff-times.txt || status=1; exit $$status
 
 clean:
 	rm -rf build

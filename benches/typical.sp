@@ -1,78 +1,7 @@
-dense-bridge: one 128-cycle conversion of the whole macro at a fixed temperature
-* The macro wakes from power-down (EN rises at 1.3 us; OSR = 00, 128 cycles), converts, and sleeps
-* itself; the controller's COUNT is read after READY. Trim at the mid code 31/31.
-* The ideal count comes from the same die's bridge, in the same transient after the conversion
-* (one analysis only: the co-simulated controller cannot be restarted within a session). When READY
-* rises, switches (1 mohm on, 1e15 ohm off) hold PD_N high and INT_RST low (the reset switches
-* open, so the OTA cannot drive the nodes), so the bridge never powers down; from 141 us they force
-* the bridge nodes to VDD_BR/2, the integrator's outputs to VDD/2 (so that Cint's voltage stands
-* still and carries no current into the nodes) and BS to 0, from 147 us BS to 1. The
-* differential currents into the nodes, i0 (146.0 to 146.9 us) and i1 (152.0 to 152.9 us), give
-* by charge balance
-* mu = i0/(i0 - i1); ideal count 128 mu. i0 is also taken at 144.0 to 144.9 us: ideal_settle_ppm
-* is the change between the two, relative to i0 - i1 (a settled measurement reads a few ppm).
-* Figures: count (the controller's), ideal_count, count_error = |count - ideal_count| (counts),
-* mu_ideal, t_ready_us. The bit-stream is written to stream.txt for the measurement code
-* (measure/post_typical.py), which counts it independently and fails on any disagreement.
-.include include/ctrl.sp
-* the analog core, trim at the mid code 31/31
-XA vdd 0 pd_n int_rst cmp_clk thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
-Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
-Vosr1 osr1 0 0
-Vosr0 osr0 0 0
-
-* forcing for the ideal ratio, after the conversion
-Bfx fx 0 V = v(xa.vdd_br)/2
-Vfxp fx fxp 0
-Vfxn fx fxn 0
-Vctl ctl 0 PWL(0 0 141u 0 141.01u 1)
-Vbsl bsl 0 PWL(0 0 147u 0 147.01u {vdd})
-Bbsh bsh 0 V = {vdd} - v(bsl)
-Vfpd fpd 0 {vdd}
-Sfp fxp vgp ctl 0 swf
-Sfn fxn vgn ctl 0 swf
-Sfbs bsl bs ctl 0 swf
-Sfbsb bsh bsb ctl 0 swf
-Bfo fo 0 V = v(vdd)/2
-Sfop fo outp ctl 0 swf
-Sfon fo outn ctl 0 swf
-Sfpd fpd pd_n ready 0 swf
-Sfrst 0 int_rst ready 0 swf
-.model swf sw vt=0.5 vh=0.1 ron=1m roff=1e15
-
-.option trtol=1
-.control
-set num_threads=1
-save v(cmp_clk) v(bs) v(clk) v(ready) v(count) i(vfxp) i(vfxn)
-tran 50n 153u
-meas tran count_end find v(count) at=140.9u
-meas tran ready_s when v(ready)=0.5 rise=1
-meas tran ip0a avg i(vfxp) from=144.0u to=144.9u
-meas tran in0a avg i(vfxn) from=144.0u to=144.9u
-meas tran ip0 avg i(vfxp) from=146.0u to=146.9u
-meas tran in0 avg i(vfxn) from=146.0u to=146.9u
-meas tran ip1 avg i(vfxp) from=152.0u to=152.9u
-meas tran in1 avg i(vfxn) from=152.0u to=152.9u
-let i0 = ip0 - in0
-let i1 = ip1 - in1
-let count = count_end
-let mu_ideal = i0 / (i0 - i1)
-let ideal_count = 128 * mu_ideal
-let count_error = abs(count - ideal_count)
-let t_ready_us = ready_s * 1e6
-let ideal_settle_ppm = 1e6 * abs((ip0a - in0a) - i0) / abs(i0 - i1)
-echo "ideal_settle_ppm = $&ideal_settle_ppm"
-* the forcing must start after READY, with the count latched
-if t_ready_us > 140.9
-  echo "typical: READY rose at $&t_ready_us us, after the forcing began; no count is judged"
-  quit 1
-end
-echo "count = $&count"
-echo "ideal_count = $&ideal_count"
-echo "mu_ideal = $&mu_ideal"
-echo "count_error = $&count_error"
-echo "t_ready_us = $&t_ready_us"
-wrdata stream.txt v(cmp_clk) v(bs) v(clk)
-echo "$&count" > ctrl_count.txt
-.endc
+dense-bridge: one 128-cycle conversion of the whole macro at a fixed temperature, trim code 31/31
+* The conversion and the same die's ideal ratio are benches/include/conversion.sp (its header says
+* how); here the trim code is the mid code 31/31, which injects nothing (make typical).
+* Figures: count, ideal_count, count_error, mu_ideal, t_ready_us, swing_mv, ideal_settle_ppm.
+.param tc=31 tf=31
+.include include/conversion.sp
 .end

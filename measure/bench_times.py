@@ -1,11 +1,18 @@
 #!/usr/bin/env python3
-"""Wall time of each bench run of a signoff run (design review R10: CI time on 2 cores).
+"""Time of each bench run of a signoff run, and the run's CPU-minutes (design review F6, R10).
 
 Walks the run's folder (default build/signoff/dense-bridge) for run folders holding a deck's
 run.log or a command's command.log, and prints each run's wall time, from its first regular file
-to its last, sorted, with the total. Exits non-zero when it finds no run (the times would be missing, not zero)."""
+to its last, sorted, with their sum. Given the file that bash's `times` wrote right after the run
+(second line: user and system time of the shell's children, i.e. the whole signoff run with every
+simulation, extraction and check it started), it also prints the run's CPU-minutes against the
+budget of 150 (the architecture, Rows and benches). Exits non-zero when it finds no run or cannot
+read the times file (the times would be missing, not zero)."""
 import os
+import re
 import sys
+
+BUDGET_CPU_MIN = 150
 
 
 def runs(top):
@@ -18,6 +25,23 @@ def runs(top):
         yield os.path.relpath(folder, top), max(stamps) - min(stamps)
 
 
+def bash_seconds(text):
+    """'12m5.123s' -> 725.123"""
+    m = re.fullmatch(r"(\d+)m([\d.]+)s", text)
+    if not m:
+        raise ValueError(f"unparsed time {text!r}")
+    return 60 * int(m.group(1)) + float(m.group(2))
+
+
+def children_cpu(path):
+    """CPU seconds (user + system) of the children, from the second line of bash's `times`."""
+    with open(path) as f:
+        lines = [l.split() for l in f if l.strip()]
+    if len(lines) != 2 or len(lines[1]) != 2:
+        raise ValueError(f"{path}: expected two lines of two times from bash's times")
+    return sum(bash_seconds(t) for t in lines[1])
+
+
 def main(argv):
     top = argv[1] if len(argv) > 1 else "build/signoff/dense-bridge"
     found = sorted(runs(top), key=lambda r: -r[1])
@@ -27,7 +51,18 @@ def main(argv):
     print(f"== bench wall times ({top})")
     for name, sec in found:
         print(f"{sec:8.1f} s  {name}")
-    print(f"{sum(s for _, s in found):8.1f} s  in all ({len(found)} runs; they run in parallel)")
+    total = sum(s for _, s in found)
+    print(f"{total:8.1f} s  in all ({len(found)} runs, one ngspice thread each; they run in parallel):"
+          f" {total / 60:.1f} minutes of runs")
+    if len(argv) > 2:
+        try:
+            cpu = children_cpu(argv[2])
+        except (OSError, ValueError) as e:
+            print(f"bench_times: error: {e}", file=sys.stderr)
+            return 1
+        verdict = "within" if cpu / 60 <= BUDGET_CPU_MIN else "OVER"
+        print(f"== CPU-minutes of the signoff run (user + system of all it started): {cpu / 60:.1f}"
+              f" ({verdict} the budget of {BUDGET_CPU_MIN})")
     return 0
 
 

@@ -1,4 +1,6 @@
-dense-bridge: wake-up from power-down to the first valid comparator decision
+dense-bridge: wake-up from power-down to the first valid decision, and the active supply current
+* One transient serves both rows (design review F6): the bench runs as `wakeup` at every corner and as
+* `active` at tt (signoff names a figure by its bench).
 * The macro sleeps (PD_N = 0 from the controller's reset), EN rises at 1.3 us, and the controller
 * wakes the core (PD_N, then INT_RST for K_WAKE cycles) and starts CMP_CLK. t_wake is EN's rise to
 * the first decision the controller counts: the first CMP_CLK rising edge (the architecture,
@@ -8,7 +10,10 @@ dense-bridge: wake-up from power-down to the first valid comparator decision
 *   OTA output common mode within 20 mV of final (its mean over 25 to 30 us);
 *   integrator out of reset: INT_RST below 10 % of VDD at the decision;
 *   latch resolved within half a period: |BS - BSB| > 80 % of VDD 0.45 us after the edge.
-* Figures: t_wake_us, and the checks d_vbn_mv, d_vbp_mv, d_cm_mv, rst_at_dec, latch_v.
+* The active current is the analog core's supply current averaged over ten converting cycles, 20 to
+* 30 us (the first decision is near 12.5 us); printed only if the macro was converting then. The
+* controller's standard cells are not in it (co-simulated logic here).
+* Figures: t_wake_us, i_active_ua, and the checks d_vbn_mv, d_vbp_mv, d_cm_mv, rst_at_dec, latch_v.
 .include include/ctrl.sp
 XA vdd 0 pd_n int_rst cmp_clk thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
 Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
@@ -17,7 +22,7 @@ Vosr0 osr0 0 0
 .option trtol=1
 .control
 set num_threads=1
-save v(cmp_clk) v(int_rst) v(bs) v(bsb) v(xa.vbn) v(xa.vbp) v(outp) v(outn) v(vdd)
+save v(cmp_clk) v(int_rst) v(bs) v(bsb) v(xa.vbn) v(xa.vbp) v(outp) v(outn) v(vdd) i(vdd)
 tran 50n 30u
 meas tran t_dec when v(cmp_clk)=0.9 rise=1
 meas tran vbn_dec find v(xa.vbn) at=t_dec
@@ -29,6 +34,7 @@ meas tran outn_dec find v(outn) at=t_dec
 meas tran outp_end avg v(outp) from=25u to=30u
 meas tran outn_end avg v(outn) from=25u to=30u
 meas tran rst_dec find v(int_rst) at=t_dec
+meas tran i_avg avg i(vdd) from=20u to=30u
 let t_res = t_dec + 0.45u
 meas tran bs_res find v(bs) at=t_res
 meas tran bsb_res find v(bsb) at=t_res
@@ -64,6 +70,12 @@ if valid = 1
   echo "t_wake_us = $&t_wake_us"
 else
   echo "wakeup: the first counted decision is not valid; t_wake is not given"
+end
+let i_active_ua = -1e6*i_avg
+if t_dec < 20u
+  echo "i_active_ua = $&i_active_ua"
+else
+  echo "active: the macro was not converting over the window; no figure"
 end
 .endc
 .end
