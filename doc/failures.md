@@ -128,3 +128,22 @@ Each failure met while designing, as symptom, cause and fix. Newest last within 
   nodes from a converged ss_cold point, with and without noopiter (wrong point); without the
   sensitivity copy of the bridge (wrong point). ota_loop, with the same DC set-up, converges at
   ss_cold. Left on signoff/pending for the corner closure.
+
+## Crossed corners (the issue of that name)
+
+Each leaf's shortest bench ran once at the crossings beyond the locked corners (`make crossed`:
+signoff/crossed.toml, the locked corners untouched): ss at -40 C and 1.98 V; ff at 125 C and 1.62 V;
+ss transistors with low passives (-40 C, 1.62 V); ff transistors with high passives (125 C, 1.98 V).
+Runs of 2026-12-20 on the first cut's leaves (`signoff sim signoff/crossed.toml BENCH --corner ...`):
+- **Nothing stopped working.** db_bias (1.13 to 2.12 uA, settled in 1.21 to 1.45 us, 0.01 to 0.28 nA
+  in power-down), db_comparator (1 mV in 3.9 to 7.4 ns, every decision right, 0.08 to 0.15 uA), the
+  integrator bench (A0 72.3 to 74.5 dB, GBW 11.8 to 19.9 MHz, CM margin 55.9 to 68.2 deg, swing 4.2 to
+  5.4 mV, 8.9 to 16.1 uA), ota_loop (79.2 to 89.8 deg), powerdown (0.14 to 2.19 nA) and the wake-up
+  (11.2 us, every validity check passed) met their rows at all four.
+- **The bridge's mid-code ratio leaves the range at the crossings as at the locked corners.** mu at
+  25 C, code 31/31: 0.095 (ss, high passives), 0.094 (ss, low passives), 0.757 (ff, low), 0.758 (ff,
+  high); mu at 125 C down to -0.392 and at -40 C up to 1.115. Cause: the kit's transistor corner moves
+  the poly resistors (design review F8), and either resistor corner moves mu the same way, so
+  crossing the passives against the transistors changes mu by under 0.002. Fix: the corner closure's
+  bridge (recentred arms, Rd and Rt of the arms' width, the range sized on the spread); the new bridge
+  was run again at the crossings (see the review table, crossed corners).
