@@ -19,6 +19,10 @@
 //   CMP_CLK     out  StrongARM clock: CLK gated by a latch that is transparent while CLK is
 //                    low, so its enable changes only while CLK is low and CMP_CLK never
 //                    glitches (its pulses are whole CLK high phases)
+//   CHOP        out  the integrator's chopper phase (design review F1): f_clk/2 while the
+//                    decisions run, toggling on CLK falling edges only, half a period from
+//                    each decision, so every decision interval holds half of each phase;
+//                    0 in power-down, idle, reset and after an abort (see Chopping below)
 //   COUNT[12:0] out  number of ones among the N counted decisions (0..4096); 0 from the EN
 //                    rise, final when READY rises, held while asleep, cleared by an abort
 //   READY       out  1 = COUNT is the result of a complete conversion
@@ -33,6 +37,16 @@
 //   3. Edge e0 + K_WAKE + N + 1, after the N-th sample: COUNT holds the number of ones,
 //      READY = 1, PD_N = 0, INT_RST = 1; the clock gate closed after the N-th pulse. The
 //      macro sleeps until EN falls.
+//   Chopping: CHOP toggles on the N CLK falling edges e0 + K_WAKE + k + 1/2, k = 0..N-1,
+//   that is on every falling edge from the one after INT_RST falls to the one before the
+//   N-th decision (the falling edges while the clock-gate enable is 1). CHOP is 0 from
+//   INT_RST's fall to the first toggle and 1 from there to the first decision, so the
+//   integration before the first decision holds half of each phase, as does every interval
+//   between decisions k and k+1; N is even, so the N-th toggle returns CHOP to 0 half a
+//   period before the N-th decision and CHOP stays 0 from there on. CHOP is the toggle flop
+//   ANDed with the clock-gate enable: the two never change on the same edge (falling and
+//   rising), so CHOP cannot glitch, and an abort or RST_N brings it to 0 on the edge that
+//   lowers PD_N (or at once), never later.
 //   EN seen low (through the synchroniser) in DONE clears READY. EN seen low during wake
 //   or conversion aborts: PD_N = 0, INT_RST = 1, clock gate closed, COUNT = 0, no READY.
 //   Latencies: PD_N rises, and READY or PD_N fall, at the 3rd CLK edge after EN changes.
@@ -43,7 +57,7 @@
 // The controller needs the synchronised EN low on one edge, so any low pulse that spans
 // a CLK rising edge is seen; 3 cycles give margin for a metastable first flop.
 //
-// With RST_N low: PD_N = 0, INT_RST = 1, CMP_CLK = 0, COUNT = 0, READY = 0. A reset that
+// With RST_N low: PD_N = 0, INT_RST = 1, CMP_CLK = 0, CHOP = 0, COUNT = 0, READY = 0. A reset that
 // asserts while CLK is high ends a CMP_CLK pulse early (CMP_CLK = 0 under reset).
 //
 // K_WAKE: cycles from PD_N's rise to INT_RST's fall, 1 to 4096 (bias settling and the
@@ -62,6 +76,7 @@ module db_ctrl #(
   output logic        PD_N,
   output logic        INT_RST,
   output logic        CMP_CLK,
+  output logic        CHOP,
   output logic [12:0] COUNT,
   output logic        READY
 );
@@ -105,6 +120,7 @@ module db_ctrl #(
   logic        dec_valid; // 1: this CLK cycle began with a CMP_CLK pulse (a decision)
   logic        bs_s;      // BS sampled on the CLK falling edge after a decision
   logic        cg_q;      // clock-gate latch
+  logic        chop_q;    // chopper toggle flop (CLK falling edges)
 
   always_comb
     case (osr_q)
@@ -172,6 +188,14 @@ module db_ctrl #(
   always_ff @(negedge CLK or negedge rst_n_i)
     if (!rst_n_i)       bs_s <= 1'b0;
     else if (dec_valid) bs_s <= BS;
+
+  // ---- chopper phase: toggles on the CLK falling edges while the gate enable is 1
+  always_ff @(negedge CLK or negedge rst_n_i)
+    if (!rst_n_i)   chop_q <= 1'b0;
+    else if (cg_en) chop_q <= !chop_q;
+    else            chop_q <= 1'b0;
+
+  assign CHOP = chop_q & cg_en;
 
   // ---- clock gate: latch transparent while CLK is low, ANDed with CLK
   always_latch

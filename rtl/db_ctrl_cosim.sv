@@ -6,14 +6,14 @@
 // most significant bit down, and the nodes of its output list to dout the same way, so
 // an instance reads, in the order of the vectors below:
 //   a1 [clk rst_n en osr1 osr0 bs]
-//   +  [pd_n int_rst cmp_clk ready c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] db_ctrl_model
+//   +  [pd_n int_rst cmp_clk chop ready c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] db_ctrl_model
 //
-//   din[5]  CLK       dout[16]    PD_N
-//   din[4]  RST_N     dout[15]    INT_RST
-//   din[3]  EN        dout[14]    CMP_CLK
-//   din[2]  OSR[1]    dout[13]    READY
-//   din[1]  OSR[0]    dout[12:0]  COUNT[12:0]
-//   din[0]  BS
+//   din[5]  CLK       dout[17]    PD_N
+//   din[4]  RST_N     dout[16]    INT_RST
+//   din[3]  EN        dout[15]    CMP_CLK
+//   din[2]  OSR[1]    dout[14]    CHOP
+//   din[1]  OSR[0]    dout[13]    READY
+//   din[0]  BS        dout[12:0]  COUNT[12:0]
 //
 // Build (from the project's root; -s names the one top module that ivlng looks for):
 //   iverilog -g2012 -s db_ctrl_cosim -o build/cosim/db_ctrl.vvp rtl/db_ctrl_cosim.sv rtl/db_ctrl.sv
@@ -29,7 +29,7 @@
 
 module db_ctrl_cosim (
   input  wire [5:0]  din,
-  output wire [16:0] dout
+  output wire [17:0] dout
 );
 
   db_ctrl u_ctrl (
@@ -38,9 +38,10 @@ module db_ctrl_cosim (
     .EN      (din[3]),
     .OSR     (din[2:1]),
     .BS      (din[0]),
-    .PD_N    (dout[16]),
-    .INT_RST (dout[15]),
-    .CMP_CLK (dout[14]),
+    .PD_N    (dout[17]),
+    .INT_RST (dout[16]),
+    .CMP_CLK (dout[15]),
+    .CHOP    (dout[14]),
     .READY   (dout[13]),
     .COUNT   (dout[12:0])
   );

@@ -2,8 +2,9 @@
 * with Icarus, with the supply, clock, reset and trim pins. Included by the conversion decks; each deck
 * instantiates the analog core (db_analog, or its leaves) and gives EN, OSR1, OSR0 and its analysis.
 * Nets: vdd; clk (1 MHz, rising at 0.5 us + k us, falling at k us); rst_n (low over two CLK rising
-* edges: the controller has no initial values); en, osr1, osr0 (the deck's); pd_n, int_rst, cmp_clk
-* (controller to core, {vdd} levels, 1 ns edges); bs, bsb (core to controller); ready, count (read-back:
+* edges: the controller has no initial values); en, osr1, osr0 (the deck's); pd_n, int_rst, cmp_clk,
+* chop (controller to core, {vdd} levels, 1 ns edges; chop toggles on CLK's falling edges while the
+* decisions run, rtl/db_ctrl.sv); bs, bsb (core to controller); ready, count (read-back:
 * READY at 0/1 V, COUNT as one number); thi, tlo (levels for the trim pins).
 * The compiled controller is $ROOT/build/cosim/db_ctrl.vvp (make cosim).
 .include ../../spice/db_analog.sp
@@ -16,9 +17,9 @@ Vlo tlo 0 0
 Aadc [clk rst_n en osr1 osr0 bs] [dclk drst_n den dosr1 dosr0 dbs] adc_vdd
 .model adc_vdd adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 Actrl [dclk drst_n den dosr1 dosr0 dbs]
-+ [dpd_n dint_rst dcmp_clk dready dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] db_ctrl_model
++ [dpd_n dint_rst dcmp_clk dchop dready dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] db_ctrl_model
 .model db_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/db_ctrl.vvp"]
-Adrv [dpd_n dint_rst dcmp_clk] [pd_n_d int_rst_d cmp_clk] dac_vdd
+Adrv [dpd_n dint_rst dcmp_clk dchop] [pd_n_d int_rst_d cmp_clk chop] dac_vdd
 .model dac_vdd dac_bridge out_low=0 out_high={vdd}
 Adac [dready dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 + [ready c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] dac_01

@@ -20,6 +20,14 @@
 // so every pulse is a whole CLK high phase: no glitch), the clock-gate latch (changes only while
 // CLK is low), and the registered outputs (change only on CLK rising edges); changes caused by
 // RST_N are counted apart.
+//
+// CHOP (design review F1; the controller's header, Chopping): a monitor checks every CHOP edge
+// (a toggle only on a CLK falling edge, a whole period after the previous toggle: f_clk/2; a fall
+// on a rising edge only where the controller leaves the conversion, i.e. an abort; a fall under
+// RST_N at once), its rest state (0 on every CLK edge where PD_N is 0 or INT_RST is 1, and when
+// PD_N falls), and its phase against CMP_CLK (at decision k, CHOP = k mod 2 and its last edge
+// lies half a period before). Each conversion checks N toggles, the first half a period after
+// INT_RST fell.
 
 `timescale 1ns / 1ps
 
@@ -37,12 +45,12 @@ module tb_db_ctrl;
   logic       CLK = 1'b0, RST_N = 1'bx, EN = 1'b0, BS = 1'b0;
   initial #1 RST_N = 1'b0;
   logic [1:0] OSR = 2'b00;
-  wire        PD_N, INT_RST, CMP_CLK, READY;
+  wire        PD_N, INT_RST, CMP_CLK, CHOP, READY;
   wire [12:0] COUNT;
 
   db_ctrl #(.K_WAKE(K_WAKE)) dut (
     .CLK(CLK), .RST_N(RST_N), .EN(EN), .OSR(OSR), .BS(BS),
-    .PD_N(PD_N), .INT_RST(INT_RST), .CMP_CLK(CMP_CLK), .COUNT(COUNT), .READY(READY)
+    .PD_N(PD_N), .INT_RST(INT_RST), .CMP_CLK(CMP_CLK), .CHOP(CHOP), .COUNT(COUNT), .READY(READY)
   );
 
   always #(T/2) CLK = ~CLK;
@@ -70,6 +78,13 @@ module tb_db_ctrl;
   endfunction
 
   // ---------------------------------------------------------------- comparator model
+  // CHOP monitor state (the monitors are below; the comparator model checks the phase)
+  int    chop_toggles = 0;  // toggles on CLK falling edges in this conversion (arm() clears)
+  int    chop_edges = 0, chop_bad = 0, chop_rest_bad = 0, chop_phase_bad = 0, chop_pd_bad = 0;
+  int    chop_abort_falls = 0, chop_rst_falls = 0;
+  time   chop_last_t = 0, chop_first_t = 0;
+  string chop_first_bad = "";
+
   int          mode = M_ZEROS;
   int          n_exp = 128;   // decisions the bench expects in this conversion
   int          dec_n = 0;     // CMP_CLK rising edges since the bench armed the conversion
@@ -80,6 +95,12 @@ module tb_db_ctrl;
   always @(posedge CMP_CLK) begin : comparator
     bit b;
     dec_n = dec_n + 1;
+    if (CHOP !== 1'(dec_n % 2) || $time - chop_last_t != T/2) begin
+      chop_phase_bad++;
+      if (chop_first_bad == "")
+        chop_first_bad = $sformatf("decision %0d at %0d ns: CHOP %b, last CHOP edge %0d ns before",
+                                   dec_n, $time, CHOP, $time - chop_last_t);
+    end
     if (dec_n == 1) t_first = $time;
     t_last_dec = $time;
     case (mode)
@@ -148,6 +169,52 @@ module tb_db_ctrl;
     end
   end
 
+  // CHOP: every edge, its rest state and (in the comparator model) its phase against CMP_CLK
+
+  always @(CHOP) if ($time > 0) begin
+    chop_edges++;
+    if (CHOP !== 1'b0 && CHOP !== 1'b1) begin
+      chop_bad++;
+      if (chop_first_bad == "") chop_first_bad = $sformatf("CHOP unknown at %0d ns", $time);
+    end else if (RST_N === 1'b0) begin
+      if (CHOP !== 1'b0) chop_bad++;
+      chop_rst_falls++;
+    end else if ($time % T == 0 && CLK === 1'b0) begin
+      chop_toggles++;
+      if (chop_toggles == 1) chop_first_t = $time;
+      else if ($time - chop_last_t != T) begin
+        chop_bad++;
+        if (chop_first_bad == "")
+          chop_first_bad = $sformatf("toggle at %0d ns, %0d ns after the previous", $time, $time - chop_last_t);
+      end
+      chop_last_t = $time;
+    end else if ($time % T == T/2 && CHOP === 1'b0) begin
+      // a fall on a rising edge: legal only where the controller leaves the conversion (abort)
+      #1;
+      if (INT_RST !== 1'b1) begin
+        chop_bad++;
+        if (chop_first_bad == "") chop_first_bad = $sformatf("fall at %0d ns on a rising edge within a conversion", $time - 1);
+      end else chop_abort_falls++;
+    end else begin
+      chop_bad++;
+      if (chop_first_bad == "") chop_first_bad = $sformatf("CHOP edge to %b at %0d ns, off a CLK falling edge", CHOP, $time);
+    end
+  end
+
+  // rest: CHOP is 0 on every CLK edge where the core is powered down or the integrator in reset
+  always @(CLK) if ($time > 0) begin
+    #1;
+    if ((PD_N !== 1'b1 || INT_RST !== 1'b0) && CHOP !== 1'b0) begin
+      chop_rest_bad++;
+      if (chop_first_bad == "")
+        chop_first_bad = $sformatf("CHOP = %b at %0d ns with PD_N %b INT_RST %b", CHOP, $time, PD_N, INT_RST);
+    end
+  end
+  always @(negedge PD_N) begin
+    #1;
+    if (CHOP !== 1'b0) chop_pd_bad++;
+  end
+
   // the clock-gate latch: changes only while CLK is low (or under reset)
   int latch_changes = 0, latch_bad = 0;
   always @(dut.cg_q) if ($time > 0) begin
@@ -197,6 +264,8 @@ module tb_db_ctrl;
     lfsr     = 16'hACE1;
     BS       = init_bs;
     t_first  = 0;
+    chop_toggles = 0;
+    chop_first_t = 0;
     n_pdn_rise   = 0;
     n_ready_rise = 0;
     n_ready_fall = 0;
@@ -258,6 +327,11 @@ module tb_db_ctrl;
                      t_ready_rise - t_last_dec, T));
     if (t_pdn_fall != t_ready_rise) fail("PD_N did not fall on READY's edge");
     if (n_ready_rise != 1) fail($sformatf("READY rose %0d times", n_ready_rise));
+    if (chop_toggles != n_exp) fail($sformatf("CHOP toggled %0d times, expected %0d", chop_toggles, n_exp));
+    if (chop_first_t - t_rst_fall != T/2)
+      fail($sformatf("first CHOP toggle %0d ns after INT_RST fell (expected %0d; 0 toggles reads negative)",
+                     longint'(chop_first_t) - longint'(t_rst_fall), T/2));
+    if (CHOP !== 1'b0) fail("CHOP not 0 with READY");
     // asleep with EN high: nothing moves
     held = COUNT;
     d    = dec_n;
@@ -297,9 +371,10 @@ module tb_db_ctrl;
 
     // ---- reset_idle: outputs idle under RST_N, and after its release with EN low
     #10;
-    if (PD_N !== 1'b0 || INT_RST !== 1'b1 || CMP_CLK !== 1'b0 || COUNT !== 13'd0 || READY !== 1'b0)
-      fail($sformatf("under RST_N: PD_N %b INT_RST %b CMP_CLK %b COUNT %0d READY %b",
-                     PD_N, INT_RST, CMP_CLK, COUNT, READY));
+    if (PD_N !== 1'b0 || INT_RST !== 1'b1 || CMP_CLK !== 1'b0 || CHOP !== 1'b0 || COUNT !== 13'd0 ||
+        READY !== 1'b0)
+      fail($sformatf("under RST_N: PD_N %b INT_RST %b CMP_CLK %b CHOP %b COUNT %0d READY %b",
+                     PD_N, INT_RST, CMP_CLK, CHOP, COUNT, READY));
     #(2*T + 200) RST_N = 1'b1;
     repeat (10) @(posedge CLK);
     #1;
@@ -406,6 +481,26 @@ module tb_db_ctrl;
     convert(2'b01, M_LFSR, 1'b0, 100);
     report("abort_in_conversion");
 
+    // ---- CHOP on aborts: EN falls 300 ns after decision 50 and after decision 51, so that the
+    // abort edge finds CHOP at either level; CHOP must be 0 by the edge that lowers PD_N
+    r0 = chop_abort_falls;
+    for (int k = 50; k <= 51; k++) begin
+      arm(2'b01, M_LFSR, 1'b0);
+      raise_en(100);
+      wait (dec_n == k);
+      #300 EN = 1'b0;
+      @(negedge PD_N);
+      #1;
+      if (CHOP !== 1'b0) fail($sformatf("abort after decision %0d: CHOP %b when PD_N fell", k, CHOP));
+      repeat (5) @(posedge CLK);
+      #1;
+      if (CHOP !== 1'b0 || PD_N !== 1'b0) fail($sformatf("abort after decision %0d: CHOP %b PD_N %b 5 cycles on", k, CHOP, PD_N));
+      #(3*T);
+    end
+    if (chop_abort_falls == r0) fail("no abort found CHOP at 1 (the fall on the abort edge was not exercised)");
+    convert(2'b00, M_LFSR, 1'b0, 100);
+    report("chop_abort");
+
     // ---- restart at the handshake limit: EN low for exactly 3 cycles after READY, at three phases
     foreach (phases[i]) begin
       arm(2'b00, M_ONES, 1'b0);
@@ -463,9 +558,10 @@ module tb_db_ctrl;
     wait (dec_n == 200);
     #100 RST_N = 1'b0;
     #1;
-    if (PD_N !== 1'b0 || INT_RST !== 1'b1 || CMP_CLK !== 1'b0 || COUNT !== 13'd0 || READY !== 1'b0)
-      fail($sformatf("1 ns after RST_N fell: PD_N %b INT_RST %b CMP_CLK %b COUNT %0d READY %b",
-                     PD_N, INT_RST, CMP_CLK, COUNT, READY));
+    if (PD_N !== 1'b0 || INT_RST !== 1'b1 || CMP_CLK !== 1'b0 || CHOP !== 1'b0 || COUNT !== 13'd0 ||
+        READY !== 1'b0)
+      fail($sformatf("1 ns after RST_N fell: PD_N %b INT_RST %b CMP_CLK %b CHOP %b COUNT %0d READY %b",
+                     PD_N, INT_RST, CMP_CLK, CHOP, COUNT, READY));
     d0 = dec_n;
     #(2*T + 300);
     if (dec_n != d0 || PD_N !== 1'b0 || READY !== 1'b0 || COUNT !== 13'd0)
@@ -490,6 +586,15 @@ module tb_db_ctrl;
     if (out_bad != 0) fail($sformatf("%0d output changes off a CLK rising edge, first: %s", out_bad,
                                      out_first_bad));
     report("outputs_registered");
+    $display("note chop monitors: %0d CHOP edges, %0d falls under RST_N, %0d falls on an abort edge",
+             chop_edges, chop_rst_falls, chop_abort_falls);
+    if (chop_edges < 1000) fail($sformatf("only %0d CHOP edges seen", chop_edges));
+    if (chop_bad != 0) fail($sformatf("%0d bad CHOP edges (rate f_clk/2 on falling edges only)", chop_bad));
+    if (chop_phase_bad != 0) fail($sformatf("%0d decisions with CHOP off its phase", chop_phase_bad));
+    if (chop_rest_bad != 0) fail($sformatf("%0d CLK edges with CHOP = 1 in power-down or reset", chop_rest_bad));
+    if (chop_pd_bad != 0) fail($sformatf("%0d falls of PD_N with CHOP still 1", chop_pd_bad));
+    if (chop_first_bad != "") fail($sformatf("first: %s", chop_first_bad));
+    report("chop_rate_phase_rest");
 
     $display("failures = %0d", failures);
     $finish;
