@@ -5,7 +5,7 @@ dense-bridge: active supply current of the converting macro
 * report once the controller is laid out).
 * Figure: i_active_ua.
 .include include/ctrl.sp
-XA vdd 0 pd_n int_rst cmp_clk thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
+XA vdd 0 pd_n int_rst cmp_clk chop thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
 Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
 Vosr1 osr1 0 0
 Vosr0 osr0 0 0

@@ -32,10 +32,23 @@ dense-bridge: db_integrator block figures (current, gain, GBW, CM loop margin, i
 * sense branch driven by vt: Y_oo vt drawn from each output, Y_so vt from the sense node. The deck checks
 * that the copy equals the leaf's branch element by element (else cm_pm_deg = -999).
 *   cm_ugf_mhz, cm_pm_deg at the highest-frequency 0 dB crossing of the CM loop gain
+* XT, XA, XL and XC hold CHOP at 0 (one static chop state; ota_loop measures the margin in both).
+* XK, chopping (design review F1): inputs from Vx through 57 kohm, a DC servo (time constant 1e9 s)
+* adding a differential input until OUTP = OUTN, as the chop_mismatch bench sets it up. Operating
+* points with CHOP held at 0 and at 1 give the input-referred offset in each state, V(INP) - V(INN)
+* with the outputs together (Cint passes no DC, so no input current):
+*   vos0_mv, vos1_mv   offset with CHOP = 0, CHOP = 1
+*   resid_mv           the chopped residual from DC, (vos0 + vos1)/2
+* then a transient with CHOP running at f_clk/2 (1 ns edges, first toggle at 1 us; the servo in its
+* proportional mode, see XK): what the chopper's switching adds (charge injection of its switches, the settling after
+* each toggle) is the difference between the mean input and the DC residual:
+*   resid_tran_mv      mean of V(INP) - V(INN) over eight whole chop periods, 3 to 19 us
+*   resid_switch_mv    resid_tran_mv - resid_mv
 
 Vdd vdd 0 {vdd}
 Vddt vddt 0 {vdd}
 Vrst0 rst0 0 0
+Vchop0 chop0 0 0
 Vpd1 pd1 0 {vdd}
 Bx vx 0 V = (v(vdd) - 0.04)/2
 * ---- bias
@@ -45,7 +58,7 @@ Vrst rst 0 PWL(0 {vdd} 6u {vdd} 6.01u 0 9.5u 0 9.51u {vdd})
 Xbiast vdd 0 pd_n vbnt vbpt db_bias
 
 * ---- XT: transient
-XT vddt 0 pd_n rst vbnt vbpt inpt innt outpt outnt db_integrator
+XT vddt 0 pd_n rst chop0 vbnt vbpt inpt innt outpt outnt db_integrator
 Rtp vx inpt 57k
 Ctp inpt 0 0.3p
 Rtn vx innt 57k
@@ -56,7 +69,7 @@ Ctop outpt 0 20f
 Cton outnt 0 20f
 
 * ---- XA: gain and GBW
-XA vdd 0 pd1 rst0 vbn vbp inpa inna outpa outna db_integrator
+XA vdd 0 pd1 rst0 chop0 vbn vbp inpa inna outpa outna db_integrator
 Bea ea 0 V = -1e3*(v(outpa) - v(outna))
 Rea ea lpa 1e9
 Cea lpa 0 1
@@ -71,7 +84,7 @@ Caop outpa 0 20f
 Caon outna 0 20f
 
 * ---- XL: leakage into the inputs
-XL vdd 0 pd1 rst0 vbn vbp inpl innl outpl outnl db_integrator
+XL vdd 0 pd1 rst0 chop0 vbn vbp inpl innl outpl outnl db_integrator
 Bel el 0 V = 1e3*(0.8 - (v(outpl) - v(outnl)))
 Rel el lpl 1e9
 Cel lpl 0 1
@@ -80,8 +93,29 @@ Bsln sln 0 V = v(vx) - 0.5*max(-0.1, min(0.1, v(lpl)))
 Vmlp slp inpl 0
 Vmln sln innl 0
 
+* ---- XK: offsets in each chop state, and the chopped residual with CHOP running
+Vcsel csel 0 DC 0 PULSE(0 1 1u 1n 1n 999n 2u)
+Bck chopk 0 V = v(vdd)*v(csel)
+XK vdd 0 pd1 rst0 chopk vbn vbp inpk innk outpk outnk db_integrator
+Bek ek 0 V = -1e3*(v(outpk) - v(outnk))
+Rek ek lpk 1e9
+Cek lpk 0 1
+* servo: the slow integrator for the operating points (mode 0); for the transient (mode 1) the
+* input difference is -(V(OUTP) - V(OUTN)) itself, a proportional loop of gain 1 through the source
+* and Cint (time constant ~57 kohm x Cint ~0.2 us), so no mean current flows into Cint: each chop
+* state's offset ramps the outputs by the same amount in opposite directions, and the input error
+* that a ramp needs (ramp/2 pi GBW) cancels over a period (with the operating points' servo frozen,
+* one state's offset would ramp the outputs on its own and add ~5 % of the offset to the mean)
+Vmodek modek 0 DC 0
+Bskp skp 0 V = v(vx) + 0.5*(v(lpk)*(1 - v(modek)) - v(modek)*(v(outpk) - v(outnk)))
+Bskn skn 0 V = v(vx) - 0.5*(v(lpk)*(1 - v(modek)) - v(modek)*(v(outpk) - v(outnk)))
+Rkp skp inpk 57k
+Rkn skn innk 57k
+Ckop outpk 0 20f
+Ckon outnk 0 20f
+
 * ---- XC: CM loop gain
-XC vdd 0 pd1 rst0 vbn vbp inpc innc outpc outnc db_integrator
+XC vdd 0 pd1 rst0 chop0 vbn vbp inpc innc outpc outnc db_integrator
 Rcp vx inpc 57k
 Ccp inpc 0 0.3p
 Rcn vx innc 57k
@@ -104,7 +138,7 @@ Iicn 0 outnc DC 0 AC 0
 
 .control
 set num_threads=1
-save v(outpl) v(outnl) v(inpt) v(innt) v(outpt) v(outnt) v(vdd) i(vddt) v(inpa) v(inna) v(outpa) v(outna) v(outpc) v(outnc) v(xc.cms) i(vao) i(vas) i(vmlp) i(vmln) v(xa.tail) @m.xa.xm0a.msky130_fd_pr__nfet_01v8[vdsat]
+save v(inpk) v(innk) v(outpk) v(outnk) v(outpl) v(outnl) v(inpt) v(innt) v(outpt) v(outnt) v(vdd) i(vddt) v(inpa) v(inna) v(outpa) v(outna) v(outpc) v(outnc) v(xc.cms) i(vao) i(vas) i(vmlp) i(vmln) v(xa.tail) @m.xa.xm0a.msky130_fd_pr__nfet_01v8[vdsat]
 * ---- operating point: headroom, leakage
 op
 let vtail_mv = v(xa.tail)*1000
@@ -121,6 +155,10 @@ echo "vdsat_tail_mv = $&vdsat_tail_mv"
 echo "headroom_mv = $&headroom_mv"
 echo "leak_vod_v = $&vodl"
 echo "leak_na = $&leak_na"
+let vos0k = v(inpk) - v(innk)
+let vos0_mv = vos0k*1000
+echo "vos0_mv = $&vos0_mv"
+set vos0v = $&vos0_mv
 let cmok = 1
 if abs(@r.xc.xrs1.rbody[resistance]/@r.xrsc.rbody[resistance] - 1) > 1e-9
   let cmok = 0
@@ -188,7 +226,17 @@ if op1.cmok = 0
 end
 echo "cm_ugf_mhz = $&cmugf"
 echo "cm_pm_deg = $&cmpm"
-* ---- transient
+* ---- XK with CHOP held at 1 (after the AC runs: the plots they name stay op1, ac1)
+alter vcsel dc = 1
+op
+let vos1_mv = (v(inpk) - v(innk))*1000
+echo "vos1_mv = $&vos1_mv"
+let resid_mv = ($vos0v + vos1_mv)/2
+echo "resid_mv = $&resid_mv"
+set residv = $&resid_mv
+alter vcsel dc = 0
+* ---- transient (XK's servo in its proportional mode)
+alter vmodek dc = 1
 tran 2n 20u
 let vid = v(inpt) - v(innt)
 meas tran vidmax max vid from=7u to=9u
@@ -229,5 +277,11 @@ echo "t_wake_us = $&t_wake_us"
 let vodend = v(outpt) - v(outnt)
 meas tran vod9 find vodend at=9.4u
 echo "vod_end_v = $&vod9"
+let vidk = v(inpk) - v(innk)
+meas tran vidk_avg avg vidk from=3u to=19u
+let resid_tran_mv = vidk_avg*1000
+echo "resid_tran_mv = $&resid_tran_mv"
+let resid_switch_mv = resid_tran_mv - $residv
+echo "resid_switch_mv = $&resid_switch_mv"
 .endc
 .end

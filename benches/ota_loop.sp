@@ -16,10 +16,16 @@ dense-bridge: integrator OTA differential loop gain (Tian), phase margin with it
 * Figures: op_vdiff_mv, op_vcm_err_mv (the operating point: outputs within 5 mV differential and CM within
 * 20 mV of VDD/2, else pm_deg = -999 so the row fails); ugf_mhz and pm_deg at the highest-frequency 0 dB
 * crossing of T (the resistive source puts a zero at DC, so T can cross 0 dB more than once).
+* Chopping (design review F1): the loop is measured in both static chop states, CHOP held at 0 and
+* then at 1 (the choppers crossed), each from its own operating point. pm_deg is the lower of the two
+* margins (pm0_deg, pm1_deg beside it, with ugf0_mhz, ugf1_mhz and each state's OP figures
+* op0_vdiff_mv, op0_vcm_err_mv, op1_vdiff_mv, op1_vcm_err_mv); a state whose OP or crossing fails
+* gives -999, and so does pm_deg.
 
 Vdd vdd 0 {vdd}
 Vpd pd_n 0 {vdd}
 Vrst rst 0 0
+Vchop chop 0 0
 * ---- bias
 Xbias vdd 0 pd_n vbn vbp db_bias
 * ---- the bridge, fed through the header; mid trim code (31/31), BS = 0
@@ -29,7 +35,7 @@ Vbsb bsb 0 {vdd}
 Vhi hi 0 {vdd}
 XBR vdd_br 0 bs bsb hi hi hi hi hi 0 hi hi hi hi hi 0 inp inn db_bridge
 * ---- the integrator, 1 TH across each Cint, the comparator as its load
-XDUT vdd 0 pd_n rst vbn vbp inp inn outp outn db_integrator
+XDUT vdd 0 pd_n rst chop vbn vbp inp inn outp outn db_integrator
 L1tn outn inp 1e12
 L1tp outp inn 1e12
 Vclk clk 0 0
@@ -56,11 +62,14 @@ Iin 0 outn DC 0 AC 0 180
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vcp) i(vcn)
+* ---- CHOP = 0
 op
 let vdiff = (v(outp) - v(outn))*1000
 let vcmerr = ((v(outp) + v(outn))/2 - v(vdd)/2)*1000
-echo "op_vdiff_mv = $&vdiff"
-echo "op_vcm_err_mv = $&vcmerr"
+echo "op0_vdiff_mv = $&vdiff"
+echo "op0_vcm_err_mv = $&vcmerr"
+let vdq = v(vdd)
+set vdv = $&vdq
 * the copies must equal the leaf's Cint
 let cdp = @c.xdut.xci2.c1[capacitance]
 let cdn = @c.xdut.xci1.c1[capacitance]
@@ -135,11 +144,109 @@ else
   end
 end
 let a_lf = db(mag[0])
-echo "t_lowf_db = $&a_lf"
+echo "t0_lowf_db = $&a_lf"
 if ok = 0
   let pm = -999
 end
-echo "ugf_mhz = $&ugf"
-echo "pm_deg = $&pm"
+echo "ugf0_mhz = $&ugf"
+echo "pm0_deg = $&pm"
+set pm0v = $&pm
+* ---- CHOP = 1: the choppers crossed; AC sources back to zero, then the same runs
+alter @iip[acmag] = 0
+alter @iin[acmag] = 0
+alter vchop dc = $vdv
+op
+let vdiff = (v(outp) - v(outn))*1000
+let vcmerr = ((v(outp) + v(outn))/2 - v(vdd)/2)*1000
+echo "op1_vdiff_mv = $&vdiff"
+echo "op1_vcm_err_mv = $&vcmerr"
+* the copies must equal the leaf's Cint
+let cdp = @c.xdut.xci2.c1[capacitance]
+let cdn = @c.xdut.xci1.c1[capacitance]
+let ccp = @c.xccp.c1[capacitance]
+let ccn = @c.xccn.c1[capacitance]
+let cint_pf = cdp*1e12
+* run 1: voltage injection
+alter @vtp[acmag] = 1
+alter @vtn[acmag] = 1
+ac dec 40 1k 1g
+let vod1 = v(outp) - v(outn)
+let tv = -vod1/(vod1 + 2)
+let yp = i(vcp)
+let yn = -i(vcn)
+* run 2: current injection
+alter @vtp[acmag] = 0
+alter @vtn[acmag] = 0
+alter @iip[acmag] = 1
+alter @iin[acmag] = 1
+ac dec 40 1k 1g
+let ibp = ac3.yp*(v(outp) - v(inn))
+let ibn = ac3.yn*(v(outn) - v(inp))
+let ib = ibp - ibn
+let ia = 2 - ib
+let ti = ia/ib
+let tl = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let mag = abs(tl)
+let ph = cph(tl)*180/pi
+let fr = frequency
+let n = length(fr)
+let i = 0
+let ix = -1
+while i < n - 1
+  if mag[i] >= 1
+    if mag[i+1] < 1
+      let ix = i
+    end
+  end
+  let i = i + 1
+end
+let ok = 1
+if abs(op2.vdiff) > 5
+  let ok = 0
+end
+if abs(op2.vcmerr) > 20
+  let ok = 0
+end
+if abs(op2.cdp/op2.ccp - 1) > 1e-9
+  let ok = 0
+end
+if abs(op2.cdn/op2.ccn - 1) > 1e-9
+  let ok = 0
+end
+if ix < 0
+  let ok = 0
+  let ugf = 0
+  let pm = -999
+else
+  let m0 = db(mag[ix])
+  let m1 = db(mag[ix+1])
+  let w = m0/(m0 - m1)
+  let lf = log10(fr[ix]) + w*(log10(fr[ix+1]) - log10(fr[ix]))
+  let ugf = 10^lf/1e6
+  let php = ph[ix] + w*(ph[ix+1] - ph[ix])
+  let pm = 180 + php
+  while pm > 180
+    let pm = pm - 360
+  end
+  while pm <= -180
+    let pm = pm + 360
+  end
+end
+let a_lf = db(mag[0])
+echo "t1_lowf_db = $&a_lf"
+if ok = 0
+  let pm = -999
+end
+echo "ugf1_mhz = $&ugf"
+echo "pm1_deg = $&pm"
+set pm1v = $&pm
+* ---- the row: the lower of the two states' margins
+let pm0 = $pm0v
+let pm1 = $pm1v
+let pmmin = pm0
+if pm1 < pm0
+  let pmmin = pm1
+end
+echo "pm_deg = $&pmmin"
 .endc
 .end

@@ -16,7 +16,7 @@ Vscm vdd s_cm 0
 XPDSW s_pd 0 pd_n vdd_br db_pdsw
 XBIAS s_bi 0 pd_n vbn vbp db_bias
 XBR vdd_br 0 bs bsb thi thi thi thi thi tlo thi thi thi thi thi tlo vgp vgn db_bridge
-XINT s_in 0 pd_n int_rst vbn vbp vgp vgn outp outn db_integrator
+XINT s_in 0 pd_n int_rst chop vbn vbp vgp vgn outp outn db_integrator
 XCMP s_cm 0 cmp_clk outp outn bs bsb db_comparator
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ dense-bridge: one 128-cycle conversion of the whole macro at a fixed temperature
 * (measure/post_typical.py), which counts it independently and fails on any disagreement.
 .include include/ctrl.sp
 * the analog core, trim at the mid code 31/31
-XA vdd 0 pd_n int_rst cmp_clk thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
+XA vdd 0 pd_n int_rst cmp_clk chop thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
 Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
 Vosr1 osr1 0 0
 Vosr0 osr0 0 0

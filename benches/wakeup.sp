@@ -10,7 +10,7 @@ dense-bridge: wake-up from power-down to the first valid comparator decision
 *   latch resolved within half a period: |BS - BSB| > 80 % of VDD 0.45 us after the edge.
 * Figures: t_wake_us, and the checks d_vbn_mv, d_vbp_mv, d_cm_mv, rst_at_dec, latch_v.
 .include include/ctrl.sp
-XA vdd 0 pd_n int_rst cmp_clk thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
+XA vdd 0 pd_n int_rst cmp_clk chop thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
 Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
 Vosr1 osr1 0 0
 Vosr0 osr0 0 0
