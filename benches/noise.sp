@@ -1,8 +1,13 @@
-dense-bridge: thermal noise of a 512-cycle conversion in C rms (a .noise estimate)
-* The figure noise_c_rms is a .noise ESTIMATE: small-signal noise at one DC operating point with
-* BS held at 0 (the bridge, RDAC and trim as they sit between two decisions). The modulator's
-* quantisation, the comparator's noise and its decisions, and the switching of the RDAC are not
-* in it; the bandwidth is that of an ideal 512-cycle count.
+dense-bridge: noise of a 512-cycle conversion of the chopped integrator in C rms (a .noise estimate)
+* The figure noise_c_rms is a .noise ESTIMATE, labelled so: small-signal noise at one DC operating
+* point with BS held at 0 (the bridge, RDAC and trim as they sit between two decisions) and CHOP
+* held at 0 (one static chop state: .noise cannot analyse a switched circuit). The chopping is
+* applied afterwards by measure/post_noise.py (design review F1): the first stage's flicker (the
+* integrator's input pair and loads) is replaced by its density at f_chop = 500 kHz, where the
+* choppers move it, carried by each device's own transfer; every other device keeps its density.
+* noise_unchopped_c_rms, the static circuit's whole density, is printed beside it. The modulator's
+* quantisation, the comparator's noise and its decisions, the switching of the RDAC and of the
+* choppers are not in it; the bandwidth is that of an ideal 512-cycle count.
 *
 * Set-up: the integrator as it sits in the modulator, with the DC servo of the ota_loop bench
 * (design review R5): db_integrator with RST = 0, 1 TH across each Cint (a short at DC, so the
@@ -30,11 +35,12 @@ dense-bridge: thermal noise of a 512-cycle conversion in C rms (a .noise estimat
 * conversion's noise power from res_generic_po and from res_high_po devices, summed from
 * ngspice's per-device thermal-noise densities by the post-processing. If either share is not
 * above 0, or the operating point is off (outputs more than 5 mV apart or their mean more than
-* 20 mV from VDD/2, as in ota_loop; the deck then runs no noise analysis), noise_c_rms is printed
-* as -1, an impossible value.
+* 20 mV from VDD/2, as in ota_loop; the deck then runs no noise analysis), no noise figure is
+* printed at all (design review F4: the row then reads not measured).
 * The deck computes the operating point and the sensitivity and writes the densities;
 * measure/post_noise.py (run after it by signoff) integrates them and prints the noise figures.
-* Figures: noise_c_rms (C), i_noise_pa_rms, sens_na_per_c, s_i_white_fa_rthz (S_I at 10 kHz),
+* Figures: noise_c_rms (C, the chopped estimate), noise_unchopped_c_rms, i_noise_pa_rms (chopped),
+* i_noise_unchopped_pa_rms, n_chopped_devices (10 expected), sens_na_per_c, s_i_white_fa_rthz (S_I at 10 kHz),
 * s_i_10hz_fa_rthz (flicker check), noise_white_c_rms (the white density alone over 1/(2T)),
 * noise_generic_po_frac, noise_high_po_frac, n_generic_po, n_high_po (resistors found), mu,
 * sens_bs0_na_per_c, op_vdiff_mv, op_vcm_err_mv, temp_c (the temperature read back by a probe).
@@ -42,6 +48,7 @@ dense-bridge: thermal noise of a 512-cycle conversion in C rms (a .noise estimat
 Vdd vdd 0 {vdd}
 Vpd pd_n 0 {vdd}
 Vrst rst 0 0
+Vchop chop 0 0
 * ---- bias
 Xbias vdd 0 pd_n vbn vbp db_bias
 * ---- the bridge, fed through the header; mid trim code (31/31), BS = 0
@@ -51,7 +58,7 @@ Vbsb bsb 0 {vdd}
 Vhi hi 0 {vdd}
 XBR vdd_br 0 bs bsb hi hi hi hi hi 0 hi hi hi hi hi 0 inp inn db_bridge
 * ---- the integrator, 1 TH across each Cint (DC servo), the comparator as its load
-XDUT vdd 0 pd_n rst vbn vbp inp inn outp outn db_integrator
+XDUT vdd 0 pd_n rst chop vbn vbp inp inn outp outn db_integrator
 L1tn outn inp 1e12
 L1tp outp inn 1e12
 Vclk clk 0 0
@@ -69,9 +76,13 @@ XSNS sbr 0 sbs sbsb hi hi hi hi hi 0 hi hi hi hi hi 0 sgp sgn db_bridge
 Btp tprobe 0 V=temper
 
 .option sparse
-* the DC point as in ota_loop: nodesets at VDD/2 on the OTA's pins, gmin stepping from the start
+* the DC point: nodesets at VDD/2 on the OTA's pins and on the input pair's gates behind the input
+* chopper (g1, g2). Unlike ota_loop, Newton's method first, then gmin stepping: at ss_cold, with the
+* choppers in, gmin stepping from the start (noopiter) failed and ngspice's transient fallback left
+* the outputs 13 mV apart (CHOP = 0) or railed (CHOP = 1, with the gates' nodeset); without noopiter
+* both states converged (outputs 0.17 mV apart), run as signoff runs ngspice (ngbehavior=hsa).
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
-.option noopiter
+.nodeset v(xdut.g1)={vdd/2} v(xdut.g2)={vdd/2}
 .control
 set num_threads=1
 * ---- operating point at the bench's temperature
@@ -88,7 +99,7 @@ echo "op_vdiff_mv = $&vdiff"
 echo "op_vcm_err_mv = $&vcmerr"
 echo "temp_c = $&tb"
 * a wrong operating point (ngspice's transient fallback) ends the deck here: the noise analysis would
-* re-solve it from scratch, and the post-processing prints noise_c_rms = -1 from these facts
+* re-solve it from scratch, and the post-processing prints no noise figure from these facts
 if abs(vdiff) > 5
   echo "0 $opvd $opvc" > noise_facts.txt
   echo "noise: the operating point is off (outputs $opvd mV apart); no noise analysis"

@@ -1,7 +1,7 @@
 dense-bridge: integrator OTA differential loop gain (Tian), phase margin with its loads
-* The integrator as it sits in the modulator (design review R5): db_integrator with RST = 0, 1 TH across
-* each Cint for a DC operating point (a short at DC, so the bridge imbalance and a static BS cannot rail
-* the OTA; open at AC), the real bridge (db_pdsw feeding db_bridge, mid trim code, BS = 0 held) at the
+* The integrator as it sits in the modulator (design review R5): db_integrator with RST = 0, a DC servo
+* for the operating point (so the bridge imbalance and a static BS cannot rail the OTA; open at AC), the
+* real bridge (db_pdsw feeding db_bridge, mid trim code, BS = 0 held) at the
 * inputs, the real comparator (db_comparator, CLK low: its precharge state) at the outputs, and db_bias.
 *
 * Tian probe. Cint (OUTN to INP, OUTP to INN) lies inside the leaf, so the series probe at Cint's OTA-side
@@ -34,10 +34,18 @@ Vbs bs 0 0
 Vbsb bsb 0 {vdd}
 Vhi hi 0 {vdd}
 XBR vdd_br 0 bs bsb hi hi hi hi hi 0 hi hi hi hi hi 0 inp inn db_bridge
-* ---- the integrator, 1 TH across each Cint, the comparator as its load
+* ---- the integrator with its DC servo, the comparator as its load
 XDUT vdd 0 pd_n rst chop vbn vbp inp inn outp outn db_integrator
-L1tn outn inp 1e12
-L1tp outp inn 1e12
+* DC servo (in place of the design review R5's 1 TH across each Cint; see below): the outputs'
+* difference, low-passed with a time constant of 1e9 s (open at AC from far below 1 Hz), drives a
+* floating current into INP and out of INN that supplies the bridge's differential imbalance, so
+* the outputs stay together (~30 uV for 0.3 uA) while Cint carries no DC, the inputs' common mode
+* stays the bridge's (VDD_BR/2) and the outputs' the CMFB's (VDD/2), as in the modulator.
+Bsv sv 0 V = -1e4*(v(outp) - v(outn))
+Rsv sv lsv 1e9
+Csv lsv 0 1
+Gsp 0 inp lsv 0 1u
+Gsn inn 0 lsv 0 1u
 Vclk clk 0 0
 XCMP vdd 0 clk outp outn q qb db_comparator
 * ---- Tian probe (Norton form): copies of Cint driven by vt; their currents across the leaf's Cint
@@ -53,12 +61,13 @@ Fn outn inp Vcn 1
 Iip 0 outp DC 0 AC 0
 Iin 0 outn DC 0 AC 0 180
 
-* The DC point is a stiff one (the OTA in unity feedback through the inductors, against its CMFB),
-* and whether ngspice finds it changed with small edits. Nodesets at VDD/2 on the OTA's pins and
-* gmin stepping from the start (noopiter) found it at all five corners, with and without the planted
-* fault (see the design failures); a wrong point fails the OP check below (pm_deg = -999).
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
-.option noopiter
+* The DC point. With 1 TH across each Cint (the OTA in unity feedback through the inductors, its
+* inputs' common mode tied to its outputs', against the bridge and the CMFB) it was a stiff one, and
+* once the choppers were in, ngspice's gmin and source stepping failed at ss_cold whatever the
+* nodesets (on the pins, the pair's gates, the first stage) or noopiter, and its transient fallback,
+* which cannot move the inductors' currents, left the outputs 13 mV to 1.17 V apart; each edit of the
+* deck moved the result (see the design failures). The servo above converged at ss_cold in both
+* chop states with and without nodesets. A wrong point still fails the OP check (pm_deg = -999).
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vcp) i(vcn)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""After the noise deck: the thermal noise of a 512-cycle conversion, a .noise estimate.
+"""After the noise deck: the noise of a 512-cycle conversion of the chopped integrator, a labelled
+estimate from one .noise analysis of the static circuit (CHOP held at 0).
 
 Reads from $SIGNOFF_DIR the density plot that the deck wrote (noise_dens.raw, ngspice binary raw:
 inoise_spectrum, onoise_spectrum and each device's output density) and noise_facts.txt (the
@@ -11,18 +12,41 @@ sinc1 filter |H|^2 = (sin(pi f T)/(pi f T))^2 of noise bandwidth 1/(2T). On the 
 1/(2 (pi f T)^2) above it; dividing by the grid integral of the weight makes a white density S
 give exactly S/(2T). The 1 Hz lower limit bounds the flicker part; it is stated, not derived.
     i_rms^2 = [sum S_I w q / sum w q] / (2T),   noise_c_rms = i_rms / sensitivity.
+That is the unchopped figure, noise_unchopped_c_rms: the static circuit's whole density.
+
+Chopping (design review F1) is an estimate on top of it, since .noise cannot see a switched
+circuit. The choppers move the first stage's noise (the input pair XM1, XM2 and its loads XM3A..D,
+XM4A..D of the integrator XDUT) to f_chop = f_clk/2 = 500 kHz and bring back to baseband what that
+stage makes around f_chop. So for each of those devices its flicker density at the output,
+F(f), is replaced by its flicker at f_chop carried by its own channel-thermal transfer:
+    F_chop(f) = th(f) x F(f_chop)/th(f_chop)
+(th, the device's white channel noise at the output, has the device-to-output transfer |H(f)|^2,
+so F/th at f_chop is the device's flicker-to-white ratio there, independent of the transfer; F at
+f_chop is read on the log grid by log-log interpolation). Everything else, the bridge, the RDAC,
+the bias, the second stage and the CMFB, is not chopped and keeps its density. The chopped output
+density is referred to the input by the circuit's own transfer (inoise/onoise) and integrated as
+above: noise_c_rms, the row's figure, labelled a .noise estimate of the chopped integrator. Not in
+it: the chopper's own switching (charge injection, the ripple it leaves), aliasing of the first
+stage's white noise around the chop harmonics (a square-wave chopper folds the white density back
+with a total weight of one, so the white part is unchanged), and the modulator's quantisation.
 Check (kit notes: every poly resistor must make thermal noise): the shares of the weighted
 output noise power from res_generic_po and from res_high_po devices of the circuit (the
-sensitivity copy XSNS, held by ideal sources, is left out). noise_c_rms is printed as -1 if
-either share is not above 0 or the operating point is off (outputs more than 5 mV apart, or their
-mean more than 20 mV from VDD/2); any file that cannot be read is an error (exit 1)."""
+sensitivity copy XSNS, held by ideal sources, is left out). If either share is not above 0 or the
+operating point is off (outputs more than 5 mV apart, or their mean more than 20 mV from VDD/2),
+no noise figure is printed at all (design review F4: the row then reads not measured), only a
+line saying why; any file that cannot be read, or a density plot without the chopped devices'
+flicker and channel-noise vectors, is an error (exit 1)."""
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
 T_CONV = 512e-6
+F_CHOP = 500e3
+# the chopped devices' total output densities: XDUT's input pair and first-stage loads
+CHOPPED = re.compile(r"^onoise\.m\.xdut\.xm(1|2|3[a-d]|4[a-d])\.m[a-z0-9_]+$")
 
 
 def read_raw(path):
@@ -58,6 +82,37 @@ def read_raw(path):
     return {n: values[:, i] for i, n in enumerate(names)}
 
 
+def at_log(f, y, f0):
+    """y at f0 by log-log interpolation on the grid f (y > 0)."""
+    if not f[0] <= f0 <= f[-1]:
+        raise ValueError(f"{f0:g} Hz outside the density plot's {f[0]:g} to {f[-1]:g} Hz")
+    return float(np.exp(np.interp(math.log(f0), np.log(f), np.log(np.maximum(y, 1e-300)))))
+
+
+def chopped_output_density(vec):
+    """Output power density with the chopped devices' flicker moved to F_CHOP; also the number of
+    chopped devices and the share of the output power (unweighted sum over the grid) that their
+    flicker has at baseband."""
+    f = vec["frequency"]
+    so = vec["onoise_spectrum"] ** 2
+    out = so.copy()
+    n = 0
+    for name in vec:
+        if not CHOPPED.match(name.lower()):
+            continue
+        fl = vec.get(name + ".1overf")
+        th = vec.get(name + ".id")
+        if fl is None or th is None:
+            raise ValueError(f"noise_dens.raw has no .1overf or .id vector for {name}")
+        fl2, th2 = fl ** 2, th ** 2
+        ratio = at_log(f, fl2, F_CHOP) / at_log(f, th2, F_CHOP)
+        out = out - fl2 + th2 * ratio
+        n += 1
+    if n != 10:
+        raise ValueError(f"found {n} chopped devices (XDUT.XM1, XM2, XM3A..D, XM4A..D), expected 10")
+    return out, n
+
+
 def noise_figures(vec, sens, op_vd, op_vc):
     f = vec["frequency"]
     si = vec["inoise_spectrum"] ** 2
@@ -69,6 +124,9 @@ def noise_figures(vec, sens, op_vd, op_vc):
     x = math.pi * f * T_CONV
     w = np.where(f < 1 / T_CONV, (np.sin(x) / x) ** 2, 0.5 / x ** 2)
     irms = math.sqrt(float(np.sum(si * w * q) / np.sum(w * q)) / (2 * T_CONV))
+    so_chop, n_chop = chopped_output_density(vec)
+    si_chop = so_chop * si / so
+    irms_chop = math.sqrt(float(np.sum(si_chop * w * q) / np.sum(w * q)) / (2 * T_CONV))
     g = q * w * si / so          # output density to the conversion's input-referred power
     ptot = float(np.sum(g * so))
     shares = {"generic_po": 0.0, "high_po": 0.0}
@@ -89,8 +147,11 @@ def noise_figures(vec, sens, op_vd, op_vc):
     i_l = int(np.searchsorted(f, 10 * 1.0001)) - 1
     white = math.sqrt(si[i_w])
     ok = shares["generic_po"] > 0 and shares["high_po"] > 0 and abs(op_vd) <= 5 and abs(op_vc) <= 20
-    return {
-        "i_noise_pa_rms": irms * 1e12,
+    figs = {
+        "i_noise_pa_rms": irms_chop * 1e12,
+        "i_noise_unchopped_pa_rms": irms * 1e12,
+        "noise_unchopped_c_rms": irms / sens,
+        "n_chopped_devices": n_chop,
         "s_i_white_fa_rthz": white * 1e15,
         "s_i_10hz_fa_rthz": math.sqrt(si[i_l]) * 1e15,
         "noise_white_c_rms": white * math.sqrt(1 / (2 * T_CONV)) / sens,
@@ -98,8 +159,10 @@ def noise_figures(vec, sens, op_vd, op_vc):
         "noise_high_po_frac": shares["high_po"],
         "n_generic_po": counts["generic_po"],
         "n_high_po": counts["high_po"],
-        "noise_c_rms": irms / sens if ok else -1.0,
     }
+    if ok:
+        figs["noise_c_rms"] = irms_chop / sens
+    return figs, ok
 
 
 def main():
@@ -111,9 +174,9 @@ def main():
             raise ValueError(f"noise_facts.txt holds {words!r}, expected sensitivity and two OP errors")
         sens, op_vd, op_vc = (float(w) for w in words)
         if abs(op_vd) > 5 or abs(op_vc) > 20:
-            # the deck found no valid operating point and ran no noise analysis: an impossible value
-            print(f"post_noise: operating point off ({op_vd:g} mV apart, CM {op_vc:g} mV): no noise figure")
-            print("noise_c_rms = -1")
+            # the deck found no valid operating point and ran no noise analysis: no figure at all
+            print(f"post_noise: operating point off ({op_vd:g} mV apart, CM {op_vc:g} mV): "
+                  "no noise analysis ran, no noise figure")
             return 0
         vec = read_raw(os.path.join(run, "noise_dens.raw"))
         if not sens > 0:
@@ -121,10 +184,16 @@ def main():
         for need in ("frequency", "inoise_spectrum", "onoise_spectrum"):
             if need not in vec:
                 raise ValueError(f"noise_dens.raw has no {need}")
-        figs = noise_figures(vec, sens, op_vd, op_vc)
+        figs, ok = noise_figures(vec, sens, op_vd, op_vc)
     except (OSError, ValueError) as e:
         print(f"post_noise: error: {e}", file=sys.stderr)
         return 1
+    if not ok:
+        # a resistor class makes no thermal noise: the analysis cannot be trusted, so no figure
+        print("post_noise: a poly resistor class makes no thermal noise "
+              f"(res_generic_po share {figs['noise_generic_po_frac']:g}, res_high_po share "
+              f"{figs['noise_high_po_frac']:g}): no noise figure")
+        return 0
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -25,18 +25,25 @@ XMC1 chb CHOP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 p
 XMC2 chb CHOP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XMC3 ch chb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC4 ch chb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-* ---- input chopper: NMOS lvt alone. The pins sit at VDD_BR/2 (0.79 V at 1.62 V, ~20 mV below VDD/2),
-* where a pfet_01v8 has no overdrive (tables/gmid.csv pfet_01v8 L 0.5: 13 nA/um at VSG 0.8 V); the
-* nfet_01v8_lvt L 0.5 at VGS 0.83 V gives gm/ID ~5.8 at ~27 uA/um (tables/gmid.csv, tt, no body
-* effect), R_on ~ 1/gm ~ 3 kohm at W 2, and ~10 to 20 kohm with body effect (VSB ~0.8 V) at ss -40 C:
-* with the pair's gate capacitance (~0.1 pF, weak inversion) a pole above 80 MHz, far beyond the
-* loop's crossover. Charge per switch ~W L Cox Vov ~1 um^2 x 8.5 fF/um^2 x 0.2 V ~2 fC, the same on
-* both sides at each transition (equal devices, one edge drives both): what the chopper's switching
-* leaves is measured in the integrator bench (the transient against the static states' mean).
+* ---- input chopper: transmission gates whose NMOS does the work. The pins sit at VDD_BR/2 (0.79 V at
+* 1.62 V, ~20 mV below VDD/2); there the nfet_01v8_lvt L 0.5 at VGS 0.83 V gives gm/ID ~5.8 at
+* ~27 uA/um (tables/gmid.csv, tt, no body effect), R_on ~ 1/gm ~ 3 kohm at W 2, and ~10 to 20 kohm
+* with body effect (VSB ~0.8 V) at ss -40 C: with the pair's gate capacitance (~0.1 pF, weak
+* inversion) a pole above 80 MHz, far beyond the loop's crossover. A pfet_01v8 carries 13 nA/um at
+* VSG 0.8 V (tables/gmid.csv, L 0.5): useless at mid-rail, it is there for the pins above ~0.8 V
+* (start-up, reset, a railed operating point), where the NMOS alone turns off and leaves a pair's
+* gate floating: with NMOS switches alone ota_loop's DC solve at ss_cold landed on such a point
+* (outputs 1163 mV apart). Charge per NMOS ~W L Cox Vov ~1 um^2 x 8.5 fF/um^2 x 0.2 V ~2 fC, the same
+* on both sides at each transition (equal devices, one edge drives both): what the switching leaves
+* is measured by the chop_mismatch and integrator benches (the transient against the states' mean).
 XSI1 INP chb g1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSI2 INN chb g2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSI3 INP ch g2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSI4 INN ch g1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSIP1 INP ch g1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIP2 INN ch g2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIP3 INP chb g2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIP4 INN chb g1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- first stage
 * input pair: weak inversion for gm and headroom, gm/ID ~22 at VGS ~0.45 V, L=2, 2 uA each
 * (tables/gmid.csv nfet_01v8_lvt L=2: 1.2e-7 A/um); gm ~44 uS, gm/gds ~110 for A0
@@ -64,11 +71,16 @@ XM4D d2 cmfb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=
 * d1/d2 sit at VDD - VSG of the loads (~0.5 V at ss -40 C, 1.62 V; ~1.1 V at ff 125 C, 1.98 V), where
 * the same nfet_01v8_lvt W 2 L 0.5 has VGS >= 0.85 V. Its R_on in series with the Miller loop is
 * small against d1's impedance (the first stage's current flows through it into m1 whatever it is);
-* d1's own capacitance (~50 fF) shunts it only above ~30 MHz at 100 kohm.
+* d1's own capacitance (~50 fF) shunts it only above ~30 MHz at 100 kohm. A pfet_01v8 W 1 L 0.5 beside
+* each NMOS, as at the input, keeps the second stage's gate driven where d1/d2 rise toward VDD.
 XSO1 d1 chb m1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSO2 d2 chb m2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSO3 d1 ch m2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSO4 d2 ch m1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOP1 d1 ch m1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOP2 d2 ch m2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOP3 d1 chb m2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOP4 d2 chb m1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- second stage
 * common-source PMOS: 3 uA at 0.19 uA/um, gm/ID ~15 at VSG ~1.05 V, L=1 (tables/gmid.csv pfet_01v8 L=1)
 XM5 OUTP m1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
