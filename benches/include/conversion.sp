@@ -33,7 +33,7 @@ Vt8 t8 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
 Vt9 t9 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
 Vt10 t10 0 {vdd*(floor(tc/16) - 2*floor(tc/32))}
 Vt11 t11 0 {vdd*(floor(tc/32) - 2*floor(tc/64))}
-XA vdd 0 pd_n int_rst cmp_clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 bs bsb vgp vgn outp outn db_analog
+XA vdd 0 pd_n int_rst cmp_clk chop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 bs bsb vgp vgn outp outn db_analog
 Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
 Vosr1 osr1 0 0
 Vosr0 osr0 0 0
