@@ -1,16 +1,24 @@
-dense-bridge: bridge DC transfer (design review R1)
-* The bridge alone, VGP and VGN held at VDD/2 by ideal sources (what the integrator does),
-* VDD_BR = VDD, trim code 31/31 (no injection). For each temperature two operating points,
-* BS = 0 and BS = 1, give the differential current into the nodes; charge balance gives the
-* density mu = I0 / (I0 - I1). Printed: mu at -40, 25, 125 C (mu_m40, mu_25, mu_125), the
-* slope d mu / dT at each from +-5 C (slope_m40_ppm, ...: 1e6 x per C), their ratio (cold
-* over hot), and the supply current of the bridge block at the bench's own temperature.
+dense-bridge: bridge DC transfer and the one-point trim on it (design review R1, F2, F8)
+* The bridge alone, VGP and VGN held at VDD_BR/2 by ideal sources (what the integrator does),
+* VDD_BR = VDD (the corner's supply). mu = i0 / (i0 - i1) by charge balance, i0 and i1 the
+* differential currents into the nodes with BS = 0 and BS = 1.
+* 1. Mid code 31/31 at -45 .. 130 C: mu_m40, mu_25, mu_125 and the slopes -d(mu)/dT at -40, 25,
+*    125 C from +-5 C (slope_*_ppm, 1e6 x per C), slope_ratio (cold over hot).
+* 2. The trim at 25 C (benches/include/trim_search.sp) to the target mu_target of tt's committed
+*    curve (benches/include/bridge_tt_curve.sp, generated with tables/bridge_tt.csv): trim_code
+*    (0..4095, coarse x 64 + fine), trim_coarse, trim_fine, trim_mu_25.
+*    Range: mu at codes 0/0 and 63/63 at 25 C; the target's margin to each end in coarse steps
+*    (margin_lo_steps, margin_hi_steps; a coarse step = (mu(63/31) - mu(0/31)) / 63).
+* 3. The trimmed bridge at -40 and 125 C: trim_mu_m40, trim_mu_125, converted to temperature
+*    through tt's curve (linear between its 5 C points): trim_err_m40_c, trim_err_125_c (C, the
+*    converted temperature less the true one).
+* Also i_bridge_ua, the block's supply current at 25 C, mid code.
 VDD VDD_BR 0 {vdd}
 VXP VGP 0 {vdd/2}
 VXN VGN 0 {vdd/2}
 VBS BS 0 0
 VBSB BSB 0 {vdd}
-* trim code 31 on both ladders: T5..T0 = 011111, T11..T6 = 011111
+* trim code 31/31: T5..T0 = 011111, T11..T6 = 011111
 VT0 T0 0 {vdd}
 VT1 T1 0 {vdd}
 VT2 T2 0 {vdd}
@@ -24,31 +32,91 @@ VT9 T9 0 {vdd}
 VT10 T10 0 {vdd}
 VT11 T11 0 0
 XB VDD_BR 0 BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN db_bridge
+* each trim code changes the trees' states; direct Newton then needs up to a few hundred
+* iterations, which is faster than ngspice's gmin stepping
+.option itl1=1000
 .control
 set num_threads=1
+.include include/bridge_tt_curve.sp
+set temp = 25
 op
-let isup = -1e6 * i(vdd)
-set i_bridge_ua = $&isup
-let vdv = v(vdd_br)
-set vd = $&vdv
-* shell variables survive the new plot that each op makes; vectors do not
+let v = -1e6 * i(vdd)
+set i_bridge_ua = $&v
+let v = v(vdd_br)
+set vdv = $&v
+
+* 1. mid code over temperature
 set k = 0
 foreach t -45 -40 -35 20 25 30 120 125 130
   set temp = $t
   alter vbs dc = 0
-  alter vbsb dc = $vd
+  alter vbsb dc = $vdv
   op
-  let i0 = i(vxp) - i(vxn)
-  set i0v = $&i0
-  alter vbs dc = $vd
+  let v = i(vxp) - i(vxn)
+  set i0v = $&v
+  alter vbs dc = $vdv
   alter vbsb dc = 0
   op
-  let i1 = i(vxp) - i(vxn)
-  let mu = $i0v / ($i0v - i1)
-  set mu$k = $&mu
-  let k = $k + 1
-  set k = $&k
+  let v = $i0v / ($i0v - (i(vxp) - i(vxn)))
+  set mu$k = $&v
+  let v = $k + 1
+  set k = $&v
 end
+alter vbs dc = 0
+alter vbsb dc = $vdv
+
+* 2. range and trim at 25 C
+set temp = 25
+.include include/trim_search.sp
+set trim_code = $ts_code
+set trim_coarse = $ts_coarse
+set trim_fine = $ts_fine
+set trim_mu_25 = $ts_mu
+* the ends, with the RDAC step ts_d of the search (same temperature)
+set k = 0
+foreach cc 0 4095 31 4063
+  set ts_b = 0
+  while $ts_b < 12
+    let v = $vdv * (floor($cc / 2^$ts_b) - 2 * floor($cc / 2^($ts_b + 1)))
+    set lv = $&v
+    alter vt$ts_b dc = $lv
+    let v = $ts_b + 1
+    set ts_b = $&v
+  end
+  op
+  let v = (i(vxp) - i(vxn)) / $ts_d
+  set end$k = $&v
+  let v = $k + 1
+  set k = $&v
+end
+
+* 3. the trimmed bridge at -40 and 125 C
+set ts_b = 0
+while $ts_b < 12
+  let v = $vdv * (floor($trim_code / 2^$ts_b) - 2 * floor($trim_code / 2^($ts_b + 1)))
+  set lv = $&v
+  alter vt$ts_b dc = $lv
+  let v = $ts_b + 1
+  set ts_b = $&v
+end
+set k = 0
+foreach t -40 125
+  set temp = $t
+  alter vbs dc = 0
+  alter vbsb dc = $vdv
+  op
+  let v = i(vxp) - i(vxn)
+  set i0v = $&v
+  alter vbs dc = $vdv
+  alter vbsb dc = 0
+  op
+  let v = $i0v / ($i0v - (i(vxp) - i(vxn)))
+  set tmu$k = $&v
+  let v = $k + 1
+  set k = $&v
+end
+
+* figures
 let mu_m40 = $mu1
 let mu_25 = $mu4
 let mu_125 = $mu7
@@ -56,6 +124,42 @@ let slope_m40_ppm = -1e6 * ($mu2 - $mu0) / 10
 let slope_25_ppm = -1e6 * ($mu5 - $mu3) / 10
 let slope_125_ppm = -1e6 * ($mu8 - $mu6) / 10
 let slope_ratio = slope_m40_ppm / slope_125_ppm
+let step = ($end3 - $end2) / 63
+let margin_lo_steps = ($mu_target - $end0) / step
+let margin_hi_steps = ($end1 - $mu_target) / step
+let mu_end_lo = $end0
+let mu_end_hi = $end1
+let coarse_step_c = step / (1e-6 * slope_25_ppm)
+let trim_mu_m40 = $tmu0
+let trim_mu_125 = $tmu1
+* tt's curve: the temperature of a density, linear between neighbouring points (mu falls with
+* T); beyond the curve's ends, the end segment extended
+set k = 0
+foreach mm $tmu0 $tmu1
+  set j = 1
+  set go = 1
+  while $go > 0
+    let v = $j + 1
+    set j1 = $&v
+    if $j1 >= $tt_n
+      set go = 0
+    else
+      if $tt_mu[$j1] > $mm
+        set j = $j1
+      else
+        set go = 0
+      end
+    end
+  end
+  let v = $j + 1
+  set j1 = $&v
+  let test = $tt_t[$j] + ($tt_t[$j1] - $tt_t[$j]) * ($mm - $tt_mu[$j]) / ($tt_mu[$j1] - $tt_mu[$j])
+  set test$k = $&test
+  let v = $k + 1
+  set k = $&v
+end
+let trim_err_m40_c = $test0 - (-40)
+let trim_err_125_c = $test1 - 125
 let ibr = $i_bridge_ua
 echo "mu_m40 = $&mu_m40"
 echo "mu_25 = $&mu_25"
@@ -65,5 +169,20 @@ echo "slope_25_ppm = $&slope_25_ppm"
 echo "slope_125_ppm = $&slope_125_ppm"
 echo "slope_ratio = $&slope_ratio"
 echo "i_bridge_ua = $&ibr"
+echo "mu_target = $mu_target"
+echo "trim_code = $trim_code"
+echo "trim_coarse = $trim_coarse"
+echo "trim_fine = $trim_fine"
+echo "trim_mu_25 = $trim_mu_25"
+echo "mu_end_lo = $&mu_end_lo"
+echo "mu_end_hi = $&mu_end_hi"
+echo "coarse_step_c = $&coarse_step_c"
+echo "margin_lo_steps = $&margin_lo_steps"
+echo "margin_hi_steps = $&margin_hi_steps"
+echo "trim_mu_m40 = $&trim_mu_m40"
+echo "trim_mu_125 = $&trim_mu_125"
+echo "trim_err_m40_c = $&trim_err_m40_c"
+echo "trim_err_125_c = $&trim_err_125_c"
+echo "search_ops = $ts_ops"
 .endc
 .end

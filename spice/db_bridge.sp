@@ -24,19 +24,20 @@
 *   Rd       2 x 10 pieces P: RdA from VDD_BR to node DA, RdB from node DB to VSS
 *   RDAC     4 transmission gates (8 MOS) at the virtual ground: DA->VGP, DB->VGN when BS = 0;
 *            DA->VGN, DB->VGP when BS = 1 (design review F7: Rd's currents never change)
-*   coarse   string of 64 units CU = 10 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {202},
+*   coarse   string of 64 units CU = 7 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {141.4},
 *            VSS (C0) to VDD_BR (C64); code k (T11..T6) selects C(k+1): C1..C32 through a
 *            5-level NMOS tree (62 NMOS), C33..C64 through a 5-level PMOS tree (62 PMOS), then
 *            one NMOS (lower half) and one PMOS (upper half), both gated by T11B  (126 MOS)
-*   Rt_c     4 pieces P, from the coarse selection (VTC) to VGP
+*   PH       half piece: 60 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {1212}   (db_bridge_ph)
+*   Rt_c     {10} half pieces PH, from the coarse selection (VTC) to VGP
 *   fine     rheostat string of 63 units FU = 1 res_high_po W 1 L 2 + 1 res_generic_po W 1
 *            L {20.2}, F0 = VSS .. F63; code k (T5..T0) selects F(k) through a 6-level NMOS tree
 *            (126 NMOS) next to VSS
-*   Rt_f     7 pieces P, from the fine selection (VTF) to VGP
-*   Rt_fc    7 pieces P, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2 / Rt_f)
+*   Rt_f     {13} half pieces PH, from the fine selection (VTF) to VGP
+*   Rt_fc    {13} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
 *   logic    12 inverters on VDD_BR for T0B..T11B (24 MOS)
-*   counts   res_high_po: 240 (arms) + 38 x 120 (pieces) + 640 (coarse) + 63 (fine) = 5503;
-*            res_generic_po: 48 (arms) + 38 + 64 + 63 = 213; MOS: 8 + 126 + 126 + 24 = 284
+*   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 36 x 60 (Rt) + 448 (coarse) + 63 (fine)
+*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 126 + 126 + 24 = 284
 * Values in braces above are values (tuned), not topology.
 
 * ---- resistor building blocks ------------------------------------------------------------
@@ -120,14 +121,21 @@ XG n1 B sky130_fd_pr__res_generic_po W=1 L=2424
 .ends db_bridge_piece
 
 .subckt db_bridge_cu A B VSS
-* one unit of the coarse string: 10 segments and res_generic_po L 202, the mix of P at 1/12 of
-* its size (~20.6 kohm), so that the string's tap resistance, which is part of the coarse trim
-* path, tracks Rt_c and Rd. Mismatch ~0.45 % a unit (0.9 % of its res_generic_po half): a
-* tapped string's step error is one unit's, far inside the fine range's 25 % overlap (R4).
-X1 A n1 VSS db_bridge_h8
-XR1 n1 n2 VSS sky130_fd_pr__res_high_po W=1 L=2
-XR2 n2 n3 VSS sky130_fd_pr__res_high_po W=1 L=2
-XG n3 B sky130_fd_pr__res_generic_po W=1 L=202
+* one unit of the coarse string: 7 segments and res_generic_po L 141.4, the mix of P (~14.4
+* kohm; string ~0.92 Mohm, ~2 uA at 1.8 V), so that the string's tap resistance, which is part of
+* the coarse trim path, tracks Rt_c and Rd. The string's resistance is a trade: its tap
+* resistance (at most a quarter of it, at the mid code) makes the coarse steps at the ends up to
+* ~1.4x those at the middle, and the fine range must cover the largest step 1.25 times in 63
+* fine steps of at most 0.1 C. Mismatch ~0.55 % a unit: a tapped string's step error is one
+* unit's, far inside the fine range's 25 % overlap (R4).
+XR1 A n1 VSS sky130_fd_pr__res_high_po W=1 L=2
+XR2 n1 n2 VSS sky130_fd_pr__res_high_po W=1 L=2
+XR3 n2 n3 VSS sky130_fd_pr__res_high_po W=1 L=2
+XR4 n3 n4 VSS sky130_fd_pr__res_high_po W=1 L=2
+XR5 n4 n5 VSS sky130_fd_pr__res_high_po W=1 L=2
+XR6 n5 n6 VSS sky130_fd_pr__res_high_po W=1 L=2
+XR7 n6 n7 VSS sky130_fd_pr__res_high_po W=1 L=2
+XG n7 B sky130_fd_pr__res_generic_po W=1 L=141.4
 .ends db_bridge_cu
 
 .subckt db_bridge_fu A B VSS
@@ -160,21 +168,55 @@ XU7 N6 N7 VSS db_bridge_fu
 XU8 N7 N8 VSS db_bridge_fu
 .ends db_bridge_fstr8
 
-.subckt db_bridge_p4 A B VSS
-* four pieces in series (~0.99 Mohm)
-X1 A n1 VSS db_bridge_piece
-X2 n1 n2 VSS db_bridge_piece
-X3 n2 n3 VSS db_bridge_piece
-X4 n3 B VSS db_bridge_piece
-.ends db_bridge_p4
+.subckt db_bridge_ph A B VSS
+* a half piece PH of Rt: 60 segments (~61.7 kohm) and res_generic_po L 1212 (~61.8 kohm), the
+* mix of P at half its size (Rt's values fall between whole pieces)
+X1 A n1 VSS db_bridge_h8
+X2 n1 n2 VSS db_bridge_h8
+X3 n2 n3 VSS db_bridge_h8
+X4 n3 n4 VSS db_bridge_h8
+X5 n4 n5 VSS db_bridge_h8
+X6 n5 n6 VSS db_bridge_h8
+X7 n6 n7 VSS db_bridge_h8
+XR1 n7 n8 VSS sky130_fd_pr__res_high_po W=1 L=2
+XR2 n8 n9 VSS sky130_fd_pr__res_high_po W=1 L=2
+XR3 n9 n10 VSS sky130_fd_pr__res_high_po W=1 L=2
+XR4 n10 n11 VSS sky130_fd_pr__res_high_po W=1 L=2
+XG n11 B sky130_fd_pr__res_generic_po W=1 L=1212
+.ends db_bridge_ph
 
-.subckt db_bridge_p7 A B VSS
-* seven pieces in series (~1.73 Mohm)
-X1 A n1 VSS db_bridge_p4
-X2 n1 n2 VSS db_bridge_piece
-X3 n2 n3 VSS db_bridge_piece
-X4 n3 B VSS db_bridge_piece
-.ends db_bridge_p7
+.subckt db_bridge_rtc A B VSS
+* Rt_c: 10 half pieces in series (~1.235 Mohm): coarse range ~+-0.49 in mu (Rd/(4 Rt_c) less
+* the string's tap resistance at the ends)
+X1 A n1 VSS db_bridge_ph
+X2 n1 n2 VSS db_bridge_ph
+X3 n2 n3 VSS db_bridge_ph
+X4 n3 n4 VSS db_bridge_ph
+X5 n4 n5 VSS db_bridge_ph
+X6 n5 n6 VSS db_bridge_ph
+X7 n6 n7 VSS db_bridge_ph
+X8 n7 n8 VSS db_bridge_ph
+X9 n8 n9 VSS db_bridge_ph
+X10 n9 B VSS db_bridge_ph
+.ends db_bridge_rtc
+
+.subckt db_bridge_rtf A B VSS
+* Rt_f and Rt_fc: 13 half pieces in series (~1.61 Mohm): fine range VDD_BR/2 x 63 u /
+* (Rt_f (Rt_f + 63 u)) ~1.35 of the largest coarse step, standing current ~0.56 uA
+X1 A n1 VSS db_bridge_ph
+X2 n1 n2 VSS db_bridge_ph
+X3 n2 n3 VSS db_bridge_ph
+X4 n3 n4 VSS db_bridge_ph
+X5 n4 n5 VSS db_bridge_ph
+X6 n5 n6 VSS db_bridge_ph
+X7 n6 n7 VSS db_bridge_ph
+X8 n7 n8 VSS db_bridge_ph
+X9 n8 n9 VSS db_bridge_ph
+X10 n9 n10 VSS db_bridge_ph
+X11 n10 n11 VSS db_bridge_ph
+X12 n11 n12 VSS db_bridge_ph
+X13 n12 B VSS db_bridge_ph
+.ends db_bridge_rtf
 
 * ---- switches ------------------------------------------------------------------------------
 .subckt db_bridge_nmux2 A0 A1 S SB Y VN wnm=4 lnm=0.15
@@ -279,10 +321,10 @@ XP A GB B VP sky130_fd_pr__pfet_01v8 W={wpm} L={lsw} ad={0.29*wpm} as={0.29*wpm}
 
 * arms: VDD_BR - Rp - VGP - Rn - VSS and VDD_BR - Rn - VGN - Rp - VSS (the architecture,
 * Principle). Bridge current 2 x VDD_BR/(2 R_arm) ~ 14.7 uA at 1.8 V.
-XRPA VDD_BR VGP db_bridge_rp lu=100
+XRPA VDD_BR VGP db_bridge_rp lu=98.65
 XRNA VGP VSS VSS db_bridge_rn
 XRNB VDD_BR VGN VSS db_bridge_rn
-XRPB VGN VSS db_bridge_rp lu=100
+XRPB VGN VSS db_bridge_rp lu=98.65
 
 * RDAC, steered at its node end (design review F7): RdA (10 pieces, ~2.47 Mohm, ~20 R_arm) from
 * VDD_BR to DA and RdB from DB to VSS each carry a constant ~VDD_BR/(2 Rd); BS swaps their far
@@ -345,11 +387,13 @@ XTCL C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 
 * upper half (codes 32..63, taps C33..C64): PMOS tree
 XTCH C33 C34 C35 C36 C37 C38 C39 C40 C41 C42 C43 C44 C45 C46 C47 C48 C49 C50 C51 C52 C53 C54 C55
 + C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCH VDD_BR
-+ db_bridge_pmux32 wpm=16 lpm=0.5
-* the half: T11 = 0 passes VCL (NMOS on with T11B high), T11 = 1 passes VCH (PMOS on with T11B low)
-XMCL VCL T11B VTC VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCH VCH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRTC VTC VGP VSS db_bridge_p4
++ db_bridge_pmux32 wpm=32 lpm=0.5
+* the half: T11 = 0 passes VCL (NMOS on with T11B high), T11 = 1 passes VCH (PMOS on with T11B low).
+* The off one of these two holds up to VDD_BR/2 across it and leaks straight into Rt_c (1 nA is
+* ~0.14 C at 125 C): L = 2 cuts its subthreshold leakage; W keeps the on one within ~1 kohm.
+XMCL VCL T11B VTC VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCH VCH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XRTC VTC VGP VSS db_bridge_rtc
 
 * Fine trim (T5..T0), into VGP: a rheostat next to VSS. Rt_f runs from VGP to tap F(k), k units
 * above VSS, and Rt_fc from VDD_BR to VGP carries the same standing current the other way, so
@@ -373,6 +417,6 @@ XTF VSS F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F
 + F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48
 + F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63 T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B
 + T5 T5B VTF VSS db_bridge_nmux64 wnm=4 lnm=0.15
-XRTF VTF VGP VSS db_bridge_p7
-XRTFC VDD_BR VGP VSS db_bridge_p7
+XRTF VTF VGP VSS db_bridge_rtf
+XRTFC VDD_BR VGP VSS db_bridge_rtf
 .ends db_bridge

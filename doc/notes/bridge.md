@@ -1,0 +1,55 @@
+# Bridge: corners, mismatch, steered RDAC and tap selection (design review F2, F7, F8, F9)
+
+Notes of the corner closure of db_bridge, for the lead to fold into doc/review.md and
+doc/failures.md. Every figure names the run that made it; "sim BENCH CORNER" is
+`signoff sim signoff/dense-bridge.toml BENCH --corner CORNER` on this branch unless another
+configuration is named.
+
+## The split of the corner shift (for doc/review.md, F2 and F8)
+
+FILLED BELOW FROM RUNS.
+
+## Design
+
+- **Every resistor W = 1 um, one mix.** Rd, Rt, the coarse string's units and the fine
+  rheostat's units are all built of res_high_po W 1 L 2 segments in series with one
+  res_generic_po W 1 piece of 20.2 um a segment: half and half by resistance at 25 C. So every
+  resistor that carries DAC or trim current has the same tc1, tc2 and corner shift, and the
+  arms' mean's.
+- **Trim of like resistors.** A tap's Thevenin resistance is in series with Rt. With a string of
+  res_high_po units only (as the architecture first had it) that resistance has the body's TC,
+  not Rt's: on the bridge DC deck (scratch deck, tt, 64-unit W 1 string of ~2.3 Mohm, tap 13,
+  into ~0.9 Mohm of the half-and-half mix) the injected current moved by -0.43 % at -40 C and
+  +0.51 % at 125 C relative to an ideal tap into the same Rt: ~0.3 C on the ~70 C trim term of
+  code 12/31 against the 0.05 C row. The strings' units are therefore of the pieces' mix (a
+  tapped string's step error is one unit's mismatch, ~0.5 % here, so the R4 concern does not
+  arise).
+- **Fine trim as a rheostat next to VSS.** Rt_f runs from VGP to tap F(k), k units of 2.06 kohm
+  above VSS, through a 6-level NMOS tree with ~1.5 V of overdrive; Rt_fc (equal to Rt_f) from
+  VDD_BR into VGP carries the same standing current VDD_BR/2/Rt_f the other way. The fine
+  injection VDD_BR/2 (1/Rt_fc - 1/(Rt_f + k u)) is monotonic and a ratio of like resistors; no
+  divider resistor Rx is needed.
+- **Coarse tap selection.** The full-rail string is kept (the injection is (V_C - Vx)/(Rt_c +
+  R_tap), zero at the mid code); codes 0..31 pass through an NMOS tree, 32..63 through a PMOS
+  tree, and one NMOS and one PMOS of long L choose the half. At ss_cold (1.62 V, -40 C) taps
+  within ~0.1 VDD of mid-rail see neither device on (body effect): those codes (about 26..37) are
+  never needed at the slow corners, whose code lies ~17 coarse steps above mid. Their drift is
+  printed (drift_28_31_c, drift_34_31_c), not bound.
+- **Steered RDAC.** RdA (10 pieces) from VDD_BR and RdB (10 pieces) to VSS; four transmission
+  gates at the virtual ground swap their far ends between VGP and VGN (gates straight from BS and
+  BSB). The gates' resistance adds to Rd.
+
+## Failures met (symptom, cause, fix)
+
+- **Bridge DC operating points took 5 to 14 s each at ss_cold.** Cause: after a trim code change,
+  nodes of the unselected tree branches are held only by switches in subthreshold; direct Newton
+  needs 1,000+ iterations and ngspice then falls back to gmin stepping (~8 ms an iteration, the
+  load of ~5,300 res_high_po instances dominating). Tried: KLU (no change), rshunt = 1 Tohm
+  (1.2 s an OP but each of ~11,000 resistor nodes leaks ~1 pA: mu moved by ~5e-4, ~0.1 C, so
+  rejected), rshunt = 1e14 and 1e16 (no gain), gmin = 1e-10 (4 to 11 s), optran (3 to 4 s).
+  Kept: itl1 = 1000 (no gmin stepping at tt); the benches keep their operating points few.
+- **A garbled F9 bench.** ngspice's compose reads a negative list entry as a subtraction, so a
+  list of densities with negative entries (mu at code 0 at ss) lost elements. Fix: list entries
+  are read in place ($mulist[i] in parentheses).
+- **`$&vector` keeps 6 significant digits.** Values handed between operating points as variables
+  are densities (~0.5, 1e-6 resolution) or currents, never offsets added to them.
