@@ -92,11 +92,21 @@ foreach cond 25 -40 25 125
         set b = $&v
       end
       op
+      * the coarse selection's resistance against Rt_c's path, for 50/31 (C51) and 12/31 (C13)
+      if $k = 2
+        let r = 1e6 * (v(xb.c51) - v(xb.vtc)) / (v(xb.vtc) - v(vgp))
+        echo "path_50_31_ppm_$ci = $&r"
+      end
+      if $k = 3
+        let r = 1e6 * (v(xb.c13) - v(xb.vtc)) / (v(xb.vtc) - v(vgp))
+        echo "path_12_31_ppm_$ci = $&r"
+      end
       let v = (i(vxp) - i(vxn)) / $d
     else
       let v = $i0v / $d
     end
     set m = $&v
+    echo "mu_$ci\_$k = $m"
     set mulist = ( $mulist $m )
     let v = $k + 1
     set k = $&v

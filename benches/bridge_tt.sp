@@ -1,5 +1,5 @@
 dense-bridge: tt's committed curve (generator deck for tables/bridge_tt.csv)
-* Run at tt only (tables/bridge_tt.toml, `make bridge-tt`): the bridge alone as in bridge_dc, trimmed
+* Run at tt only by `python3 measure/bridge_tt.py` (tables/bridge_tt.toml): the bridge alone as in bridge_dc, trimmed
 * at 25 C and 1.8 V to the design's target density mu_target (below) by
 * benches/include/trim_search.sp, then mu at that code from -40 to 125 C in 5 C steps. Prints
 * tt_code, tt_mu_25 and one line "curve T mu" a point; measure/bridge_tt.py writes the table and

@@ -7,7 +7,39 @@ configuration is named.
 
 ## The split of the corner shift (for doc/review.md, F2 and F8)
 
-FILLED BELOW FROM RUNS.
+Confirmed on this branch's bridge (the W 1 netlist, mid code 31/31, 25 C) with the benches'
+deck benches/bridge_mm.sp under a scratch configuration (not committed) that adds corners with
+one kit corner file swapped at a time (signoff sim ... bridge_mm --corner NAME, 25 C):
+
+| condition | mu at 31/31, 25 C | shift from tt, 1.8 V |
+|---|---|---|
+| tt, 1.8 V | 0.7420 | |
+| tt transistors, res high | 0.5760 | -0.166 |
+| tt transistors, res low | 0.5743 | -0.168 |
+| ss transistors, res nominal | 0.3988 | -0.343 |
+| ff transistors, res nominal | 1.0849 | +0.343 |
+| tt, 1.62 V | 0.7443 | +0.002 (a), 3.2e-4 from 1.98 V |
+| tt, 1.98 V | 0.7440 | |
+
+(a) the 1.62 and 1.98 V runs came after a value change of Rt (the fine mid code's injection,
++0.002 by hand); between them the supply moves mu by 3.2e-4 (~0.06 C), three times the first
+cut's 1e-4: the switches' resistance (fine tree, RDAC gates) is now in the trim and DAC paths.
+
+The kit's element values at 25 C (scratch deck, same corners), relative to tt:
+res_generic_po W 1: +15.35 % (res high), -12.66 % (res low), +2.39 % (ss), -2.28 % (ff);
+res_high_po W 1 L 2: +13.46 %, -14.11 %, -1.04 %, +1.07 %; res_high_po W 0.35 L 1.51 (the
+first cut's Rd and Rt segments): +13.45 %, -14.11 %, -2.96 %, +3.15 %. So: the supply moves
+almost nothing; either resistor corner moves the material ratio the same way (generic against
+high_po +1.7 % at res high, +1.6 % at res low), -0.17 in mu; the transistor corner moves it by
++3.4 % (ss) and -3.3 % (ff), -0.34 and +0.34 in mu. The slow-cold and fast-hot corners combine
+them: -0.51 and +0.18 (sim bridge_dc: -0.513 at ss_cold, +0.169 at ff_hot). The arms now put
+the mid code at the centre: mu(31/31, 25 C) = 0.742 at tt, ~0.23 at ss_cold and ~0.92 at
+ff_hot, around the trim target 0.568.
+
+Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0.7809, mean
+0.7414, sigma 0.025. Sizing of the coarse range: half-spread 0.34 plus a 30-sample spread of
+~+-0.055 (2.2 sigma) is 0.40; with 20 % to spare, 0.48 in mu, against the range of ~+-0.49
+(Rt_c = 10 half pieces).
 
 ## Design
 
