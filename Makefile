@@ -30,7 +30,19 @@ corners: cosim
 ctrl:
 	$(PYTHON) tests/ctrl/run_tb.py build/ctrl
 
-mismatch layout model trim datasheet:
+## the drawn bridge core: build/layout/db_bridge.gds (Magic, the kit's device generators), its
+## area, and layout/db_bridge.png (KLayout)
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/db_bridge.tcl </dev/null
+	test -s build/layout/db_bridge.gds
+	$(PYTHON_EXE) layout/finish.py build/layout/db_bridge.gds layout/db_bridge.png
+
+mismatch model trim datasheet:
 	@echo "make $@: not built yet (dense-bridge's first cut has no $@ target; see signoff/pending)" >&2
 	@exit 1
 
