@@ -76,7 +76,7 @@ proc unit {kind w l} {
 # the field (the guard ring's inner edge).
 # Returns a dict: w h, and for each owner its units and its start (top) and end (bottom)
 # exits: metal2 stubs at distinct x ending 1.2 um beyond the field's edges (origin: top left).
-proc field {name ucell C owners {dummies 1} {lastcell ""}} {
+proc field {name ucell C owners {dummies 1} {lastcell ""} {nlast 0}} {
   global U
   set px $U($ucell,px); set py $U($ucell,py); set hw [expr {$U($ucell,w)/2.0 - 0.05}]
   set hlo $U($ucell,hlo); set hhi $U($ucell,hhi); set uh $U($ucell,h); set w0 [expr {$U($ucell,w)/2.0}]
@@ -111,22 +111,24 @@ proc field {name ucell C owners {dummies 1} {lastcell ""}} {
     set prev {}
     set n 0
     foreach r $rows {
+      # units in this row: C, or nlast in the owner's last row
+      set Cr [expr {$nlast > 0 && $k == [llength $rows] - 1 ? $nlast : $C}]
       set slots {}
-      if {$k % 2 == 0} { for {set s 1} {$s <= $C} {incr s} { lappend slots $s } } else {
-        for {set s $C} {$s >= 1} {incr s -1} { lappend slots $s } }
+      if {$k % 2 == 0} { for {set s 1} {$s <= $Cr} {incr s} { lappend slots $s } } else {
+        for {set s $C} {$s > $C - $Cr} {incr s -1} { lappend slots $s } }
       set yc [expr {-($r * $py + $uh / 2.0)}]
-      for {set t 0} {$t < $C} {incr t} {
+      for {set t 0} {$t < $Cr} {incr t} {
         set c $ucell
-        if {$lastcell ne "" && $t == $C - 1 && $k == [llength $rows] - 1} { set c $lastcell }
+        if {$lastcell ne "" && $t == $Cr - 1 && $k == [llength $rows] - 1} { set c $lastcell }
         place $c [lindex $sx [lindex $slots $t]] $yc
       }
-      for {set t 0} {$t < $C - 1} {incr t} {
+      for {set t 0} {$t < $Cr - 1} {incr t} {
         set a [lindex $sx [lindex $slots $t]]; set b [lindex $sx [lindex $slots [expr {$t + 1}]]]
         if {$t % 2 == 0} { set y1 [expr {$yc - $hlo}]; set y2 [expr {$yc - $hhi}] } else {
           set y1 [expr {$yc + $hlo}]; set y2 [expr {$yc + $hhi}] }
         rect metal1 [expr {min($a,$b) - $hw}] $y1 [expr {max($a,$b) + $hw}] $y2
       }
-      incr n $C
+      incr n $Cr
       set sf [lindex $slots 0]; set xf [lindex $sx $sf]
       set ytop [expr {$yc + ($hlo + $hhi) / 2.0}]
       if {$prev eq ""} {
@@ -141,7 +143,8 @@ proc field {name ucell C owners {dummies 1} {lastcell ""}} {
       }
       set sl [lindex $slots end]; set xl [lindex $sx $sl]
       # an odd row leaves at its last unit's bottom head, an even one at its top head
-      set prev [list $r [expr {$yc + ($C % 2 ? -1 : 1) * ($hlo + $hhi) / 2.0}]]
+      set prev [list $r [expr {$yc + ($Cr % 2 ? -1 : 1) * ($hlo + $hhi) / 2.0}]]
+      set lastodd [expr {$Cr % 2}]
       incr k
     }
     dict set res $o units $n
@@ -150,7 +153,7 @@ proc field {name ucell C owners {dummies 1} {lastcell ""}} {
     lassign $prev pr pybot
     foreach {s x y edge rr} [list $sf $xf $ytop 0 $r0  $sl $xl $pybot [expr {-$H}] $pr] {
       set dir [expr {$edge == 0 ? 1 : -1}]
-      if {($dir == 1 && $rr == 0) || ($dir == -1 && $rr == $R - 1 && $C % 2)} {
+      if {($dir == 1 && $rr == 0) || ($dir == -1 && $rr == $R - 1 && $lastodd)} {
         rect metal1 [expr {$x - $hw}] [expr {$y - $dir * 0.6}] [expr {$x + $hw}] $edge
       }
       set yj [expr {$edge + $dir * 0.7}]
@@ -251,8 +254,9 @@ proc cstring {name hcell kh gcell n} {
   }
   set taps {}
   for {set j 0} {$j <= $n} {incr j} {
-    if {$j == 0} { set x [lindex $sx 1]; set top 1 } elseif {$j == $n} {
-      set x [lindex $sx $n]; set top [expr {$n % 2 == 0}] } else {
+    # the end taps sit 0.25 um outward on their heads, 1 um from their neighbours
+    if {$j == 0} { set x [expr {[lindex $sx 1] - 0.25}]; set top 1 } elseif {$j == $n} {
+      set x [expr {[lindex $sx $n] + 0.25}]; set top [expr {$n % 2 == 0}] } else {
       set a [lindex $sx $j]; set b [lindex $sx [expr {$j + 1}]]
       set x [expr {($a + $b) / 2.0}]
       set top [expr {$j % 2 == 0}]
@@ -361,10 +365,11 @@ proc ring {x1 y1 x2 y2} {
 # field of res_generic_po units (its last one glast), joined below on metal2; both ends leave
 # at the top. No dummies: the architecture asks them of the arms and the strings.
 # Returns a dict: w h a {x y} b {x y} (a: the res_high_po end, b: the res_generic_po end).
-proc piece {name hcell hC hR gcell gC gR glast} {
+proc piece {name hcell hN hC gcell gC gR glast} {
+  set hR [expr {($hN + $hC - 1) / $hC}]
   set oh {}; for {set i 0} {$i < $hR} {incr i} { lappend oh A }
   set og {}; for {set i 0} {$i < $gR} {incr i} { lappend og A }
-  set fh [field ${name}_h $hcell $hC $oh 0]
+  set fh [field ${name}_h $hcell $hC $oh 0 "" [expr {$hN - ($hR - 1) * $hC}]]
   set fg [field ${name}_g $gcell $gC $og 0 $glast]
   cellname create $name
   load $name
@@ -401,6 +406,13 @@ proc chan {ch ytop ntr} {
 }
 proc chan_bottom {ch} { return [expr {$::CH($ch,top) - 0.8 * $::CH($ch,n)}] }
 proc reg {ch net x y} { lappend ::CH($ch,pins) [list $net $x $y] }
+# a pin whose metal3 track runs straight right at its own height: a channel of one track
+set ::ND 0
+proc direct {net x y} {
+  set ch d[incr ::ND]
+  chan $ch [expr {$y + 0.4}] 1
+  reg $ch $net $x $y
+}
 
 proc wire_all {xr} {
   # nets and their channels
@@ -464,8 +476,10 @@ proc wire_all {xr} {
   set ::RX [array get rx]
   set ::IN [array get in]
 }
-# wires of different nets on one layer keep their centre lines 0.6 um (metal2) or 0.75 um
-# (metal3) apart, so that pads and spacing fit. Sorted by x so only neighbours are compared.
+# wires of different nets on one layer: metal2 stubs and risers (vertical; their ends include
+# their via pads) keep 0.6 um between centre lines where their ends come within 0.14 um;
+# metal3 tracks (horizontal) keep 0.75 um where their ends come within 0.3 um. Sorted by x,
+# so that only neighbours are compared.
 proc check_wires {segs} {
   set segs [lsort -real -index 2 $segs]
   set n [llength $segs]
@@ -476,10 +490,12 @@ proc check_wires {segs} {
       lassign [lindex $segs $j] nb lb bx1 by1 bx2 by2
       if {$bx1 > $ax2 + 1.0} break
       if {$na eq $nb || $la ne $lb} continue
-      set d [expr {$la eq "metal2" ? 0.6 : 0.75}]
-      if {$ax1 < $bx2 + $d && $bx1 < $ax2 + $d && min($ay1,$ay2) < max($by1,$by2) + $d && min($by1,$by2) < max($ay1,$ay2) + $d} {
-        puts "wires meet: [lindex $segs $i] / [lindex $segs $j]"; incr bad
+      if {$la eq "metal2"} {
+        set hit [expr {abs($ax1 - $bx1) < 0.6 && min($ay1,$ay2) < max($by1,$by2) + 0.14 && min($by1,$by2) < max($ay1,$ay2) + 0.14}]
+      } else {
+        set hit [expr {abs($ay1 - $by1) < 0.75 && $ax1 < $bx2 + 0.3 && $bx1 < $ax2 + 0.3}]
       }
+      if {$hit} { puts "wires meet: [lindex $segs $i] / [lindex $segs $j]"; incr bad }
     }
   }
   if {$bad} { error "$bad wire conflicts" }
@@ -533,8 +549,8 @@ set HP_L        2
 set RP_LU       100    ;# XRPA, XRPB (db_bridge_rp lu): 24 units of L lu a side in the schematic,
 set RP_C        19     ;#   drawn as 2 rows of RP_C units (equal but the last, so that the total
                         #   is 24 lu to 0.01 um: series units merge in LVS), 4 rows A B B A
-set P_HC        3      ;# piece P (db_bridge_piece): 120 segments as 40 rows of P_HC ...
-set P_HR        40
+set P_HN        120    ;# piece P (db_bridge_piece): X1 (db_bridge_h120), 120 segments, in rows
+set P_HC        3      ;#   of P_HC ...
 set P_G         2424   ;#  ... and XG res_generic_po W 1 L 2424, drawn as P_GN units
 set P_GN        9
 set CU_KH       10     ;# coarse unit (db_bridge_cu): 10 segments and XG res_generic_po L 202
@@ -561,9 +577,8 @@ set TF_LN       0.15
 # drawing choices (not in the schematic)
 set GAP         2.0    ;# between blocks of a tier
 set MOS_ROW     48     ;# MOS a row of the switch column
-set CH_RES      {150 30 24} ;# tracks of each resistor tier's channel
-set CH_MOS      64     ;# tracks of each MOS row's channel
-set RISERS_MAX  200
+set CH_RES      {10 10 10} ;# tracks of each resistor tier's channel
+set CH_MOS      50     ;# tracks of each MOS row's channel
 
 # ================================================================ drawing
 proc main {} {
@@ -585,7 +600,7 @@ proc main {} {
   set frp [field db_rp $rpu $RP_C {A B B A} 1 $rpx]
   set fcs [cstring db_cstr $hp $CU_KH $cgu $CU_N]
   set ffs [cstring db_fstr $hp $FU_KH $fgu $FU_N]
-  set fp [piece db_piece $hp $P_HC $P_HR $pgu $P_GN 1 $pgx]
+  set fp [piece db_piece $hp $P_HN $P_HC $pgu $P_GN 1 $pgx]
   set mtg_n [mos nfet $TG_WN $TG_L]; set mtg_p [mos pfet $TG_WP $TG_L]
   set minv_n [mos nfet $INV_WN $INV_L]; set minv_p [mos pfet $INV_WP $INV_L]
   set mtc_n [mos nfet $TC_WN $TC_LN]; set mtc_p [mos pfet $TC_WP $TC_LP]
@@ -606,12 +621,16 @@ proc main {} {
     lappend t2 [list [lindex $rda $i] [lindex $rda [expr {$i+1}]]] [list [lindex $rdb $i] [lindex $rdb [expr {$i+1}]]]
     lappend t2 [list [lindex $rdb [expr {$i+1}]] [lindex $rdb [expr {$i+2}]]] [list [lindex $rda [expr {$i+1}]] [lindex $rda [expr {$i+2}]]]
   }
-  set t3 {}
+  set rt {}
   for {set i 0} {$i < $RTF_N} {incr i} {
-    lappend t3 [list [lindex $rtf $i] [lindex $rtf [expr {$i+1}]]] [list [lindex $rtfc $i] [lindex $rtfc [expr {$i+1}]]]
+    lappend rt [list [lindex $rtf $i] [lindex $rtf [expr {$i+1}]]] [list [lindex $rtfc $i] [lindex $rtfc [expr {$i+1}]]]
   }
   set t1p {}
   for {set i 0} {$i < $RTC_N} {incr i} { lappend t1p [list [lindex $rtc $i] [lindex $rtc [expr {$i+1}]]] }
+  # tiers of about equal width: Rt_c beside the arms and strings; 16 pieces of Rd and one of
+  # Rt_f; Rd's last 4 with the rest of Rt_f and Rt_fc
+  set t3 [concat [lrange $t2 16 end] [lrange $rt 1 end]]
+  set t2 [concat [lrange $t2 0 15] [lrange $rt 0 0]]
   set ctaps {VSS}; for {set j 1} {$j < $CU_N} {incr j} { lappend ctaps C$j }; lappend ctaps VDD_BR
   set ftaps {VSS}; for {set j 1} {$j <= $FU_N} {incr j} { lappend ftaps F$j }
 
@@ -641,12 +660,6 @@ proc main {} {
         set hmax [expr {max($hmax, [dict get $f h])}]
         set x [expr {$x + [dict get $f w] + $GAP}]
       }
-      foreach {cell f taps} [list db_cstr $fcs $ctaps db_fstr $ffs $ftaps] {
-        place $cell $x $ytop
-        foreach px [dict get $f taps] n $taps { reg $ch $n [expr {$x + $px}] [expr {$ytop + 1.2}] }
-        set hmax [expr {max($hmax, [dict get $f h])}]
-        set x [expr {$x + [dict get $f w] + $GAP}]
-      }
     }
     foreach pn $plist {
       place db_piece $x $ytop
@@ -654,9 +667,25 @@ proc main {} {
       set hmax [expr {max($hmax, [dict get $fp h])}]
       set x [expr {$x + [dict get $fp w] + $GAP}]
     }
+    set xr [expr {$x - $GAP + 2.0}]
+    if {$ch eq "t1"} {
+      # the strings, turned a quarter clockwise at the tier's right end, one over the other:
+      # their taps leave to the right, each on its own metal3 track straight to its riser
+      set x0 [expr {$x + max([dict get $fcs h], [dict get $ffs h])}]
+      set ys $ytop
+      foreach {cell f taps} [list db_cstr $fcs $ctaps db_fstr $ffs $ftaps] {
+        box values [u $x0] [u $ys] [u $x0] [u $ys]
+        getcell $cell 90 child 0 0
+        foreach px [dict get $f taps] n $taps { direct $n [expr {$x0 + 1.2}] [expr {$ys - $px}] }
+        set ys [expr {$ys - [dict get $f w] - $GAP}]
+      }
+      lappend ::RES_BANDS [list [expr {$ytop + 1.0}] [expr {$ys - 1.0}]]
+      set hmax [expr {max($hmax, $ytop - $ys)}]
+      set xr [expr {$x0 + 2.0}]
+      set x [expr {$xr + $GAP - 2.0}]
+    }
     # guard ring: inner edge 2 um above the blocks (the dummy rails reach it) and below them
     set ybot [expr {$ytop - $hmax - 2.0}]
-    set xr [expr {$x - $GAP + 2.0}]
     ring 0.6 $ybot $xr [expr {$ytop + 2.0}]
     via1 1.5 [expr {$ytop + 2.3}]; reg $ch VSS 1.5 [expr {$ytop + 2.3}]
     set xmax [expr {max($xmax, $xr + 0.6)}]
@@ -678,7 +707,6 @@ proc main {} {
   set ::RES_BOTTOM $y
   # ---- the switch column: MOS rows right of the riser column, each over its channel
   set xr [expr {$xmax + 4.0}]
-  set xm [expr {$xr + 0.8 * $RISERS_MAX + 4.0}]
   set devs {}
   foreach {g gb} {BSB BS BS BSB} a {DA DA} b {VGP VGN} {
     lappend devs [list $mtg_n $a $g $b VSS] [list $mtg_p $a $gb $b VDD_BR]
@@ -696,6 +724,17 @@ proc main {} {
   set devs [concat $devs [tree $mtc_p 1 [lrange $ctaps 33 64] $cb VCH VDD_BR ch]]
   set devs [concat $devs [tree $mtf_n 0 $ftaps $fb VTF VSS fl]]
   set ::NMOS [llength $devs]
+  # count the risers first (nets met in more than one channel), to place the column
+  array set chs {}
+  foreach ch $::CHANNELS { foreach p $::CH($ch,pins) { set chs([lindex $p 0],$ch) 1 } }
+  for {set i 0} {$i < [llength $devs]} {incr i $MOS_ROW} {
+    foreach d [lrange $devs $i [expr {$i + $MOS_ROW - 1}]] { foreach n [lrange $d 1 4] { set chs($n,m$i) 1 } }
+  }
+  array set cnt {}
+  foreach k [array names chs] { incr cnt([lindex [split $k ,] 0]) }
+  set nr 0
+  foreach n [array names cnt] { if {$cnt($n) > 1} { incr nr } }
+  set xm [expr {$xr + 0.8 * $nr + 4.0}]
   set y 0.0
   set k 0
   for {set i 0} {$i < [llength $devs]} {incr i $MOS_ROW} {
@@ -721,7 +760,7 @@ proc main {} {
     incr k
   }
   wire_all $xr
-  if {$::RISERS > $RISERS_MAX} { error "$::RISERS risers, more than RISERS_MAX" }
+  if {$::RISERS != $nr} { error "$::RISERS risers drawn, $nr counted" }
   # ---- ports, labelled on metal in this cell: on the net's riser, else on its first track
   array set rx $::RX; array set ty $::TY; array set in $::IN
   foreach n {VDD_BR VSS BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN} {
@@ -732,6 +771,8 @@ proc main {} {
     }
   }
 }
+# ---- run (a test may source the procedures alone with ::LIBONLY set)
+if {![info exists ::LIBONLY]} {
 set ::LATE {}
 set ::RES_BANDS {}
 if {[catch {main} err]} { puts stderr "db_bridge: $err\n$::errorInfo"; exit 1 }
@@ -745,3 +786,4 @@ puts [format "db_bridge: %.1f x %.1f um, area %.0f um2 (%.4f mm2)" $W $H [expr {
 save db_bridge
 gds write db_bridge.gds
 quit -noprompt
+}
