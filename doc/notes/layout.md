@@ -1,0 +1,78 @@
+# Layout of the bridge core: method, status and failures met
+
+## Method
+
+`make layout` runs one Magic script, `layout/db_bridge.tcl` (batch Magic with the kit's
+`sky130A.magicrc`), then `layout/finish.py` (KLayout): the GDS is `build/layout/db_bridge.gds`
+(built, never committed), the picture `layout/db_bridge.png` (committed), and the area is printed.
+
+- Every device is drawn by the kit's Magic generators (`sky130::sky130_fd_pr__res_high_po_0p35_draw`
+  with W 1, `..._res_generic_po_draw`, `..._nfet_01v8_draw`, `..._pfet_01v8_draw`), one cell a size;
+  the script places these cells and draws straight metal between neighbours. It reads no netlist:
+  each count and length is a named constant at the top, with the SPICE instance it draws.
+- **Arms**: Rn (2 x 120 res_high_po W 1 L 2) in one field of rows of 15 units, the two arms' rows
+  in the order A B B A A B B A ..., and Rp in one field of 4 rows A B B A; a dummy unit at each row
+  end (the dummies form metal1 rails on VSS). Rp's 24 units of L lu a side are drawn as 38 equal
+  units (the last one takes the remainder, so the total is 24 lu to 0.01 um): rows of A B B A
+  need an odd count a row, which 24 units cannot give in fewer than 16 rows; LVS merges series
+  units, so the sizes agree. In a row the units run in series by metal1 straps between heads,
+  rows of one arm join in the same column (metal1 if they touch, else a metal2 or metal3 strap).
+- **Pieces** of Rd, Rt_c, Rt_f and Rt_fc (P: 120 res_high_po W 1 L 2 and res_generic_po W 1 L
+  2424): a field of 40 rows of 3 res_high_po units beside 9 res_generic_po units (the last takes
+  the remainder), both ends at the top. The 20 pieces of Rd are interleaved A B B A in one tier.
+- **Strings**: the coarse string (64 units of 10 res_high_po and res_generic_po L 202) and the fine
+  one (63 units of 1 res_high_po and res_generic_po L 20.2) are rows of columns, each column one
+  unit stacked in series, alternate columns running up and down, with a dummy column at each
+  end; every junction (tap) leaves on metal2 through the top edge.
+- **Guard rings**: a p-tap ring on VSS around each tier of resistors; the dummy rails reach it.
+- **MOS column** (on the right): the 284 MOS, each with its own guard ring from the generator
+  (p tap on VSS, or n tap in its nwell on VDD_BR), in rows of 48 over a channel; the selection
+  trees are listed in order (left subtree, node, right subtree) so their inner nets stay short.
+- **Wiring**: every pin is a metal2 point, joined by a metal2 stub to its net's metal3 track in the
+  channel above (resistor tiers) or below (MOS rows); tracks are packed left to right; a net in
+  more than one channel gets a metal2 riser in the riser column between the resistors and the
+  MOS. The script checks that no two wires of different nets on one layer come closer than the
+  spacing allows before it draws them. Every port is labelled on its riser (metal2) or its track
+  (metal3) in the top cell.
+
+## Status
+
+Runs of 2026-12-20 on A's frozen topology of spice/db_bridge.sp (branch `bridge`, with this
+branch's files on top, in a scratch worktree):
+
+- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 727.4 x 870.5 um = 0.633 mm2
+  (printed by the script). 5,503 res_high_po and 545 res_generic_po units, 284 MOS, 3 resistor
+  tiers, 6 MOS rows, 171 risers.
+- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS, 2 min wall: drc (the kit's KLayout deck and
+  Magic's full rules) 0 errors, 51 s; lvs matched, 36 s; pex 36 s; the row drawn_mu_25 met at
+  tt, ss_cold and ff_hot (0.093 at ss_cold to 0.774 at ff_hot, 25 C). `signoff extract
+  signoff/db_bridge.toml db_bridge`: ~30 s.
+- The extracted netlist (capacitance only: signoff extracts every coupling capacitor) holds ~33,000
+  capacitors against the schematic's none, and is flat: `signoff sim signoff/dense-bridge.toml
+  bridge_dc --corner tt` took 5 min 48 s on the extracted bridge against 1 min 34 s on the
+  schematic (`--schematic`), with the same figures (mu_25 = 0.6038, slope_25_ppm = 5360.8, DC).
+  One operating point of benches/layout_dc.sp: 77 s extracted, 42 s with the capacitors removed,
+  ~25 s on the schematic (ngspice alone, same deck). Every bench that simulates the bridge pays
+  this; CI's CPU budget (design review F6) must count it.
+
+## Failures met
+
+- **Notches at the MOS pins.** Symptom: Magic's metal1 spacing (met1.2) and area (met1.6) errors at
+  the gate and source/drain vias of the small MOS. Cause: a 0.2 um strap joining a 0.4 um via pad
+  to the generator's contact metal left 0.05 um slots; and with only the top gate contact the
+  generator shifts the device off the cell's origin, so the strap missed the contact. Fix: straps
+  as wide as the pads, and the gate and contact positions read back from the generated cell.
+- **Rp's drawn total moved the density.** Symptom: the extracted bridge gave mu 3.4e-4 below the
+  schematic at tt (~0.06 C). Cause: Rp drawn as 38 units of 63.16 um is 2400.08 um, not 2400, and
+  mu moves by (Rd/2)/Rp = ~10 times Rp's relative error. Fix: equal units on a 0.01 um grid with
+  the last unit taking the remainder, so every drawn total equals the schematic's; the extracted
+  and schematic mu then agree to 1e-6.
+- **Magic marks a large top cell as a chip.** Symptom: a layer 81/14 (LOWTAPDENSITY) shape over the
+  middle of the core. Cause: Magic's GDS style emits it on any top cell over 500 um, for the chip
+  level latch-up rule (15 um to a tap instead of 6). Fix: `layout/finish.py` deletes it; every MOS
+  has its own ring anyway.
+- **Straps of two interleaved arms met.** Symptom: the script's own check stopped on metal2 straps
+  of both arms in one column. Cause: both arms' straps were metal2; with A B A B rows a strap over
+  the other arm's rows meets that arm's via pads. Fix: A B B A rows, the second arm's straps on
+  metal3; rows of two arms need an odd count a row (an even one turns a row's exit back to its top,
+  onto the other arm's straps).
