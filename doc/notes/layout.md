@@ -37,23 +37,36 @@
 
 ## Status
 
-Runs of 2026-12-20 on A's frozen topology of spice/db_bridge.sp (branch `bridge`, with this
-branch's files on top, in a scratch worktree):
+Runs of 2026-12-20 on this branch merged with `bridge` at 02234d0 (A's final topology of
+spice/db_bridge.sp), in a scratch worktree:
 
 - `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 727.4 x 870.5 um = 0.633 mm2
-  (printed by the script). 5,503 res_high_po and 545 res_generic_po units, 284 MOS, 3 resistor
-  tiers, 6 MOS rows, 171 risers.
-- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS, 2 min wall: drc (the kit's KLayout deck and
-  Magic's full rules) 0 errors, 51 s; lvs matched, 36 s; pex 36 s; the row drawn_mu_25 met at
-  tt, ss_cold and ff_hot (0.093 at ss_cold to 0.774 at ff_hot, 25 C). `signoff extract
-  signoff/db_bridge.toml db_bridge`: ~30 s.
-- The extracted netlist (capacitance only: signoff extracts every coupling capacitor) holds ~33,000
-  capacitors against the schematic's none, and is flat: `signoff sim signoff/dense-bridge.toml
-  bridge_dc --corner tt` took 5 min 48 s on the extracted bridge against 1 min 34 s on the
-  schematic (`--schematic`), with the same figures (mu_25 = 0.6038, slope_25_ppm = 5360.8, DC).
-  One operating point of benches/layout_dc.sp: 77 s extracted, 42 s with the capacitors removed,
-  ~25 s on the schematic (ngspice alone, same deck). Every bench that simulates the bridge pays
-  this; CI's CPU budget (design review F6) must count it.
+  (printed by the script). 5,503 res_high_po and 545 res_generic_po units and 54 + 12 dummies,
+  284 MOS, 3 resistor tiers, 6 MOS rows, 171 risers.
+- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 1 min 41 s wall: drc 0 errors (the kit's
+  KLayout deck and Magic's full rules) in 50 s, lvs matched in 34 s, pex in 35 s
+  (db_bridge.wiring_fF = 22,156), spec in 100 s: drawn_mu_25 met at every corner (0.6038 at tt,
+  0.0931 at ss_cold, 0.7736 at ff_hot, 25 C). `signoff extract signoff/db_bridge.toml db_bridge`
+  takes ~30 s.
+- Wiring capacitance on the nets that matter (sum of the extracted capacitors): VGP 0.29 pF, VGN
+  0.20 pF, DA 0.17 pF, DB 0.14 pF, VTC 0.16 pF, VTF 0.11 pF, each trim tap 0.11 to 0.13 pF, T0 and
+  T6 ~0.4 pF, BS and BSB 0.04 pF, inside a piece ~0.01 pF.
+- Simulation cost: signoff extracts every coupling capacitor (`ext2spice cthresh 0`): the flat
+  extracted bridge holds ~33,500 capacitors: ~12,000 between neighbouring units, ~11,600 between
+  wires (mostly metal3 tracks crossing metal2 risers, ~0.03 fF each), ~9,700 between the two.
+  `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` took 5 min 48 s on the extracted
+  bridge against 1 min 34 s on the schematic (`--schematic`), with the same figures (mu_25 =
+  0.6038, slope_25_ppm = 5360.8: DC). One operating point of benches/layout_dc.sp, ngspice alone:
+  77 s extracted, 42 s with the capacitors removed, ~25 s on the schematic. Every bench that
+  simulates the bridge pays this; CI's CPU budget (design review F6) must count it.
+
+## Open
+
+- Area: the floorplan leaves ~15 % empty (below the MOS column and under the coarse string); the
+  trees sit in their own column, so the 126 trim taps and the switches' nets cross the riser
+  column, which is most of the wire-to-wire capacitors above.
+- The arms' Rp is drawn as 38 units, not the schematic's 24 (rows of two arms need an odd count a
+  row); the totals agree to 0.01 um.
 
 ## Failures met
 
