@@ -541,37 +541,42 @@ proc tree {cell pmos ins bits out body tag} {
 }
 
 # ================================================================ the structure (values)
-# Each count and length names the SPICE instance of spice/db_bridge.sp that it draws.
-set RN_C        15     ;# XRNA, XRNB (db_bridge_rn): 120 res_high_po W 1 L 2 = 8 rows of RN_C an arm
+# Each count, length and size below is the schematic's (spice/db_bridge.sp), with the instance
+# it draws; a change of value there is a one-line change here.
+set RN_C        15     ;# XRNA, XRNB (db_bridge_rn): 120 segments an arm = RN_ROWS rows of RN_C
 set RN_ROWS     8
-set HP_W        1      ;# every res_high_po segment: W 1 L 2
+set HP_W        1      ;# every res_high_po segment (db_bridge_h8 XR1..XR8 and the like): W, L
 set HP_L        2
 set RP_LU       100    ;# XRPA, XRPB (db_bridge_rp lu): 24 units of L lu a side in the schematic,
 set RP_C        19     ;#   drawn as 2 rows of RP_C units (equal but the last, so that the total
                         #   is 24 lu to 0.01 um: series units merge in LVS), 4 rows A B B A
-set P_HN        120    ;# piece P (db_bridge_piece): X1 (db_bridge_h120), 120 segments, in rows
+set P_HN        120    ;# piece (db_bridge_piece): X1 (db_bridge_h120), P_HN segments in rows
 set P_HC        3      ;#   of P_HC ...
-set P_G         2424   ;#  ... and XG res_generic_po W 1 L 2424, drawn as P_GN units
+set P_G         2424   ;#   ... and XG res_generic_po W 1 L P_G, drawn as P_GN units
 set P_GN        9
-set CU_KH       10     ;# coarse unit (db_bridge_cu): 10 segments and XG res_generic_po L 202
+set CU_KH       10     ;# coarse unit (db_bridge_cu): XR1.. segments, and XG res_generic_po L CU_GL
 set CU_GL       202
-set CU_N        64     ;# coarse string XSC0..XSC7: 64 units, C0 = VSS .. C64 = VDD_BR
-set FU_KH       1      ;# fine unit (db_bridge_fu): 1 segment and XG res_generic_po L 20.2
+set CU_N        64     ;# coarse string XSC0..XSC7: CU_N units, C0 = VSS .. C64 = VDD_BR
+set FU_KH       1      ;# fine unit (db_bridge_fu): XR1.. segments, and XG res_generic_po L FU_GL
 set FU_GL       20.2
-set FU_N        63     ;# fine string XSF0..XSF7G: 63 units, F0 = VSS .. F63
-set RD_N        10     ;# XRDA0..9, XRDB0..9: pieces of each Rd
+set FU_N        63     ;# fine string XSF0..XSF7G: FU_N units, F0 = VSS .. F63
+set RD_N        10     ;# XRDA0.., XRDB0..: pieces of each Rd
 set RTC_N       4      ;# XRTC (db_bridge_p4): pieces of Rt_c
 set RTF_N       7      ;# XRTF, XRTFC (db_bridge_p7): pieces of Rt_f and of Rt_fc
-set TG_WN       6      ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg)
+set TG_WN       6      ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
 set TG_WP       12
 set TG_L        0.15
-set INV_WN      1      ;# trim-bit inverters XI0..XI11 (db_bridge_inv)
+set INV_WN      1      ;# trim-bit inverters XI0..XI11 (db_bridge_inv XN, XP)
 set INV_WP      2
 set INV_L       0.15
-set TC_WN       8      ;# coarse lower tree XTCL (db_bridge_nmux32 wnm lnm) and XMCL
+set TC_WN       8      ;# coarse lower tree XTCL (db_bridge_nmux32 wnm lnm)
 set TC_LN       0.5
-set TC_WP       16     ;# coarse upper tree XTCH (db_bridge_pmux32 wpm lpm) and XMCH
+set TC_WP       16     ;# coarse upper tree XTCH (db_bridge_pmux32 wpm lpm)
 set TC_LP       0.5
+set HS_WN       8      ;# the coarse half selection: XMCL (nfet W L) ...
+set HS_LN       0.5
+set HS_WP       16     ;#   ... and XMCH (pfet W L)
+set HS_LP       0.5
 set TF_WN       4      ;# fine tree XTF (db_bridge_nmux64 wnm lnm)
 set TF_LN       0.15
 # drawing choices (not in the schematic)
@@ -605,6 +610,7 @@ proc main {} {
   set minv_n [mos nfet $INV_WN $INV_L]; set minv_p [mos pfet $INV_WP $INV_L]
   set mtc_n [mos nfet $TC_WN $TC_LN]; set mtc_p [mos pfet $TC_WP $TC_LP]
   set mtf_n [mos nfet $TF_WN $TF_LN]
+  set mhs_n [mos nfet $HS_WN $HS_LN]; set mhs_p [mos pfet $HS_WP $HS_LP]
 
   cellname create db_bridge
   load db_bridge
@@ -720,7 +726,7 @@ proc main {} {
   set cb {}; foreach i {6 7 8 9 10} { lappend cb T$i T${i}B }
   set fb {}; foreach i {0 1 2 3 4 5} { lappend fb T$i T${i}B }
   set devs [concat $devs [tree $mtc_n 0 [lrange $ctaps 1 32] $cb VCL VSS cl]]
-  lappend devs [list $mtc_n VCL T11B VTC VSS] [list $mtc_p VCH T11B VTC VDD_BR]
+  lappend devs [list $mhs_n VCL T11B VTC VSS] [list $mhs_p VCH T11B VTC VDD_BR]
   set devs [concat $devs [tree $mtc_p 1 [lrange $ctaps 33 64] $cb VCH VDD_BR ch]]
   set devs [concat $devs [tree $mtf_n 0 $ftaps $fb VTF VSS fl]]
   set ::NMOS [llength $devs]
