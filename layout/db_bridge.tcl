@@ -547,22 +547,26 @@ set RN_C        15     ;# XRNA, XRNB (db_bridge_rn): 120 segments an arm = RN_RO
 set RN_ROWS     8
 set HP_W        1      ;# every res_high_po segment (db_bridge_h8 XR1..XR8 and the like): W, L
 set HP_L        2
-set RP_LU       100    ;# XRPA, XRPB (db_bridge_rp lu): 24 units of L lu a side in the schematic,
+set RP_LU       98.65  ;# XRPA, XRPB (db_bridge_rp lu): 24 units of L lu a side in the schematic,
 set RP_C        19     ;#   drawn as 2 rows of RP_C units (equal but the last, so that the total
                         #   is 24 lu to 0.01 um: series units merge in LVS), 4 rows A B B A
 set P_HN        120    ;# piece (db_bridge_piece): X1 (db_bridge_h120), P_HN segments in rows
 set P_HC        3      ;#   of P_HC ...
 set P_G         2424   ;#   ... and XG res_generic_po W 1 L P_G, drawn as P_GN units
 set P_GN        9
-set CU_KH       10     ;# coarse unit (db_bridge_cu): XR1.. segments, and XG res_generic_po L CU_GL
-set CU_GL       202
+set CU_KH       7      ;# coarse unit (db_bridge_cu): XR1.. segments, and XG res_generic_po L CU_GL
+set CU_GL       141.4
 set CU_N        64     ;# coarse string XSC0..XSC7: CU_N units, C0 = VSS .. C64 = VDD_BR
 set FU_KH       1      ;# fine unit (db_bridge_fu): XR1.. segments, and XG res_generic_po L FU_GL
 set FU_GL       20.2
 set FU_N        63     ;# fine string XSF0..XSF7G: FU_N units, F0 = VSS .. F63
+set PH_HN       60     ;# half piece (db_bridge_ph): X1..X7 and XR1.. segments, PH_HN in rows
+set PH_HC       3      ;#   of PH_HC ...
+set PH_G        1212   ;#   ... and XG res_generic_po W 1 L PH_G, drawn as PH_GN units
+set PH_GN       9
 set RD_N        10     ;# XRDA0.., XRDB0..: pieces of each Rd
-set RTC_N       4      ;# XRTC (db_bridge_p4): pieces of Rt_c
-set RTF_N       7      ;# XRTF, XRTFC (db_bridge_p7): pieces of Rt_f and of Rt_fc
+set RTC_N       10     ;# XRTC (db_bridge_rtc): half pieces of Rt_c
+set RTF_N       13     ;# XRTF, XRTFC (db_bridge_rtf): half pieces of Rt_f and of Rt_fc
 set TG_WN       6      ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
 set TG_WP       12
 set TG_L        0.15
@@ -571,18 +575,18 @@ set INV_WP      2
 set INV_L       0.15
 set TC_WN       8      ;# coarse lower tree XTCL (db_bridge_nmux32 wnm lnm)
 set TC_LN       0.5
-set TC_WP       16     ;# coarse upper tree XTCH (db_bridge_pmux32 wpm lpm)
+set TC_WP       32     ;# coarse upper tree XTCH (db_bridge_pmux32 wpm lpm)
 set TC_LP       0.5
-set HS_WN       8      ;# the coarse half selection: XMCL (nfet W L) ...
-set HS_LN       0.5
-set HS_WP       16     ;#   ... and XMCH (pfet W L)
-set HS_LP       0.5
+set HS_WN       16     ;# the coarse half selection: XMCL (nfet W L) ...
+set HS_LN       2
+set HS_WP       48     ;#   ... and XMCH (pfet W L)
+set HS_LP       2
 set TF_WN       4      ;# fine tree XTF (db_bridge_nmux64 wnm lnm)
 set TF_LN       0.15
 # drawing choices (not in the schematic)
 set GAP         2.0    ;# between blocks of a tier
 set MOS_ROW     48     ;# MOS a row of the switch column
-set CH_RES      {10 10 10} ;# tracks of each resistor tier's channel
+set CH_RES      {10 10 10 10} ;# tracks of each resistor tier's channel
 set CH_MOS      50     ;# tracks of each MOS row's channel
 
 # ================================================================ drawing
@@ -596,6 +600,9 @@ proc main {} {
   set pgl [expr {round(double($P_G) / $P_GN * 100) / 100.0}]
   set pgu [unit gp 1 $pgl]
   set pgx [unit gp 1 [expr {round(($P_G - ($P_GN - 1) * $pgl) * 100) / 100.0}]]
+  set phl [expr {round(double($PH_G) / $PH_GN * 100) / 100.0}]
+  set phu [unit gp 1 $phl]
+  set phx [unit gp 1 [expr {round(($PH_G - ($PH_GN - 1) * $phl) * 100) / 100.0}]]
   set cgu [unit gp 1 $CU_GL]
   set fgu [unit gp 1 $FU_GL]
   # ---- blocks
@@ -605,7 +612,9 @@ proc main {} {
   set frp [field db_rp $rpu $RP_C {A B B A} 1 $rpx]
   set fcs [cstring db_cstr $hp $CU_KH $cgu $CU_N]
   set ffs [cstring db_fstr $hp $FU_KH $fgu $FU_N]
-  set fp [piece db_piece $hp $P_HN $P_HC $pgu $P_GN 1 $pgx]
+  set fpc(P) [piece db_piece $hp $P_HN $P_HC $pgu $P_GN 1 $pgx]
+  set fpc(PH) [piece db_phalf $hp $PH_HN $PH_HC $phu $PH_GN 1 $phx]
+  set pcell(P) db_piece; set pcell(PH) db_phalf
   set mtg_n [mos nfet $TG_WN $TG_L]; set mtg_p [mos pfet $TG_WP $TG_L]
   set minv_n [mos nfet $INV_WN $INV_L]; set minv_p [mos pfet $INV_WP $INV_L]
   set mtc_n [mos nfet $TC_WN $TC_LN]; set mtc_p [mos pfet $TC_WP $TC_LP]
@@ -614,35 +623,35 @@ proc main {} {
 
   cellname create db_bridge
   load db_bridge
-  # ---- resistor tiers, top to bottom: {block-cell dict nets...}
-  # pieces: {a b} nets, a on the res_high_po side (the schematic's A)
+  # ---- the chains of pieces, each piece as its {a b} nets (a: the res_high_po side, the
+  # schematic's A), in the schematic's order
   set rda {VDD_BR}; for {set i 1} {$i < $RD_N} {incr i} { lappend rda da$i }; lappend rda DA
   set rdb {DB};     for {set i 1} {$i < $RD_N} {incr i} { lappend rdb db$i }; lappend rdb VSS
   set rtc {VTC};    for {set i 1} {$i < $RTC_N} {incr i} { lappend rtc rtc$i }; lappend rtc VGP
   set rtf {VTF};    for {set i 1} {$i < $RTF_N} {incr i} { lappend rtf rtf$i }; lappend rtf VGP
   set rtfc {VDD_BR}; for {set i 1} {$i < $RTF_N} {incr i} { lappend rtfc rtfc$i }; lappend rtfc VGP
   # Rd's pieces interleaved A B B A
-  set t2 {}
+  set rd {}
   for {set i 0} {$i < $RD_N} {incr i 2} {
-    lappend t2 [list [lindex $rda $i] [lindex $rda [expr {$i+1}]]] [list [lindex $rdb $i] [lindex $rdb [expr {$i+1}]]]
-    lappend t2 [list [lindex $rdb [expr {$i+1}]] [lindex $rdb [expr {$i+2}]]] [list [lindex $rda [expr {$i+1}]] [lindex $rda [expr {$i+2}]]]
+    lappend rd [list P [lindex $rda $i] [lindex $rda [expr {$i+1}]]] [list P [lindex $rdb $i] [lindex $rdb [expr {$i+1}]]]
+    lappend rd [list P [lindex $rdb [expr {$i+1}]] [lindex $rdb [expr {$i+2}]]] [list P [lindex $rda [expr {$i+1}]] [lindex $rda [expr {$i+2}]]]
   }
+  # Rt_c's half pieces, then Rt_f's and Rt_fc's interleaved
   set rt {}
+  for {set i 0} {$i < $RTC_N} {incr i} { lappend rt [list PH [lindex $rtc $i] [lindex $rtc [expr {$i+1}]]] }
   for {set i 0} {$i < $RTF_N} {incr i} {
-    lappend rt [list [lindex $rtf $i] [lindex $rtf [expr {$i+1}]]] [list [lindex $rtfc $i] [lindex $rtfc [expr {$i+1}]]]
+    lappend rt [list PH [lindex $rtf $i] [lindex $rtf [expr {$i+1}]]] [list PH [lindex $rtfc $i] [lindex $rtfc [expr {$i+1}]]]
   }
-  set t1p {}
-  for {set i 0} {$i < $RTC_N} {incr i} { lappend t1p [list [lindex $rtc $i] [lindex $rtc [expr {$i+1}]]] }
-  # tiers of about equal width: Rt_c beside the arms and strings; 16 pieces of Rd and one of
-  # Rt_f; Rd's last 4 with the rest of Rt_f and Rt_fc
-  set t3 [concat [lrange $t2 16 end] [lrange $rt 1 end]]
-  set t2 [concat [lrange $t2 0 15] [lrange $rt 0 0]]
+  # tiers of about equal width: 4 pieces of Rd beside the arms and strings, then 16; the half
+  # pieces in two tiers of half the height
+  set nh [expr {([llength $rt] + 1) / 2}]
+  set tiers [list [list t1 [lrange $rd 0 3]] [list t2 [lrange $rd 4 end]] \
+      [list t3 [lrange $rt 0 [expr {$nh - 1}]]] [list t4 [lrange $rt $nh end]]]
   set ctaps {VSS}; for {set j 1} {$j < $CU_N} {incr j} { lappend ctaps C$j }; lappend ctaps VDD_BR
   set ftaps {VSS}; for {set j 1} {$j <= $FU_N} {incr j} { lappend ftaps F$j }
 
   set y 0.0
   set xmax 0
-  set tiers [list [list t1 $t1p] [list t2 $t2] [list t3 $t3]]
   set ti 0
   foreach tr $tiers {
     lassign $tr ch plist
@@ -668,10 +677,12 @@ proc main {} {
       }
     }
     foreach pn $plist {
-      place db_piece $x $ytop
-      foreach k {a b} n $pn { lassign [dict get $fp $k] px py; reg $ch $n [expr {$x + $px}] [expr {$ytop + $py}] }
-      set hmax [expr {max($hmax, [dict get $fp h])}]
-      set x [expr {$x + [dict get $fp w] + $GAP}]
+      lassign $pn t na nb
+      set f $fpc($t)
+      place $pcell($t) $x $ytop
+      foreach k {a b} n [list $na $nb] { lassign [dict get $f $k] px py; reg $ch $n [expr {$x + $px}] [expr {$ytop + $py}] }
+      set hmax [expr {max($hmax, [dict get $f h])}]
+      set x [expr {$x + [dict get $f w] + $GAP}]
     }
     set xr [expr {$x - $GAP + 2.0}]
     if {$ch eq "t1"} {
@@ -710,7 +721,6 @@ proc main {} {
     }
   }
   foreach l $::LATE { reg {*}$l }
-  set ::RES_BOTTOM $y
   # ---- the switch column: MOS rows right of the riser column, each over its channel
   set xr [expr {$xmax + 4.0}]
   set devs {}
