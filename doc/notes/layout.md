@@ -17,42 +17,46 @@
   need an odd count a row, which 24 units cannot give in fewer than 16 rows; LVS merges series
   units, so the sizes agree. In a row the units run in series by metal1 straps between heads,
   rows of one arm join in the same column (metal1 if they touch, else a metal2 or metal3 strap).
-- **Pieces** of Rd, Rt_c, Rt_f and Rt_fc (P: 120 res_high_po W 1 L 2 and res_generic_po W 1 L
-  2424): a field of 40 rows of 3 res_high_po units beside 9 res_generic_po units (the last takes
-  the remainder), both ends at the top. The 20 pieces of Rd are interleaved A B B A in one tier.
-- **Strings**: the coarse string (64 units of 10 res_high_po and res_generic_po L 202) and the fine
-  one (63 units of 1 res_high_po and res_generic_po L 20.2) are rows of columns, each column one
+- **Pieces**: each of Rd's 20 pieces P (120 res_high_po W 1 L 2 and res_generic_po W 1 L 2424) is a
+  field of 40 rows of 3 res_high_po units beside 9 res_generic_po units (the last takes the
+  remainder), both ends at the top; Rt_c, Rt_f and Rt_fc are built of half pieces PH (60 and
+  1212), drawn alike at half the height in two tiers of their own. Rd's pieces are interleaved
+  A B B A.
+- **Strings**: the coarse string (64 units of 7 res_high_po and res_generic_po L 141.4) and the
+  fine one (63 units of 1 res_high_po and res_generic_po L 20.2) are rows of columns, each column one
   unit stacked in series, alternate columns running up and down, with a dummy column at each
-  end; every junction (tap) leaves on metal2 through the top edge.
-- **Guard rings**: a p-tap ring on VSS around each tier of resistors; the dummy rails reach it.
+  end; every junction (tap) leaves on metal2 through the cell's top edge.
+- **Guard rings**: a p-tap ring on VSS around each of the four tiers of resistors; the dummy
+  rails reach it. The strings lie turned a quarter in the first tier, so their taps leave to the
+  right, each on its own metal3 track straight to its riser.
 - **MOS column** (on the right): the 284 MOS, each with its own guard ring from the generator
   (p tap on VSS, or n tap in its nwell on VDD_BR), in rows of 48 over a channel; the selection
   trees are listed in order (left subtree, node, right subtree) so their inner nets stay short.
 - **Wiring**: every pin is a metal2 point, joined by a metal2 stub to its net's metal3 track in the
   channel above (resistor tiers) or below (MOS rows); tracks are packed left to right; a net in
   more than one channel gets a metal2 riser in the riser column between the resistors and the
-  MOS. The script checks that no two wires of different nets on one layer come closer than the
-  spacing allows before it draws them. Every port is labelled on its riser (metal2) or its track
+  MOS. The script checks, before drawing them, that no two wires of different nets on one layer come closer than the
+  spacing allows. Every port is labelled on its riser (metal2) or its track
   (metal3) in the top cell.
 
 ## Status
 
-Runs of 2026-12-20 on this branch merged with `bridge` at 02234d0 (A's final topology of
-spice/db_bridge.sp), in a scratch worktree:
+Runs of 2026-12-20 on this branch merged with `bridge` at e066003 (A's topology with its half
+pieces and the values of that commit), in a scratch worktree:
 
-- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 727.4 x 870.5 um = 0.633 mm2
-  (printed by the script). 5,503 res_high_po and 545 res_generic_po units and 54 + 12 dummies,
-  284 MOS, 3 resistor tiers, 6 MOS rows, 171 risers.
-- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 1 min 41 s wall: drc 0 errors (the kit's
-  KLayout deck and Magic's full rules) in 50 s, lvs matched in 34 s, pex in 35 s
-  (db_bridge.wiring_fF = 22,156), spec in 100 s: drawn_mu_25 met at every corner (0.6038 at tt,
-  0.0931 at ss_cold, 0.7736 at ff_hot, 25 C). `signoff extract signoff/db_bridge.toml db_bridge`
-  takes ~30 s.
-- Wiring capacitance on the nets that matter (sum of the extracted capacitors): VGP 0.29 pF, VGN
+- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 674.0 x 892.5 um = 0.602 mm2
+  (printed by the script). 5,311 res_high_po and 707 res_generic_po units with 48 and 12 dummies,
+  284 MOS; 4 resistor tiers, 6 MOS rows, 172 risers.
+- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 2 min 18 s wall (the machine shared):
+  drc 0 errors (the kit's KLayout deck and Magic's full rules) in 96 s, lvs matched in 53 s, pex
+  in 54 s (db_bridge.wiring_fF = 24,149), spec: drawn_mu_25 met at every corner (0.7440 at tt,
+  0.2302 at ss_cold, 0.9149 at ff_hot, 25 C). `signoff extract signoff/db_bridge.toml db_bridge`
+  takes 30 to 50 s.
+- Wiring capacitance on the nets that matter (sum of the extracted capacitors, at 02234d0): VGP 0.29 pF, VGN
   0.20 pF, DA 0.17 pF, DB 0.14 pF, VTC 0.16 pF, VTF 0.11 pF, each trim tap 0.11 to 0.13 pF, T0 and
   T6 ~0.4 pF, BS and BSB 0.04 pF, inside a piece ~0.01 pF.
-- Simulation cost: signoff extracts every coupling capacitor (`ext2spice cthresh 0`): the flat
-  extracted bridge holds ~33,500 capacitors: ~12,000 between neighbouring units, ~11,600 between
+- Simulation cost (at 02234d0): signoff extracts every coupling capacitor (`ext2spice cthresh 0`):
+  the flat extracted bridge holds ~33,500 capacitors: ~12,000 between neighbouring units, ~11,600 between
   wires (mostly metal3 tracks crossing metal2 risers, ~0.03 fF each), ~9,700 between the two.
   `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` took 5 min 48 s on the extracted
   bridge against 1 min 34 s on the schematic (`--schematic`), with the same figures (mu_25 =
@@ -66,7 +70,10 @@ spice/db_bridge.sp), in a scratch worktree:
   trees sit in their own column, so the 126 trim taps and the switches' nets cross the riser
   column, which is most of the wire-to-wire capacitors above.
 - The arms' Rp is drawn as 38 units, not the schematic's 24 (rows of two arms need an odd count a
-  row); the totals agree to 0.01 um.
+  row), and the res_generic_po piece of each P and PH as 9 straight units; the totals agree
+  to 0.01 um (series units merge in LVS).
+- MOS are drawn one finger each (the schematic's W in one gate): XMCH (W 48) makes its row 52 um
+  tall.
 
 ## Failures met
 
