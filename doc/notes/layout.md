@@ -55,14 +55,22 @@ pieces and the values of that commit), in a scratch worktree:
 - Wiring capacitance on the nets that matter (sum of the extracted capacitors, at 02234d0): VGP 0.29 pF, VGN
   0.20 pF, DA 0.17 pF, DB 0.14 pF, VTC 0.16 pF, VTF 0.11 pF, each trim tap 0.11 to 0.13 pF, T0 and
   T6 ~0.4 pF, BS and BSB 0.04 pF, inside a piece ~0.01 pF.
-- Simulation cost (at 02234d0): signoff extracts every coupling capacitor (`ext2spice cthresh 0`):
-  the flat extracted bridge holds ~33,500 capacitors: ~12,000 between neighbouring units, ~11,600 between
-  wires (mostly metal3 tracks crossing metal2 risers, ~0.03 fF each), ~9,700 between the two.
-  `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` took 5 min 48 s on the extracted
-  bridge against 1 min 34 s on the schematic (`--schematic`), with the same figures (mu_25 =
-  0.6038, slope_25_ppm = 5360.8: DC). One operating point of benches/layout_dc.sp, ngspice alone:
-  77 s extracted, 42 s with the capacitors removed, ~25 s on the schematic. Every bench that
-  simulates the bridge pays this; CI's CPU budget (design review F6) must count it.
+- Simulation cost: signoff extracts every coupling capacitor (`ext2spice cthresh 0`): the flat
+  extracted bridge holds ~33,000 capacitors (at 02234d0: ~12,000 between neighbouring units,
+  ~11,600 between wires, mostly metal3 tracks crossing metal2 risers at ~0.03 fF each, ~9,700
+  between the two). `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` (the bench of
+  c75fec5 with its trim search, 22 searched operating points) took 14 min 52 s on the extracted
+  bridge against 6 min 10 s on the schematic (`--schematic`; the two ran side by side), with the
+  same figures: mu_25 0.74404, slope_25_ppm 5398, trim_code 1150, trim_err_m40_c 0.0057,
+  trim_err_125_c -0.12, i_bridge_ua 17.63 (DC: the capacitors play no part). At 02234d0 the
+  bench then took 5 min 48 s against 1 min 34 s; one operating point of benches/layout_dc.sp,
+  ngspice alone: 77 s extracted, 42 s with the capacitors removed, ~25 s on the schematic. Every
+  bench that simulates the bridge pays this; CI's CPU budget (design review F6) must count it.
+- The resistor bodies carry no capacitance in Magic's extraction (the kit's tech file gives area
+  capacitance to `*poly`, not to the resistor layers): a node between two pieces of Rd reads
+  ~0.01 pF where the kit's poly constants give ~0.25 pF a piece end (design review F7). The
+  extracted netlist does not show Rd's distributed RC; F7's bench-local capacitors are still
+  needed for that.
 
 ## Open
 
