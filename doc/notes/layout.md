@@ -1,0 +1,106 @@
+# Layout of the bridge core: method, status and failures met
+
+## Method
+
+`make layout` runs one Magic script, `layout/db_bridge.tcl` (batch Magic with the kit's
+`sky130A.magicrc`), then `layout/finish.py` (KLayout): the GDS is `build/layout/db_bridge.gds`
+(built, never committed), the picture `layout/db_bridge.png` (committed), and the area is printed.
+
+- Every device is drawn by the kit's Magic generators (`sky130::sky130_fd_pr__res_high_po_0p35_draw`
+  with W 1, `..._res_generic_po_draw`, `..._nfet_01v8_draw`, `..._pfet_01v8_draw`), one cell a size;
+  the script places these cells and draws straight metal between neighbours. It reads no netlist:
+  each count and length is a named constant at the top, with the SPICE instance it draws.
+- **Arms**: Rn (2 x 120 res_high_po W 1 L 2) in one field of rows of 15 units, the two arms' rows
+  in the order A B B A A B B A ..., and Rp in one field of 4 rows A B B A; a dummy unit at each row
+  end (the dummies form metal1 rails on VSS). Rp's 24 units of L lu a side are drawn as 38 equal
+  units (the last one takes the remainder, so the total is 24 lu to 0.01 um): rows of A B B A
+  need an odd count a row, which 24 units cannot give in fewer than 16 rows; LVS merges series
+  units, so the sizes agree. In a row the units run in series by metal1 straps between heads,
+  rows of one arm join in the same column (metal1 if they touch, else a metal2 or metal3 strap).
+- **Pieces**: each of Rd's 20 pieces P (120 res_high_po W 1 L 2 and res_generic_po W 1 L 2424) is a
+  field of 40 rows of 3 res_high_po units beside 9 res_generic_po units (the last takes the
+  remainder), both ends at the top; Rt_c, Rt_f and Rt_fc are built of half pieces PH (60 and
+  1212), drawn alike at half the height in two tiers of their own. Rd's pieces are interleaved
+  A B B A.
+- **Strings**: the coarse string (64 units of 7 res_high_po and res_generic_po L 141.4) and the
+  fine one (63 units of 1 res_high_po and res_generic_po L 20.2) are rows of columns, each column one
+  unit stacked in series, alternate columns running up and down, with a dummy column at each
+  end; every junction (tap) leaves on metal2 through the cell's top edge.
+- **Guard rings**: a p-tap ring on VSS around each of the four tiers of resistors; the dummy
+  rails reach it. The strings lie turned a quarter in the first tier, so their taps leave to the
+  right, each on its own metal3 track straight to its riser.
+- **MOS column** (on the right): the 284 MOS, each with its own guard ring from the generator
+  (p tap on VSS, or n tap in its nwell on VDD_BR), in rows of 48 over a channel; the selection
+  trees are listed in order (left subtree, node, right subtree) so their inner nets stay short.
+- **Wiring**: every pin is a metal2 point, joined by a metal2 stub to its net's metal3 track in the
+  channel above (resistor tiers) or below (MOS rows); tracks are packed left to right; a net in
+  more than one channel gets a metal2 riser in the riser column between the resistors and the
+  MOS. The script checks, before drawing them, that no two wires of different nets on one layer come closer than the
+  spacing allows. Every port is labelled on its riser (metal2) or its track
+  (metal3) in the top cell.
+
+## Status
+
+Runs of 2026-12-20 on this branch merged with `bridge` at e066003 (A's topology with its half
+pieces and the values of that commit), in a scratch worktree:
+
+- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 674.0 x 892.5 um = 0.602 mm2
+  (printed by the script). 5,311 res_high_po and 707 res_generic_po units with 48 and 12 dummies,
+  284 MOS; 4 resistor tiers, 6 MOS rows, 172 risers.
+- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 2 min 18 s wall (the machine shared):
+  drc 0 errors (the kit's KLayout deck and Magic's full rules) in 96 s, lvs matched in 53 s, pex
+  in 54 s (db_bridge.wiring_fF = 24,149), spec: drawn_mu_25 met at every corner (0.7440 at tt,
+  0.2302 at ss_cold, 0.9149 at ff_hot, 25 C). `signoff extract signoff/db_bridge.toml db_bridge`
+  takes 30 to 50 s.
+- Wiring capacitance on the nets that matter (sum of the extracted capacitors, at 02234d0): VGP 0.29 pF, VGN
+  0.20 pF, DA 0.17 pF, DB 0.14 pF, VTC 0.16 pF, VTF 0.11 pF, each trim tap 0.11 to 0.13 pF, T0 and
+  T6 ~0.4 pF, BS and BSB 0.04 pF, inside a piece ~0.01 pF.
+- Simulation cost: signoff extracts every coupling capacitor (`ext2spice cthresh 0`): the flat
+  extracted bridge holds ~33,000 capacitors (at 02234d0: ~12,000 between neighbouring units,
+  ~11,600 between wires, mostly metal3 tracks crossing metal2 risers at ~0.03 fF each, ~9,700
+  between the two). `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` (the bench of
+  c75fec5 with its trim search, 22 searched operating points) took 14 min 52 s on the extracted
+  bridge against 6 min 10 s on the schematic (`--schematic`; the two ran side by side), with the
+  same figures: mu_25 0.74404, slope_25_ppm 5398, trim_code 1150, trim_err_m40_c 0.0057,
+  trim_err_125_c -0.12, i_bridge_ua 17.63 (DC: the capacitors play no part). At 02234d0 the
+  bench then took 5 min 48 s against 1 min 34 s; one operating point of benches/layout_dc.sp,
+  ngspice alone: 77 s extracted, 42 s with the capacitors removed, ~25 s on the schematic. Every
+  bench that simulates the bridge pays this; CI's CPU budget (design review F6) must count it.
+- The resistor bodies carry no capacitance in Magic's extraction (the kit's tech file gives area
+  capacitance to `*poly`, not to the resistor layers): a node between two pieces of Rd reads
+  ~0.01 pF where the kit's poly constants give ~0.25 pF a piece end (design review F7). The
+  extracted netlist does not show Rd's distributed RC; F7's bench-local capacitors are still
+  needed for that.
+
+## Open
+
+- Area: the floorplan leaves ~15 % empty (below the MOS column and under the coarse string); the
+  trees sit in their own column, so the 126 trim taps and the switches' nets cross the riser
+  column, which is most of the wire-to-wire capacitors above.
+- The arms' Rp is drawn as 38 units, not the schematic's 24 (rows of two arms need an odd count a
+  row), and the res_generic_po piece of each P and PH as 9 straight units; the totals agree
+  to 0.01 um (series units merge in LVS).
+- MOS are drawn one finger each (the schematic's W in one gate): XMCH (W 48) makes its row 52 um
+  tall.
+
+## Failures met
+
+- **Notches at the MOS pins.** Symptom: Magic's metal1 spacing (met1.2) and area (met1.6) errors at
+  the gate and source/drain vias of the small MOS. Cause: a 0.2 um strap joining a 0.4 um via pad
+  to the generator's contact metal left 0.05 um slots; and with only the top gate contact the
+  generator shifts the device off the cell's origin, so the strap missed the contact. Fix: straps
+  as wide as the pads, and the gate and contact positions read back from the generated cell.
+- **Rp's drawn total moved the density.** Symptom: the extracted bridge gave mu 3.4e-4 below the
+  schematic at tt (~0.06 C). Cause: Rp drawn as 38 units of 63.16 um is 2400.08 um, not 2400, and
+  mu moves by (Rd/2)/Rp = ~10 times Rp's relative error. Fix: equal units on a 0.01 um grid with
+  the last unit taking the remainder, so every drawn total equals the schematic's; the extracted
+  and schematic mu then agree to 1e-6.
+- **Magic marks a large top cell as a chip.** Symptom: a layer 81/14 (LOWTAPDENSITY) shape over the
+  middle of the core. Cause: Magic's GDS style emits it on any top cell over 500 um, for the chip
+  level latch-up rule (15 um to a tap instead of 6). Fix: `layout/finish.py` deletes it; every MOS
+  has its own ring anyway.
+- **Straps of two interleaved arms met.** Symptom: the script's own check stopped on metal2 straps
+  of both arms in one column. Cause: both arms' straps were metal2; with A B A B rows a strap over
+  the other arm's rows meets that arm's via pads. Fix: A B B A rows, the second arm's straps on
+  metal3; rows of two arms need an odd count a row (an even one turns a row's exit back to its top,
+  onto the other arm's straps).
