@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= /usr/local/bin/iverilog
 export TMPDIR ?= /tmp
 
-.PHONY: tables cosim typical corners crossed mismatch layout model trim datasheet test pytest signoff ctrl clean
+.PHONY: tables cosim typical rdac corners crossed mismatch layout extract model trim datasheet test pytest signoff ctrl clean
 
 ## gm/ID tables of the kit's MOS devices (tables/gmid.csv, tables/gmid.png)
 tables:
@@ -19,20 +19,25 @@ build/cosim/db_ctrl.vvp: rtl/db_ctrl.sv rtl/db_ctrl_cosim.sv
 	$(IVERILOG) -g2012 -s db_ctrl_cosim -o $@ rtl/db_ctrl_cosim.sv rtl/db_ctrl.sv
 
 ## one 128-cycle conversion of the whole macro at tt: count against the ideal bridge ratio
-typical: cosim
-	signoff sim $(CONFIG) typical --corner tt
+typical: cosim extract
+	signoff sim signoff/long.toml typical --corner tt
+
+## the steered RDAC's test (design review F7): the count with BS held at 0, then at 1, through the
+## wake, with the capacitance the kit leaves out of res_generic_po (outside CI)
+rdac: cosim extract
+	signoff sim signoff/long.toml rdac_cap --corner tt
 
 ## the trimmed conversion (trim at 25 C on the bridge, then 128 cycles) at every corner
-corners: cosim
+corners: cosim extract
 	signoff sim $(CONFIG) trimmed --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
 
 ## each leaf's shortest bench once at the crossed corners (outside CI; the issue "Crossed corners")
 CROSSED := x_ss_cold_hv,x_ff_hot_lv,x_ss_rlow,x_ff_rhigh
-crossed: cosim
+crossed: cosim extract
 	signoff sim signoff/crossed.toml bias comparator integrator ota_loop bridge_dc powerdown wakeup --corner $(CROSSED)
 
 ## the short benches and the trimmed conversion over 30 mismatch samples at tt (outside CI, ~4 CPU-hours)
-mismatch: cosim
+mismatch: cosim extract
 	signoff sim signoff/mismatch.toml ota_loop integrator comparator bias trimmed --corner tt --samples 30 --out build/mismatch; \
 	status=$$?; $(PYTHON) measure/mismatch_table.py build/mismatch; exit $$status
 
@@ -56,12 +61,20 @@ model trim datasheet:
 	@echo "make $@: not built yet (dense-bridge's first cut has no $@ target; see signoff/pending)" >&2
 	@exit 1
 
-## pytest, then the whole sign-off; prints signoff/pending, each bench's wall time and the run's CPU-minutes
-test: cosim
+## the extracted bridge that the benches simulate: Magic's capacitance-only extraction (signoff
+## extract), with the coupling between nets that stay static during a conversion moved to ground
+extract: layout
+	signoff extract $(CONFIG) db_bridge
+	$(PYTHON) layout/ground_static_coupling.py build/extracted/db_bridge.spice build/extracted/db_bridge.static.spice
+
+## pytest, then the drawn bridge's sign-off (DRC, LVS) and the whole macro's; prints signoff/pending,
+## each bench's wall time and the two runs' CPU-minutes
+test: cosim extract
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
-	signoff run $(CONFIG); status=$$?; times > build/signoff-times.txt; \
-	$(PYTHON) measure/bench_times.py build/signoff/dense-bridge build/signoff-times.txt || status=1; exit $$status
+	signoff run signoff/db_bridge.toml; s1=$$?; signoff run $(CONFIG); s2=$$?; times > build/signoff-times.txt; \
+	$(PYTHON) measure/bench_times.py --times build/signoff-times.txt build/signoff/db_bridge build/signoff/dense-bridge || s2=1; \
+	test $$s1 -eq 0 && test $$s2 -eq 0
 
 clean:
 	rm -rf build

@@ -2,18 +2,18 @@
 """Trimmed conversion (design review F3): a command bench of signoff (cells: the five leaves).
 
 At the corner's process and supply it first finds the one-point trim code at 25 C on the bridge's
-DC ratio (the trim search of measure/trim_search.py, one ngspice session), then converts 128
+DC ratio (benches/include/trim_at_25.sp with the project's trim search, one ngspice session,
+aimed at tt's committed curve), then converts 128
 cycles of the whole macro at the corner's temperature with that code (benches/include/conversion.sp,
 a second session: the co-simulated controller runs one analysis a session) and compares the count
 with the same die's ideal ratio. The bit-stream is counted again by measure/post_typical.py.
 
 Environment (set by signoff): SIGNOFF_DIR (run folder), SIGNOFF_HEADER (models, corner, .temp,
 .param vdd), SIGNOFF_NETLIST (the cells), SIGNOFF_VDD. The project's root is the working folder.
-Prints figures as "name = value": trim_c, trim_f (the code), trim_mu25, trim_target (the search's
-result and aim), count, ideal_count, count_error, mu_ideal, swing_mv, t_ready_us,
+Prints figures as "name = value": trim_c, trim_f (the code), trim_mu_25, mu_target, search_ops
+(the search's result, aim and operating points), count, ideal_count, count_error, mu_ideal, swing_mv, t_ready_us,
 ideal_settle_ppm, stream_count, stream_density. Exits non-zero, printing no count, when a
-simulation fails, a figure is missing or the stream disagrees with the controller.
---code C/F skips the search (a bench-local trial, never used by a row)."""
+simulation fails, a figure is missing or the stream disagrees with the controller."""
 import os
 import re
 import subprocess
@@ -60,7 +60,7 @@ def ngspice(deck_text, run, name):
     return figures
 
 
-def main(argv):
+def main():
     run = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -69,14 +69,17 @@ def main(argv):
               file=sys.stderr)
         return 1
     try:
-        if len(argv) == 3 and argv[1] == "--code":
-            c, f = (int(x) for x in argv[2].split("/"))
-            print(f"trimmed: code {c}/{f} given, no search (a trial, not a row's figure)")
-        else:
-            import trim_search
-            c, f, info = trim_search.search(header, netlist, run)
-            for k, v in info.items():
-                print(f"{k} = {v:.6g}")
+        deck = ("dense-bridge: trim search at 25 C\n"
+                f".include {header}\n.include {netlist}\n"
+                + expand(os.path.join(ROOT, "benches", "include", "trim_at_25.sp"), ROOT) + ".end\n")
+        trim = ngspice(deck, run, "trim")
+        need = ["trim_coarse", "trim_fine", "trim_mu_25", "mu_target", "search_ops"]
+        missing = [n for n in need if n not in trim]
+        if missing:
+            raise RuntimeError(f"the trim search printed no {', '.join(missing)}")
+        for n in need[2:]:
+            print(f"{n} = {trim[n]:.6g}")
+        c, f = int(trim["trim_coarse"]), int(trim["trim_fine"])
         print(f"trim_c = {c}")
         print(f"trim_f = {f}")
         deck = ("dense-bridge: trimmed 128-cycle conversion\n"
@@ -100,4 +103,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

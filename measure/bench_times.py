@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Time of each bench run of a signoff run, and the run's CPU-minutes (design review F6, R10).
 
-Walks the run's folder (default build/signoff/dense-bridge) for run folders holding a deck's
+usage: bench_times.py [--times FILE] RUN_FOLDER [RUN_FOLDER ...]
+
+Walks each signoff run's folder (e.g. build/signoff/dense-bridge) for run folders holding a deck's
 run.log or a command's command.log, and prints each run's wall time, from its first regular file
-to its last, sorted, with their sum. Given the file that bash's `times` wrote right after the run
-(second line: user and system time of the shell's children, i.e. the whole signoff run with every
-simulation, extraction and check it started), it also prints the run's CPU-minutes against the
+to its last, sorted, with their sum. Given the file that bash's `times` wrote right after the runs
+(second line: user and system time of the shell's children, i.e. the whole signoff runs with every
+simulation, extraction and check they started), it also prints their CPU-minutes against the
 budget of 150 (the architecture, Rows and benches). Exits non-zero when it finds no run or cannot
 read the times file (the times would be missing, not zero)."""
 import os
@@ -43,25 +45,32 @@ def children_cpu(path):
 
 
 def main(argv):
-    top = argv[1] if len(argv) > 1 else "build/signoff/dense-bridge"
-    found = sorted(runs(top), key=lambda r: -r[1])
+    args = argv[1:]
+    times = None
+    if len(args) >= 2 and args[0] == "--times":
+        times, args = args[1], args[2:]
+    if not args:
+        print(__doc__.split("\n\n")[1], file=sys.stderr)
+        return 2
+    found = sorted(((os.path.join(top, name), sec) for top in args for name, sec in runs(top)),
+                   key=lambda r: -r[1])
     if not found:
-        print(f"bench_times: no bench runs under {top}", file=sys.stderr)
+        print(f"bench_times: no bench runs under {' '.join(args)}", file=sys.stderr)
         return 1
-    print(f"== bench wall times ({top})")
+    print(f"== bench wall times ({' '.join(args)})")
     for name, sec in found:
         print(f"{sec:8.1f} s  {name}")
     total = sum(s for _, s in found)
     print(f"{total:8.1f} s  in all ({len(found)} runs, one ngspice thread each; they run in parallel):"
           f" {total / 60:.1f} minutes of runs")
-    if len(argv) > 2:
+    if times:
         try:
-            cpu = children_cpu(argv[2])
+            cpu = children_cpu(times)
         except (OSError, ValueError) as e:
             print(f"bench_times: error: {e}", file=sys.stderr)
             return 1
         verdict = "within" if cpu / 60 <= BUDGET_CPU_MIN else "OVER"
-        print(f"== CPU-minutes of the signoff run (user + system of all it started): {cpu / 60:.1f}"
+        print(f"== CPU-minutes of the signoff runs (user + system of all they started): {cpu / 60:.1f}"
               f" ({verdict} the budget of {BUDGET_CPU_MIN})")
     return 0
 

@@ -1,0 +1,26 @@
+* The bridge alone, as the integrator sees it: VGP and VGN held at VDD_BR/2 by ideal sources (their
+* currents are the bridge's), VDD_BR = VDD (the corner's supply), BS = 0, trim code 31/31 on the
+* sources vt0 .. vt11 (T5..T0 = 011111, T11..T6 = 011111). Included by the bridge's DC decks and the
+* trimmed conversion's trim search; mu = i0 / (i0 - i1) by charge balance, i0 and i1 the
+* differential currents into the nodes with BS = 0 and BS = 1.
+VDD VDD_BR 0 {vdd}
+VXP VGP 0 {vdd/2}
+VXN VGN 0 {vdd/2}
+VBS BS 0 0
+VBSB BSB 0 {vdd}
+VT0 T0 0 {vdd}
+VT1 T1 0 {vdd}
+VT2 T2 0 {vdd}
+VT3 T3 0 {vdd}
+VT4 T4 0 {vdd}
+VT5 T5 0 0
+VT6 T6 0 {vdd}
+VT7 T7 0 {vdd}
+VT8 T8 0 {vdd}
+VT9 T9 0 {vdd}
+VT10 T10 0 {vdd}
+VT11 T11 0 0
+XB VDD_BR 0 BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN db_bridge
+* each trim code changes the trees' states; direct Newton then needs up to a few hundred
+* iterations, which is faster than ngspice's gmin stepping
+.option itl1=1000
