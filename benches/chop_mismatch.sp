@@ -30,11 +30,12 @@ dense-bridge: what a one-point trim leaves of the chopped integrator's residual 
 .include include/chop_k.sp
 
 Vdd vdd 0 {vdd}
-* levels that follow the supply when it is altered: PD_N high, CHOP selected by a 0/1 source
+* PD_N high, following the supply when it is altered
 Bpd pd1 0 V = v(vdd)
 Vrst0 rst0 0 0
-Vcsel csel 0 DC 0 PULSE(0 1 1u 1n 1n 999n 2u)
-Bchop chop 0 V = v(vdd)*v(csel)
+* CHOP from a plain source: DC level set by the control block (0, or the condition's supply), a
+* pulse at the corner's supply for the transient (run at tt, 1.8 V)
+Vchop chop 0 DC 0 PULSE(0 {vdd} 1u 1n 1n 999n 2u)
 * ---- header, loaded by a stand-in for the bridge (~100 kohm: bridge, RDAC and trim draw ~18 uA at
 * 1.8 V, the architecture's budget), so VDD_BR and the inputs' common mode sit as in the macro; bias
 XPDSW vdd 0 pd1 vdd_br db_pdsw
@@ -99,7 +100,7 @@ foreach cond 1 2 3 4 5
   end
   set temp = $tc
   alter vdd dc = $vc
-  alter vcsel dc = 0
+  alter vchop dc = 0
   op
   let vos0 = v(inpo) - v(inno)
   let tpr = v(tprobe)
@@ -109,7 +110,7 @@ foreach cond 1 2 3 4 5
   if vodck > $vodmaxv
     set vodmaxv = $&vodck
   end
-  alter vcsel dc = 1
+  alter vchop dc = $vc
   op
   let vos1 = v(inpo) - v(inno)
   let vodck = abs(v(outpo) - v(outno))
@@ -122,20 +123,21 @@ end
 * servo in its proportional mode)
 set temp = 25
 alter vdd dc = 1.8
-alter vcsel dc = 0
+alter vchop dc = 0
 alter vmodeo dc = 1
 tran 2n 19u
 let vidk = v(inpo) - v(inno)
 meas tran vid_avg avg vidk from=3u to=19u
 set vtranv = $&vid_avg
-let g1 = v(kg1)/1m
-let g2 = v(kg2)/1m
-let g3 = v(kg3)/1m
-let g4 = v(kg4)/1m
-let g5 = v(kg5)/1m
-let s1 = v(ks1)
-let s2 = v(ks2)
-let s3 = v(ks3)
+* the constants as nodes, read from the transient's plot (their first point)
+let g1 = v(kg1)[0]/1m
+let g2 = v(kg2)[0]/1m
+let g3 = v(kg3)[0]/1m
+let g4 = v(kg4)[0]/1m
+let g5 = v(kg5)[0]/1m
+let s1 = v(ks1)[0]
+let s2 = v(ks2)[0]
+let s3 = v(ks3)[0]
 
 let vres1 = ($vos0_1 + $vos1_1)/2
 let resid_tran_mv = $vtranv*1e3

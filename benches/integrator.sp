@@ -39,11 +39,9 @@ dense-bridge: db_integrator block figures (current, gain, GBW, CM loop margin, i
 * with the outputs together (Cint passes no DC, so no input current):
 *   vos0_mv, vos1_mv   offset with CHOP = 0, CHOP = 1
 *   resid_mv           the chopped residual from DC, (vos0 + vos1)/2
-* then a transient with CHOP running at f_clk/2 (1 ns edges, first toggle at 1 us; the servo in its
-* proportional mode, see XK): what the chopper's switching adds (charge injection of its switches, the settling after
-* each toggle) is the difference between the mean input and the DC residual:
-*   resid_tran_mv      mean of V(INP) - V(INN) over eight whole chop periods, 3 to 19 us
-*   resid_switch_mv    resid_tran_mv - resid_mv
+* What the chopper's switching adds (CHOP running) is measured by the chop_mismatch bench over 30
+* samples at tt (a transient of XK inside this deck's transient stopped at a CHOP edge at tt and at
+* ff_hot, with 1 and with 5 ns edges: timestep too small on the CHOP source's branch).
 
 Vdd vdd 0 {vdd}
 Vddt vddt 0 {vdd}
@@ -93,22 +91,14 @@ Bsln sln 0 V = v(vx) - 0.5*max(-0.1, min(0.1, v(lpl)))
 Vmlp slp inpl 0
 Vmln sln innl 0
 
-* ---- XK: offsets in each chop state, and the chopped residual with CHOP running
-Vcsel csel 0 DC 0 PULSE(0 1 1u 1n 1n 999n 2u)
-Bck chopk 0 V = v(vdd)*v(csel)
+* ---- XK: offsets in each chop state (CHOP held)
+Vck chopk 0 DC 0
 XK vdd 0 pd1 rst0 chopk vbn vbp inpk innk outpk outnk db_integrator
 Bek ek 0 V = -1e3*(v(outpk) - v(outnk))
 Rek ek lpk 1e9
 Cek lpk 0 1
-* servo: the slow integrator for the operating points (mode 0); for the transient (mode 1) the
-* input difference is -(V(OUTP) - V(OUTN)) itself, a proportional loop of gain 1 through the source
-* and Cint (time constant ~57 kohm x Cint ~0.2 us), so no mean current flows into Cint: each chop
-* state's offset ramps the outputs by the same amount in opposite directions, and the input error
-* that a ramp needs (ramp/2 pi GBW) cancels over a period (with the operating points' servo frozen,
-* one state's offset would ramp the outputs on its own and add ~5 % of the offset to the mean)
-Vmodek modek 0 DC 0
-Bskp skp 0 V = v(vx) + 0.5*(v(lpk)*(1 - v(modek)) - v(modek)*(v(outpk) - v(outnk)))
-Bskn skn 0 V = v(vx) - 0.5*(v(lpk)*(1 - v(modek)) - v(modek)*(v(outpk) - v(outnk)))
+Bskp skp 0 V = v(vx) + 0.5*v(lpk)
+Bskn skn 0 V = v(vx) - 0.5*v(lpk)
 Rkp skp inpk 57k
 Rkn skn innk 57k
 Ckop outpk 0 20f
@@ -138,7 +128,7 @@ Iicn 0 outnc DC 0 AC 0
 
 .control
 set num_threads=1
-save v(inpk) v(innk) v(outpk) v(outnk) v(outpl) v(outnl) v(inpt) v(innt) v(outpt) v(outnt) v(vdd) i(vddt) v(inpa) v(inna) v(outpa) v(outna) v(outpc) v(outnc) v(xc.cms) i(vao) i(vas) i(vmlp) i(vmln) v(xa.tail) @m.xa.xm0a.msky130_fd_pr__nfet_01v8[vdsat]
+save v(inpk) v(innk) v(outpl) v(outnl) v(inpt) v(innt) v(outpt) v(outnt) v(vdd) i(vddt) v(inpa) v(inna) v(outpa) v(outna) v(outpc) v(outnc) v(xc.cms) i(vao) i(vas) i(vmlp) i(vmln) v(xa.tail) @m.xa.xm0a.msky130_fd_pr__nfet_01v8[vdsat]
 * ---- operating point: headroom, leakage
 op
 let vtail_mv = v(xa.tail)*1000
@@ -227,16 +217,16 @@ end
 echo "cm_ugf_mhz = $&cmugf"
 echo "cm_pm_deg = $&cmpm"
 * ---- XK with CHOP held at 1 (after the AC runs: the plots they name stay op1, ac1)
-alter vcsel dc = 1
+let vdq = v(vdd)
+set vdv = $&vdq
+alter vck dc = $vdv
 op
 let vos1_mv = (v(inpk) - v(innk))*1000
 echo "vos1_mv = $&vos1_mv"
 let resid_mv = ($vos0v + vos1_mv)/2
 echo "resid_mv = $&resid_mv"
-set residv = $&resid_mv
-alter vcsel dc = 0
-* ---- transient (XK's servo in its proportional mode)
-alter vmodek dc = 1
+alter vck dc = 0
+* ---- transient
 tran 2n 20u
 let vid = v(inpt) - v(innt)
 meas tran vidmax max vid from=7u to=9u
@@ -277,11 +267,5 @@ echo "t_wake_us = $&t_wake_us"
 let vodend = v(outpt) - v(outnt)
 meas tran vod9 find vodend at=9.4u
 echo "vod_end_v = $&vod9"
-let vidk = v(inpk) - v(innk)
-meas tran vidk_avg avg vidk from=3u to=19u
-let resid_tran_mv = vidk_avg*1000
-echo "resid_tran_mv = $&resid_tran_mv"
-let resid_switch_mv = resid_tran_mv - $residv
-echo "resid_switch_mv = $&resid_switch_mv"
 .endc
 .end

@@ -23,10 +23,35 @@ Figures name the run that made them (`signoff sim signoff/dense-bridge.toml BENC
   carries the signal at mid-rail. Then CHOP = 0 converged (PM 80.1 deg) and CHOP = 1, solved after
   it in the same session, railed (1169 mV); a nodeset at VDD/2 on the pair's gates (g1, g2, behind
   the input chopper) made both converge (80.1 deg each).
+- **ota_loop's DC point at ss_cold, whatever the nodesets (three attempts, then a new set-up).** With
+  the transmission gates and a nodeset on g1/g2, signoff's run railed CHOP = 0 (1169 mV) and left
+  CHOP = 1 at -13.4 mV (transient fallback), while the same deck with the nodeset line one place
+  higher converged in both states. Tried, each at ss_cold as signoff runs ngspice: no noopiter
+  (railed, 1.0 and 1.18 V); nodesets on d1, d2, m1, m2 as well (railed); gminsteps = srcsteps = 40
+  (railed); inductors of 10 mH so that the transient fallback could move their current (13 and
+  34 mV off). Cause: with 1 TH across each Cint the OTA sits in unity feedback with its inputs' common
+  mode tied to its outputs' (VDD/2) against the bridge's (VDD_BR/2, ~20 mV lower), gmin and source
+  stepping fail, and the transient fallback cannot move the inductors' currents. Fix: a DC servo in
+  place of the inductors (the outputs' difference, low-passed at 1e9 s, drives a floating current
+  into INP and out of INN; open at AC), as the integrator bench's XA does with its source: converged
+  at all five corners in both chop states, PM 74.9 (ff_hot) to 79.1 deg. This departs from the design
+  review R5's wording (1 TH across each Cint) and keeps its purpose (a DC point that the bridge's
+  imbalance cannot rail, open at AC); the noise deck keeps 1 TH (its inductors' admittance is
+  negligible from 1 Hz, and it converged at all five corners with the nodesets below).
 - **Runs outside signoff mislead.** ngspice run by hand on signoff's run.sp converged at ss_cold
-  where signoff's run did not; signoff runs ngspice with `ngbehavior=hsa`. A `.spiceinit` holding
-  `set ngbehavior=hsa` beside a copied run.sp reproduces signoff's result (25 s an operating point
-  of the noise deck instead of a 5-minute bench).
+  where signoff's run did not; signoff's start-up file holds `set num_threads=1`, `set
+  ng_nomodcheck`, `set norefvalue`, `set numdgt=10` and `set ngbehavior=hsa`. The same lines in a
+  `.spiceinit` beside a copied run.sp reproduce signoff's result (25 s an operating point instead
+  of a 3- to 5-minute bench); `ngbehavior=hsa` alone did not.
+- **Integrator bench: timestep too small at a CHOP edge.** A transient of the offset instance XK with
+  CHOP running, inside the deck's 20 us transient, stopped at a CHOP edge at tt (1 ns edges, from a
+  B source and from a plain pulse source) and at ff_hot (5 ns edges). Not solved: the transient
+  check of the switching term moved to chop_mismatch (its own short deck, 1 ns edges, tighter
+  tolerances), which ran 60 samples without a stop; the integrator bench keeps XK's two static
+  operating points (vos0_mv, vos1_mv, resid_mv).
+- **chop_mismatch printed no row figure after its transient.** Cause: the conversion constants were
+  read as node voltages after the transient, so each became a 10,000-point vector and `echo`
+  refused it ("too many args"). Fix: their first point.
 - **Miller nodes float in power-down behind the output chopper.** Cause: the pull-ups sat on d1/d2,
   and an NMOS switch passes only VDD - Vt to the second stage's gates. Fix: their own pull-ups on
   m1/m2.
@@ -60,3 +85,14 @@ Figures name the run that made them (`signoff sim signoff/dense-bridge.toml BENC
   A deck whose operating point is off now prints no noise figure at all (post_noise.py), so the row
   reads not measured instead of -1.
 - **Strings in ngspice's `if`.** `if $cond eq ref` compares vectors: conditions are numbered.
+
+## Figures (2026-12-20, branch chop; schematic)
+
+- chop_mismatch, tt, 30 samples (`signoff sim signoff/dense-bridge.toml chop_mismatch --corner tt`,
+  the rows with samples = 30): resid_trim_change_c 0.0018 to 0.0334 C (row <= 0.05, worst at
+  1.62 V); vres 28.8 uV sigma; unchopped offset 2.41 mV sigma (3 sigma -6.8/+7.7 mV, -15.1/+17.0 C);
+  untrimmed residual 3 sigma -0.21/+0.18 C (mean -0.015 C); switching term (transient mean against
+  the DC mean, 25 C, 1.8 V) 2.6 uV sigma, -6.7 to +3.4 uV. Conversion used: 2.217 C/mV at 25 C
+  (2.049 at -40 C, 2.640 at 125 C), chop_factor at tt.
+- The switching term is measured at 25 C, 1.8 V only: its change with temperature and supply is not
+  in the row (open).
