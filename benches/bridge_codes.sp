@@ -106,7 +106,7 @@ foreach cond 25 -40 25 125
       let v = $i0v / $d
     end
     set m = $&v
-    echo "mu_$ci\_$k = $m"
+    echo "condition $ci code $k mu $m"
     set mulist = ( $mulist $m )
     let v = $k + 1
     set k = $&v

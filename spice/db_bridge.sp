@@ -309,8 +309,10 @@ XP Y A VP VP sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .subckt db_bridge_tg A B G GB VP VN wnm=6 wpm=12 lsw=0.15
 * transmission gate of the steered RDAC (G = 1 closes). Both ends sit at the virtual ground
-* (~VDD_BR/2), where at ss_cold (1.62 V) each device has ~0.1 V of overdrive: sized so that the
-* pair stays far below Rd (see the RDAC note in db_bridge).
+* (~VDD_BR/2), where at ss_cold (1.62 V) each device has only ~0.1 to 0.2 V of overdrive, so the
+* gate's resistance (in series with Rd, ~2.47 Mohm) changes with temperature and supply: W 24/48
+* keeps it to a few kohm (~0.1 % of Rd). Both ends sit at the same voltage whether the gate is on
+* or off, so an off gate leaks nothing across; its junctions (~7 and ~14 um^2) see ~VDD_BR/2.
 XN A G B VN sky130_fd_pr__nfet_01v8 W={wnm} L={lsw} ad={0.29*wnm} as={0.29*wnm} pd={2*wnm+0.58} ps={2*wnm+0.58}
 XP A GB B VP sky130_fd_pr__pfet_01v8 W={wpm} L={lsw} ad={0.29*wpm} as={0.29*wpm} pd={2*wpm+0.58} ps={2*wpm+0.58}
 .ends db_bridge_tg
@@ -351,10 +353,10 @@ XRDB6 db6 db7 VSS db_bridge_piece
 XRDB7 db7 db8 VSS db_bridge_piece
 XRDB8 db8 db9 VSS db_bridge_piece
 XRDB9 db9 VSS VSS db_bridge_piece
-XSAP DA VGP BSB BS VDD_BR VSS db_bridge_tg
-XSAN DA VGN BS BSB VDD_BR VSS db_bridge_tg
-XSBP DB VGP BS BSB VDD_BR VSS db_bridge_tg
-XSBN DB VGN BSB BS VDD_BR VSS db_bridge_tg
+XSAP DA VGP BSB BS VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSAN DA VGN BS BSB VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSBP DB VGP BS BSB VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSBN DB VGN BSB BS VDD_BR VSS db_bridge_tg wnm=24 wpm=48
 
 * trim-bit complements
 XI0 T0 T0B VDD_BR VSS db_bridge_inv
@@ -382,17 +384,22 @@ XSC6 C48 C49 C50 C51 C52 C53 C54 C55 C56 VSS db_bridge_str8
 XSC7 C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR VSS db_bridge_str8
 * lower half (codes 0..31, taps C1..C32 at 1/64..1/2 of VDD_BR): NMOS tree
 XTCL C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25
-+ C26 C27 C28 C29 C30 C31 C32 T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCL VSS db_bridge_nmux32 wnm=8
-+ lnm=0.5
++ C26 C27 C28 C29 C30 C31 C32 T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCL VSS db_bridge_nmux32 wnm=16
++ lnm=0.35
 * upper half (codes 32..63, taps C33..C64): PMOS tree
 XTCH C33 C34 C35 C36 C37 C38 C39 C40 C41 C42 C43 C44 C45 C46 C47 C48 C49 C50 C51 C52 C53 C54 C55
 + C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCH VDD_BR
-+ db_bridge_pmux32 wpm=32 lpm=0.5
++ db_bridge_pmux32 wpm=64 lpm=0.35
 * the half: T11 = 0 passes VCL (NMOS on with T11B high), T11 = 1 passes VCH (PMOS on with T11B low).
-* The off one of these two holds up to VDD_BR/2 across it and leaks straight into Rt_c (1 nA is
-* ~0.14 C at 125 C): L = 2 cuts its subthreshold leakage; W keeps the on one within ~1 kohm.
-XMCL VCL T11B VTC VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCH VCH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* Sizes of the trees and these two: the path's resistance is in series with Rt_c + R_tap
+* (~1.3 Mohm) and carries the trim current, so its change over temperature and supply must stay
+* below ~1e-3 of that at codes 12/31 and 50/31 (design review F9: 0.05 C of a ~50 C trim term).
+* Trees at L 0.35 (W 16 NMOS, W 64 PMOS: ~0.1 and ~0.03 of the path in squares), these two at
+* L 1: an off switch that passes a tap near its own off-level (an NMOS next to VSS, a PMOS next
+* to VDD_BR) has VGS ~ 0 and leaks, and these two leak straight into Rt_c (1 nA is ~0.14 C at
+* 125 C); in the trees such a leak reaches Rt_c only through the string's tap resistance.
+XMCL VCL T11B VTC VSS sky130_fd_pr__nfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMCH VCH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=96 L=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XRTC VTC VGP VSS db_bridge_rtc
 
 * Fine trim (T5..T0), into VGP: a rheostat next to VSS. Rt_f runs from VGP to tap F(k), k units

@@ -71,6 +71,58 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
   gates at the virtual ground swap their far ends between VGP and VGN (gates straight from BS and
   BSB). The gates' resistance adds to Rd.
 
+## The trim target and tt's curve
+
+The trim target is a design constant, mu_target = 0.568 at 25 C (benches/bridge_tt.sp): it leaves
+mu after trim ~0.035 inside 0.03 and 0.97 at both ends. The arms (Rp's unit length) put the mid
+code 31/31 at the centre of the corners' spread at 25 C, so the slow corners need ~+0.34 and the
+fast ~-0.34 of trim, and tt itself needs ~-0.17 (code 17/62): with a linear coarse range
+symmetric about the mid code, tt cannot sit at the mid code and the range stay centred (tt is not
+at the centre of the corners: -0.51 and +0.18). So tt's committed curve
+(tables/bridge_tt.csv) is tt's mu(T) at the code that the same trim search finds at tt, not at
+31/31; its value at 25 C is the target. Sized the other way (tt at 31/31 as the target) the coarse
+range would need ~+-0.72 in mu, a coarse step of ~4.3 C and a fine step of ~0.1 C at best,
+against trim_step's 0.1 C.
+
+## Coarse steps and fine range
+
+The coarse injection (V_C - Vx)/(Rt_c + R_tap) is not linear in the code: the string's tap
+resistance R_tap is largest at the middle (a quarter of the string) and least at the ends, so the
+end steps are ~1.3x the middle ones (string 0.92 Mohm, Rt_c 1.235 Mohm). The fine range must
+cover the largest step 1.25 times in 63 steps, and the fine rheostat's own steps shrink ~18 % from
+code 0 to 63: the largest fine step comes to ~0.09 C at 25 C for a coarse range of +-0.49 in mu.
+A lower string resistance or a larger Rt_c would help; the first costs current (RDAC and trim
+are at ~2.9 uA of 3 at tt), the second range.
+
+## Results so far (each from `signoff sim signoff/dense-bridge.toml BENCH --corner C -j 1`)
+
+- F7, rdac_cap at tt (0.25 pF per 2424 um^2 at both ends of every res_generic_po instance, BS
+  held at 0 then at 1 through the wake): counts 94 and 93, fractional counts 93.139 and 93.164
+  (fit residual 0.011 of a decision's step), rdac_count_shift = 0.025 counts (row: 0.2).
+  The fractional count is the count over the first 127 intervals plus the integrator's change
+  between the first and the last decision in units of one decision's step b, scaled to 128; a
+  and b are fitted on the same conversion's steps (v_{k+1} - v_k = a - b d_k).
+- F8, bridge_dc (trimmed at 25 C to mu_target 0.568, error against tt's curve): ss_cold
+  +0.04 C at -40 C and -0.54 C at 125 C; ff_hot -0.25 C and +0.80 C: both 125 C figures miss
+  0.5 C. ss_hot and ff_cold run the same deck at the same process, resistors and supply (the deck
+  sets its own temperatures), so they give the same figures.
+  Attempts: (1) W 0.35 segments replaced by the W 1 mix (the first cut's ff gain error was
+  +1.5 %; now +0.8 %); (2) trees widened (PMOS W 32 -> 64, L 0.5 -> 0.35; NMOS W 8 -> 16): ss at
+  125 C went from -0.31 to -0.54 C with the curve regenerated (the earlier figure was against a
+  curve of the previous netlist); (3) a hand model of the kit's resistor equations (head without
+  TC, body tc1 5.14e-4 tc2 1.22e-6, generic tc1 8.916e-4 tc2 8.443e-7, the corners' head, body
+  and sheet factors) reproduces ff (+0.66 C at 125 C against +0.80 simulated) but gives ss
+  -0.07 C against -0.54 simulated: the ss excess is not resistor physics; the coarse PMOS path
+  (ss's code is 54/49) is the suspect (see F9). The ff residual comes from the res-low corner's
+  head and body moving differently (head -12.5 %, body -14.8 %: Rn's TC falls); in the model a
+  res_generic_po share of ~0.55 in Rd, Rt and the strings (0.50 now) brings both ss and ff to
+  ~+0.47 C at 125 C: not simulated for lack of time.
+- F9, bridge_codes: coarse path resistance against Rt_c's path at tt (25 C 1.8 V / -40 / 125 C):
+  code 50/31 (PMOS) 1576 / 2096 / 1191 ppm, code 12/31 (NMOS) 712 / 556 / 933 ppm. At ss_cold
+  with the earlier, narrower trees: term drift 0.64 C (50/31) and 0.31 C (12/31), fine codes
+  0.03 and 0.02 C, fine range 1.357 coarse steps. The PMOS path is ~3x too resistive for 0.05 C
+  at ss: next step pfet_01v8_lvt for the upper tree and its final switch, or fewer levels.
+
 ## Failures met (symptom, cause, fix)
 
 - **Bridge DC operating points took 5 to 14 s each at ss_cold.** Cause: after a trim code change,
