@@ -27,7 +27,8 @@
 *   coarse   string of 64 units CU = 7 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {141.4},
 *            VSS (C0) to VDD_BR (C64); code k (T11..T6) selects C(k+1): C1..C32 through a
 *            5-level NMOS tree (62 NMOS), C33..C64 through a 5-level PMOS tree (62 PMOS), then
-*            one NMOS (lower half) and one PMOS (upper half), both gated by T11B  (126 MOS)
+*            the half by T11B through two T-switches: VCL-NMOS-ML-NMOS-VTC with a PMOS from ML
+*            to VDD_BR, VCH-PMOS-MH-PMOS-VTC with an NMOS from MH to VSS  (130 MOS)
 *   PH       half piece: 60 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {1212}   (db_bridge_ph)
 *   Rt_c     {10} half pieces PH, from the coarse selection (VTC) to VGP
 *   fine     rheostat string of 63 units FU = 1 res_high_po W 1 L 2 + 1 res_generic_po W 1
@@ -37,7 +38,7 @@
 *   Rt_fc    {13} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
 *   logic    12 inverters on VDD_BR for T0B..T11B (24 MOS)
 *   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 36 x 60 (Rt) + 448 (coarse) + 63 (fine)
-*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 126 + 126 + 24 = 284
+*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 130 + 126 + 24 = 288
 * Values in braces above are values (tuned), not topology.
 
 * ---- resistor building blocks ------------------------------------------------------------
@@ -391,15 +392,23 @@ XTCH C33 C34 C35 C36 C37 C38 C39 C40 C41 C42 C43 C44 C45 C46 C47 C48 C49 C50 C51
 + C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCH VDD_BR
 + db_bridge_pmux32 wpm=64 lpm=0.35
 * the half: T11 = 0 passes VCL (NMOS on with T11B high), T11 = 1 passes VCH (PMOS on with T11B low).
-* Sizes of the trees and these two: the path's resistance is in series with Rt_c + R_tap
-* (~1.3 Mohm) and carries the trim current, so its change over temperature and supply must stay
-* below ~1e-3 of that at codes 12/31 and 50/31 (design review F9: 0.05 C of a ~50 C trim term).
-* Trees at L 0.35 (W 16 NMOS, W 64 PMOS: ~0.1 and ~0.03 of the path in squares), these two at
-* L 1: an off switch that passes a tap near its own off-level (an NMOS next to VSS, a PMOS next
-* to VDD_BR) has VGS ~ 0 and leaks, and these two leak straight into Rt_c (1 nA is ~0.14 C at
-* 125 C); in the trees such a leak reaches Rt_c only through the string's tap resistance.
-XMCL VCL T11B VTC VSS sky130_fd_pr__nfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMCH VCH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=96 L=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* Each is a T-switch: two devices in series with their middle node pulled to the far rail while
+* off. The unselected tree's output sits half a rail from VTC; at the codes whose unselected
+* tree passes a tap next to its own off-level (VCH ~ VDD_BR at codes 27..31, 31/31 included; VCL
+* ~ VSS at codes 32..36), a single device would see VGS ~ 0 and leak straight into Rt_c (~1 nA at
+* 125 C, ~0.14 C; seen as a 1.4 % fall of tt's mid-code slope at 125 C with a single W 96 L 1
+* PMOS). The shunt takes that leak; the device next to VTC has its gate at the far rail from VTC.
+* Sizes: the path's resistance is in series with Rt_c + R_tap (~1.3 Mohm) and carries the trim
+* current, so its change over temperature and supply must stay below ~1e-3 of that at codes
+* 12/31 and 50/31 (design review F9: 0.05 C of a ~50 C trim term). Trees at L 0.35 (W 16 NMOS,
+* W 64 PMOS); these at L 0.5 (W 48 NMOS, W 144 PMOS); shunts W 1 L 2 (off, they leak little into
+* the selected path).
+XMCL1 VCL T11B ML VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMCL2 ML T11B VTC VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMCLS ML T11B VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCH1 VCH T11B MH VDD_BR sky130_fd_pr__pfet_01v8 W=144 L=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58
+XMCH2 MH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=144 L=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58
+XMCHS MH T11B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTC VTC VGP VSS db_bridge_rtc
 
 * Fine trim (T5..T0), into VGP: a rheostat next to VSS. Rt_f runs from VGP to tap F(k), k units
