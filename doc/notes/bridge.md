@@ -94,34 +94,54 @@ code 0 to 63: the largest fine step comes to ~0.09 C at 25 C for a coarse range 
 A lower string resistance or a larger Rt_c would help; the first costs current (RDAC and trim
 are at ~2.9 uA of 3 at tt), the second range.
 
-## Results so far (each from `signoff sim signoff/dense-bridge.toml BENCH --corner C -j 1`)
+## Results (each from `signoff sim signoff/dense-bridge.toml BENCH --corner C -j 1`, 2026-12-20)
 
-- F7, rdac_cap at tt (0.25 pF per 2424 um^2 at both ends of every res_generic_po instance, BS
-  held at 0 then at 1 through the wake): counts 94 and 93, fractional counts 93.139 and 93.164
-  (fit residual 0.011 of a decision's step), rdac_count_shift = 0.025 counts (row: 0.2).
-  The fractional count is the count over the first 127 intervals plus the integrator's change
-  between the first and the last decision in units of one decision's step b, scaled to 128; a
-  and b are fitted on the same conversion's steps (v_{k+1} - v_k = a - b d_k).
-- F8, bridge_dc (trimmed at 25 C to mu_target 0.568, error against tt's curve): ss_cold
-  +0.04 C at -40 C and -0.54 C at 125 C; ff_hot -0.25 C and +0.80 C: both 125 C figures miss
-  0.5 C. ss_hot and ff_cold run the same deck at the same process, resistors and supply (the deck
-  sets its own temperatures), so they give the same figures.
-  Attempts: (1) W 0.35 segments replaced by the W 1 mix (the first cut's ff gain error was
-  +1.5 %; now +0.8 %); (2) trees widened (PMOS W 32 -> 64, L 0.5 -> 0.35; NMOS W 8 -> 16): ss at
-  125 C went from -0.31 to -0.54 C with the curve regenerated (the earlier figure was against a
-  curve of the previous netlist); (3) a hand model of the kit's resistor equations (head without
-  TC, body tc1 5.14e-4 tc2 1.22e-6, generic tc1 8.916e-4 tc2 8.443e-7, the corners' head, body
-  and sheet factors) reproduces ff (+0.66 C at 125 C against +0.80 simulated) but gives ss
-  -0.07 C against -0.54 simulated: the ss excess is not resistor physics; the coarse PMOS path
-  (ss's code is 54/49) is the suspect (see F9). The ff residual comes from the res-low corner's
-  head and body moving differently (head -12.5 %, body -14.8 %: Rn's TC falls); in the model a
-  res_generic_po share of ~0.55 in Rd, Rt and the strings (0.50 now) brings both ss and ff to
-  ~+0.47 C at 125 C: not simulated for lack of time.
-- F9, bridge_codes: coarse path resistance against Rt_c's path at tt (25 C 1.8 V / -40 / 125 C):
-  code 50/31 (PMOS) 1576 / 2096 / 1191 ppm, code 12/31 (NMOS) 712 / 556 / 933 ppm. At ss_cold
-  with the earlier, narrower trees: term drift 0.64 C (50/31) and 0.31 C (12/31), fine codes
-  0.03 and 0.02 C, fine range 1.357 coarse steps. The PMOS path is ~3x too resistive for 0.05 C
-  at ss: next step pfet_01v8_lvt for the upper tree and its final switch, or fewer levels.
+Netlist 5438b05 (T-switches) unless said; tt's curve 1d3e077 (tt code 1151 = 17/63).
+
+| figure | tt | ss_cold (= ss_hot) | ff_hot (= ff_cold) | row |
+|---|---|---|---|---|
+| bridge_dc trim code (coarse/fine) | 17/63 | 54/49 | 7/30 | |
+| trim_err_m40_c | 0 | +0.030 | -0.252 | +-0.5: met |
+| trim_err_125_c | 0 | -0.612 | +0.784 | +-0.5: missed |
+| trim_mu_m40 / trim_mu_125 | 0.9333 / 0.0665 | 0.9331 / 0.0692 | 0.9348 / 0.0628 | 0.97 / 0.03: met |
+| margin_lo / margin_hi (coarse steps) | 20.4 / 44.4 | 53.5 / 11.4 | 9.4 / 55.4 | >= 5.4: met |
+| i_bridge_ua (25 C, mid code) | 17.63 | 13.78 | 22.60 | <= 18 at tt: met |
+| term_drift_c (50/31, 12/31, 31/0, 31/63) | see report | 0.417 | 0.278 | <= 0.05: missed |
+| fine_range_steps | | 1.359 | 1.359 | >= 1.25: met |
+
+The tt column of bridge_dc ran on the netlist before the T-switches (0959b0d's values; its
+figures of range and current are unchanged by them). F7: rdac_cap at tt (netlist of 0959b0d,
+the RDAC as now): counts 94 and 93, fractional counts 93.139 and 93.164 (fit residual 0.011 of
+a decision's step), rdac_count_shift = 0.025 counts against 0.2: met. The fractional count is the
+count over the first 127 intervals plus the integrator's change between the first and the last
+decision in units of one decision's step b, scaled to 128; a and b are fitted on the same
+conversion's steps (v_{k+1} - v_k = a - b d_k).
+
+F9 at ss_cold, trim terms (mu(code) - mu(31/31)) at 25 C 1.8 V / -40 / 25 / 125 C at 1.62 V:
+50/31 +0.26460 / +0.26398 / +0.26444 / +0.26653; 12/31 -0.26476 / -0.26513 / -0.26482 /
+-0.26629; 0/31 -0.47876 / ... / -0.48051; 63/31 +0.49983 / ... / +0.49793; 31/0 and 31/63 move
+by 1e-4 at most. The coarse terms move by ~0.6 % at 125 C, the fine ones do not: the trees'
+leakage into the string at 125 C (the trees were widened to cut their resistance at -40 C) and
+the PMOS path's resistance at -40 C, 1.62 V (5502 ppm of Rt_c's path at 50/31, against 1313 at
+25 C, 1.8 V) are the two ends of one trade. Codes within ~3 steps above the mid code (PMOS taps
+just above mid-rail) barely conduct at -40 C at ss (34/31: +0.0003 against +0.032 at 25 C,
+1.8 V); the slow corners never use them (their codes are ~54), but tt dies can.
+
+Attempts on the F8 and F9 misses: (1) W 0.35 segments replaced by the W 1 mix (the first cut's
+ff gain error was +1.5 %, now +0.8 %); (2) coarse trees widened (NMOS W 8 L 0.5 -> W 16 L 0.35,
+PMOS W 16 L 0.5 -> W 64 L 0.35): the PMOS path at ff 25 C fell from 5686 to 1484 ppm, but the
+ss drift stayed (0.64 -> 0.42 C at 50/31) and leakage appeared at 125 C; (3) the half selection
+made two T-switches (a single final switch with VGS ~ 0 leaked ~1 nA into Rt_c at 125 C at the
+mid code): tt's curve moved by 1e-4 at 125 C, the drifts little. A hand model of the kit's
+resistor equations (head without TC, body tc1 5.14e-4 tc2 1.22e-6, generic tc1 8.916e-4 tc2
+8.443e-7, the corners' head, body and sheet factors) gives ff +0.66 C at 125 C (simulated
++0.78) and ss -0.07 C (simulated -0.61): ff's miss is the resistors' (the res-low corner moves
+the head -12.5 % and the body -14.8 %, so Rn's TC falls), ss's is the trim path's. In the model a
+res_generic_po share of ~0.55 in Rd, Rt and the strings (0.50 now) brings ss and ff to ~+0.47 C:
+not simulated for lack of time. For F9 the remaining choices are the architecture's other one,
+a follower between each tree and its Rt (a bias port; the trees then carry no current and can
+be long and narrow), or fewer series switches (one decoded level) with pfet_01v8_lvt on the
+upper half; neither was tried.
 
 ## Failures met (symptom, cause, fix)
 
