@@ -106,8 +106,9 @@ Netlist 5438b05 (T-switches) unless said; tt's curve 1d3e077 (tt code 1151 = 17/
 | trim_mu_m40 / trim_mu_125 | 0.9333 / 0.0665 | 0.9331 / 0.0692 | 0.9348 / 0.0628 | 0.97 / 0.03: met |
 | margin_lo / margin_hi (coarse steps) | 20.4 / 44.4 | 53.5 / 11.4 | 9.4 / 55.4 | >= 5.4: met |
 | i_bridge_ua (25 C, mid code) | 17.63 | 13.78 | 22.60 | <= 18 at tt: met |
-| term_drift_c (50/31, 12/31, 31/0, 31/63) | see report | 0.417 | 0.278 | <= 0.05: missed |
-| fine_range_steps | | 1.359 | 1.359 | >= 1.25: met |
+| term_drift_c (50/31, 12/31, 31/0, 31/63) | 0.337 | 0.417 | 0.278 | <= 0.05: missed |
+| fine_range_steps | 1.359 | 1.359 | 1.359 | >= 1.25: met |
+| drift 12/31, 31/0, 31/63, 28/31, 34/31 (C) | 0.261, 0.027, 0.019, 0.004, 4.96 | 0.330, 0.032, 0.023, 0.018, 5.49 | 0.207, 0.023, 0.015, 0.006, 1.69 | 34/31 printed only |
 
 The tt column of bridge_dc ran on the netlist before the T-switches (0959b0d's values; its
 figures of range and current are unchanged by them). F7: rdac_cap at tt (netlist of 0959b0d,
@@ -116,6 +117,12 @@ a decision's step), rdac_count_shift = 0.025 counts against 0.2: met. The fracti
 count over the first 127 intervals plus the integrator's change between the first and the last
 decision in units of one decision's step b, scaled to 128; a and b are fitted on the same
 conversion's steps (v_{k+1} - v_k = a - b d_k).
+
+Mismatch, bridge_mm at tt, 25 C, 10 samples (`--samples 10`; the rows ask 30, not run in full
+before the deadline): mu(31/31) 0.7142 to 0.7829 (sigma 0.0256), margin_lo_steps 17.9 to 22.4,
+margin_hi_steps 42.5 to 47.0 (rows: >= 5.4). With the corners' half-spread (0.34) and ~2.2 sigma
+for 30 samples, the range needs ~0.48 with 20 % spare: it has ~+-0.49 about the mid code (the
+corners' margins above come to 9.4 and 11.4 steps).
 
 F9 at ss_cold, trim terms (mu(code) - mu(31/31)) at 25 C 1.8 V / -40 / 25 / 125 C at 1.62 V:
 50/31 +0.26460 / +0.26398 / +0.26444 / +0.26653; 12/31 -0.26476 / -0.26513 / -0.26482 /
