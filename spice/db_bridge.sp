@@ -27,7 +27,8 @@
 *   coarse   string of 64 units CU = 7 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {141.4},
 *            VSS (C0) to VDD_BR (C64); code k (T11..T6) selects C(k+1): C1..C32 through a
 *            5-level NMOS tree (62 NMOS), C33..C64 through a 5-level PMOS tree (62 PMOS), then
-*            one NMOS (lower half) and one PMOS (upper half), both gated by T11B  (126 MOS)
+*            the half by T11B through two T-switches: VCL-NMOS-ML-NMOS-VTC with a PMOS from ML
+*            to VDD_BR, VCH-PMOS-MH-PMOS-VTC with an NMOS from MH to VSS  (130 MOS)
 *   PH       half piece: 60 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {1212}   (db_bridge_ph)
 *   Rt_c     {10} half pieces PH, from the coarse selection (VTC) to VGP
 *   fine     rheostat string of 63 units FU = 1 res_high_po W 1 L 2 + 1 res_generic_po W 1
@@ -37,7 +38,7 @@
 *   Rt_fc    {13} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
 *   logic    12 inverters on VDD_BR for T0B..T11B (24 MOS)
 *   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 36 x 60 (Rt) + 448 (coarse) + 63 (fine)
-*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 126 + 126 + 24 = 284
+*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 130 + 126 + 24 = 288
 * Values in braces above are values (tuned), not topology.
 
 * ---- resistor building blocks ------------------------------------------------------------
@@ -309,8 +310,10 @@ XP Y A VP VP sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .subckt db_bridge_tg A B G GB VP VN wnm=6 wpm=12 lsw=0.15
 * transmission gate of the steered RDAC (G = 1 closes). Both ends sit at the virtual ground
-* (~VDD_BR/2), where at ss_cold (1.62 V) each device has ~0.1 V of overdrive: sized so that the
-* pair stays far below Rd (see the RDAC note in db_bridge).
+* (~VDD_BR/2), where at ss_cold (1.62 V) each device has only ~0.1 to 0.2 V of overdrive, so the
+* gate's resistance (in series with Rd, ~2.47 Mohm) changes with temperature and supply: W 24/48
+* keeps it to a few kohm (~0.1 % of Rd). Both ends sit at the same voltage whether the gate is on
+* or off, so an off gate leaks nothing across; its junctions (~7 and ~14 um^2) see ~VDD_BR/2.
 XN A G B VN sky130_fd_pr__nfet_01v8 W={wnm} L={lsw} ad={0.29*wnm} as={0.29*wnm} pd={2*wnm+0.58} ps={2*wnm+0.58}
 XP A GB B VP sky130_fd_pr__pfet_01v8 W={wpm} L={lsw} ad={0.29*wpm} as={0.29*wpm} pd={2*wpm+0.58} ps={2*wpm+0.58}
 .ends db_bridge_tg
@@ -351,10 +354,10 @@ XRDB6 db6 db7 VSS db_bridge_piece
 XRDB7 db7 db8 VSS db_bridge_piece
 XRDB8 db8 db9 VSS db_bridge_piece
 XRDB9 db9 VSS VSS db_bridge_piece
-XSAP DA VGP BSB BS VDD_BR VSS db_bridge_tg
-XSAN DA VGN BS BSB VDD_BR VSS db_bridge_tg
-XSBP DB VGP BS BSB VDD_BR VSS db_bridge_tg
-XSBN DB VGN BSB BS VDD_BR VSS db_bridge_tg
+XSAP DA VGP BSB BS VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSAN DA VGN BS BSB VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSBP DB VGP BS BSB VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSBN DB VGN BSB BS VDD_BR VSS db_bridge_tg wnm=24 wpm=48
 
 * trim-bit complements
 XI0 T0 T0B VDD_BR VSS db_bridge_inv
@@ -382,17 +385,30 @@ XSC6 C48 C49 C50 C51 C52 C53 C54 C55 C56 VSS db_bridge_str8
 XSC7 C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR VSS db_bridge_str8
 * lower half (codes 0..31, taps C1..C32 at 1/64..1/2 of VDD_BR): NMOS tree
 XTCL C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25
-+ C26 C27 C28 C29 C30 C31 C32 T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCL VSS db_bridge_nmux32 wnm=8
-+ lnm=0.5
++ C26 C27 C28 C29 C30 C31 C32 T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCL VSS db_bridge_nmux32 wnm=16
++ lnm=0.35
 * upper half (codes 32..63, taps C33..C64): PMOS tree
 XTCH C33 C34 C35 C36 C37 C38 C39 C40 C41 C42 C43 C44 C45 C46 C47 C48 C49 C50 C51 C52 C53 C54 C55
 + C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCH VDD_BR
-+ db_bridge_pmux32 wpm=32 lpm=0.5
++ db_bridge_pmux32 wpm=64 lpm=0.35
 * the half: T11 = 0 passes VCL (NMOS on with T11B high), T11 = 1 passes VCH (PMOS on with T11B low).
-* The off one of these two holds up to VDD_BR/2 across it and leaks straight into Rt_c (1 nA is
-* ~0.14 C at 125 C): L = 2 cuts its subthreshold leakage; W keeps the on one within ~1 kohm.
-XMCL VCL T11B VTC VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCH VCH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* Each is a T-switch: two devices in series with their middle node pulled to the far rail while
+* off. The unselected tree's output sits half a rail from VTC; at the codes whose unselected
+* tree passes a tap next to its own off-level (VCH ~ VDD_BR at codes 27..31, 31/31 included; VCL
+* ~ VSS at codes 32..36), a single device would see VGS ~ 0 and leak straight into Rt_c (~1 nA at
+* 125 C, ~0.14 C; seen as a 1.4 % fall of tt's mid-code slope at 125 C with a single W 96 L 1
+* PMOS). The shunt takes that leak; the device next to VTC has its gate at the far rail from VTC.
+* Sizes: the path's resistance is in series with Rt_c + R_tap (~1.3 Mohm) and carries the trim
+* current, so its change over temperature and supply must stay below ~1e-3 of that at codes
+* 12/31 and 50/31 (design review F9: 0.05 C of a ~50 C trim term). Trees at L 0.35 (W 16 NMOS,
+* W 64 PMOS); these at L 0.5 (W 48 NMOS, W 144 PMOS); shunts W 1 L 2 (off, they leak little into
+* the selected path).
+XMCL1 VCL T11B ML VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMCL2 ML T11B VTC VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMCLS ML T11B VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCH1 VCH T11B MH VDD_BR sky130_fd_pr__pfet_01v8 W=144 L=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58
+XMCH2 MH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=144 L=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58
+XMCHS MH T11B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTC VTC VGP VSS db_bridge_rtc
 
 * Fine trim (T5..T0), into VGP: a rheostat next to VSS. Rt_f runs from VGP to tap F(k), k units

@@ -71,6 +71,85 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
   gates at the virtual ground swap their far ends between VGP and VGN (gates straight from BS and
   BSB). The gates' resistance adds to Rd.
 
+## The trim target and tt's curve
+
+The trim target is a design constant, mu_target = 0.568 at 25 C (benches/bridge_tt.sp): it leaves
+mu after trim ~0.035 inside 0.03 and 0.97 at both ends. The arms (Rp's unit length) put the mid
+code 31/31 at the centre of the corners' spread at 25 C, so the slow corners need ~+0.34 and the
+fast ~-0.34 of trim, and tt itself needs ~-0.17 (code 17/62): with a linear coarse range
+symmetric about the mid code, tt cannot sit at the mid code and the range stay centred (tt is not
+at the centre of the corners: -0.51 and +0.18). So tt's committed curve
+(tables/bridge_tt.csv) is tt's mu(T) at the code that the same trim search finds at tt, not at
+31/31; its value at 25 C is the target. Sized the other way (tt at 31/31 as the target) the coarse
+range would need ~+-0.72 in mu, a coarse step of ~4.3 C and a fine step of ~0.1 C at best,
+against trim_step's 0.1 C.
+
+## Coarse steps and fine range
+
+The coarse injection (V_C - Vx)/(Rt_c + R_tap) is not linear in the code: the string's tap
+resistance R_tap is largest at the middle (a quarter of the string) and least at the ends, so the
+end steps are ~1.3x the middle ones (string 0.92 Mohm, Rt_c 1.235 Mohm). The fine range must
+cover the largest step 1.25 times in 63 steps, and the fine rheostat's own steps shrink ~18 % from
+code 0 to 63: the largest fine step comes to ~0.09 C at 25 C for a coarse range of +-0.49 in mu.
+A lower string resistance or a larger Rt_c would help; the first costs current (RDAC and trim
+are at ~2.9 uA of 3 at tt), the second range.
+
+## Results (each from `signoff sim signoff/dense-bridge.toml BENCH --corner C -j 1`, 2026-12-20)
+
+Netlist 5438b05 (T-switches) unless said; tt's curve 1d3e077 (tt code 1151 = 17/63).
+
+| figure | tt | ss_cold (= ss_hot) | ff_hot (= ff_cold) | row |
+|---|---|---|---|---|
+| bridge_dc trim code (coarse/fine) | 17/63 | 54/49 | 7/30 | |
+| trim_err_m40_c | 0 | +0.030 | -0.252 | +-0.5: met |
+| trim_err_125_c | 0 | -0.612 | +0.784 | +-0.5: missed |
+| trim_mu_m40 / trim_mu_125 | 0.9333 / 0.0665 | 0.9331 / 0.0692 | 0.9348 / 0.0628 | 0.97 / 0.03: met |
+| margin_lo / margin_hi (coarse steps) | 20.4 / 44.4 | 53.5 / 11.4 | 9.4 / 55.4 | >= 5.4: met |
+| i_bridge_ua (25 C, mid code) | 17.63 | 13.78 | 22.60 | <= 18 at tt: met |
+| term_drift_c (50/31, 12/31, 31/0, 31/63) | 0.337 | 0.417 | 0.278 | <= 0.05: missed |
+| fine_range_steps | 1.359 | 1.359 | 1.359 | >= 1.25: met |
+| drift 12/31, 31/0, 31/63, 28/31, 34/31 (C) | 0.261, 0.027, 0.019, 0.004, 4.96 | 0.330, 0.032, 0.023, 0.018, 5.49 | 0.207, 0.023, 0.015, 0.006, 1.69 | 34/31 printed only |
+
+The tt column of bridge_dc ran on the netlist before the T-switches (0959b0d's values; its
+figures of range and current are unchanged by them). F7: rdac_cap at tt (netlist of 0959b0d,
+the RDAC as now): counts 94 and 93, fractional counts 93.139 and 93.164 (fit residual 0.011 of
+a decision's step), rdac_count_shift = 0.025 counts against 0.2: met. The fractional count is the
+count over the first 127 intervals plus the integrator's change between the first and the last
+decision in units of one decision's step b, scaled to 128; a and b are fitted on the same
+conversion's steps (v_{k+1} - v_k = a - b d_k).
+
+Mismatch, bridge_mm at tt, 25 C, 10 samples (`--samples 10`; the rows ask 30, not run in full
+before the deadline): mu(31/31) 0.7142 to 0.7829 (sigma 0.0256), margin_lo_steps 17.9 to 22.4,
+margin_hi_steps 42.5 to 47.0 (rows: >= 5.4). With the corners' half-spread (0.34) and ~2.2 sigma
+for 30 samples, the range needs ~0.48 with 20 % spare: it has ~+-0.49 about the mid code (the
+corners' margins above come to 9.4 and 11.4 steps).
+
+F9 at ss_cold, trim terms (mu(code) - mu(31/31)) at 25 C 1.8 V / -40 / 25 / 125 C at 1.62 V:
+50/31 +0.26460 / +0.26398 / +0.26444 / +0.26653; 12/31 -0.26476 / -0.26513 / -0.26482 /
+-0.26629; 0/31 -0.47876 / ... / -0.48051; 63/31 +0.49983 / ... / +0.49793; 31/0 and 31/63 move
+by 1e-4 at most. The coarse terms move by ~0.6 % at 125 C, the fine ones do not: the trees'
+leakage into the string at 125 C (the trees were widened to cut their resistance at -40 C) and
+the PMOS path's resistance at -40 C, 1.62 V (5502 ppm of Rt_c's path at 50/31, against 1313 at
+25 C, 1.8 V) are the two ends of one trade. Codes within ~3 steps above the mid code (PMOS taps
+just above mid-rail) barely conduct at -40 C at ss (34/31: +0.0003 against +0.032 at 25 C,
+1.8 V); the slow corners never use them (their codes are ~54), but tt dies can.
+
+Attempts on the F8 and F9 misses: (1) W 0.35 segments replaced by the W 1 mix (the first cut's
+ff gain error was +1.5 %, now +0.8 %); (2) coarse trees widened (NMOS W 8 L 0.5 -> W 16 L 0.35,
+PMOS W 16 L 0.5 -> W 64 L 0.35): the PMOS path at ff 25 C fell from 5686 to 1484 ppm, but the
+ss drift stayed (0.64 -> 0.42 C at 50/31) and leakage appeared at 125 C; (3) the half selection
+made two T-switches (a single final switch with VGS ~ 0 leaked ~1 nA into Rt_c at 125 C at the
+mid code): tt's curve moved by 1e-4 at 125 C, the drifts little. A hand model of the kit's
+resistor equations (head without TC, body tc1 5.14e-4 tc2 1.22e-6, generic tc1 8.916e-4 tc2
+8.443e-7, the corners' head, body and sheet factors) gives ff +0.66 C at 125 C (simulated
++0.78) and ss -0.07 C (simulated -0.61): ff's miss is the resistors' (the res-low corner moves
+the head -12.5 % and the body -14.8 %, so Rn's TC falls), ss's is the trim path's. In the model a
+res_generic_po share of ~0.55 in Rd, Rt and the strings (0.50 now) brings ss and ff to ~+0.47 C:
+not simulated for lack of time. For F9 the remaining choices are the architecture's other one,
+a follower between each tree and its Rt (a bias port; the trees then carry no current and can
+be long and narrow), or fewer series switches (one decoded level) with pfet_01v8_lvt on the
+upper half; neither was tried.
+
 ## Failures met (symptom, cause, fix)
 
 - **Bridge DC operating points took 5 to 14 s each at ss_cold.** Cause: after a trim code change,
