@@ -567,20 +567,20 @@ set PH_GN       9
 set RD_N        10     ;# XRDA0.., XRDB0..: pieces of each Rd
 set RTC_N       10     ;# XRTC (db_bridge_rtc): half pieces of Rt_c
 set RTF_N       13     ;# XRTF, XRTFC (db_bridge_rtf): half pieces of Rt_f and of Rt_fc
-set TG_WN       6      ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
-set TG_WP       12
+set TG_WN       24     ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
+set TG_WP       48
 set TG_L        0.15
 set INV_WN      1      ;# trim-bit inverters XI0..XI11 (db_bridge_inv XN, XP)
 set INV_WP      2
 set INV_L       0.15
-set TC_WN       8      ;# coarse lower tree XTCL (db_bridge_nmux32 wnm lnm)
-set TC_LN       0.5
-set TC_WP       32     ;# coarse upper tree XTCH (db_bridge_pmux32 wpm lpm)
-set TC_LP       0.5
-set HS_WN       16     ;# the coarse half selection: XMCL (nfet W L) ...
-set HS_LN       2
-set HS_WP       48     ;#   ... and XMCH (pfet W L)
-set HS_LP       2
+set TC_WN       16     ;# coarse lower tree XTCL (db_bridge_nmux32 wnm lnm)
+set TC_LN       0.35
+set TC_WP       64     ;# coarse upper tree XTCH (db_bridge_pmux32 wpm lpm)
+set TC_LP       0.35
+set HS_WN       32     ;# the coarse half selection: XMCL (nfet W L) ...
+set HS_LN       1
+set HS_WP       96     ;#   ... and XMCH (pfet W L)
+set HS_LP       1
 set TF_WN       4      ;# fine tree XTF (db_bridge_nmux64 wnm lnm)
 set TF_LN       0.15
 # drawing choices (not in the schematic)
