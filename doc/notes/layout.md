@@ -41,17 +41,17 @@
 
 ## Status
 
-Runs of 2026-12-20 on this branch merged with `bridge` at e066003 (A's topology with its half
-pieces and the values of that commit), in a scratch worktree:
+Runs of 2026-12-20 on this branch merged with `bridge` at 0959b0d (A's topology, half pieces and
+values of that commit), in a scratch worktree, the machine shared with other runs:
 
-- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 674.0 x 892.5 um = 0.602 mm2
+- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 665.1 x 948.6 um = 0.631 mm2
   (printed by the script). 5,311 res_high_po and 707 res_generic_po units with 48 and 12 dummies,
   284 MOS; 4 resistor tiers, 6 MOS rows, 172 risers.
-- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 2 min 18 s wall (the machine shared):
-  drc 0 errors (the kit's KLayout deck and Magic's full rules) in 96 s, lvs matched in 53 s, pex
-  in 54 s (db_bridge.wiring_fF = 24,149), spec: drawn_mu_25 met at every corner (0.7440 at tt,
-  0.2302 at ss_cold, 0.9149 at ff_hot, 25 C). `signoff extract signoff/db_bridge.toml db_bridge`
-  takes 30 to 50 s.
+- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 2 min 28 s wall: drc 0 errors (the kit's
+  KLayout deck and Magic's full rules) in 145 s, lvs matched in 89 s, pex in 89 s
+  (db_bridge.wiring_fF = 29,486), spec: drawn_mu_25 met at every corner (0.7440 at tt, 0.2307
+  at ss_cold, 0.9149 at ff_hot, 25 C). On a quiet machine (at 02234d0) the same run took 1 min
+  41 s (drc 50 s, lvs 34 s). `signoff extract signoff/db_bridge.toml db_bridge`: 30 to 50 s.
 - Wiring capacitance on the nets that matter (sum of the extracted capacitors, at 02234d0): VGP 0.29 pF, VGN
   0.20 pF, DA 0.17 pF, DB 0.14 pF, VTC 0.16 pF, VTF 0.11 pF, each trim tap 0.11 to 0.13 pF, T0 and
   T6 ~0.4 pF, BS and BSB 0.04 pF, inside a piece ~0.01 pF.
@@ -80,8 +80,8 @@ pieces and the values of that commit), in a scratch worktree:
 - The arms' Rp is drawn as 38 units, not the schematic's 24 (rows of two arms need an odd count a
   row), and the res_generic_po piece of each P and PH as 9 straight units; the totals agree
   to 0.01 um (series units merge in LVS).
-- MOS are drawn one finger each (the schematic's W in one gate): XMCH (W 48) makes its row 52 um
-  tall.
+- MOS are drawn one finger each (the schematic's W in one gate): XMCH (W 96) and the upper tree
+  (W 64) make their rows 70 to 100 um tall; fingers would save ~5 % of the area.
 
 ## Failures met
 
