@@ -74,14 +74,15 @@ values of that commit), in a scratch worktree, the machine shared with other run
 
 ## Open
 
-- Area: the floorplan leaves ~15 % empty (below the MOS column and under the coarse string); the
+- Area: the floorplan leaves empty corners (below the MOS column, under the coarse string; see the
+  picture, not measured); the
   trees sit in their own column, so the 126 trim taps and the switches' nets cross the riser
   column, which is most of the wire-to-wire capacitors above.
 - The arms' Rp is drawn as 38 units, not the schematic's 24 (rows of two arms need an odd count a
   row), and the res_generic_po piece of each P and PH as 9 straight units; the totals agree
   to 0.01 um (series units merge in LVS).
 - MOS are drawn one finger each (the schematic's W in one gate): XMCH (W 96) and the upper tree
-  (W 64) make their rows 70 to 100 um tall; fingers would save ~5 % of the area.
+  (W 64) make their rows 70 to 100 um tall; fingers would make them shorter (not drawn, not measured).
 
 ## Failures met
 
