@@ -57,8 +57,8 @@ values of that commit), in a scratch worktree, the machine shared with other run
   T6 ~0.4 pF, BS and BSB 0.04 pF, inside a piece ~0.01 pF.
 - Simulation cost: signoff extracts every coupling capacitor (`ext2spice cthresh 0`): the flat
   extracted bridge holds ~33,000 capacitors (at 02234d0: ~12,000 between neighbouring units,
-  ~11,600 between wires, mostly metal3 tracks crossing metal2 risers at ~0.03 fF each, ~9,700
-  between the two). `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` (the bench of
+  ~11,600 between nets of the wiring (taps, trim bits, tree nodes), which cross in the channels
+  and the riser column, ~9,700 between the two). `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` (the bench of
   c75fec5 with its trim search, 22 searched operating points) took 14 min 52 s on the extracted
   bridge against 6 min 10 s on the schematic (`--schematic`; the two ran side by side), with the
   same figures: mu_25 0.74404, slope_25_ppm 5398, trim_code 1150, trim_err_m40_c 0.0057,
@@ -75,9 +75,8 @@ values of that commit), in a scratch worktree, the machine shared with other run
 ## Open
 
 - Area: the floorplan leaves empty corners (below the MOS column, under the coarse string; see the
-  picture, not measured); the
-  trees sit in their own column, so the 126 trim taps and the switches' nets cross the riser
-  column, which is most of the wire-to-wire capacitors above.
+  picture, not measured); the trees sit in their own column, so the 126 trim taps and the
+  switches' nets cross the riser column, where many of the wire-to-wire capacitors above are.
 - The arms' Rp is drawn as 38 units, not the schematic's 24 (rows of two arms need an odd count a
   row), and the res_generic_po piece of each P and PH as 9 straight units; the totals agree
   to 0.01 um (series units merge in LVS).
