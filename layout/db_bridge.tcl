@@ -577,10 +577,14 @@ set TC_WN       16     ;# coarse lower tree XTCL (db_bridge_nmux32 wnm lnm)
 set TC_LN       0.35
 set TC_WP       64     ;# coarse upper tree XTCH (db_bridge_pmux32 wpm lpm)
 set TC_LP       0.35
-set HS_WN       32     ;# the coarse half selection: XMCL (nfet W L) ...
-set HS_LN       1
-set HS_WP       96     ;#   ... and XMCH (pfet W L)
-set HS_LP       1
+set HS_WN       48     ;# the coarse half selection, two T-switches: XMCL1, XMCL2 (nfet W L) ...
+set HS_LN       0.5
+set HS_WP       144    ;#   ... XMCH1, XMCH2 (pfet W L) ...
+set HS_LP       0.5
+set HSS_WP      1      ;#   ... and their shunts XMCLS (pfet W L) ...
+set HSS_LP      2
+set HSS_WN      1      ;#   ... and XMCHS (nfet W L)
+set HSS_LN      2
 set TF_WN       4      ;# fine tree XTF (db_bridge_nmux64 wnm lnm)
 set TF_LN       0.15
 # drawing choices (not in the schematic)
@@ -620,6 +624,7 @@ proc main {} {
   set mtc_n [mos nfet $TC_WN $TC_LN]; set mtc_p [mos pfet $TC_WP $TC_LP]
   set mtf_n [mos nfet $TF_WN $TF_LN]
   set mhs_n [mos nfet $HS_WN $HS_LN]; set mhs_p [mos pfet $HS_WP $HS_LP]
+  set mhss_n [mos nfet $HSS_WN $HSS_LN]; set mhss_p [mos pfet $HSS_WP $HSS_LP]
 
   cellname create db_bridge
   load db_bridge
@@ -736,7 +741,10 @@ proc main {} {
   set cb {}; foreach i {6 7 8 9 10} { lappend cb T$i T${i}B }
   set fb {}; foreach i {0 1 2 3 4 5} { lappend fb T$i T${i}B }
   set devs [concat $devs [tree $mtc_n 0 [lrange $ctaps 1 32] $cb VCL VSS cl]]
-  lappend devs [list $mhs_n VCL T11B VTC VSS] [list $mhs_p VCH T11B VTC VDD_BR]
+  # the half selection: VCL - XMCL1 - ML - XMCL2 - VTC with XMCLS from ML to VDD_BR, and
+  # VCH - XMCH1 - MH - XMCH2 - VTC with XMCHS from MH to VSS
+  lappend devs [list $mhs_n VCL T11B ML VSS] [list $mhs_n ML T11B VTC VSS] [list $mhss_p ML T11B VDD_BR VDD_BR]
+  lappend devs [list $mhss_n MH T11B VSS VSS] [list $mhs_p MH T11B VTC VDD_BR] [list $mhs_p VCH T11B MH VDD_BR]
   set devs [concat $devs [tree $mtc_p 1 [lrange $ctaps 33 64] $cb VCH VDD_BR ch]]
   set devs [concat $devs [tree $mtf_n 0 $ftaps $fb VTF VSS fl]]
   set ::NMOS [llength $devs]
