@@ -41,15 +41,17 @@
 
 ## Status
 
-Runs of 2026-12-20 on this branch merged with `bridge` at 0959b0d (A's topology, half pieces and
-values of that commit), in a scratch worktree, the machine shared with other runs:
+Runs of 2026-12-20 on this branch merged with `bridge` at 5438b05 (A's topology with the coarse
+half selection as two T-switches, and the values of that commit), in a scratch worktree, the
+machine shared with other runs:
 
-- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 665.1 x 948.6 um = 0.631 mm2
-  (printed by the script). 5,311 res_high_po and 707 res_generic_po units with 48 and 12 dummies,
-  284 MOS; 4 resistor tiers, 6 MOS rows, 172 risers.
-- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 2 min 28 s wall: drc 0 errors (the kit's
-  KLayout deck and Magic's full rules) in 145 s, lvs matched in 89 s, pex in 89 s
-  (db_bridge.wiring_fF = 29,486), spec: drawn_mu_25 met at every corner (0.7440 at tt, 0.2307
+- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 665.8 x 1139.2 um = 0.759 mm2
+  (printed by the script; 0.631 mm2 before the T-switches' W 144 PMOS, drawn as one finger each).
+  5,311 res_high_po and 707 res_generic_po units with 48 and 12 dummies, 288 MOS; 4 resistor
+  tiers, 6 MOS rows, 170 risers.
+- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 3 min 8 s wall: drc 0 errors (the kit's
+  KLayout deck and Magic's full rules) in 150 s, lvs matched in 92 s, pex in 93 s
+  (db_bridge.wiring_fF = 31,743), spec: drawn_mu_25 met at every corner (0.7440 at tt, 0.2307
   at ss_cold, 0.9149 at ff_hot, 25 C). On a quiet machine (at 02234d0) the same run took 1 min
   41 s (drc 50 s, lvs 34 s). `signoff extract signoff/db_bridge.toml db_bridge`: 30 to 50 s.
 - Wiring capacitance on the nets that matter (sum of the extracted capacitors, at 02234d0): VGP 0.29 pF, VGN
@@ -80,8 +82,9 @@ values of that commit), in a scratch worktree, the machine shared with other run
 - The arms' Rp is drawn as 38 units, not the schematic's 24 (rows of two arms need an odd count a
   row), and the res_generic_po piece of each P and PH as 9 straight units; the totals agree
   to 0.01 um (series units merge in LVS).
-- MOS are drawn one finger each (the schematic's W in one gate): XMCH (W 96) and the upper tree
-  (W 64) make their rows 70 to 100 um tall; fingers would make them shorter (not drawn, not measured).
+- MOS are drawn one finger each (the schematic's W in one gate): XMCH1 and XMCH2 (W 144) and the
+  upper tree (W 64) make their rows 70 to 150 um tall, and the core grew from 0.631 to 0.759 mm2
+  with them; fingers would make them shorter (not drawn).
 
 ## Failures met
 
