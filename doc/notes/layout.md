@@ -60,11 +60,12 @@ machine shared with other runs:
 - Simulation cost: signoff extracts every coupling capacitor (`ext2spice cthresh 0`): the flat
   extracted bridge holds ~33,000 capacitors (at 02234d0: ~12,000 between neighbouring units,
   ~11,600 between nets of the wiring (taps, trim bits, tree nodes), which cross in the channels
-  and the riser column, ~9,700 between the two). `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` (the bench of
-  c75fec5 with its trim search, 22 searched operating points) took 14 min 52 s on the extracted
-  bridge against 6 min 10 s on the schematic (`--schematic`; the two ran side by side), with the
-  same figures: mu_25 0.74404, slope_25_ppm 5398, trim_code 1150, trim_err_m40_c 0.0057,
-  trim_err_125_c -0.12, i_bridge_ua 17.63 (DC: the capacitors play no part). At 02234d0 the
+  and the riser column, ~9,700 between the two). `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` (the bench at 5438b05 with its
+  trim search, 22 searched operating points) took 25 min 8 s on the extracted bridge against 6 min
+  5 s on the schematic (`--schematic`; the two side by side on a loaded machine), with the same
+  figures: mu_25 0.74396, slope_25_ppm 5395.7, trim_code 1151, trim_err_m40_c 0.0012,
+  trim_err_125_c 0.021, i_bridge_ua 17.63 (DC: the capacitors play no part). At c75fec5 it took
+  14 min 52 s against 6 min 10 s. At 02234d0 the
   bench then took 5 min 48 s against 1 min 34 s; one operating point of benches/layout_dc.sp,
   ngspice alone: 77 s extracted, 42 s with the capacitors removed, ~25 s on the schematic. Every
   bench that simulates the bridge pays this; CI's CPU budget (design review F6) must count it.
