@@ -41,28 +41,31 @@
 
 ## Status
 
-Runs of 2026-12-20 on this branch merged with `bridge` at e066003 (A's topology with its half
-pieces and the values of that commit), in a scratch worktree:
+Runs of 2026-12-20 on this branch merged with `bridge` at 5438b05 (A's topology with the coarse
+half selection as two T-switches, and the values of that commit), in a scratch worktree, the
+machine shared with other runs:
 
-- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 674.0 x 892.5 um = 0.602 mm2
-  (printed by the script). 5,311 res_high_po and 707 res_generic_po units with 48 and 12 dummies,
-  284 MOS; 4 resistor tiers, 6 MOS rows, 172 risers.
-- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 2 min 18 s wall (the machine shared):
-  drc 0 errors (the kit's KLayout deck and Magic's full rules) in 96 s, lvs matched in 53 s, pex
-  in 54 s (db_bridge.wiring_fF = 24,149), spec: drawn_mu_25 met at every corner (0.7440 at tt,
-  0.2302 at ss_cold, 0.9149 at ff_hot, 25 C). `signoff extract signoff/db_bridge.toml db_bridge`
-  takes 30 to 50 s.
+- `make layout`: 8 s wall (Magic 7 s, KLayout 1 s); db_bridge 665.8 x 1139.2 um = 0.759 mm2
+  (printed by the script; 0.631 mm2 before the T-switches' W 144 PMOS, drawn as one finger each).
+  5,311 res_high_po and 707 res_generic_po units with 48 and 12 dummies, 288 MOS; 4 resistor
+  tiers, 6 MOS rows, 170 risers.
+- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS in 3 min 8 s wall: drc 0 errors (the kit's
+  KLayout deck and Magic's full rules) in 150 s, lvs matched in 92 s, pex in 93 s
+  (db_bridge.wiring_fF = 31,743), spec: drawn_mu_25 met at every corner (0.7440 at tt, 0.2307
+  at ss_cold, 0.9149 at ff_hot, 25 C). On a quiet machine (at 02234d0) the same run took 1 min
+  41 s (drc 50 s, lvs 34 s). `signoff extract signoff/db_bridge.toml db_bridge`: 30 to 50 s.
 - Wiring capacitance on the nets that matter (sum of the extracted capacitors, at 02234d0): VGP 0.29 pF, VGN
   0.20 pF, DA 0.17 pF, DB 0.14 pF, VTC 0.16 pF, VTF 0.11 pF, each trim tap 0.11 to 0.13 pF, T0 and
   T6 ~0.4 pF, BS and BSB 0.04 pF, inside a piece ~0.01 pF.
 - Simulation cost: signoff extracts every coupling capacitor (`ext2spice cthresh 0`): the flat
   extracted bridge holds ~33,000 capacitors (at 02234d0: ~12,000 between neighbouring units,
-  ~11,600 between wires, mostly metal3 tracks crossing metal2 risers at ~0.03 fF each, ~9,700
-  between the two). `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` (the bench of
-  c75fec5 with its trim search, 22 searched operating points) took 14 min 52 s on the extracted
-  bridge against 6 min 10 s on the schematic (`--schematic`; the two ran side by side), with the
-  same figures: mu_25 0.74404, slope_25_ppm 5398, trim_code 1150, trim_err_m40_c 0.0057,
-  trim_err_125_c -0.12, i_bridge_ua 17.63 (DC: the capacitors play no part). At 02234d0 the
+  ~11,600 between nets of the wiring (taps, trim bits, tree nodes), which cross in the channels
+  and the riser column, ~9,700 between the two). `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` (the bench at 5438b05 with its
+  trim search, 22 searched operating points) took 25 min 8 s on the extracted bridge against 6 min
+  5 s on the schematic (`--schematic`; the two side by side on a loaded machine), with the same
+  figures: mu_25 0.74396, slope_25_ppm 5395.7, trim_code 1151, trim_err_m40_c 0.0012,
+  trim_err_125_c 0.021, i_bridge_ua 17.63 (DC: the capacitors play no part). At c75fec5 it took
+  14 min 52 s against 6 min 10 s. At 02234d0 the
   bench then took 5 min 48 s against 1 min 34 s; one operating point of benches/layout_dc.sp,
   ngspice alone: 77 s extracted, 42 s with the capacitors removed, ~25 s on the schematic. Every
   bench that simulates the bridge pays this; CI's CPU budget (design review F6) must count it.
@@ -74,14 +77,15 @@ pieces and the values of that commit), in a scratch worktree:
 
 ## Open
 
-- Area: the floorplan leaves ~15 % empty (below the MOS column and under the coarse string); the
-  trees sit in their own column, so the 126 trim taps and the switches' nets cross the riser
-  column, which is most of the wire-to-wire capacitors above.
+- Area: the floorplan leaves empty corners (below the MOS column, under the coarse string; see the
+  picture, not measured); the trees sit in their own column, so the 126 trim taps and the
+  switches' nets cross the riser column, where many of the wire-to-wire capacitors above are.
 - The arms' Rp is drawn as 38 units, not the schematic's 24 (rows of two arms need an odd count a
   row), and the res_generic_po piece of each P and PH as 9 straight units; the totals agree
   to 0.01 um (series units merge in LVS).
-- MOS are drawn one finger each (the schematic's W in one gate): XMCH (W 48) makes its row 52 um
-  tall.
+- MOS are drawn one finger each (the schematic's W in one gate): XMCH1 and XMCH2 (W 144) and the
+  upper tree (W 64) make their rows 70 to 150 um tall, and the core grew from 0.631 to 0.759 mm2
+  with them; fingers would make them shorter (not drawn).
 
 ## Failures met
 
