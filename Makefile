@@ -64,7 +64,7 @@ model trim datasheet:
 ## the extracted bridge that the benches simulate: Magic's capacitance-only extraction (signoff
 ## extract), with the coupling between nets that stay static during a conversion moved to ground
 extract: layout
-	signoff extract $(CONFIG) db_bridge
+	signoff extract signoff/db_bridge.toml db_bridge
 	$(PYTHON) layout/ground_static_coupling.py build/extracted/db_bridge.spice build/extracted/db_bridge.static.spice
 
 ## pytest, then the drawn bridge's sign-off (DRC, LVS) and the whole macro's; prints signoff/pending,

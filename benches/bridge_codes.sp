@@ -9,30 +9,11 @@ dense-bridge: the trim is a resistor ratio at non-mid codes (design review F9)
 *     25 C, 1.8 V value, in C (divided by tt's slope -d(mu)/dT at that temperature, from tt's
 *     committed curve);
 *   drift_<code>_c: the same for each code over the three temperatures (28/31 and 34/31 are
-*     printed, not in term_drift_c: see doc/notes/bridge.md);
+*     printed, not in term_drift_c: see doc/bridge.md);
 *   fine_range_steps: the least, over the four conditions, of the fine range mu(31/63) -
 *     mu(31/0) in the largest coarse step (of 0/31 -> 1/31, 31/31 -> 32/31, 62/31 -> 63/31;
 *     the loaded string's steps are largest at its ends).
-VDD VDD_BR 0 {vdd}
-VXP VGP 0 {vdd/2}
-VXN VGN 0 {vdd/2}
-VBS BS 0 0
-VBSB BSB 0 {vdd}
-VT0 T0 0 {vdd}
-VT1 T1 0 {vdd}
-VT2 T2 0 {vdd}
-VT3 T3 0 {vdd}
-VT4 T4 0 {vdd}
-VT5 T5 0 0
-VT6 T6 0 {vdd}
-VT7 T7 0 {vdd}
-VT8 T8 0 {vdd}
-VT9 T9 0 {vdd}
-VT10 T10 0 {vdd}
-VT11 T11 0 0
-XB VDD_BR 0 BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN db_bridge
-* see bridge_dc: direct Newton through the trees' state changes
-.option itl1=1000
+.include include/bridge_fixture.sp
 .control
 set num_threads=1
 .include include/bridge_tt_curve.sp

@@ -13,28 +13,7 @@ dense-bridge: bridge DC transfer and the one-point trim on it (design review R1,
 *    through tt's curve (linear between its 5 C points): trim_err_m40_c, trim_err_125_c (C, the
 *    converted temperature less the true one).
 * Also i_bridge_ua, the block's supply current at 25 C, mid code.
-VDD VDD_BR 0 {vdd}
-VXP VGP 0 {vdd/2}
-VXN VGN 0 {vdd/2}
-VBS BS 0 0
-VBSB BSB 0 {vdd}
-* trim code 31/31: T5..T0 = 011111, T11..T6 = 011111
-VT0 T0 0 {vdd}
-VT1 T1 0 {vdd}
-VT2 T2 0 {vdd}
-VT3 T3 0 {vdd}
-VT4 T4 0 {vdd}
-VT5 T5 0 0
-VT6 T6 0 {vdd}
-VT7 T7 0 {vdd}
-VT8 T8 0 {vdd}
-VT9 T9 0 {vdd}
-VT10 T10 0 {vdd}
-VT11 T11 0 0
-XB VDD_BR 0 BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN db_bridge
-* each trim code changes the trees' states; direct Newton then needs up to a few hundred
-* iterations, which is faster than ngspice's gmin stepping
-.option itl1=1000
+.include include/bridge_fixture.sp
 .control
 set num_threads=1
 .include include/bridge_tt_curve.sp

@@ -3,28 +3,7 @@ dense-bridge: the trim range against the mismatch spread (design review F2; 30 s
 * 0/0 and 63/63 (the ends of the trim range) and at 0/31 and 63/31 (the coarse step), and the
 * target's margin to each end in coarse steps, as bridge_dc prints them (margin_lo_steps,
 * margin_hi_steps), with mu at the mid code (mu_mid_25). Six operating points, no search.
-VDD VDD_BR 0 {vdd}
-VXP VGP 0 {vdd/2}
-VXN VGN 0 {vdd/2}
-VBS BS 0 0
-VBSB BSB 0 {vdd}
-* trim code 31/31: T5..T0 = 011111, T11..T6 = 011111
-VT0 T0 0 {vdd}
-VT1 T1 0 {vdd}
-VT2 T2 0 {vdd}
-VT3 T3 0 {vdd}
-VT4 T4 0 {vdd}
-VT5 T5 0 0
-VT6 T6 0 {vdd}
-VT7 T7 0 {vdd}
-VT8 T8 0 {vdd}
-VT9 T9 0 {vdd}
-VT10 T10 0 {vdd}
-VT11 T11 0 0
-XB VDD_BR 0 BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN db_bridge
-* each trim code changes the trees' states; direct Newton then needs up to a few hundred
-* iterations, which is faster than ngspice's gmin stepping
-.option itl1=1000
+.include include/bridge_fixture.sp
 .control
 set num_threads=1
 .include include/bridge_tt_curve.sp

@@ -4,25 +4,7 @@ dense-bridge: the drawn bridge core alone, its density at 25 C
 * Two operating points, BS = 0 and BS = 1, give the differential current into the nodes; charge
 * balance gives the density mu = i0/(i0 - i1). The row's conditions set 25 C.
 * Figures: mu_25 (density), i_bridge_ua (current from VDD_BR with BS = 0).
-VDD VDD_BR 0 {vdd}
-VXP VGP 0 {vdd/2}
-VXN VGN 0 {vdd/2}
-VBS BS 0 0
-VBSB BSB 0 {vdd}
-* trim code 31 on both ladders: T5..T0 = 011111, T11..T6 = 011111
-VT0 T0 0 {vdd}
-VT1 T1 0 {vdd}
-VT2 T2 0 {vdd}
-VT3 T3 0 {vdd}
-VT4 T4 0 {vdd}
-VT5 T5 0 0
-VT6 T6 0 {vdd}
-VT7 T7 0 {vdd}
-VT8 T8 0 {vdd}
-VT9 T9 0 {vdd}
-VT10 T10 0 {vdd}
-VT11 T11 0 0
-XB VDD_BR 0 BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN db_bridge
+.include include/bridge_fixture.sp
 .control
 set num_threads=1
 op

@@ -15,7 +15,7 @@
 * 25 C: n segments of res_high_po W 1 L 2 in series with one res_generic_po W 1 piece of
 * L = 20.2 n um. So every resistor that carries trim or DAC current has the same tc1, tc2 and
 * corner shift as the arms' mean, and the trim is a ratio of like resistors at every corner and
-* temperature (a tap's Thevenin resistance is part of the trim path: see doc/notes/bridge.md).
+* temperature (a tap's Thevenin resistance is part of the trim path: see doc/bridge.md).
 *
 * STRUCTURE (frozen topology; the layout draws this):
 *   arms     Rp (x2): 24 res_generic_po units W 1 L {100}, in series        (db_bridge_rp)

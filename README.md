@@ -9,30 +9,33 @@ of resistors that gives temperature. A tapped-string trim ladder sets the one-po
 beta-multiplier biases the OTA, a header powers the bridge down, and a SystemVerilog controller
 wakes the core, counts the bit-stream as a sinc1 decimator and sleeps it again. Its specification
 asks 0.5 C per 512-cycle conversion, 2.5 C from -40 to 125 C after one trim, 50 uA active and a
-fast wake-up. This tree is the first cut: every analog block at transistor level and the
-controller converting at the typical corner; the real-number model, layout and the corner and
-mismatch closure are not built yet (signoff/pending lists all that is open).
+fast wake-up. This tree is the corner closure: the integrator chopped, the RDAC steered at the
+virtual ground, every bridge resistor of one width and one mix, the one-point trim found at 25 C
+and the trimmed conversion run at the extreme corners, 30-sample rows on the bridge and the
+chopped residual, and the bridge core drawn (DRC, LVS) with its extraction simulated by every
+bench. The real-number model, the production trim, the controller's flow and the datasheet are not
+built yet; signoff/pending lists all that is open, with the rows still missed.
 
 ## Block diagram
 
-    EN RST_N OSR[1:0] CLK                                   COUNT[12:0] READY
-          |                                                       ^
-       db_ctrl (SystemVerilog) --PD_N, INT_RST, CMP_CLK-->        |
-          ^ BS (counted)                                          |
+    EN RST_N OSR[1:0] CLK                                        COUNT[12:0] READY
+          |                                                            ^
+       db_ctrl (SystemVerilog) --PD_N, INT_RST, CMP_CLK, CHOP-->       |
+          ^ BS (counted)                                               |
     db_pdsw -VDD_BR-> db_bridge --VGP/VGN--> db_integrator --OUTP/OUTN--> db_comparator --BS/BSB--+
-                      ^ TRIM[11:0], BS/BSB    ^ VBN/VBP                                           |
+                      ^ TRIM[11:0], BS/BSB    ^ VBN/VBP, CHOP                                      |
                       |                      db_bias <- PD_N                                      |
                       +---------------------------------------------------------------------------+
 
 | block | file | what it is |
 |---|---|---|
-| db_bridge | spice/db_bridge.sp | bridge arms, RDAC (Rd as ten series pieces) with its drivers, coarse and fine tapped-string trim ladders with their switch trees |
-| db_integrator | spice/db_integrator.sp | fully differential two-stage Miller OTA, lvt input pair, resistive CMFB, Cint 3.9 pF MIM a side, reset switches |
+| db_bridge | spice/db_bridge.sp | bridge arms (Rp of 24 res_generic_po units, Rn of 120 res_high_po segments), RDAC steered at the virtual ground (two Rd of ten pieces, four transmission gates), coarse trim string with NMOS and PMOS trees, fine rheostat next to VSS, every resistor W 1 um; drawn: layout/db_bridge.tcl |
+| db_integrator | spice/db_integrator.sp | fully differential two-stage Miller OTA, lvt input pair, choppers at the OTA input and at the first stage's output (CHOP), resistive CMFB, Cint 3.9 pF MIM a side, reset switches |
 | db_comparator | spice/db_comparator.sp | StrongARM latch, buffers, NOR SR latch holding the decision |
 | db_bias | spice/db_bias.sp | beta multiplier with start-up detector and power-down pull-offs |
 | db_pdsw | spice/db_pdsw.sp | hvt header feeding VDD_BR, with its gate driver |
 | db_analog | spice/db_analog.sp | joins the five leaves (included by the benches, not a cell) |
-| db_ctrl | rtl/db_ctrl.sv | conversion controller; rtl/db_ctrl_cosim.sv runs it in ngspice through d_cosim |
+| db_ctrl | rtl/db_ctrl.sv | conversion controller, with CHOP at f_clk/2 on CLK's falling edges while the decisions run; rtl/db_ctrl_cosim.sv runs it in ngspice through d_cosim |
 
 ## Pins and use
 
@@ -43,7 +46,7 @@ mismatch closure are not built yet (signoff/pending lists all that is open).
 | RST_N | in | asynchronous reset, low active (hold low over two CLK rising edges at power-up) |
 | EN | in | rising edge starts a conversion (wake, convert, sleep); falling edge clears READY or aborts |
 | OSR[1:0] | in | conversion length, latched when EN rises: 00 = 128, 01 = 512 (product), 10 = 1024, 11 = 4096 |
-| TRIM[11:0] | in | trim code: [11:6] coarse, [5:0] fine; 31/31 injects nothing |
+| TRIM[11:0] | in | trim code: [11:6] coarse, [5:0] fine; 31/31 is the middle of the corners' spread at 25 C; the one-point trim at 25 C finds the code (17/63 at tt) |
 | COUNT[12:0] | out | ones among the conversion's decisions (sinc1) |
 | READY | out | COUNT is valid; the macro has put itself to sleep |
 
@@ -100,29 +103,39 @@ are from the schematic netlists (no layout yet). The model's rows are not built.
 
 ## Commands
 
-    make typical    # one 128-cycle conversion at tt: the count beside the same die's ideal count
-    make test       # pytest, then the whole sign-off; prints signoff/pending and each bench's wall time
+    make test       # pytest; the layout, its extraction and the drawn bridge's sign-off (DRC, LVS);
+                    # the whole sign-off; prints signoff/pending, each bench's wall time and the
+                    # runs' CPU-minutes
+    make typical    # one 128-cycle conversion at tt, code 31/31: the count beside the same die's ideal count
+    make corners    # the trimmed conversion (trim at 25 C, then 128 cycles) at the five corners
 
-Other targets: `make tables` (gm/ID tables, tables/gmid.csv and tables/gmid.png), `make corners`
-(the typical conversion at every corner), `make ctrl` (the controller's bench), `make cosim` (the
-controller compiled for d_cosim). `make mismatch`, `layout`, `model`, `trim` and `datasheet` are
-not built yet and say so.
+Other targets: `make layout` (build/layout/db_bridge.gds, its area, layout/db_bridge.png), `make
+extract` (the extracted bridge that the benches simulate), `make rdac` (the steered RDAC's test,
+design review F7), `make crossed` (each leaf's shortest bench at the crossed corners), `make
+mismatch` (the short benches and the trimmed conversion over 30 samples, with a table of each
+sample's figures), `make tables` (gm/ID tables), `make ctrl` (the controller's bench), `make
+cosim` (the controller compiled for d_cosim). `make model`, `trim` and `datasheet` are not built
+yet and say so. Outside CI: typical, rdac, corners, crossed and mismatch (signoff/long.toml,
+signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration and add their rows).
 
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command (`signoff help`). It judges every row of the
   specification from the benches in signoff/dense-bridge.toml, which includes the locked limits
-  signoff/dense-bridge.limits.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
-  means every failure is on signoff/pending.
-- ngspice 45 with d_cosim and Icarus Verilog 13 (the co-simulated controller), the SKY130 kit under
-  $PDK_ROOT, Python 3 with numpy, matplotlib and pytest. `.ci/run` installs the Python packages and
-  runs `make test`.
+  signoff/dense-bridge.limits.toml, and the drawn bridge from signoff/db_bridge.toml (Magic's DRC,
+  the kit's KLayout deck, netgen's LVS, the extraction). Only a last line of SIGNOFF PASS is signed
+  off; SIGNOFF OPEN means every failure is on signoff/pending.
+- ngspice 45 with d_cosim and KLU, Icarus Verilog 13 (the co-simulated controller), Magic, netgen
+  and KLayout's Python module ($PYTHON_EXE), the SKY130 kit under $PDK_ROOT, Python 3 with numpy,
+  matplotlib and pytest. `.ci/run` installs the Python packages and runs `make test`.
 
 ## Tree
 
 `spice/` leaves and the analog top, `rtl/` the controller, `benches/` ngspice decks (one a row;
-`benches/include/ctrl.sp` is the co-simulated controller the conversion decks share), `measure/`
-the bit-stream measurement, `tables/` gm/ID tables and their generator, `signoff/` the sign-off
-configuration and the pending list, `tests/` pytest, the controller's bench and planted faults,
-`doc/` the review table (doc/review.md), the second review's cases (doc/design_review.rst) and the
-design failures (doc/failures.md).
+`benches/include/` holds what they share: the co-simulated controller, the conversion, the bridge
+fixture, the trim search and tt's committed bridge curve), `measure/` the measurement and
+generator scripts, `layout/` the bridge core's drawing script and picture, `tables/` gm/ID tables,
+tt's bridge curve and their generators, `signoff/` the sign-off configurations and the pending
+list, `tests/` pytest, the controller's bench and planted faults, `doc/` the review table
+(doc/review.md), the design failures (doc/failures.md) and the blocks' design notes
+(doc/bridge.md, doc/chop.md, doc/layout.md).

@@ -147,3 +147,133 @@ Runs of 2026-12-20 on the first cut's leaves (`signoff sim signoff/crossed.toml 
   crossing the passives against the transistors changes mu by under 0.002. Fix: the corner closure's
   bridge (recentred arms, Rd and Rt of the arms' width, the range sized on the spread); the new bridge
   was run again at the crossings (see the review table, crossed corners).
+
+## db_bridge: the corner closure (design review F2, F7, F8, F9)
+
+- **Bridge DC operating points took 5 to 14 s each at ss_cold.** Cause: after a trim code change,
+  nodes of the unselected tree branches are held only by switches in subthreshold; direct Newton
+  needs 1,000+ iterations and ngspice then falls back to gmin stepping (~8 ms an iteration, the
+  load of ~5,300 res_high_po instances dominating). Tried: KLU (no change), rshunt = 1 Tohm
+  (1.2 s an OP but each of ~11,000 resistor nodes leaks ~1 pA: mu moved by ~5e-4, ~0.1 C, so
+  rejected), rshunt = 1e14 and 1e16 (no gain), gmin = 1e-10 (4 to 11 s), optran (3 to 4 s).
+  Kept: itl1 = 1000 (no gmin stepping at tt); the benches keep their operating points few.
+- **A garbled F9 bench.** ngspice's compose reads a negative list entry as a subtraction, so a
+  list of densities with negative entries (mu at code 0 at ss) lost elements. Fix: list entries
+  are read in place ($mulist[i] in parentheses).
+- **`$&vector` keeps 6 significant digits.** Values handed between operating points as variables
+  are densities (~0.5, 1e-6 resolution) or currents, never offsets added to them.
+- **Open: the trimmed error at 125 C (F8) and the coarse trim terms' drift (F9).** Trimmed at 25 C, the
+  bridge DC reads -0.61 C (ss) and +0.78 C (ff) at 125 C against 0.5, and the coarse codes' trim
+  terms drift 0.28 to 0.42 C against 0.05 (doc/bridge.md, Results). Attempts on the F8 and F9 misses: (1) W 0.35 segments replaced by the W 1 mix (the first cut's 
+  ff gain error was +1.5 %, now +0.8 %); (2) coarse trees widened (NMOS W 8 L 0.5 -> W 16 L 0.35, 
+  PMOS W 16 L 0.5 -> W 64 L 0.35): the PMOS path at ff 25 C fell from 5686 to 1484 ppm, but the 
+  ss drift stayed (0.64 -> 0.42 C at 50/31) and leakage appeared at 125 C; (3) the half selection 
+  made two T-switches (a single final switch with VGS ~ 0 leaked ~1 nA into Rt_c at 125 C at the 
+  mid code): tt's curve moved by 1e-4 at 125 C, the drifts little. A hand model of the kit's 
+  resistor equations (head without TC, body tc1 5.14e-4 tc2 1.22e-6, generic tc1 8.916e-4 tc2 
+  8.443e-7, the corners' head, body and sheet factors) gives ff +0.66 C at 125 C (simulated 
+  +0.78) and ss -0.07 C (simulated -0.61): ff's miss is the resistors' (the res-low corner moves 
+  the head -12.5 % and the body -14.8 %, so Rn's TC falls), ss's is the trim path's. In the model a 
+  res_generic_po share of ~0.55 in Rd, Rt and the strings (0.50 now) brings ss and ff to ~+0.47 C: 
+  not simulated for lack of time. For F9 the remaining choices are the architecture's other one, 
+  a follower between each tree and its Rt (a bias port; the trees then carry no current and can 
+  be long and narrow), or fewer series switches (one decoded level) with pfet_01v8_lvt on the 
+  upper half; neither was tried.
+
+## db_integrator and db_ctrl: the chopper (design review F1)
+
+- **CHOP high for half a period after an abort (first sketch, not committed).** Cause: a toggle flop
+  on CLK's falling edges alone clears half a period after the rising edge that lowers PD_N. Fix:
+  CHOP is the toggle flop ANDed with the clock-gate enable; the two change on opposite edges, so the
+  AND cannot glitch, and CHOP falls on the edge that lowers PD_N (the bench's case chop_abort runs
+  the abort with CHOP at 0 and at 1).
+- **ota_loop's DC point railed at ss_cold with NMOS-only choppers.** Symptom: outputs 1163 mV apart
+  in both chop states (pm_deg = -999; the first cut converged there). Cause: the input pins sit at
+  VDD_BR/2 (0.79 V at 1.62 V), where a pfet_01v8 of L 0.5 carries 13 nA/um at VSG 0.8 V
+  (tables/gmid.csv), so the first switches were nfet_01v8_lvt W 2 L 0.5 alone; above ~0.8 V they
+  turn off and leave a pair's gate floating, and the DC solve found such a railed point. Fix:
+  transmission gates (a pfet_01v8 W 1 L 0.5 beside each NMOS) at both choppers; the NMOS still
+  carries the signal at mid-rail. Then CHOP = 0 converged (PM 80.1 deg) and CHOP = 1, solved after
+  it in the same session, railed (1169 mV); a nodeset at VDD/2 on the pair's gates (g1, g2, behind
+  the input chopper) made both converge (80.1 deg each).
+- **ota_loop's DC point at ss_cold, whatever the nodesets (three attempts, then a new set-up).** With
+  the transmission gates and a nodeset on g1/g2, signoff's run railed CHOP = 0 (1169 mV) and left
+  CHOP = 1 at -13.4 mV (transient fallback), while the same deck with the nodeset line one place
+  higher converged in both states. Tried, each at ss_cold as signoff runs ngspice: no noopiter
+  (railed, 1.0 and 1.18 V); nodesets on d1, d2, m1, m2 as well (railed); gminsteps = srcsteps = 40
+  (railed); inductors of 10 mH so that the transient fallback could move their current (13 and
+  34 mV off). Cause: with 1 TH across each Cint the OTA sits in unity feedback with its inputs' common
+  mode tied to its outputs' (VDD/2) against the bridge's (VDD_BR/2, ~20 mV lower), gmin and source
+  stepping fail, and the transient fallback cannot move the inductors' currents. Fix: a DC servo in
+  place of the inductors (the outputs' difference, low-passed at 1e9 s, drives a floating current
+  into INP and out of INN; open at AC), as the integrator bench's XA does with its source: converged
+  at all five corners in both chop states, PM 74.9 (ff_hot) to 79.1 deg. This departs from the design
+  review R5's wording (1 TH across each Cint) and keeps its purpose (a DC point that the bridge's
+  imbalance cannot rail, open at AC); the noise deck keeps 1 TH (its inductors' admittance is
+  negligible from 1 Hz, and it converged at all five corners with the nodesets below).
+- **Runs outside signoff mislead.** ngspice run by hand on signoff's run.sp converged at ss_cold
+  where signoff's run did not; signoff's start-up file holds `set num_threads=1`, `set
+  ng_nomodcheck`, `set norefvalue`, `set numdgt=10` and `set ngbehavior=hsa`. The same lines in a
+  `.spiceinit` beside a copied run.sp reproduce signoff's result (25 s an operating point instead
+  of a 3- to 5-minute bench); `ngbehavior=hsa` alone did not.
+- **Integrator bench: timestep too small at a CHOP edge.** A transient of the offset instance XK with
+  CHOP running, inside the deck's 20 us transient, stopped at a CHOP edge at tt (1 ns edges, from a
+  B source and from a plain pulse source) and at ff_hot (5 ns edges). Not solved: the transient
+  check of the switching term moved to chop_mismatch (its own short deck, 1 ns edges, tighter
+  tolerances), which ran 60 samples without a stop; the integrator bench keeps XK's two static
+  operating points (vos0_mv, vos1_mv, resid_mv).
+- **chop_mismatch printed no row figure after its transient.** Cause: the conversion constants were
+  read as node voltages after the transient, so each became a 10,000-point vector and `echo`
+  refused it ("too many args"). Fix: their first point.
+- **Miller nodes float in power-down behind the output chopper.** Cause: the pull-ups sat on d1/d2,
+  and an NMOS switch passes only VDD - Vt to the second stage's gates. Fix: their own pull-ups on
+  m1/m2.
+- **The residual with CHOP running read ~5 % of the unchopped offset (sigma 0.13 mV over 30 samples).**
+  Cause: the offset servo was frozen at the CHOP = 0 operating point, so in the CHOP = 1 half periods
+  the source and the input differed by 2 Vos, a current flowed into Cint in those halves only, the
+  outputs ramped one way, and the input error that a ramp needs (ramp/(2 pi GBW), the R6 effect)
+  added to one state's mean alone. Fix: for the transient the servo is proportional (input
+  difference = -(V(OUTP) - V(OUTN)), loop time constant ~0.2 us), so no mean current flows into
+  Cint: the switching term then reads 2.6 uV sigma (-4.6 to +6.5 uV) against a DC residual of
+  30.5 uV sigma (chop_mismatch, tt, 30 samples).
+- **The bridge copy makes a sample cost 90 s.** Symptom: chop_factor (db_bridge with its nodes held,
+  in the same session as the offset) took 1 min 33 s at tt: ~30 s of expansion and 2.4 s an
+  operating point for the bridge, against 26 ms an operating point and < 1 s of set-up for the
+  integrator and bias alone. Fix: the 30-sample deck (chop_mismatch) carries no bridge and takes the
+  bridge's d mu/d Vos and d mu/dT from benches/include/chop_k.sp, written from chop_factor at tt;
+  the row chop_factor_const fails if the two differ by more than 1 % (after any change of
+  db_bridge: rerun chop_factor and rewrite chop_k.sp).
+- **ngspice names plots by a counter over all analyses.** Symptom: the integrator bench's CM loop
+  read `ac1.yoo` as missing once a second operating point ran before the AC runs (the AC plots
+  became ac2, ac3). Fix: the second operating point (CHOP = 1) runs after the AC runs.
+- **The noise deck's operating point at ss_cold (the first cut's open item, design review F4).** With
+  the choppers in, gmin stepping from the start (noopiter) failed at ss_cold and the transient
+  fallback left the outputs 13.4 mV apart, CM -25 mV (CHOP = 0; CHOP = 1 with the gates' nodeset:
+  railed). The transient fallback cannot work in these decks: the 1 TH inductors hold their
+  current at 0, so the bridge's imbalance cannot flow. Fix: nodesets on the pins and on g1, g2,
+  and Newton's method before gmin stepping (no noopiter): both states converge at ss_cold (0.17 mV).
+  A deck whose operating point is off now prints no noise figure at all (post_noise.py), so the row
+  reads not measured instead of -1.
+- **Strings in ngspice's `if`.** `if $cond eq ref` compares vectors: conditions are numbered.
+
+## Layout of the core
+
+- **Notches at the MOS pins.** Symptom: Magic's metal1 spacing (met1.2) and area (met1.6) errors at
+  the gate and source/drain vias of the small MOS. Cause: a 0.2 um strap joining a 0.4 um via pad
+  to the generator's contact metal left 0.05 um slots; and with only the top gate contact the
+  generator shifts the device off the cell's origin, so the strap missed the contact. Fix: straps
+  as wide as the pads, and the gate and contact positions read back from the generated cell.
+- **Rp's drawn total moved the density.** Symptom: the extracted bridge gave mu 3.4e-4 below the
+  schematic at tt (~0.06 C). Cause: Rp drawn as 38 units of 63.16 um is 2400.08 um, not 2400, and
+  mu moves by (Rd/2)/Rp = ~10 times Rp's relative error. Fix: equal units on a 0.01 um grid with
+  the last unit taking the remainder, so every drawn total equals the schematic's; the extracted
+  and schematic mu then agree to 1e-6.
+- **Magic marks a large top cell as a chip.** Symptom: a layer 81/14 (LOWTAPDENSITY) shape over the
+  middle of the core. Cause: Magic's GDS style emits it on any top cell over 500 um, for the chip
+  level latch-up rule (15 um to a tap instead of 6). Fix: `layout/finish.py` deletes it; every MOS
+  has its own ring anyway.
+- **Straps of two interleaved arms met.** Symptom: the script's own check stopped on metal2 straps
+  of both arms in one column. Cause: both arms' straps were metal2; with A B A B rows a strap over
+  the other arm's rows meets that arm's via pads. Fix: A B B A rows, the second arm's straps on
+  metal3; rows of two arms need an odd count a row (an even one turns a row's exit back to its top,
+  onto the other arm's straps).

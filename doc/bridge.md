@@ -1,11 +1,12 @@
-# Bridge: corners, mismatch, steered RDAC and tap selection (design review F2, F7, F8, F9)
+# db_bridge: design notes of the corner closure
 
-Notes of the corner closure of db_bridge, for the lead to fold into doc/review.md and
-doc/failures.md. Every figure names the run that made it; "sim BENCH CORNER" is
-`signoff sim signoff/dense-bridge.toml BENCH --corner CORNER` on this branch unless another
-configuration is named.
+How the bridge was closed over corners and mismatch (design review F2, F7, F8, F9): the split of the
+corner shift, the design choices, the trim target, the trim's steps, and the figures of the bridge's
+own benches. Every figure names the run that made it: "sim BENCH CORNER" is `signoff sim
+signoff/dense-bridge.toml BENCH --corner CORNER` of 2026-12-20 on the netlist named (commits of the
+bridge's branch, merged). The sign-off run's figures are in the README.
 
-## The split of the corner shift (for doc/review.md, F2 and F8)
+## The split of the corner shift (F2, F8)
 
 Confirmed on this branch's bridge (the W 1 netlist, mid code 31/31, 25 C) with the benches'
 deck benches/bridge_mm.sp under a scratch configuration (not committed) that adds corners with
@@ -134,33 +135,4 @@ the PMOS path's resistance at -40 C, 1.62 V (5502 ppm of Rt_c's path at 50/31, a
 just above mid-rail) barely conduct at -40 C at ss (34/31: +0.0003 against +0.032 at 25 C,
 1.8 V); the slow corners never use them (their codes are ~54), but tt dies can.
 
-Attempts on the F8 and F9 misses: (1) W 0.35 segments replaced by the W 1 mix (the first cut's
-ff gain error was +1.5 %, now +0.8 %); (2) coarse trees widened (NMOS W 8 L 0.5 -> W 16 L 0.35,
-PMOS W 16 L 0.5 -> W 64 L 0.35): the PMOS path at ff 25 C fell from 5686 to 1484 ppm, but the
-ss drift stayed (0.64 -> 0.42 C at 50/31) and leakage appeared at 125 C; (3) the half selection
-made two T-switches (a single final switch with VGS ~ 0 leaked ~1 nA into Rt_c at 125 C at the
-mid code): tt's curve moved by 1e-4 at 125 C, the drifts little. A hand model of the kit's
-resistor equations (head without TC, body tc1 5.14e-4 tc2 1.22e-6, generic tc1 8.916e-4 tc2
-8.443e-7, the corners' head, body and sheet factors) gives ff +0.66 C at 125 C (simulated
-+0.78) and ss -0.07 C (simulated -0.61): ff's miss is the resistors' (the res-low corner moves
-the head -12.5 % and the body -14.8 %, so Rn's TC falls), ss's is the trim path's. In the model a
-res_generic_po share of ~0.55 in Rd, Rt and the strings (0.50 now) brings ss and ff to ~+0.47 C:
-not simulated for lack of time. For F9 the remaining choices are the architecture's other one,
-a follower between each tree and its Rt (a bias port; the trees then carry no current and can
-be long and narrow), or fewer series switches (one decoded level) with pfet_01v8_lvt on the
-upper half; neither was tried.
-
-## Failures met (symptom, cause, fix)
-
-- **Bridge DC operating points took 5 to 14 s each at ss_cold.** Cause: after a trim code change,
-  nodes of the unselected tree branches are held only by switches in subthreshold; direct Newton
-  needs 1,000+ iterations and ngspice then falls back to gmin stepping (~8 ms an iteration, the
-  load of ~5,300 res_high_po instances dominating). Tried: KLU (no change), rshunt = 1 Tohm
-  (1.2 s an OP but each of ~11,000 resistor nodes leaks ~1 pA: mu moved by ~5e-4, ~0.1 C, so
-  rejected), rshunt = 1e14 and 1e16 (no gain), gmin = 1e-10 (4 to 11 s), optran (3 to 4 s).
-  Kept: itl1 = 1000 (no gmin stepping at tt); the benches keep their operating points few.
-- **A garbled F9 bench.** ngspice's compose reads a negative list entry as a subtraction, so a
-  list of densities with negative entries (mu at code 0 at ss) lost elements. Fix: list entries
-  are read in place ($mulist[i] in parentheses).
-- **`$&vector` keeps 6 significant digits.** Values handed between operating points as variables
-  are densities (~0.5, 1e-6 resolution) or currents, never offsets added to them.
+Attempts on the F8 and F9 misses: see doc/failures.md (db_bridge).

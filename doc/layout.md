@@ -1,4 +1,7 @@
-# Layout of the bridge core: method, status and failures met
+# db_bridge's layout: method and status
+
+`make layout` draws the bridge core (layout/db_bridge.tcl). The failures met are in doc/failures.md;
+the sign-off run's figures are in the README.
 
 ## Method
 
@@ -86,25 +89,3 @@ machine shared with other runs:
 - MOS are drawn one finger each (the schematic's W in one gate): XMCH1 and XMCH2 (W 144) and the
   upper tree (W 64) make their rows 70 to 150 um tall, and the core grew from 0.631 to 0.759 mm2
   with them; fingers would make them shorter (not drawn).
-
-## Failures met
-
-- **Notches at the MOS pins.** Symptom: Magic's metal1 spacing (met1.2) and area (met1.6) errors at
-  the gate and source/drain vias of the small MOS. Cause: a 0.2 um strap joining a 0.4 um via pad
-  to the generator's contact metal left 0.05 um slots; and with only the top gate contact the
-  generator shifts the device off the cell's origin, so the strap missed the contact. Fix: straps
-  as wide as the pads, and the gate and contact positions read back from the generated cell.
-- **Rp's drawn total moved the density.** Symptom: the extracted bridge gave mu 3.4e-4 below the
-  schematic at tt (~0.06 C). Cause: Rp drawn as 38 units of 63.16 um is 2400.08 um, not 2400, and
-  mu moves by (Rd/2)/Rp = ~10 times Rp's relative error. Fix: equal units on a 0.01 um grid with
-  the last unit taking the remainder, so every drawn total equals the schematic's; the extracted
-  and schematic mu then agree to 1e-6.
-- **Magic marks a large top cell as a chip.** Symptom: a layer 81/14 (LOWTAPDENSITY) shape over the
-  middle of the core. Cause: Magic's GDS style emits it on any top cell over 500 um, for the chip
-  level latch-up rule (15 um to a tap instead of 6). Fix: `layout/finish.py` deletes it; every MOS
-  has its own ring anyway.
-- **Straps of two interleaved arms met.** Symptom: the script's own check stopped on metal2 straps
-  of both arms in one column. Cause: both arms' straps were metal2; with A B A B rows a strap over
-  the other arm's rows meets that arm's via pads. Fix: A B B A rows, the second arm's straps on
-  metal3; rows of two arms need an odd count a row (an even one turns a row's exit back to its top,
-  onto the other arm's straps).
