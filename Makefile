@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= /usr/local/bin/iverilog
 export TMPDIR ?= /tmp
 
-.PHONY: tables cosim typical rdac corners crossed mismatch layout extract model trim datasheet test pytest signoff ctrl clean
+.PHONY: tables cosim typical rdac chopk corners crossed mismatch layout extract model trim datasheet test pytest signoff ctrl clean
 
 ## gm/ID tables of the kit's MOS devices (tables/gmid.csv, tables/gmid.png)
 tables:
@@ -35,6 +35,11 @@ corners: cosim extract
 CROSSED := x_ss_cold_hv,x_ff_hot_lv,x_ss_rlow,x_ff_rhigh
 crossed: cosim extract
 	signoff sim signoff/crossed.toml bias comparator integrator ota_loop bridge_dc powerdown wakeup --corner $(CROSSED)
+
+## the chopped residual's conversion constants (benches/include/chop_k.sp) against the real bridge's
+## (outside CI: the bridge's operating points make it slow)
+chopk: extract
+	signoff sim signoff/long.toml chop_factor --corner tt
 
 ## the short benches and the trimmed conversion over 30 mismatch samples at tt (outside CI, ~4 CPU-hours)
 mismatch: cosim extract

@@ -86,6 +86,9 @@ Vs2 ks2 0 {chop_s2}
 Vs3 ks3 0 {chop_s3}
 
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14
+* the bridge copy's trim trees need up to a few hundred Newton iterations after a state change
+* (doc/failures.md, db_bridge): direct Newton, not gmin stepping
+.option itl1=1000
 .control
 set num_threads=1
 set vnom = 1.8

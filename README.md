@@ -111,11 +111,12 @@ are from the schematic netlists (no layout yet). The model's rows are not built.
 
 Other targets: `make layout` (build/layout/db_bridge.gds, its area, layout/db_bridge.png), `make
 extract` (the extracted bridge that the benches simulate), `make rdac` (the steered RDAC's test,
-design review F7), `make crossed` (each leaf's shortest bench at the crossed corners), `make
+design review F7), `make chopk` (the chopped residual's conversion constants against the bridge),
+`make crossed` (each leaf's shortest bench at the crossed corners), `make
 mismatch` (the short benches and the trimmed conversion over 30 samples, with a table of each
 sample's figures), `make tables` (gm/ID tables), `make ctrl` (the controller's bench), `make
 cosim` (the controller compiled for d_cosim). `make model`, `trim` and `datasheet` are not built
-yet and say so. Outside CI: typical, rdac, corners, crossed and mismatch (signoff/long.toml,
+yet and say so. Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
 signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration and add their rows).
 
 ## Tools the project needs
