@@ -19,6 +19,9 @@ XA vdd 0 pd_n int_rst cmp_clk chop thi thi thi thi thi tlo thi thi thi thi thi t
 Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
 Vosr1 osr1 0 0
 Vosr0 osr0 0 0
+* KLU: with the extracted bridge (~6,000 nets, ~6,900 capacitors) the whole-macro transient runs about
+* twice as fast as with ngspice's default Sparse 1.3 (the wake-up deck at tt: 315 s against 680 s)
+.option klu
 .option trtol=1
 .control
 set num_threads=1

@@ -57,6 +57,9 @@ Sfpd fpd pd_n ready 0 swf
 Sfrst 0 int_rst ready 0 swf
 .model swf sw vt=0.5 vh=0.1 ron=1m roff=1e15
 
+* KLU: with the extracted bridge (~6,000 nets, ~6,900 capacitors) the whole-macro transient runs about
+* twice as fast as with ngspice's default Sparse 1.3 (the wake-up deck at tt: 315 s against 680 s)
+.option klu
 .option trtol=1
 .control
 set num_threads=1
