@@ -55,51 +55,52 @@ raising it again; a shorter low pulse may be missed, and READY would stay high o
 
 ## Results
 
-From the sign-off run of 2026-12-20 on this tree (`signoff run signoff/dense-bridge.toml`, its
-spec/table.md copied here; last line SIGNOFF OPEN: every failure is on signoff/pending). All figures
-are from the schematic netlists (no layout yet). The model's rows are not built. thermal_noise's
--1 at ss_cold means no valid operating point was found there (see signoff/pending).
+From two runs on this tree's simulation content, 2026-12-21, on the extracted bridge (capacitance
+only) and the other leaves' schematics; no whole sign-off run finished in this session (see below):
+- **run A**, a clean clone's `.ci/run` (pytest 32 passed; `signoff run signoff/db_bridge.toml`:
+  SIGNOFF PASS, DRC 0 errors in Magic's rules and the kit's KLayout deck, LVS matched, area
+  758,650 um^2 (665.8 x 1139.2 um) as signoff measures it), stopped after its long benches, before the 30-sample rows
+  and the faults, when the chopped residual's deck was found ~80 times slower under a global KLU
+  option (since set in the whole-macro transient decks only);
+- **run B**, on the same clone after that change: `signoff sim` of chop_mismatch and bridge_mm (30
+  samples at tt), bridge_codes (tt, ss_cold, ff_hot), and `signoff run --only faults`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Wake-up from power-down to the first valid comparator decision | at most 20 | 11.203 | us | ss_cold | 11.203 | 11.203 | met on the schematic |
-| Active supply current, whole macro converting | at most 50 | 29.165 | uA | tt | 29.165 | 29.165 | met on the schematic |
-| Power-down current of the analog blocks | at most 500 | 2.1873 | nA | ff_hot | 2.1873 | 2.1873 | met on the schematic |
-| Integrator OTA phase margin with its loads | at least 55 | 81.854 | deg | ff_hot | 81.854 | 86.039 | met on the schematic |
-| Quantization step of a 512-cycle conversion, worst over -40 to 125 C (model) | at most 0.5 |  | C |  |  |  | not measured |
-| Error at the trim temperature after trim, 4096-cycle average (model) | at most 0.25 |  | C |  |  |  | not measured |
-| Error at the trim temperature after trim, every mismatch sample (model) | at most 0.25 |  | C |  |  |  | not measured |
-| Largest gap between neighbouring trim values over all codes (model) | at most 0.1 |  | C |  |  |  | not measured |
-| Largest gap between neighbouring trim values, every mismatch sample (model) | at most 0.1 |  | C |  |  |  | not measured |
-| Inaccuracy from -40 to 125 C after a one-point trim and a fixed second-order correction (model) | at most 2.5 |  | C |  |  |  | not measured |
-| Stretch: inaccuracy from -40 to 125 C after a one-point trim (model) | at most 1 |  | C |  |  |  | not measured (stretch) |
-| Model against a 128-cycle transistor conversion at typical | at most 2 |  | counts |  |  |  | not measured |
-| Thermal noise of a 512-cycle conversion, a .noise estimate (reported) | no limit | 0.028761 | C | tt | -1 | 0.042833 | measured on the schematic (stretch) |
-| Untrimmed offset at the trim temperature (reported) | no limit |  | C |  |  |  | not measured (stretch) |
-| Untrimmed offset over mismatch, mean and 3 sigma (reported) | no limit |  | C |  |  |  | not measured (stretch) |
-| 128-cycle transistor conversion against the same die's ideal bridge ratio | at most 2 | 0.99489 | counts | tt | 0.99489 | 0.99489 | met on the schematic |
-| The same conversion at the slow-cold and fast-hot corners (printed, not binding yet) | at most 2 | 0.98999 | counts | ss_cold | 0.29174 | 0.98999 | met on the schematic (stretch) |
-| Bridge density slope -d(mu)/dT at -40 C, trim mid code (design review R1) | no limit | 5640.9 | ppm/C | tt | 5581.3 | 5722 | measured on the schematic (stretch) |
-| Bridge density slope -d(mu)/dT at 25 C (design review R1) | no limit | 5222.2 | ppm/C | tt | 5174.4 | 5301.1 | measured on the schematic (stretch) |
-| Bridge density slope -d(mu)/dT at 125 C: 1/(512 x slope) is the 512-cycle step (design review R1) | at least 3906 | 4360.7 | ppm/C | ss_cold | 4360.7 | 4504.5 | met on the schematic (stretch) |
-| Density at -40 C, trim mid code (design review R1) | at most 0.97 | 1.1151 |  | ff_hot | 0.44523 | 1.1151 | missed on the schematic (stretch) |
-| Density at 125 C, trim mid code (design review R1) | at least 0.03 | -0.38568 |  | ss_cold | -0.38568 | 0.26334 | missed on the schematic (stretch) |
-| Controller bench: failing cases (design review R11) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| The controller co-simulated in ngspice counts a known stream exactly | at most 0 | 0 | counts | tt | 0 | 0 | met |
-| Integrator input-pair swing at the largest DAC ramp (design review R6) | at most 8 | 5.8992 | mV | ss_cold | 3.9319 | 5.8992 | met on the schematic |
-| Integrator supply current (the architecture, block budget) | at most 18 | 17.037 | uA | ff_hot | 8.0867 | 17.037 | met on the schematic |
-| Integrator OTA DC gain | at least 70 | 71.874 | dB | ss_cold | 71.874 | 74.835 | met on the schematic |
-| Integrator OTA gain-bandwidth with its loads | at least 5 | 11.013 | MHz | ss_cold | 11.013 | 21.339 | met on the schematic |
-| Integrator common-mode loop phase margin | at least 45 | 58.993 | deg | ff_cold | 58.993 | 65.366 | met on the schematic |
-| Integrator current in power-down | at most 100 | 1.7667 | nA | ff_hot | 0.42856 | 1.7667 | met on the schematic |
-| Bias supply current | at most 3 | 2.1969 | uA | ff_hot | 1.0594 | 2.1969 | met on the schematic |
-| Bias within 2 % of final after PD_N rises | at most 5 | 1.5255 | us | ss_hot | 1.128 | 1.5255 | met on the schematic |
-| Bias current in power-down | at most 50 | 0.28303 | nA | ff_hot | 0.011946 | 0.28303 | met on the schematic |
-| Comparator resolves 1 mV (CLK rise to Q settled) | at most 50 | 7.4059 | ns | ss_cold | 3.3591 | 7.4059 | met on the schematic |
-| Comparator delay spread with input, 1 mV against 300 mV | at most 2 | 0.32817 | ns | ss_cold | 0.16253 | 0.32817 | met on the schematic |
-| Comparator average current at 1 MHz | at most 1 | 0.14745 | uA | ff_hot | 0.079513 | 0.14745 | met on the schematic |
-| Comparator current with CLK held low | at most 50 | 0.28262 | nA | ff_hot | 0.021902 | 0.28262 | met on the schematic |
-| Every decision of the comparator bench correct (1 = all) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Status (run) |
+|---|---|---|---|---|---|
+| Wake-up from power-down to the first valid decision | at most 20 | 11.203 | us | every corner | met (A) |
+| Active supply current, whole macro converting | at most 50 | 30.65 | uA | tt | met (A) |
+| Power-down current of the analog blocks | at most 500 | 2.56 | nA | ff_hot | met (A) |
+| Integrator OTA phase margin with its loads (the lower chop state) | at least 55 | 59.37 | deg | ff_hot | met (A; 59.4 to 64.9) |
+| Quantization step, trim error and step, inaccuracy, model agreement, untrimmed offset (model) | | | | | not built (signoff/pending) |
+| Thermal noise of a 512-cycle conversion, chopped .noise estimate (reported) | no limit | 7.3 | mC | ss_hot | 3.0 to 7.3 mC at four corners, not measured at ss_cold (A; signoff/pending) |
+| Trimmed 128-cycle conversion against the same die's ideal ratio | at most 2 | 2.88 | counts | ss_hot | missed (A; 2.35 at ff_cold; signoff/pending) |
+| Integrator input swing on the real RDAC edges, trimmed conversion | at most 8 | 28.4 | mV | ff_cold | missed (A; 20.9 at ss_hot; signoff/pending) |
+| Bridge DC trimmed at 25 C, error at -40 C against tt's curve | within 0.5 | -0.252 | C | ff_hot | met (A; tt, ss_cold, ff_hot cover the five corners) |
+| Bridge DC trimmed at 25 C, error at 125 C against tt's curve | within 0.5 | +0.784 | C | ff_hot | missed (A; -0.612 at ss_cold; signoff/pending) |
+| Density after the trim at -40 C / at 125 C | at most 0.97 / at least 0.03 | 0.935 / 0.063 | | ff_hot | met (A) |
+| Trim target's margin to the range's ends (coarse steps) | at least 5.4 | 9.43 (low), 11.37 (high) | steps | ff_hot, ss_cold | met (A) |
+| The same margins over 30 mismatch samples | at least 5.4 | 17.7 (low), 41.2 (high) | steps | tt | met (B) |
+| Non-mid codes' trim terms from -40 to 125 C against 25 C, 1.8 V | at most 0.05 | see signoff/pending | C | | missed (A's own runs: 0.28 to 0.42 C; B in progress at the time of writing) |
+| Fine range in coarse steps | at least 1.25 | 1.359 | steps | tt, ss_cold, ff_hot | met (the bridge's own runs, doc/bridge.md) |
+| Bridge supply current at 25 C | at most 18 | 17.63 | uA | tt | met (A) |
+| Bridge density slope at 125 C (stretch) | at least 3906 | 4494 | ppm/C | ss_cold | met (A) |
+| Chopped residual's change after a one-point trim, 30 samples | at most 0.05 | 0.0334 | C | tt, sample 20 | met (B; constants of the first cut's bridge, signoff/pending) |
+| Chopped residual untrimmed, 3 sigma / mean (reported) | | -0.21 / -0.015 | C | tt | (B) |
+| Offset without chopping, 3 sigma / mean (reported) | | -6.8 mV, -15.1 C / 0.95 C | | tt | (B) |
+| Integrator bench: swing at the largest ramp, current, A0, GBW, CM margin, power-down | 8 mV, 18 uA, 70 dB, 5 MHz, 45 deg, 100 nA | 5.91, 17.04, 71.87, 11.0, 57.8, 2.13 | | every corner | met (A) |
+| Bias: current, settling, power-down | 3 uA, 5 us, 50 nA | 2.20, 1.53, 0.28 | | every corner | met (A) |
+| Comparator: 1 mV decision, delay spread, current, power-down, every decision right | 50 ns, 2 ns, 1 uA, 50 nA, 1 | 7.41, 0.33, 0.147, 0.28, 1 | | every corner | met (A) |
+| Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (A; 34 cases) |
+| Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.915 | | ff_hot | met (A; 0.231 to 0.915) |
+| Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | PM -0.1 to 1.7 deg; 31 failing cases | | | both caught (B) |
+
+Outside CI (`make typical`, `make rdac`, `make corners`, `make crossed`, `make mismatch`): the
+steered RDAC's test read 0.025 counts against 0.2 and the trimmed conversion at tt 0.68 counts,
+both on the tree before the bridge's last values (doc/bridge.md, doc/review.md); `make corners`,
+`make crossed` on the new bridge and `make mismatch` were not run in this session. The bench wall
+times of run A (one ngspice thread a run): trimmed conversion 21 and 26 min, noise 6 to 14 min a
+corner, bridge_dc 7 to 10 min, wake-up 4 min; CI's CPU budget of 150 minutes is exceeded
+(signoff/pending, ci_cpu_budget).
 
 ## Commands
 

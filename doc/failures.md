@@ -277,3 +277,27 @@ Runs of 2026-12-20 on the first cut's leaves (`signoff sim signoff/crossed.toml 
   the other arm's rows meets that arm's via pads. Fix: A B B A rows, the second arm's straps on
   metal3; rows of two arms need an odd count a row (an even one turns a row's exit back to its top,
   onto the other arm's straps).
+
+## Simulating the extracted bridge
+
+- **Every whole-macro bench ran ~5 times slower on the extracted bridge.** Symptom: the wake-up deck
+  at tt took 680 s on Magic's extraction against 144 s on the schematic (2026-12-20). Cause: the flat
+  extraction holds ~33,500 capacitors, ~27,000 of them between two nets, whose off-diagonal entries
+  slow ngspice's default solver (Sparse 1.3). Tried: KLU (315 s); the coupling between two nets that
+  stay static during a conversion moved to ground, each capacitor kept at its value on both nets
+  (201 s, same figures: t_wake 11.2032 us, active current 29.846 uA). Fix: both (make extract,
+  layout/ground_static_coupling.py; `.option klu` in the whole-macro transient decks).
+- **KLU everywhere made the chopped residual's deck ~80 times slower.** Symptom: one sample of
+  chop_mismatch took over 20 minutes in the clean-clone run (15 s with Sparse 1.3). Cause: KLU had
+  been set for every deck through the configuration. Fix: `.option klu` only in the decks of the
+  whole macro's transient (wake, conversion, powerdown).
+- **make extract could not start on a clean clone.** Symptom: `signoff extract` of the sign-off
+  configuration refused to run because the netlist that its `extracted` key names did not exist
+  yet. Fix: the extraction runs through the drawn bridge's own configuration (signoff/db_bridge.toml).
+- **Open: chop_factor does not finish on the corner closure's bridge.** Its operating points through
+  the bridge's trim trees fall to gmin stepping; after 30 minutes signoff stops it, on the extracted
+  bridge and on the schematic, with direct Newton up to 1,000 iterations too. The chopped residual's
+  constants stay the first cut's (signoff/pending, chop_k_constants).
+- **Open: the noise deck's operating point at ss_cold on the extracted bridge** ends railed (outputs
+  ~1.04 V apart) where it converged on the schematic; tried once more with direct Newton up to 1,000
+  iterations (signoff/pending, thermal_noise_ss_cold).
