@@ -63,7 +63,8 @@ only) and the other leaves' schematics; no whole sign-off run finished in this s
   and the faults, when the chopped residual's deck was found ~80 times slower under a global KLU
   option (since set in the whole-macro transient decks only);
 - **run B**, on the same clone after that change: `signoff sim` of chop_mismatch and bridge_mm (30
-  samples at tt), bridge_codes (tt, ss_cold, ff_hot), and `signoff run --only faults`.
+  samples at tt), bridge_codes (tt, ss_cold, ff_hot), and `signoff run --only faults` (its fault
+  runs finished; its rerun of the clean rows had not when this was written).
 
 | Row | Limit | Worst | Unit | Where | Status (run) |
 |---|---|---|---|---|---|
@@ -80,8 +81,8 @@ only) and the other leaves' schematics; no whole sign-off run finished in this s
 | Density after the trim at -40 C / at 125 C | at most 0.97 / at least 0.03 | 0.935 / 0.063 | | ff_hot | met (A) |
 | Trim target's margin to the range's ends (coarse steps) | at least 5.4 | 9.43 (low), 11.37 (high) | steps | ff_hot, ss_cold | met (A) |
 | The same margins over 30 mismatch samples | at least 5.4 | 17.7 (low), 41.2 (high) | steps | tt | met (B) |
-| Non-mid codes' trim terms from -40 to 125 C against 25 C, 1.8 V | at most 0.05 | see signoff/pending | C | | missed (A's own runs: 0.28 to 0.42 C; B in progress at the time of writing) |
-| Fine range in coarse steps | at least 1.25 | 1.359 | steps | tt, ss_cold, ff_hot | met (the bridge's own runs, doc/bridge.md) |
+| Non-mid codes' trim terms from -40 to 125 C against 25 C, 1.8 V | at most 0.05 | 0.417 | C | ss_cold | missed (B: 0.337 at tt, code 50/31; ff_hot 0.28 in the bridge's own runs; signoff/pending) |
+| Fine range in coarse steps | at least 1.25 | 1.3588 | steps | ss_cold | met (B at tt and ss_cold; 1.359 at ff_hot in the bridge's own runs) |
 | Bridge supply current at 25 C | at most 18 | 17.63 | uA | tt | met (A) |
 | Bridge density slope at 125 C (stretch) | at least 3906 | 4494 | ppm/C | ss_cold | met (A) |
 | Chopped residual's change after a one-point trim, 30 samples | at most 0.05 | 0.0334 | C | tt, sample 20 | met (B; constants of the first cut's bridge, signoff/pending) |
@@ -92,7 +93,7 @@ only) and the other leaves' schematics; no whole sign-off run finished in this s
 | Comparator: 1 mV decision, delay spread, current, power-down, every decision right | 50 ns, 2 ns, 1 uA, 50 nA, 1 | 7.41, 0.33, 0.147, 0.28, 1 | | every corner | met (A) |
 | Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (A; 34 cases) |
 | Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.915 | | ff_hot | met (A; 0.231 to 0.915) |
-| Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | PM -0.1 to 1.7 deg; 31 failing cases | | | both caught (B) |
+| Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | PM -0.1 to 1.7 deg; 31 failing cases | | | both faulty copies fail their rows (B's fault runs; the fault check's verdict, which reruns the clean rows, had not finished when this was written) |
 
 Outside CI (`make typical`, `make rdac`, `make corners`, `make crossed`, `make mismatch`): the
 steered RDAC's test read 0.025 counts against 0.2 and the trimmed conversion at tt 0.68 counts,

@@ -15,7 +15,7 @@ bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --co
 | R2 | error budget too optimistic | inaccuracy row per corner with each source's share (model) | not built: the model is the next issue's; inaccuracy is on signoff/pending |
 | R3 | full-rail fine ladder needs 140 to 300 Mohm | fine trim as a rheostat next to VSS into Rt_f, its standing current cancelled by Rt_fc from VDD_BR (doc/bridge.md, Design); switches in series with Rt only | built; fine range 1.359 coarse steps at tt, ss_cold and ff_hot (row bridge_fine_range); area from `make layout` (README) |
 | R4 | R-2R of res_generic_po breaks its carries | tapped strings of equal units (coarse 64 units, fine 63 units, each of the Rd mix); trim_step = largest gap of all 4096 sorted codes | built; trim_step and trim_step_mismatch are the model's (not built, on signoff/pending); a tapped string's step error is one unit's mismatch |
-| R5 | ota_loop had no DC point | `ota_loop`: a DC servo that feeds the bridge's imbalance current into INP/INN and is open at AC (it replaced the 1 TH across each Cint when the choppers came in: four attempts with 1 TH failed at ss_cold, doc/failures.md), Tian probe, PM at the highest 0 dB crossing in both chop states, OP checked; fault tests/faults/no_miller.patch must fail ota_phase_margin | met: 59.4 to 64.9 deg at five corners with the extracted bridge (run A); the fault caught, PM -0.1 to 1.7 deg (run B) |
+| R5 | ota_loop had no DC point | `ota_loop`: a DC servo that feeds the bridge's imbalance current into INP/INN and is open at AC (it replaced the 1 TH across each Cint when the choppers came in: four attempts with 1 TH failed at ss_cold, doc/failures.md), Tian probe, PM at the highest 0 dB crossing in both chop states, OP checked; fault tests/faults/no_miller.patch must fail ota_phase_margin | met: 59.4 to 64.9 deg at five corners with the extracted bridge (run A); the faulty copy fails the row, PM -0.1 to 1.7 deg (run B's fault run) |
 | R6 | input-pair nonlinearity | `integrator` bench: swing at the largest DAC ramp (integrator_swing); the conversions' swing on the real RDAC edges (trimmed_swing, design review F5) | integrator_swing met at five corners; the swing on the real edges misses (F5 below); the model's agreement rows at -40 and 125 C are the next issue's (signoff/pending) |
 | R7 | model from one temperature, silent OP failures | extraction per corner on a temperature grid; fault of 5 nA into VGP above 100 C | not built (model); on signoff/pending |
 | R8 | power-down budget broken by header and logic | `powerdown` bench at ff_hot printing each block's share | met: 2.56 nA at ff_hot with the extracted bridge (run A) |
@@ -35,7 +35,7 @@ bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --co
 
 | id | finding (short) | test or run that answers it | status today |
 |---|---|---|---|
-| F1 | the OTA's offset is not a ratio; its flicker dominates the noise | choppers at the OTA input and at the first stage's output ahead of the Miller node, CHOP from db_ctrl at f_clk/2 on CLK's falling edges; `chop_mismatch` (30 samples: resid_trim_change_c <= 0.05 C, the untrimmed residual and the unchopped offset reported); ota_loop in both chop states; fault tests/faults/chop_stuck.patch (CHOP stuck at 0) must fail ctrl_failures; noise reported as a labelled chopped estimate | met: resid_trim_change_c at most 0.033 C over 30 samples; untrimmed residual 3 sigma 0.21 C, unchopped offset 3 sigma 6.8 mV (15 C); the fault caught, 31 failing cases (run B); open: the conversion constants are the first cut's bridge's (signoff/pending, chop_k_constants), the switching term is measured at 25 C, 1.8 V only (doc/chop.md) |
+| F1 | the OTA's offset is not a ratio; its flicker dominates the noise | choppers at the OTA input and at the first stage's output ahead of the Miller node, CHOP from db_ctrl at f_clk/2 on CLK's falling edges; `chop_mismatch` (30 samples: resid_trim_change_c <= 0.05 C, the untrimmed residual and the unchopped offset reported); ota_loop in both chop states; fault tests/faults/chop_stuck.patch (CHOP stuck at 0) must fail ctrl_failures; noise reported as a labelled chopped estimate | met: resid_trim_change_c at most 0.033 C over 30 samples; untrimmed residual 3 sigma 0.21 C, unchopped offset 3 sigma 6.8 mV (15 C); the faulty copy fails ctrl_failures with 31 failing cases (run B's fault run); open: the conversion constants are the first cut's bridge's (signoff/pending, chop_k_constants), the switching term is measured at 25 C, 1.8 V only (doc/chop.md) |
 | F2 | the resistor corners move the ratio three times as far as planned | the split confirmed on the bridge's own bench (doc/bridge.md: res high -0.166, res low -0.168, ss -0.343, ff +0.343, supply 3e-4 in mu at 25 C); arms recentred so that 31/31 sits at the centre of the corners' spread; coarse range +-0.49 in mu; rows bridge_trim_margin_lo/hi (three corners) and their 30-sample rows | met: margins 9.4 (low, ff_hot) and 11.4 (high, ss_cold) coarse steps at the corners (run A), 17.7 and 41.2 at worst over 30 samples (run B), against 5.4 |
 | F3 | no conversion at a corner is trimmed | `trimmed` (command bench): the trim search at 25 C on the bridge at the corner's process and supply, then 128 cycles at the corner's temperature; row trimmed_count_error at ss_hot and ff_cold in CI, all five by `make corners` | missed: 2.88 counts at ss_hot, 2.35 at ff_cold (run A) against 2; tt 0.68 (by hand, before the bridge's last values); `make corners` not run in this session; on signoff/pending, with the swing (F5) as the likely cause |
 | F4 | a noise analysis that could not run printed -1 | the noise deck prints no figure when its operating point or resistor check fails; the ss_cold operating point mended (nodesets, Newton before gmin stepping) | built; 3.0 to 7.3 mC at four corners (run A); at ss_cold with the extracted bridge the operating point rails again and the deck prints no figure (signoff/pending, thermal_noise_ss_cold) |
@@ -43,7 +43,7 @@ bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --co
 | F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | built; over the budget with the extracted bridge (run A: a trimmed conversion 21 to 26 min, noise 6 to 14 min a corner; signoff/pending, ci_cpu_budget) |
 | F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | built; rdac_count_shift 0.025 counts against 0.2 (sim rdac_cap tt, before the bridge's last values; `make rdac`, outside CI) |
 | F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.25 C); missed at 125 C (-0.61 C at ss_cold, +0.78 C at ff_hot, run A) after three attempts (doc/failures.md); on signoff/pending |
-| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range met; the coarse terms drift 0.28 to 0.42 C against 0.05 (the fine ones 0.02 to 0.03 C) after three attempts; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
+| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.359 coarse steps (met); the coarse terms drift 0.337 C at tt and 0.417 C at ss_cold (run B; 0.28 at ff_hot in the bridge's own runs) against 0.05, the fine ones 0.02 to 0.03 C, after three attempts; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
 
 ## Crossed corners
 
