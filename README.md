@@ -81,8 +81,8 @@ only) and the other leaves' schematics; no whole sign-off run finished in this s
 | Density after the trim at -40 C / at 125 C | at most 0.97 / at least 0.03 | 0.935 / 0.063 | | ff_hot | met (A) |
 | Trim target's margin to the range's ends (coarse steps) | at least 5.4 | 9.43 (low), 11.37 (high) | steps | ff_hot, ss_cold | met (A) |
 | The same margins over 30 mismatch samples | at least 5.4 | 17.7 (low), 41.2 (high) | steps | tt | met (B) |
-| Non-mid codes' trim terms from -40 to 125 C against 25 C, 1.8 V | at most 0.05 | 0.417 | C | ss_cold | missed (B: 0.337 at tt, code 50/31; ff_hot 0.28 in the bridge's own runs; signoff/pending) |
-| Fine range in coarse steps | at least 1.25 | 1.3588 | steps | ss_cold | met (B at tt and ss_cold; 1.359 at ff_hot in the bridge's own runs) |
+| Non-mid codes' trim terms from -40 to 125 C against 25 C, 1.8 V | at most 0.05 | 0.417 | C | ss_cold | missed (B: 0.278 to 0.417 at tt, ss_cold, ff_hot, all at code 50/31; signoff/pending) |
+| Fine range in coarse steps | at least 1.25 | 1.3587 | steps | ff_hot | met (B; 1.3587 to 1.3592) |
 | Bridge supply current at 25 C | at most 18 | 17.63 | uA | tt | met (A) |
 | Bridge density slope at 125 C (stretch) | at least 3906 | 4494 | ppm/C | ss_cold | met (A) |
 | Chopped residual's change after a one-point trim, 30 samples | at most 0.05 | 0.0334 | C | tt, sample 20 | met (B; constants of the first cut's bridge, signoff/pending) |

@@ -43,7 +43,7 @@ bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --co
 | F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | built; over the budget with the extracted bridge (run A: a trimmed conversion 21 to 26 min, noise 6 to 14 min a corner; signoff/pending, ci_cpu_budget) |
 | F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | built; rdac_count_shift 0.025 counts against 0.2 (sim rdac_cap tt, before the bridge's last values; `make rdac`, outside CI) |
 | F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.25 C); missed at 125 C (-0.61 C at ss_cold, +0.78 C at ff_hot, run A) after three attempts (doc/failures.md); on signoff/pending |
-| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.359 coarse steps (met); the coarse terms drift 0.337 C at tt and 0.417 C at ss_cold (run B; 0.28 at ff_hot in the bridge's own runs) against 0.05, the fine ones 0.02 to 0.03 C, after three attempts; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
+| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.3587 to 1.3592 coarse steps (met, run B); the coarse terms drift 0.337 C at tt, 0.417 C at ss_cold and 0.278 C at ff_hot (run B) against 0.05, the fine ones 0.02 to 0.03 C, after three attempts; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
 
 ## Crossed corners
 
