@@ -41,14 +41,8 @@ foreach cond 25 -40 25 125
   alter vxn dc = $vh
   * the RDAC step at the mid code
   set cc = 2015
-  set b = 0
-  while $b < 12
-    let v = $vdv * (floor($cc / 2^$b) - 2 * floor($cc / 2^($b + 1)))
-    set lv = $&v
-    alter vt$b dc = $lv
-    let v = $b + 1
-    set b = $&v
-  end
+  set sc_code = $cc
+.include include/set_code.sp
   alter vbs dc = 0
   alter vbsb dc = $vdv
   op
@@ -64,14 +58,8 @@ foreach cond 25 -40 25 125
   set k = 1
   foreach cc $codes
     if $k > 1
-      set b = 0
-      while $b < 12
-        let v = $vdv * (floor($cc / 2^$b) - 2 * floor($cc / 2^($b + 1)))
-        set lv = $&v
-        alter vt$b dc = $lv
-        let v = $b + 1
-        set b = $&v
-      end
+      set sc_code = $cc
+.include include/set_code.sp
       op
       * the coarse selection's resistance against Rt_c's path, for 50/31 (C51) and 12/31 (C13)
       if $k = 2

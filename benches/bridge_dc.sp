@@ -54,14 +54,8 @@ set trim_mu_25 = $ts_mu
 * the ends, with the RDAC step ts_d of the search (same temperature)
 set k = 0
 foreach cc 0 4095 31 4063
-  set ts_b = 0
-  while $ts_b < 12
-    let v = $vdv * (floor($cc / 2^$ts_b) - 2 * floor($cc / 2^($ts_b + 1)))
-    set lv = $&v
-    alter vt$ts_b dc = $lv
-    let v = $ts_b + 1
-    set ts_b = $&v
-  end
+  set sc_code = $cc
+.include include/set_code.sp
   op
   let v = (i(vxp) - i(vxn)) / $ts_d
   set end$k = $&v
@@ -70,14 +64,8 @@ foreach cc 0 4095 31 4063
 end
 
 * 3. the trimmed bridge at -40 and 125 C
-set ts_b = 0
-while $ts_b < 12
-  let v = $vdv * (floor($trim_code / 2^$ts_b) - 2 * floor($trim_code / 2^($ts_b + 1)))
-  set lv = $&v
-  alter vt$ts_b dc = $lv
-  let v = $ts_b + 1
-  set ts_b = $&v
-end
+set sc_code = $trim_code
+.include include/set_code.sp
 set k = 0
 foreach t -40 125
   set temp = $t

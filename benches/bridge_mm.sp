@@ -25,14 +25,8 @@ let v = $i0v / $d
 set mumid = $&v
 set k = 0
 foreach cc 0 4095 31 4063
-  set b = 0
-  while $b < 12
-    let v = $vdv * (floor($cc / 2^$b) - 2 * floor($cc / 2^($b + 1)))
-    set lv = $&v
-    alter vt$b dc = $lv
-    let v = $b + 1
-    set b = $&v
-  end
+  set sc_code = $cc
+.include include/set_code.sp
   op
   let v = (i(vxp) - i(vxn)) / $d
   set end$k = $&v

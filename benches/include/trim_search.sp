@@ -61,14 +61,8 @@ while $ts_done < 1
     * apply code 64 tc + tf
     let ts_v = 64 * $ts_tc + $ts_tf
     set ts_cc = $&ts_v
-    set ts_b = 0
-    while $ts_b < 12
-      let ts_v = $vdv * (floor($ts_cc / 2^$ts_b) - 2 * floor($ts_cc / 2^($ts_b + 1)))
-      set ts_lv = $&ts_v
-      alter vt$ts_b dc = $ts_lv
-      let ts_v = $ts_b + 1
-      set ts_b = $&ts_v
-    end
+    set sc_code = $ts_cc
+.include set_code.sp
     op
     let ts_v = (i(vxp) - i(vxn)) / $ts_d
     set ts_m = $&ts_v
@@ -91,14 +85,8 @@ while $ts_done < 1
     * mu at the code found (fine 0 may not have been measured)
     let ts_v = 64 * $ts_c + $ts_f
     set ts_cc = $&ts_v
-    set ts_b = 0
-    while $ts_b < 12
-      let ts_v = $vdv * (floor($ts_cc / 2^$ts_b) - 2 * floor($ts_cc / 2^($ts_b + 1)))
-      set ts_lv = $&ts_v
-      alter vt$ts_b dc = $ts_lv
-      let ts_v = $ts_b + 1
-      set ts_b = $&ts_v
-    end
+    set sc_code = $ts_cc
+.include set_code.sp
     op
     let ts_v = (i(vxp) - i(vxn)) / $ts_d
     set ts_m = $&ts_v
@@ -132,14 +120,8 @@ set ts_mu = $ts_m
 if $ts_f < 63
   let ts_v = $ts_cc + 1
   set ts_cc = $&ts_v
-  set ts_b = 0
-  while $ts_b < 12
-    let ts_v = $vdv * (floor($ts_cc / 2^$ts_b) - 2 * floor($ts_cc / 2^($ts_b + 1)))
-    set ts_lv = $&ts_v
-    alter vt$ts_b dc = $ts_lv
-    let ts_v = $ts_b + 1
-    set ts_b = $&ts_v
-  end
+  set sc_code = $ts_cc
+.include set_code.sp
   op
   let ts_v = (i(vxp) - i(vxn)) / $ts_d
   set ts_m2 = $&ts_v
@@ -157,11 +139,5 @@ set ts_code = $ts_cc
 set ts_coarse = $ts_c
 set ts_fine = $ts_f
 * leave the trim sources at the code chosen
-set ts_b = 0
-while $ts_b < 12
-  let ts_v = $vdv * (floor($ts_code / 2^$ts_b) - 2 * floor($ts_code / 2^($ts_b + 1)))
-  set ts_lv = $&ts_v
-  alter vt$ts_b dc = $ts_lv
-  let ts_v = $ts_b + 1
-  set ts_b = $&ts_v
-end
+set sc_code = $ts_code
+.include set_code.sp
