@@ -18,9 +18,10 @@ XBIAS s_bi 0 pd_n vbn vbp db_bias
 XBR vdd_br 0 bs bsb thi thi thi thi thi tlo thi thi thi thi thi tlo vgp vgn db_bridge
 XINT s_in 0 pd_n int_rst chop vbn vbp vgp vgn outp outn db_integrator
 XCMP s_cm 0 cmp_clk outp outn bs bsb db_comparator
-* KLU: with the extracted bridge (~6,000 nets, ~6,900 capacitors) the whole-macro transient runs about
-* twice as fast as with ngspice's default Sparse 1.3 (the wake-up deck at tt: 315 s against 680 s)
-.option klu
+* ngspice's default sparse solver, not KLU: with KLU the transient stopped at 1 ns ("timestep too
+* small" on the integrator's supply probe) at two crossed corners (ss with low passives at 1.62 V,
+* -40 C; ff with high passives at 1.98 V, 125 C), where the sparse solver runs (3.6 min) and
+* gives 0.15 and 2.57 nA (doc/failures.md, Crossed corners)
 .control
 set num_threads=1
 save i(vdd) i(vspd) i(vsbi) i(vsin) i(vscm) v(pd_n)
