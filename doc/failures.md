@@ -145,8 +145,28 @@ Runs of 2026-12-20 on the first cut's leaves (`signoff sim signoff/crossed.toml 
   high); mu at 125 C down to -0.392 and at -40 C up to 1.115. Cause: the kit's transistor corner moves
   the poly resistors (design review F8), and either resistor corner moves mu the same way, so
   crossing the passives against the transistors changes mu by under 0.002. Fix: the corner closure's
-  bridge (recentred arms, Rd and Rt of the arms' width, the range sized on the spread); the new bridge
-  was run again at the crossings (see the review table, crossed corners).
+  bridge (recentred arms, Rd and Rt of the arms' width, the range sized on the spread), run again
+  at the crossings below.
+
+Runs of 2026-12-21 on the corner closure's extracted bridge (`signoff sim signoff/crossed.toml BENCH
+--corner ...`, one bench at a time; the chopped integrator's bench at the crossings is in doc/chop.md):
+- **bridge_dc:** the trimmed ratio stays inside 0.063 to 0.936 at both ends, the trim's margins are
+  9.3 steps or more, the 125 C slope 4499 to 4582 ppm/C, the trimmed error at -40 C -0.38 to +0.16 C:
+  met. The trimmed error at 125 C misses at the two crossings with low passives: +0.573 C (ss
+  transistors, 1.62 V) and +0.768 C (ff, 1.62 V), against -0.428 C (ss, high passives, 1.98 V) and
+  -0.240 C (ff, high passives, 1.98 V). Its sign follows the resistor corner, not the transistors':
+  the kit's res-low corner moves res_high_po's head and body apart (the same cause as ff_hot's +0.78
+  C; pending row bridge_trim_err_hot, three attempts above). The bridge's own current is 18.20 and
+  18.46 uA at the low-passive crossings against its 18 uA share of the budget, a row set at tt
+  only; the whole macro's active current there is 32.3 and 37.3 uA (wake-up deck) against 50.
+- **wakeup:** 11.203 us at all four, every validity check passed; active current 27.8 to 37.3 uA.
+- **ota_loop:** 57.6 to 66.8 deg (both chop states) against 55.
+- **powerdown: the deck stopped at two crossings.** Symptom: the transient aborted at 1 ns ("timestep
+  too small" on the integrator's supply probe) at ss with low passives and at ff with high
+  passives, so no figure. Cause: KLU, set in the deck for speed; the sparse solver runs the same
+  deck. Fix: the power-down deck runs on the sparse solver: 0.15 nA (x_ss_rlow) and 2.57 nA
+  (x_ff_rhigh), and ff_hot's figure is unchanged (2.56 nA); with KLU the other two crossings gave
+  0.17 and 2.51 nA.
 
 ## db_bridge: the corner closure (design review F2, F7, F8, F9)
 
