@@ -7,8 +7,10 @@
 * Figures: t_res_1mv_ns, t_res_big_ns: the worse delay, CLK at VDD/2 to Q and QB within 10 % of their new
 * rails, at +-1 mV and +-300 mV (0.9 V common mode); delay_spread_ns: for each direction of Q, the slower
 * 1 mV delay less the faster 300 mV delay, the worse direction; dec_ok: 1 if every decision is right,
-* held and free of glitches (below); i_avg_ua: supply current over the 21 clocked cycles; i_pd_na: supply
-* current over the last 20 us of each power-down, the worse; kick_fc: charge kicked into an input per
+* held and free of glitches (below); dec_ok_big: the same for the +-300 mV decisions alone (a mismatch
+* sample's offset may exceed 1 mV: make mismatch judges these, and prints dec_ok beside them; a 1 mV
+* decision that never comes leaves its delay at 999 ns); i_avg_ua: supply current over the 21 clocked
+* cycles; i_pd_na: supply current over the last 20 us of each power-down, the worse; kick_fc: charge kicked into an input per
 * evaluation; *_cm05_ns, *_cm13_ns: the delays at the common-mode extremes.
 
 Vdd vdd 0 {vdd}
@@ -71,6 +73,9 @@ let vmid = 0.5*vv
 * the cycles' CLK rising edges (s) and expected decisions (Q)
 compose tk values 0.5e-6 1.5e-6 2.5e-6 3.5e-6 4.5e-6 5.5e-6 6.5e-6 7.5e-6 8.5e-6 9.5e-6 10.5e-6 11.5e-6 12.5e-6 13.5e-6 14.5e-6 15.5e-6 16.5e-6 17.5e-6 18.5e-6 19.5e-6 20.5e-6 71.5e-6
 compose ek values 1 0 1 0 1 0 0 1 1 1 0 1 0 1 0 1 0 1 0 0 1 0
+* the cycles with +-300 mV at the inputs (the order of the integrator's output difference at the
+* decisions in a conversion): dec_ok_big judges these alone
+compose bigk values 0 0 0 1 1 0 0 1 1 0 1 0 0 1 1 0 0 1 1 0 0 0
 let n = length(tk)
 * end of each cycle's hold window: 5 ns before the next rising edge, or the end of the run
 let te = tk
@@ -84,8 +89,10 @@ let te[n-1] = 122u
 * power-down) Q and QB stay within 10 % of the expected rails; when the decision repeats the last one,
 * from the rising edge on (no glitch while the StrongARM evaluates).
 let ok = 1
+let ok_big = 1
 let k = 0
 while k < n
+  let okk = 1
   let t0 = tk[k] + 200n
   if k > 0
     if ek[k] = ek[k-1]
@@ -99,17 +106,23 @@ while k < n
   meas tran qbmax max v(qb) from=$&t0 to=$&t1
   if ek[k] = 1
     if qmin < vhi
-      let ok = 0
+      let okk = 0
     end
     if qbmax > vlo
-      let ok = 0
+      let okk = 0
     end
   else
     if qmax > vlo
-      let ok = 0
+      let okk = 0
     end
     if qbmin < vhi
-      let ok = 0
+      let okk = 0
+    end
+  end
+  if okk = 0
+    let ok = 0
+    if bigk[k] = 1
+      let ok_big = 0
     end
   end
   let k = k + 1
@@ -163,6 +176,8 @@ echo "t_res_1mv_ns = $&t_res_1mv_ns"
 echo "t_res_big_ns = $&t_res_big_ns"
 echo "delay_spread_ns = $&delay_spread_ns"
 echo "dec_ok = $&dec_ok"
+let dec_ok_big = ok_big
+echo "dec_ok_big = $&dec_ok_big"
 echo "i_avg_ua = $&i_avg_ua"
 echo "i_pd_na = $&i_pd_na"
 echo "kick_fc = $&kick_fc"

@@ -7,7 +7,8 @@ dense-bridge: integrator OTA differential loop gain (Tian), phase margin with it
 * Tian probe. Cint (OUTN to INP, OUTP to INN) lies inside the leaf, so the series probe at Cint's OTA-side
 * plate is written as its Norton equivalent between the leaf's pins: a series source vt in series with Cint
 * equals a current jwC vt across Cint, taken from a copy of Cint (same kit device and size) driven by vt.
-* The deck checks that the copy equals the leaf's Cint, element by element, and fails the figure if not.
+* The copies take the leaf's Cint values (a mismatch sample draws each capacitor on its own); the deck
+* checks that each copy equals the leaf's Cint, element by element, and fails the figure if not.
 * Run 1 (voltage): vt = +1 in the OUTP branch, -1 in the OUTN branch. Run 2 (current): +1 A into OUTP,
 * -1 A into OUTN. Differential returns Tv = -vod/(vod + 2), Ti = i_driver/i_cint; T = (Tv Ti - 1)/(Tv + Ti + 2)
 * (Middlebrook's general feedback theorem). The driver side holds everything at the outputs but Cint.
@@ -71,6 +72,12 @@ Iin 0 outn DC 0 AC 0 180
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vcp) i(vcn)
+* a mismatch sample gives each kit capacitor its own value: the copies take the leaf's Cint, element
+* by element, before the checks below compare them
+let cdp = @c.xdut.xci2.c1[capacitance]
+let cdn = @c.xdut.xci1.c1[capacitance]
+alter @c.xccp.c1[capacitance] = cdp
+alter @c.xccn.c1[capacitance] = cdn
 * ---- CHOP = 0
 op
 let vdiff = (v(outp) - v(outn))*1000
