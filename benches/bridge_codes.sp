@@ -13,13 +13,19 @@ dense-bridge: the trim is a resistor ratio at non-mid codes (design review F9)
 *   fine_range_steps: the least, over the four conditions, of the fine range mu(31/63) -
 *     mu(31/0) in the largest coarse step (of 0/31 -> 1/31, 31/31 -> 32/31, 62/31 -> 63/31;
 *     the loaded string's steps are largest at its ends).
+* Operating points (doc/notes/speed.md): 13 a condition; where the corner's supply is 1.8 V (tt)
+* condition 2 is condition 0 (same temperature, supply and codes) and is not simulated again.
+* Below 0 C direct Newton does not converge within 1,000 iterations here and ngspice goes on to
+* gmin stepping, which starts afresh: there the first try is cut to ngspice's least (100).
 .include include/bridge_fixture.sp
+* KLU: the same figures as Sparse 1.3 on this deck at tt, ss_cold and ff_hot, each operating point
+* ~30 % faster on the extracted bridge's ~11,000 nodes (doc/notes/speed.md; no .noise here)
+.option klu
 .control
 set num_threads=1
 .include include/bridge_tt_curve.sp
-set temp = 25
-op
-let v = v(vdd_br)
+* the corner's supply: the source's own value (no operating point needed)
+let v = @vdd[dc]
 set vcorner = $&v
 * codes (64 coarse + fine): 31/31 50/31 12/31 31/0 31/63 28/31 34/31 0/31 1/31 32/31 62/31 63/31
 set codes = ( 2015 3231 799 1984 2047 1823 2207 31 95 2079 3999 4063 )
@@ -34,55 +40,85 @@ foreach cond 25 -40 25 125
   else
     set vdv = $vcorner
   end
-  let v = $vdv / 2
-  set vh = $&v
-  alter vdd dc = $vdv
-  alter vxp dc = $vh
-  alter vxn dc = $vh
-  * the RDAC step at the mid code
-  set cc = 2015
-  set sc_code = $cc
-.include include/set_code.sp
-  alter vbs dc = 0
-  alter vbsb dc = $vdv
-  op
-  let v = i(vxp) - i(vxn)
-  set i0v = $&v
-  alter vbs dc = $vdv
-  alter vbsb dc = 0
-  op
-  let v = $i0v - (i(vxp) - i(vxn))
-  set d = $&v
-  alter vbs dc = 0
-  alter vbsb dc = $vdv
-  set k = 1
-  foreach cc $codes
-    if $k > 1
-      set sc_code = $cc
-.include include/set_code.sp
-      op
-      * the coarse selection's resistance against Rt_c's path, for 50/31 (C51) and 12/31 (C13)
-      if $k = 2
-        let r = 1e6 * (v(xb.c51) - v(xb.vtc)) / (v(xb.vtc) - v(vgp))
-        echo "path_50_31_ppm_$ci = $&r"
-      end
-      if $k = 3
-        let r = 1e6 * (v(xb.c13) - v(xb.vtc)) / (v(xb.vtc) - v(vgp))
-        echo "path_12_31_ppm_$ci = $&r"
-      end
-      let v = (i(vxp) - i(vxn)) / $d
-    else
-      let v = $i0v / $d
+  if $cond < 0
+    option itl1=100
+  else
+    option itl1=1000
+  end
+  set again = 0
+  if $ci = 2
+    if $vcorner = 1.8
+      set again = 1
     end
-    set m = $&v
-    echo "condition $ci code $k mu $m"
-    set mulist = ( $mulist $m )
-    let v = $k + 1
-    set k = $&v
+  end
+  if $again > 0
+    * condition 2 = condition 0: its figures again, from what condition 0 simulated
+    echo "path_50_31_ppm_2 = $path50_0"
+    echo "path_12_31_ppm_2 = $path12_0"
+    set k = 1
+    foreach cc $codes
+      let v = $k + 1
+      set ir = $&v
+      set m = $mulist[$ir]
+      echo "condition $ci code $k mu $m"
+      set mulist = ( $mulist $m )
+      let v = $k + 1
+      set k = $&v
+    end
+  else
+    let v = $vdv / 2
+    set vh = $&v
+    alter vdd dc = $vdv
+    alter vxp dc = $vh
+    alter vxn dc = $vh
+    * the RDAC step at the mid code
+    set cc = 2015
+    set sc_code = $cc
+.include include/set_code.sp
+    alter vbs dc = 0
+    alter vbsb dc = $vdv
+    op
+    let v = i(vxp) - i(vxn)
+    set i0v = $&v
+    alter vbs dc = $vdv
+    alter vbsb dc = 0
+    op
+    let v = $i0v - (i(vxp) - i(vxn))
+    set d = $&v
+    alter vbs dc = 0
+    alter vbsb dc = $vdv
+    set k = 1
+    foreach cc $codes
+      if $k > 1
+        set sc_code = $cc
+.include include/set_code.sp
+        op
+        * the coarse selection's resistance against Rt_c's path, for 50/31 (C51) and 12/31 (C13)
+        if $k = 2
+          let r = 1e6 * (v(xb.c51) - v(xb.vtc)) / (v(xb.vtc) - v(vgp))
+          echo "path_50_31_ppm_$ci = $&r"
+          set path50_$ci = $&r
+        end
+        if $k = 3
+          let r = 1e6 * (v(xb.c13) - v(xb.vtc)) / (v(xb.vtc) - v(vgp))
+          echo "path_12_31_ppm_$ci = $&r"
+          set path12_$ci = $&r
+        end
+        let v = (i(vxp) - i(vxn)) / $d
+      else
+        let v = $i0v / $d
+      end
+      set m = $&v
+      echo "condition $ci code $k mu $m"
+      set mulist = ( $mulist $m )
+      let v = $k + 1
+      set k = $&v
+    end
   end
   let v = $ci + 1
   set ci = $&v
 end
+option itl1=1000
 
 * tt's slope at -40, 25, 125 C from the committed curve (points every 5 C from -40)
 let sl = vector(4)

@@ -12,52 +12,98 @@ dense-bridge: bridge DC transfer and the one-point trim on it (design review R1,
 * 3. The trimmed bridge at -40 and 125 C: trim_mu_m40, trim_mu_125, converted to temperature
 *    through tt's curve (linear between its 5 C points): trim_err_m40_c, trim_err_125_c (C, the
 *    converted temperature less the true one).
-* Also i_bridge_ua, the block's supply current at 25 C, mid code.
+* Also i_bridge_ua, the block's supply current at 25 C, mid code, and search_ops, the operating
+* points that the trim search simulated itself.
+* Operating points (doc/notes/speed.md): ~30, each figure from the same operating points and
+* the same arithmetic as before. With VGP and VGN held by ideal sources the RDAC's step i0 - i1
+* does not depend on the trim code: part 1's at 25 C serves the search and the ends, and the
+* search is given what part 1 and the range's ends have simulated. Below 0 C direct Newton does
+* not converge within 1,000 iterations here and ngspice goes on to gmin stepping, which starts
+* afresh: there the first try is cut to ngspice's least (100 iterations).
 .include include/bridge_fixture.sp
+* KLU: the same figures as Sparse 1.3 on this deck at tt, ss_cold and ff_hot, each operating point
+* ~30 % faster on the extracted bridge's ~11,000 nodes (doc/notes/speed.md; no .noise here)
+.option klu
 .control
 set num_threads=1
 .include include/bridge_tt_curve.sp
+* 25 C, mid code, BS = 0 then 1: the supply current, the logic level, i0 and the RDAC step
 set temp = 25
 op
 let v = -1e6 * i(vdd)
 set i_bridge_ua = $&v
 let v = v(vdd_br)
 set vdv = $&v
+let v = i(vxp) - i(vxn)
+set i0_25 = $&v
+alter vbs dc = $vdv
+alter vbsb dc = 0
+op
+let v = $i0_25 - (i(vxp) - i(vxn))
+set d_25 = $&v
+let v = $i0_25 / ($i0_25 - (i(vxp) - i(vxn)))
+set mu_25v = $&v
+alter vbs dc = 0
+alter vbsb dc = $vdv
 
 * 1. mid code over temperature
 set k = 0
 foreach t -45 -40 -35 20 25 30 120 125 130
-  set temp = $t
-  alter vbs dc = 0
-  alter vbsb dc = $vdv
-  op
-  let v = i(vxp) - i(vxn)
-  set i0v = $&v
-  alter vbs dc = $vdv
-  alter vbsb dc = 0
-  op
-  let v = $i0v / ($i0v - (i(vxp) - i(vxn)))
-  set mu$k = $&v
+  if $t = 25
+    set mu$k = $mu_25v
+  else
+    set temp = $t
+    if $t < 0
+      option itl1=100
+    else
+      option itl1=1000
+    end
+    alter vbs dc = 0
+    alter vbsb dc = $vdv
+    op
+    let v = i(vxp) - i(vxn)
+    set i0v = $&v
+    alter vbs dc = $vdv
+    alter vbsb dc = 0
+    op
+    let v = $i0v / ($i0v - (i(vxp) - i(vxn)))
+    set mu$k = $&v
+  end
   let v = $k + 1
   set k = $&v
 end
 alter vbs dc = 0
 alter vbsb dc = $vdv
+option itl1=1000
 
-* 2. range and trim at 25 C
+* 2. range and trim at 25 C: the coarse step's codes 0/31 and 63/31, the search (given them and
+* the 25 C points), then the ends 0/0 and 63/63; the RDAC step is part 1's at 25 C
 set temp = 25
+set k = 2
+foreach cc 31 4063
+  set sc_code = $cc
+.include include/set_code.sp
+  op
+  let v = (i(vxp) - i(vxn)) / $d_25
+  set end$k = $&v
+  let v = $k + 1
+  set k = $&v
+end
+set ts_i0 = $i0_25
+set ts_d = $d_25
+set ts_m0 = $end2
+set ts_m63 = $end3
 .include include/trim_search.sp
 set trim_code = $ts_code
 set trim_coarse = $ts_coarse
 set trim_fine = $ts_fine
 set trim_mu_25 = $ts_mu
-* the ends, with the RDAC step ts_d of the search (same temperature)
 set k = 0
-foreach cc 0 4095 31 4063
+foreach cc 0 4095
   set sc_code = $cc
 .include include/set_code.sp
   op
-  let v = (i(vxp) - i(vxn)) / $ts_d
+  let v = (i(vxp) - i(vxn)) / $d_25
   set end$k = $&v
   let v = $k + 1
   set k = $&v
@@ -69,6 +115,11 @@ set sc_code = $trim_code
 set k = 0
 foreach t -40 125
   set temp = $t
+  if $t < 0
+    option itl1=100
+  else
+    option itl1=1000
+  end
   alter vbs dc = 0
   alter vbsb dc = $vdv
   op
@@ -82,6 +133,7 @@ foreach t -40 125
   let v = $k + 1
   set k = $&v
 end
+option itl1=1000
 
 * figures
 let mu_m40 = $mu1

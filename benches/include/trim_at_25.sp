@@ -4,12 +4,15 @@
 * (bridge_tt_curve.sp) by benches/include/trim_search.sp. Figures: trim_code, trim_coarse,
 * trim_fine, trim_mu_25, mu_target, search_ops.
 .include bridge_fixture.sp
+* KLU: the same trim code and mu as Sparse 1.3 (doc/notes/speed.md), ~30 % faster
+.option klu
 .control
 set num_threads=1
 .include bridge_tt_curve.sp
 set temp = 25
-op
-let v = v(vdd_br)
+* the logic level: the supply source's own value (the search's first operating point is the mid
+* code's, BS = 0)
+let v = @vdd[dc]
 set vdv = $&v
 .include trim_search.sp
 echo "trim_code = $ts_code"
