@@ -86,9 +86,10 @@ Vs2 ks2 0 {chop_s2}
 Vs3 ks3 0 {chop_s3}
 
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14
-* the bridge copy's trim trees need up to a few hundred Newton iterations after a state change
-* (doc/failures.md, db_bridge): direct Newton, not gmin stepping
-.option itl1=1000
+* At these tolerances direct Newton does not converge within 1,000 iterations on the extracted
+* bridge (the first five at tt each fell to gmin stepping after them, ~30 s an op), and gmin
+* stepping starts afresh: go to it at once (doc/notes/speed.md)
+.option noopiter
 .control
 set num_threads=1
 set vnom = 1.8
