@@ -81,7 +81,7 @@ intermediate "condition c code k mu" line too.
 | trim session ss_hot (trim_at_25) | 23 / 9 | 153 / 61 | identical: 54/49, mu 0.568111 |
 | trim session ff_cold (trim_at_25) | 30 / 8 | 196 / 52 | identical: 7/30, mu 0.567896 |
 | bridge_mm tt, 30 samples | 6 / 6 a sample | not rerun / 1,160 in all (~39 a sample) | margins 17.695 (low, sample 2) and 41.2449 (high, sample 6): the README's run B (17.7, 41.2); samples 2 and 6 rerun without KLU: identical |
-| chop_factor tt (make chopk) | 26 / 26 | did not finish in 30 min / ~240 | k_const_dev_pct 6.2 against the first cut's constants; chop_k.sp regenerated from this run |
+| chop_factor tt (make chopk) | 26 / 26 | did not finish in 30 min / ~240 | k_const_dev_pct 6.2 against the first cut's constants; chop_k.sp regenerated from this run (04:04 UTC); rerun with them (04:30 UTC, 6 min 16 s with signoff's extraction): row chop_factor_const met, 0.00034 % |
 
 The trim sessions "before" ran the first cut's trim_at_25.sp and trim_search.sp (commit 8acdd9b)
 on the ss_hot and ff_cold headers; "after" this branch's. bridge_dc's, bridge_codes' and the trim
@@ -120,3 +120,15 @@ the ~35 target: open (signoff/pending, ci_cpu_budget). What is left, by size:
   alone (`noopiter gminsteps=0`) took ~330 iterations an operating point below 0 C against 500
   (100 + 400) and ~200 above (as direct Newton), but its results differ from gmin stepping's in
   the last digits, so it was left out until compared on every corner.
+
+## Open, for the lead
+
+- signoff/pending: chop_k_constants removed (the constants are remeasured on the extracted
+  bridge, and chop_factor_const is met); ci_cpu_budget keeps its row with this share's figures.
+- Text outside this helper's files that is now out of date: the Makefile's `chopk` comment ("the
+  bridge's operating points make it slow": ~4 min now) and signoff/long.toml's chop_factor_const
+  reason ("~30 CPU-minutes"); the README's chop rows (0.033 C -> 0.0345 C with the remeasured
+  constants) and its bench times.
+- benches/bridge_tt.sp (the committed curve's generator) was not rerun: it calls the same trim
+  search, which gives the same code (1151 at tt, 1.8 V, as bridge_dc's search at tt), so the
+  committed curve stands.
