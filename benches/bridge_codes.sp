@@ -18,8 +18,8 @@ dense-bridge: the trim is a resistor ratio at non-mid codes (design review F9)
 * Below 0 C direct Newton does not converge within 1,000 iterations here and ngspice goes on to
 * gmin stepping, which starts afresh: there the first try is cut to ngspice's least (100).
 .include include/bridge_fixture.sp
-* KLU: the same figures as Sparse 1.3 on this deck at tt, ss_cold and ff_hot, each operating point
-* ~30 % faster on the extracted bridge's ~11,000 nodes (doc/notes/speed.md; no .noise here)
+* KLU: the same printed figures as Sparse 1.3 at tt, ss_cold and ff_hot, the deck ~20 to 30 %
+* faster on the extracted bridge's ~11,000 nodes (doc/notes/speed.md; no .noise here)
 .option klu
 .control
 set num_threads=1

@@ -4,8 +4,8 @@ dense-bridge: the trim range against the mismatch spread (design review F2; 30 s
 * target's margin to each end in coarse steps, as bridge_dc prints them (margin_lo_steps,
 * margin_hi_steps), with mu at the mid code (mu_mid_25). Six operating points, no search.
 .include include/bridge_fixture.sp
-* KLU: the same figures as Sparse 1.3 on this deck at tt, ss_cold and ff_hot, each operating point
-* ~30 % faster on the extracted bridge's ~11,000 nodes (doc/notes/speed.md; no .noise here)
+* KLU: the same printed figures as Sparse 1.3 on the samples compared (2 and 6 of 30, the rows'
+* worst; doc/notes/speed.md; no .noise here)
 .option klu
 .control
 set num_threads=1
