@@ -83,6 +83,12 @@ intermediate "condition c code k mu" line too.
 | bridge_mm tt, 30 samples | 6 / 6 a sample | not rerun / 1,160 in all (~39 a sample) | margins 17.695 (low, sample 2) and 41.2449 (high, sample 6): the README's run B (17.7, 41.2); samples 2 and 6 rerun without KLU: identical |
 | chop_factor tt (make chopk) | 26 / 26 | did not finish in 30 min / ~240 | k_const_dev_pct 6.2 against the first cut's constants; chop_k.sp regenerated from this run (04:04 UTC); rerun with them (04:30 UTC, 6 min 16 s with signoff's extraction): row chop_factor_const met, 0.00034 % |
 
+Check through signoff on the committed decks: `signoff sim signoff/dense-bridge.toml bridge_dc
+bridge_codes --corner tt -j 2` (04:37 UTC): every row as before (bridge_trim_term_drift still
+missed, 0.3366 C), ngspice sessions 145 s (bridge_dc) and 247 s (bridge_codes), 5 min 25 s wall
+and 7 min 48 s of user CPU for the call with its extraction, against 22 min 11 s of user CPU for
+the two calls before (each with its own extraction).
+
 The trim sessions "before" ran the first cut's trim_at_25.sp and trim_search.sp (commit 8acdd9b)
 on the ss_hot and ff_cold headers; "after" this branch's. bridge_dc's, bridge_codes' and the trim
 sessions' op counts include the deck's own first operating point. Operating points that fell to
