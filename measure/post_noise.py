@@ -30,12 +30,11 @@ it: the chopper's own switching (charge injection, the ripple it leaves), aliasi
 stage's white noise around the chop harmonics (a square-wave chopper folds the white density back
 with a total weight of one, so the white part is unchanged), and the modulator's quantisation.
 Check (kit notes: every poly resistor must make thermal noise): the shares of the weighted
-output noise power from res_generic_po and from res_high_po devices of the circuit (the
-sensitivity copy XSNS, held by ideal sources, is left out). If either share is not above 0 or the
-operating point is off (outputs more than 5 mV apart, or their mean more than 20 mV from VDD/2),
-no noise figure is printed at all (design review F4: the row then reads not measured), only a
-line saying why; any file that cannot be read, or a density plot without the chopped devices'
-flicker and channel-noise vectors, is an error (exit 1)."""
+output noise power from res_generic_po and from res_high_po devices of the circuit. If either
+share is not above 0 or the operating point is off (outputs more than 5 mV apart, or their mean
+more than 20 mV from VDD/2), no noise figure is printed at all (design review F4: the row then
+reads not measured), only a line saying why; any file that cannot be read, or a density plot
+without the chopped devices' flicker and channel-noise vectors, is an error (exit 1)."""
 import math
 import os
 import re
@@ -133,7 +132,7 @@ def noise_figures(vec, sens, op_vd, op_vc):
     counts = {"generic_po": 0, "high_po": 0}
     for name, dens in vec.items():
         low = name.lower()
-        if not (low.startswith("onoise_r.") and low.endswith("_thermal")) or low.startswith("onoise_r.xsns."):
+        if not (low.startswith("onoise_r.") and low.endswith("_thermal")):
             continue
         if "res_generic_po" in low:
             kind = "generic_po"
@@ -174,9 +173,11 @@ def main():
             raise ValueError(f"noise_facts.txt holds {words!r}, expected sensitivity and two OP errors")
         sens, op_vd, op_vc = (float(w) for w in words)
         if abs(op_vd) > 5 or abs(op_vc) > 20:
-            # the deck found no valid operating point and ran no noise analysis: no figure at all
+            # the noise analysis ran on a wrong operating point: the deck wrote no densities, and
+            # no figure is printed at all (a failed sensitivity sweep leaves a sensitivity of 0:
+            # an error below)
             print(f"post_noise: operating point off ({op_vd:g} mV apart, CM {op_vc:g} mV): "
-                  "no noise analysis ran, no noise figure")
+                  "no noise figure")
             return 0
         vec = read_raw(os.path.join(run, "noise_dens.raw"))
         if not sens > 0:
