@@ -107,9 +107,12 @@ Ddd 0 vdd dprobe
 .model dprobe d is=1e-30 cjo=0
 Rtp tprobe 0 1 noisy=0
 
-.option sparse
 * the DC point: nodesets at VDD/2 on the OTA's pins and on the input pair's gates behind the input
-* chopper (g1, g2); Newton's method first, then gmin stepping (no noopiter), as in the first cut.
+* chopper (g1, g2), and gmin stepping from the start (noopiter): with the servo, Newton's method alone
+* never converged (100 iterations, 4 to 16 s an operating point), and with or without it the
+* operating points and figures were the same at tt and ss_cold (by hand; doc/notes/noise.md). With
+* the inductors the first cut needed Newton first at ss_cold.
+.option sparse noopiter
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .nodeset v(xdut.g1)={vdd/2} v(xdut.g2)={vdd/2}
 .control

@@ -39,21 +39,94 @@ extraction); ~85 % of it was operating points.
   operating point, and `@d[vd]` reads them after `noise` (checked by hand on a small deck: the
   value follows the noise analysis's operating point, not an earlier `op`). The separate `op`
   is gone.
+- **gmin stepping from the start** (`.option noopiter`): every operating point of N3 first spent
+  100 Newton iterations that failed (4 to 16 s). By hand with noopiter: ss_cold 59 s, tt 46 s for
+  the whole deck, the same operating points (0.0349331 and 0.0530441 mV apart) and figures to
+  5e-6 (4.13011 and 4.26376 mC); checked at the five corners by run N4 (below).
 - **10 points a decade** (was 20): on N0's density plot at tt, every other point gives the chopped
   figure to 0.01 % and the unchopped one to 0.2 % (measure/post_noise.py on the decimated plot).
 
-| corner | N0 noise_c_rms (mC) | N3 noise_c_rms (mC) | N3 sens (nA/C) | N0 sens | N3 wall |
-|---|---|---|---|---|---|
-| tt | 4.3032 | 4.2638 | 3.8973 | 3.8975 | see below |
-| ss_cold | not measured (railed) | 4.1301 | 3.4239 | | |
-| ss_hot | | 7.3418 | 2.3729 | | |
-| ff_hot | (by hand, below) | 5.0334 | 3.9615 | | |
-| ff_cold | | 2.8252 | 5.6399 | | |
+| corner | N0 noise_c_rms (mC) | N3 noise_c_rms (mC) | N3 sens (nA/C) | N0 sens (nA/C) |
+|---|---|---|---|---|
+| tt | 4.3032 | 4.2638 | 3.8973 | 3.8975 |
+| ss_cold | not measured (railed, last session) | 4.1301 | 3.4239 | |
+| ss_hot | | 7.3418 | 2.3729 | |
+| ff_hot | 5.0389 (by hand) | 5.0334 | 3.9615 | 3.9615 |
+| ff_cold | | 2.8252 | 5.6399 | |
 
 At tt the chopped figure moved by -0.9 %, the unchopped one by -0.2 % (29.467 to 29.413 mC), the
-white one by -0.03 %, the sensitivity by -0.003 %: the input pair now sits at the bridge's common
-mode, as in the modulator, instead of 20 mV above it; the frequency grid accounts for 0.01 %.
+white one by -0.03 %, the sensitivity by -0.003 %; at ff_hot -0.1 %, -0.2 % (34.511 to 34.455 mC),
+0.00 % and 0.00 %. The input pair now sits at the bridge's common mode, as in the modulator,
+instead of 20 mV above it; the frequency grid accounts for 0.01 %. The old deck at ff_hot by hand
+took 487 s.
 N3 took 7.8 min of signoff for the five corners (7.5 CPU-minutes with the extraction); by hand the
-new deck took 88 s at tt and 124 s at ss_cold (against 7.5 min at tt for N0).
+new deck took 88 s at tt and 124 s at ss_cold (against 7.5 min at tt for N0). **N4** (the same with
+noopiter, `signoff sim signoff/dense-bridge.toml noise --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`,
+2026-12-21) gave every figure of N3 again (tt 4.26376 mC; 2.8252 to 7.3418 mC) in 4.6 min of
+signoff, 4.3 CPU-minutes with its ~1.3-minute extraction: ~36 s a corner, against N0's 493 s run
+folder at tt (9.7 min of signoff, 9.0 CPU-minutes).
 
 ## Transient decks
+
+Profile of the wake-up deck at tt by hand (ngspice's `rusage all`; W0, the deck as it was): set-up
+25 s (loading 3.6 s, subcircuit and parameter expansion 13.9 s, parsing 7.5 s: ~355,000 lines
+after expansion); transient 182 s: 3,109 time points (2,660 accepted, 449 rejected), 10,633
+iterations; matrix load 116 s (~11 ms an iteration: ~12,000 resistors and ~19,000 capacitors of
+the extracted bridge and the kit's resistor models, ~400 BSIM4 devices), factor 28 s, solve 7 s,
+truncation error 16 s. The time points follow the logic edges: ~97 a microsecond, ~20 an edge
+(inside each 1 ns ramp of the clock source and the digital-to-analog bridges, then doubling from
+~0.03 ns back to the maximum step after it), and the rejected points are XSPICE's event steps.
+
+| wake-up at tt, by hand | points | wall | t_wake_us | i_active_ua | d_vbn/d_vbp/d_cm (mV) | latch_v |
+|---|---|---|---|---|---|---|
+| W0 as it was (trtol 1, max step 50 ns) | 3109 | 203 s | 11.2032 | 30.6497 | 0.0053/0/0.4328 | 0.999997 |
+| trtol 7 | 3109 | 203 s | 11.2032 | 30.6497 | same | same |
+| itl4 30 | 3109 | 193 s | 11.2032 | 30.6497 | same | same |
+| method gear | 3979 | 231 s | 11.2032 | 30.6482 | 0.0070/0.0002/0.5408 | 1 |
+| bypass 1 | 3151 | 187 s | 11.2035 | 30.6496 | 0.0934/0.1076/0.8354 | 1 |
+| max step 200 ns | 2896 | 167 s | 11.2032 | 30.6496 | 0.0059/0.0005/0.4328 | 1 |
+| max step 200 ns, minbreak 2 ns | 2896 | 162 s | same | same | same | same |
+| max step 1 us | 2895 | 166 s | 11.2032 | 30.6496 | 0.0059/0.0005/0.4323 | 1 |
+
+ngspice sets trtol to 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A'
+devices" in its log), so the decks' `.option trtol=1` and trtol 7 give the same points;
+Newton's limit does not cause the rejections, gear takes more points and device bypass moves the
+checks; only the maximum step removes points (between edges), and beyond 200 ns nothing more.
+
+The trimmed/typical conversion (benches/include/conversion.sp, `make typical`'s deck at tt, 31/31)
+by hand, ngspice's `rusage all`:
+
+| conversion at tt | points (accepted) | iterations | wall / user | count | ideal_count | count_error | swing_mv | settle ppm |
+|---|---|---|---|---|---|---|---|---|
+| T0 through signoff (as it is) | 14811 | | 1159 s run folder, 18.8 CPU-min with extraction | 94 | 93.8469 | 0.153144 | 24.3924 | 6.69636 |
+| C0 by hand, as it is | 14811 | 63153 | 998 s / 919 s | 94 | 93.8469 | 0.153144 | 24.3924 | 6.69636 |
+| C1 by hand, max step 200 ns | 13766 | 60973 | 896 s / 880 s | 94 | 93.8469 | 0.153109 | 24.3947 | 4.55628 |
+
+C0 reproduces T0 to every digit. C1 saves 4 % of CPU time, keeps the count, the ideal count and the
+swing (to 0.01 %), but its bit-stream swaps decisions 80 and 81 (10 for 01): kept as it is (50 ns).
+Where the time goes: 9,257 of C0's 14,811 steps are shorter than 1 ns and 10,773 lie within 30 ns
+after a CLK edge (~36 points an edge): the clock source's 1 ns ramps, then the controller's outputs
+through the digital-to-analog bridges 1 ns later (CMP_CLK, CHOP and the thirteen COUNT bits that
+only feed the Bcount readout), each edge pair restarting the step at a tenth of the ramp. None of
+this is a simulator option; the levers are in benches/include/ctrl.sp (not this helper's file):
+e.g. reading COUNT once after READY instead of through thirteen 1 ns bridges all along the
+conversion, and fewer analog ramps from the controller.
+
+## Power-down deck
+
+- **Symptom: the powerdown deck did not finish at tt.** `signoff sim signoff/dense-bridge.toml
+  powerdown --corner tt` (2026-12-21, with the other short decks): "ngspice had not finished after
+  30 minutes", so the row powerdown_current reads not measured at tt. At ff_hot the same deck
+  finished by hand in 97 s (2,138 points; i_pd_na 2.55983, as run A's 2.56). Cause: after EN falls
+  the header is off and the bridge's ~6,000 nets float on leakage; at tt the trapezoidal rule
+  crawls there (not diagnosed further: the run never ended). Fix: `.option method=gear` in
+  benches/powerdown.sp. By hand, with ngspice's `rusage all`:
+
+| powerdown by hand | points (rejected) | wall | i_pd_na | pdsw / bias / int / cmp (nA) |
+|---|---|---|---|---|
+| tt, trapezoidal (signoff) | | over 30 min, stopped | not measured | |
+| tt, Gear | 2326 (142) | 108 s | 0.185443 | 0.00631 / 0.01437 / 0.13964 / 0.02512 |
+| ff_hot, trapezoidal | 2138 (80) | 97 s | 2.55983 | 0.366236 / 0.283034 / 1.65605 / 0.254513 |
+| ff_hot, Gear | 2253 (117) | 130 s | 2.55979 | 0.366236 / 0.283034 / 1.65603 / 0.254492 |
+
+Gear moves the ff_hot figure by -0.002 %; it costs 30 s more there and saves the time-out at tt.
