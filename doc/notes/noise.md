@@ -130,3 +130,8 @@ conversion, and fewer analog ramps from the controller.
 | ff_hot, Gear | 2253 (117) | 130 s | 2.55979 | 0.366236 / 0.283034 / 1.65603 / 0.254492 |
 
 Gear moves the ff_hot figure by -0.002 %; it costs 30 s more there and saves the time-out at tt.
+
+Run **W2** (`signoff sim signoff/dense-bridge.toml wakeup powerdown --corner
+tt,ss_cold,ss_hot,ff_hot,ff_cold`, 2026-12-21, the wake-up deck at 200 ns): t_wake_us 11.2032
+(tt, ff_hot, ff_cold) and 11.2033 (ss_cold, ss_hot), every check passed (the figure is printed only
+then); i_active_ua 30.6496 at tt (W0 by hand 30.6497; README 30.65), 23.68 to 43.83 at the others.
