@@ -116,22 +116,25 @@ conversion, and fewer analog ramps from the controller.
 
 - **Symptom: the powerdown deck did not finish at tt.** `signoff sim signoff/dense-bridge.toml
   powerdown --corner tt` (2026-12-21, with the other short decks): "ngspice had not finished after
-  30 minutes", so the row powerdown_current reads not measured at tt. At ff_hot the same deck
-  finished by hand in 97 s (2,138 points; i_pd_na 2.55983, as run A's 2.56). Cause: after EN falls
-  the header is off and the bridge's ~6,000 nets float on leakage; at tt the trapezoidal rule
-  crawls there (not diagnosed further: the run never ended). Fix: `.option method=gear` in
-  benches/powerdown.sp. By hand, with ngspice's `rusage all`:
+  30 minutes", so the row powerdown_current read not measured at tt. By hand, the same deck
+  finished in 97 s at ff_hot (2,138 points; i_pd_na 2.55983, as run A's 2.56) and 111 s at ss_cold.
+  Gear's method finished at tt (108 s) and ff_hot (130 s) but took 23 minutes at ss_cold (run W2):
+  the slowness moved with the corner and the method. Runs cut at 9 and 12 us were slow as well, so
+  it starts within 1 us of EN's fall (8 us).
+- **Cause: the comparator's SR latch starts metastable.** The DC point leaves BS = BSB = 0.735 V
+  (and the NOR latch's inner nodes both at 1.785 V) at tt (the initial transient solution of run
+  T0); the wake-up and conversion decks resolve it at the first decision (12.5 us), but this deck
+  aborts the wake-up at 8 us, before any decision, so the latch sits undecided into power-down (the
+  kit notes' trap: a latch left metastable). Fix: `.nodeset v(bs)=0 v(bsb)={vdd}` in
+  benches/powerdown.sp (trapezoidal rule kept), which starts the latch in one of its stable states,
+  as a real latch resolves at power-up.
 
 | powerdown by hand | points (rejected) | wall | i_pd_na | pdsw / bias / int / cmp (nA) |
 |---|---|---|---|---|
-| tt, trapezoidal (signoff) | | over 30 min, stopped | not measured | |
+| tt, as it was (signoff) | | over 30 min, stopped | not measured | |
 | tt, Gear | 2326 (142) | 108 s | 0.185443 | 0.00631 / 0.01437 / 0.13964 / 0.02512 |
-| ff_hot, trapezoidal | 2138 (80) | 97 s | 2.55983 | 0.366236 / 0.283034 / 1.65605 / 0.254513 |
+| tt, nodeset on the latch | 2177 (104) | 92 s | 0.185733 | 0.00631 / 0.01437 / 0.13992 / 0.02513 |
+| ss_cold, as it was | 2109 | 111 s | 0.146953 | 0.00407 / 0.01207 / 0.11004 / 0.02078 |
+| ss_cold, Gear (run W2) | | 23 min | 0.146587 | 0.00407 / 0.01207 / 0.10961 / 0.02084 |
+| ff_hot, as it was | 2138 (80) | 97 s | 2.55983 | 0.366236 / 0.283034 / 1.65605 / 0.254513 |
 | ff_hot, Gear | 2253 (117) | 130 s | 2.55979 | 0.366236 / 0.283034 / 1.65603 / 0.254492 |
-
-Gear moves the ff_hot figure by -0.002 %; it costs 30 s more there and saves the time-out at tt.
-
-Run **W2** (`signoff sim signoff/dense-bridge.toml wakeup powerdown --corner
-tt,ss_cold,ss_hot,ff_hot,ff_cold`, 2026-12-21, the wake-up deck at 200 ns): t_wake_us 11.2032
-(tt, ff_hot, ff_cold) and 11.2033 (ss_cold, ss_hot), every check passed (the figure is printed only
-then); i_active_ua 30.6496 at tt (W0 by hand 30.6497; README 30.65), 23.68 to 43.83 at the others.
