@@ -21,12 +21,6 @@ XCMP s_cm 0 cmp_clk outp outn bs bsb db_comparator
 * KLU: with the extracted bridge (~6,000 nets, ~6,900 capacitors) the whole-macro transient runs about
 * twice as fast as with ngspice's default Sparse 1.3 (the wake-up deck at tt: 315 s against 680 s)
 .option klu
-* The comparator's SR latch starts at its metastable DC point (BS = BSB ~0.73 V at tt) and no
-* decision comes before EN falls here, so nothing resolves it; from PD_N's fall on ngspice crawled
-* (over 30 minutes at tt without finishing; 23 minutes at ss_cold with Gear's method). The nodeset
-* starts the latch in one of its stable states, as a real latch resolves at power-up: 92 s at tt
-* by hand (doc/notes/noise.md).
-.nodeset v(bs)=0 v(bsb)={vdd}
 .control
 set num_threads=1
 save i(vdd) i(vspd) i(vsbi) i(vsin) i(vscm) v(pd_n)

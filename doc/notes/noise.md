@@ -5,7 +5,12 @@ Runs named here: **N0** the noise deck as it was (commit 8acdd9b), `signoff sim
 signoff/dense-bridge.toml noise --corner tt` and the same deck by hand at ff_hot (signoff's run.sp
 header, start-up file and cells; "by hand" below); **N3** the new deck, `signoff sim
 signoff/dense-bridge.toml noise --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` (2026-12-21, branch
-noise); **T0** `signoff sim signoff/long.toml typical --corner tt` before any change.
+noise); **T0** `signoff sim signoff/long.toml typical --corner tt` before any change; **W2**
+`signoff sim signoff/dense-bridge.toml wakeup powerdown --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`
+(the wake-up deck at 200 ns, powerdown with Gear's method; stopped after powerdown at ss_cold);
+**P3** `signoff sim signoff/dense-bridge.toml powerdown --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`
+with a nodeset on the comparator's latch (stopped during ff_hot). Runs "by hand" ran ngspice on
+signoff's run.sp with its header, start-up file and cells, one thread.
 
 ## Noise deck
 
@@ -119,22 +124,42 @@ conversion, and fewer analog ramps from the controller.
   30 minutes", so the row powerdown_current read not measured at tt. By hand, the same deck
   finished in 97 s at ff_hot (2,138 points; i_pd_na 2.55983, as run A's 2.56) and 111 s at ss_cold.
   Gear's method finished at tt (108 s) and ff_hot (130 s) but took 23 minutes at ss_cold (run W2):
-  the slowness moved with the corner and the method. Runs cut at 9 and 12 us were slow as well, so
-  it starts within 1 us of EN's fall (8 us).
-- **Cause: the comparator's SR latch starts metastable.** The DC point leaves BS = BSB = 0.735 V
-  (and the NOR latch's inner nodes both at 1.785 V) at tt (the initial transient solution of run
-  T0); the wake-up and conversion decks resolve it at the first decision (12.5 us), but this deck
-  aborts the wake-up at 8 us, before any decision, so the latch sits undecided into power-down (the
-  kit notes' trap: a latch left metastable). Fix: `.nodeset v(bs)=0 v(bsb)={vdd}` in
-  benches/powerdown.sp (trapezoidal rule kept), which starts the latch in one of its stable states,
-  as a real latch resolves at power-up.
+  the slowness moved with the corner and the method. The same deck cut at 9 and at 12 us (trapezoidal, tt) ran over
+  2.5 and 7 minutes (stopped), where the wake-up deck covers 30 us in ~3 minutes: the crawl starts
+  within 1 us of EN's fall (8 us).
+- **Open: cause not found; the deck is left as it was.** A lead: the DC point leaves the
+  comparator's SR latch metastable (BS = BSB = 0.735 V, the NOR latch's inner nodes both at
+  1.785 V, at tt: the initial transient solution of run T0); the wake-up and conversion decks
+  resolve it at the first decision (12.5 us), but this deck aborts the wake-up at 8 us, before any
+  decision. `.nodeset v(bs)=0 v(bsb)={vdd}` (trapezoidal rule) then finished at tt in 92 s by hand
+  and at ss_cold in signoff (run P3, 0.146953 nA, as before), but at ss_hot the transient stopped
+  at 1 ns ("Timestep too small", node vsin#branch) and at ff_hot it ran over 7 minutes where the
+  deck as it was took 97 s; with the latch's inner nodes set as well (q1, qb1 at VDD) ss_hot ran
+  over 6 minutes (by hand, stopped). Each change moved the slow corner: nothing here is robust, so benches/powerdown.sp
+  is unchanged. Next: save the time points of a slow run (wrdata of time) to see which node holds
+  the step, or take the power-down state after a real decision (EN falling after the first
+  decision instead of at 8 us), which the deck's purpose (an abort during wake-up) would have to
+  allow.
 
 | powerdown by hand | points (rejected) | wall | i_pd_na | pdsw / bias / int / cmp (nA) |
 |---|---|---|---|---|
 | tt, as it was (signoff) | | over 30 min, stopped | not measured | |
 | tt, Gear | 2326 (142) | 108 s | 0.185443 | 0.00631 / 0.01437 / 0.13964 / 0.02512 |
-| tt, nodeset on the latch | 2177 (104) | 92 s | 0.185733 | 0.00631 / 0.01437 / 0.13992 / 0.02513 |
+| tt, nodeset on BS/BSB | 2177 (104) | 92 s | 0.185733 | 0.00631 / 0.01437 / 0.13992 / 0.02513 |
+| ss_hot, nodeset on BS/BSB (P3) | | stopped at 1 ns | not measured | |
+| ff_hot, nodeset on BS/BSB (P3) | | over 7 min, stopped | | |
 | ss_cold, as it was | 2109 | 111 s | 0.146953 | 0.00407 / 0.01207 / 0.11004 / 0.02078 |
 | ss_cold, Gear (run W2) | | 23 min | 0.146587 | 0.00407 / 0.01207 / 0.10961 / 0.02084 |
 | ff_hot, as it was | 2138 (80) | 97 s | 2.55983 | 0.366236 / 0.283034 / 1.65605 / 0.254513 |
 | ff_hot, Gear | 2253 (117) | 130 s | 2.55979 | 0.366236 / 0.283034 / 1.65603 / 0.254492 |
+
+## The other CI decks at tt
+
+`signoff sim signoff/dense-bridge.toml ota_loop integrator comparator bias powerdown ctrl_cosim
+--corner tt` (2026-12-21; wall times from the process list and the run folders, machine loaded,
+two runs at a time at the end): ota_loop ~3 min (106 s by hand), integrator ~3 min, bias ~1.5 min,
+comparator ~40 s, ctrl_cosim 2 s, powerdown stopped at 30 min (above). Not changed. By hand,
+ota_loop with `.option noopiter` took 81 s at tt with every figure equal (pm_deg 61.8911, ugf
+7.13962 MHz, the operating points to the last digit), but it was not tried at ss_cold nor under
+the planted fault no_miller (which reruns ota_loop at every corner), so it is not in the deck.
+chop_mismatch (30 samples) was not profiled in this session.
