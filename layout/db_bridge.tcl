@@ -570,6 +570,16 @@ set RTF_N       13     ;# XRTF, XRTFC (db_bridge_rtf): half pieces of Rt_f and o
 set TG_WN       24     ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
 set TG_WP       48
 set TG_L        0.15
+set GDN_WN      0.42   ;# the switches' NMOS gate-line drivers XDN1, XDN0 (db_bridge_gdrv: weak nfet ...
+set GDN_LN      16
+set GDN_WP      4      ;#   ... strong pfet)
+set GDN_LP      0.15
+set GDP_WN      2      ;# the PMOS gate-line drivers XDP1, XDP0 (strong nfet ...
+set GDP_LN      0.15
+set GDP_WP      0.42   ;#   ... weak pfet)
+set GDP_LP      16
+set GC_W        10     ;# the NMOS gate lines' capacitors XCN1, XCN0 (nfet W L)
+set GC_L        10
 set INV_WN      1      ;# trim-bit inverters XI0..XI11 (db_bridge_inv XN, XP)
 set INV_WP      2
 set INV_L       0.15
@@ -621,6 +631,9 @@ proc main {} {
   set pcell(P) db_piece; set pcell(PH) db_phalf
   set mtg_n [mos nfet $TG_WN $TG_L]; set mtg_p [mos pfet $TG_WP $TG_L]
   set minv_n [mos nfet $INV_WN $INV_L]; set minv_p [mos pfet $INV_WP $INV_L]
+  set mgdn_n [mos nfet $GDN_WN $GDN_LN]; set mgdn_p [mos pfet $GDN_WP $GDN_LP]
+  set mgdp_n [mos nfet $GDP_WN $GDP_LN]; set mgdp_p [mos pfet $GDP_WP $GDP_LP]
+  set mgc [mos nfet $GC_W $GC_L]
   set mtc_n [mos nfet $TC_WN $TC_LN]; set mtc_p [mos pfet $TC_WP $TC_LP]
   set mtf_n [mos nfet $TF_WN $TF_LN]
   set mhs_n [mos nfet $HS_WN $HS_LN]; set mhs_p [mos pfet $HS_WP $HS_LP]
@@ -729,12 +742,20 @@ proc main {} {
   # ---- the switch column: MOS rows right of the riser column, each over its channel
   set xr [expr {$xmax + 4.0}]
   set devs {}
-  foreach {g gb} {BSB BS BS BSB} a {DA DA} b {VGP VGN} {
+  foreach {g gb} {GN0 GP0 GN1 GP1} a {DA DA} b {VGP VGN} {
     lappend devs [list $mtg_n $a $g $b VSS] [list $mtg_p $a $gb $b VDD_BR]
   }
-  foreach {g gb} {BS BSB BSB BS} a {DB DB} b {VGP VGN} {
+  foreach {g gb} {GN1 GP1 GN0 GP0} a {DB DB} b {VGP VGN} {
     lappend devs [list $mtg_n $a $g $b VSS] [list $mtg_p $a $gb $b VDD_BR]
   }
+  # their gate lines' drivers (inverters: output, input) and the NMOS lines' capacitors
+  foreach {y a} {GN1 BSB GN0 BS} {
+    lappend devs [list $mgdn_n $y $a VSS VSS] [list $mgdn_p $y $a VDD_BR VDD_BR]
+  }
+  foreach {y a} {GP1 BS GP0 BSB} {
+    lappend devs [list $mgdp_n $y $a VSS VSS] [list $mgdp_p $y $a VDD_BR VDD_BR]
+  }
+  lappend devs [list $mgc VSS GN1 VSS VSS] [list $mgc VSS GN0 VSS VSS]
   for {set i 0} {$i < 12} {incr i} {
     lappend devs [list $minv_n T${i}B T$i VSS VSS] [list $minv_p T${i}B T$i VDD_BR VDD_BR]
   }

@@ -8,7 +8,9 @@ both of its nets are static while the macro converts, it is replaced by the same
 net to VSS, and the capacitors from one net to VSS are summed into one.
 
 Static nets: every net but the moving ones. Moving: the ports BS, BSB, VGP and VGN, and every net
-on a source or drain of a MOS whose gate is BS or BSB (the steered RDAC's switches). With the RDAC
+but the supplies (VDD_BR, VSS) on a source or drain of a MOS whose gate is a moving net, repeated
+until no net is added: the RDAC switches' gate lines (their drivers' outputs, gates BS and BSB)
+and DA and DB (the switches, gates on those lines). With the RDAC
 steered at the virtual ground (design review F7) no other net of the bridge moves during a
 conversion, so a capacitor between two static nets carries no current there, grounded or not; at
 wake-up, when all nets rise together with VDD_BR, the grounded form loads each net with at least
@@ -25,6 +27,7 @@ import sys
 
 MOVING_PORTS = {"BS", "BSB", "VGP", "VGN"}
 GROUND = "VSS"
+SUPPLIES = {"VDD_BR", "VSS"}
 
 
 def logical_lines(text):
@@ -61,12 +64,16 @@ def main(argv):
     start = subckts[0]
     end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
     moving = set(MOVING_PORTS)
+    mos = []
     for l in lines[start + 1:end]:
         t = l.split()
         if t and t[0][0] in "Xx" and any("fet" in x for x in t):
-            d, g, s = t[1], t[2], t[3]
-            if g in ("BS", "BSB"):
-                moving.update((d, s))
+            mos.append((t[1], t[2], t[3]))
+    while True:
+        grown = {n for d, g, s in mos if g in moving for n in (d, s)} - SUPPLIES - moving
+        if not grown:
+            break
+        moving |= grown
     kept, to_ground, devices = [], {}, []
     n_full = n_moved = 0
     total = 0.0

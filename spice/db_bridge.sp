@@ -23,7 +23,10 @@
 *   piece    P = 120 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {2424}     (db_bridge_piece)
 *   Rd       2 x 10 pieces P: RdA from VDD_BR to node DA, RdB from node DB to VSS
 *   RDAC     4 transmission gates (8 MOS) at the virtual ground: DA->VGP, DB->VGN when BS = 0;
-*            DA->VGN, DB->VGP when BS = 1 (design review F7: Rd's currents never change)
+*            DA->VGN, DB->VGP when BS = 1 (design review F7: Rd's currents never change);
+*            their gates on four lines GN1 GN0 GP1 GP0, each from an inverter on VDD_BR with one
+*            weak long device (8 MOS), GN1 and GN0 each with an nfet capacitor (2 MOS): the
+*            current moves make-before-break on a slow ramp (design review F5)
 *   coarse   string of 64 units CU = 7 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {141.4},
 *            VSS (C0) to VDD_BR (C64); code k (T11..T6) selects C(k+1): C1..C32 through a
 *            5-level NMOS tree (62 NMOS), C33..C64 through a 5-level PMOS tree (62 PMOS), then
@@ -38,7 +41,7 @@
 *   Rt_fc    {13} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
 *   logic    12 inverters on VDD_BR for T0B..T11B (24 MOS)
 *   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 36 x 60 (Rt) + 448 (coarse) + 63 (fine)
-*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 130 + 126 + 24 = 288
+*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 10 + 130 + 126 + 24 = 298
 * Values in braces above are values (tuned), not topology.
 
 * ---- resistor building blocks ------------------------------------------------------------
@@ -308,6 +311,13 @@ XN Y A VN VN sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP Y A VP VP sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends db_bridge_inv
 
+.subckt db_bridge_gdrv A Y VP VN nw=0.42 nl=0.15 pw=0.42 pl=0.15
+* inverter driving one gate line of the RDAC switches: one device strong, the other weak (long L), so
+* that the line moves fast one way and ramps slowly the other (see the RDAC's gate drive in db_bridge)
+XN Y A VN VN sky130_fd_pr__nfet_01v8 W={nw} L={nl} ad={0.29*nw} as={0.29*nw} pd={2*nw+0.58} ps={2*nw+0.58}
+XP Y A VP VP sky130_fd_pr__pfet_01v8 W={pw} L={pl} ad={0.29*pw} as={0.29*pw} pd={2*pw+0.58} ps={2*pw+0.58}
+.ends db_bridge_gdrv
+
 .subckt db_bridge_tg A B G GB VP VN wnm=6 wpm=12 lsw=0.15
 * transmission gate of the steered RDAC (G = 1 closes). Both ends sit at the virtual ground
 * (~VDD_BR/2), where at ss_cold (1.62 V) each device has only ~0.1 to 0.2 V of overdrive, so the
@@ -332,8 +342,7 @@ XRPB VGN VSS db_bridge_rp lu=98.65
 * RDAC, steered at its node end (design review F7): RdA (10 pieces, ~2.47 Mohm, ~20 R_arm) from
 * VDD_BR to DA and RdB from DB to VSS each carry a constant ~VDD_BR/(2 Rd); BS swaps their far
 * ends between VGP and VGN, which sit at the same voltage, so no piece of Rd ever recharges.
-* BS = 1: DA -> VGN (current into VGN), DB -> VGP (current out of VGP). The gates take BS and
-* BSB straight from the comparator's latch (VDD logic).
+* BS = 1: DA -> VGN (current into VGN), DB -> VGP (current out of VGP).
 XRDA0 VDD_BR da1 VSS db_bridge_piece
 XRDA1 da1 da2 VSS db_bridge_piece
 XRDA2 da2 da3 VSS db_bridge_piece
@@ -354,10 +363,30 @@ XRDB6 db6 db7 VSS db_bridge_piece
 XRDB7 db7 db8 VSS db_bridge_piece
 XRDB8 db8 db9 VSS db_bridge_piece
 XRDB9 db9 VSS VSS db_bridge_piece
-XSAP DA VGP BSB BS VDD_BR VSS db_bridge_tg wnm=24 wpm=48
-XSAN DA VGN BS BSB VDD_BR VSS db_bridge_tg wnm=24 wpm=48
-XSBP DB VGP BS BSB VDD_BR VSS db_bridge_tg wnm=24 wpm=48
-XSBN DB VGN BSB BS VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSAP DA VGP GN0 GP0 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSAN DA VGN GN1 GP1 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSBP DB VGP GN1 GP1 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSBN DB VGN GN0 GP0 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+* The switches' gate drive (design review F5): the DAC current must move from one node to the other
+* slowly against the integrator's loop (~10 ns), or the input pair sees the step: flipped in one edge
+* straight from the comparator's latch it read 24 mV at tt against the 8 mV budget, 15.5 mV of it the
+* current step itself (ideal switches), the rest the gates' charge. Make before break: each switch
+* turns on in a fast edge and off on a slow ramp, so the current always has a path (a floating DA or
+* DB stores Rd's current and dumps it at once) and moves over as the closing switch's resistance
+* rises through its subthreshold range. So the NMOS gate lines GN1 (= BS), GN0 (= BSB) rise fast
+* (pfet W 4 L 0.15) and fall at ~4 mV/ns (nfet W 0.42 L 16, ~3.6 uA at tt, into ~0.94 pF: the
+* switches' ~0.09 pF and an nfet_01v8 W 10 L 10 capacitor, inverted over the line's upper half where
+* the NMOS turn off); the PMOS gate lines GP1 (= BSB), GP0 (= BS) fall fast (nfet W 2 L 0.15) and
+* rise at ~4 mV/ns (pfet W 0.42 L 16, ~0.7 uA at tt, into the PMOS gates' ~0.18 pF). Both
+* transitions are mirror images (GN1/GP1 and GN0/GP0 swap roles), so the current moves with the same
+* delay (~0.1 to 0.2 us) each way and no charge is lost per transition. The lines' drivers load BS and
+* BSB with ~0.1 pF, less than the switches' gates did.
+XDN1 BSB GN1 VDD_BR VSS db_bridge_gdrv nw=0.42 nl=16 pw=4 pl=0.15
+XDN0 BS GN0 VDD_BR VSS db_bridge_gdrv nw=0.42 nl=16 pw=4 pl=0.15
+XDP1 BS GP1 VDD_BR VSS db_bridge_gdrv nw=2 nl=0.15 pw=0.42 pl=16
+XDP0 BSB GP0 VDD_BR VSS db_bridge_gdrv nw=2 nl=0.15 pw=0.42 pl=16
+XCN1 VSS GN1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN0 VSS GN0 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * trim-bit complements
 XI0 T0 T0B VDD_BR VSS db_bridge_inv
