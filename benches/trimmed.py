@@ -12,7 +12,9 @@ Environment (set by signoff): SIGNOFF_DIR (run folder), SIGNOFF_HEADER (models, 
 .param vdd), SIGNOFF_NETLIST (the cells), SIGNOFF_VDD. The project's root is the working folder.
 Prints figures as "name = value": trim_c, trim_f (the code), trim_mu_25, mu_target, search_ops
 (the search's result, aim and operating points), count, ideal_count, count_error, mu_ideal, swing_mv, t_ready_us,
-ideal_settle_ppm, stream_count, stream_density. Exits non-zero, printing no count, when a
+ideal_settle_ppm, cm_offset_mv, vin_mean_mv, ideal_count_cm, count_error_cm (reported: the nodes'
+common mode in the conversion and the ideal count taken there; benches/include/conversion.sp),
+stream_count, stream_density. Exits non-zero, printing no count, when a
 simulation fails, a figure is missing or the stream disagrees with the controller."""
 import os
 import re
@@ -88,7 +90,7 @@ def main():
                 + expand(os.path.join(ROOT, "benches", "include", "conversion.sp"), ROOT) + ".end\n")
         figs = ngspice(deck, run, "conversion")
         need = ["count", "ideal_count", "count_error", "mu_ideal", "swing_mv", "t_ready_us",
-                "ideal_settle_ppm"]
+                "ideal_settle_ppm", "cm_offset_mv", "vin_mean_mv", "ideal_count_cm", "count_error_cm"]
         missing = [n for n in need if n not in figs]
         if missing:
             raise RuntimeError(f"the conversion printed no {', '.join(missing)}")

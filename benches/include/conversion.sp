@@ -12,11 +12,18 @@
 * differential currents into the nodes, i0 (146.0 to 146.9 us) and i1 (152.0 to 152.9 us), give
 * by charge balance mu = i0/(i0 - i1); ideal count 128 mu. i0 is also taken at 144.0 to 144.9 us:
 * ideal_settle_ppm is the change between the two, relative to i0 - i1 (a settled measurement reads
-* a few ppm).
+* a few ppm). From 153 us the forcing lifts both nodes by 10 mV with BS = 0 (i0c, 158.0 to 158.9 us),
+* then BS = 1 (i1c, 164.0 to 164.9 us): the ideal ratio's change with the nodes' common mode (the trim
+* currents flow into VGP alone and depend on its voltage; the arms' and Rd's differential currents do
+* not), taken to the common mode the nodes held in the conversion (reported, design review F3).
 * Figures: count (the controller's), ideal_count, count_error = |count - ideal_count| (counts),
 * mu_ideal, t_ready_us, and the integrator's input swing on the real RDAC edges (design review F5):
 * swing_mv, the largest |V(VGP) - V(VGN)| from the first counted decision to the last, read on the
-* simulator's time points (50 ns apart at most, closer at the edges). The bit-stream is written to
+* simulator's time points (50 ns apart at most, closer at the edges). Reported: cm_offset_mv, the
+* nodes' mean common mode over the counted decisions less VDD_BR/2; vin_mean_mv, the mean of
+* V(VGP) - V(VGN) there (~0.65 mV moves the count by ~1 through the nodes' ~57 kohm); ideal_count_cm
+* and count_error_cm, the ideal count and the error with the ideal ratio taken at that common mode.
+* The bit-stream is written to
 * stream.txt for the measurement code (measure/post_typical.py), which counts it independently and
 * fails on any disagreement.
 .include ctrl.sp
@@ -39,11 +46,12 @@ Vosr1 osr1 0 0
 Vosr0 osr0 0 0
 
 * forcing for the ideal ratio, after the conversion
-Bfx fx 0 V = v(xa.vdd_br)/2
+Bfx fx 0 V = v(xa.vdd_br)/2 + v(dcm)
+Vdcm dcm 0 PWL(0 0 153u 0 153.01u 10m)
 Vfxp fx fxp 0
 Vfxn fx fxn 0
 Vctl ctl 0 PWL(0 0 141u 0 141.01u 1)
-Vbsl bsl 0 PWL(0 0 147u 0 147.01u {vdd})
+Vbsl bsl 0 PWL(0 0 147u 0 147.01u {vdd} 153u {vdd} 153.01u 0 159u 0 159.01u {vdd})
 Bbsh bsh 0 V = {vdd} - v(bsl)
 Vfpd fpd 0 {vdd}
 Sfp fxp vgp ctl 0 swf
@@ -63,8 +71,8 @@ Sfrst 0 int_rst ready 0 swf
 .option trtol=1
 .control
 set num_threads=1
-save v(cmp_clk) v(bs) v(clk) v(ready) v(count) i(vfxp) i(vfxn) v(vgp) v(vgn)
-tran 50n 153u
+save v(cmp_clk) v(bs) v(clk) v(ready) v(count) i(vfxp) i(vfxn) v(vgp) v(vgn) v(xa.vdd_br)
+tran 50n 165u
 meas tran count_end find v(count) at=140.9u
 meas tran ready_s when v(ready)=0.5 rise=1
 meas tran dec_first when v(cmp_clk)=0.9 rise=1
@@ -75,9 +83,16 @@ meas tran ip0 avg i(vfxp) from=146.0u to=146.9u
 meas tran in0 avg i(vfxn) from=146.0u to=146.9u
 meas tran ip1 avg i(vfxp) from=152.0u to=152.9u
 meas tran in1 avg i(vfxn) from=152.0u to=152.9u
+meas tran ip0c avg i(vfxp) from=158.0u to=158.9u
+meas tran in0c avg i(vfxn) from=158.0u to=158.9u
+meas tran ip1c avg i(vfxp) from=164.0u to=164.9u
+meas tran in1c avg i(vfxn) from=164.0u to=164.9u
+let vcmc = (v(vgp) + v(vgn))/2 - v(xa.vdd_br)/2
+meas tran cm_avg avg vcmc from=dec_first to=dec_last
 let vin = v(vgp) - v(vgn)
 meas tran vin_max max vin from=dec_first to=dec_last
 meas tran vin_min min vin from=dec_first to=dec_last
+meas tran vin_avg avg vin from=dec_first to=dec_last
 let i0 = ip0 - in0
 let i1 = ip1 - in1
 let count = count_end
@@ -87,6 +102,11 @@ let count_error = abs(count - ideal_count)
 let t_ready_us = ready_s * 1e6
 let ideal_settle_ppm = 1e6 * abs((ip0a - in0a) - i0) / abs(i0 - i1)
 let swing_mv = 1000 * abs(vin_max)
+let mu_cm10 = (ip0c - in0c) / ((ip0c - in0c) - (ip1c - in1c))
+let cm_offset_mv = 1000 * cm_avg
+let vin_mean_mv = 1000 * vin_avg
+let ideal_count_cm = 128 * (mu_ideal + (mu_cm10 - mu_ideal) * cm_offset_mv / 10)
+let count_error_cm = abs(count - ideal_count_cm)
 if abs(vin_min) > abs(vin_max)
   let swing_mv = 1000 * abs(vin_min)
 end
@@ -102,6 +122,10 @@ echo "mu_ideal = $&mu_ideal"
 echo "count_error = $&count_error"
 echo "t_ready_us = $&t_ready_us"
 echo "swing_mv = $&swing_mv"
+echo "cm_offset_mv = $&cm_offset_mv"
+echo "vin_mean_mv = $&vin_mean_mv"
+echo "ideal_count_cm = $&ideal_count_cm"
+echo "count_error_cm = $&count_error_cm"
 wrdata stream.txt v(cmp_clk) v(bs) v(clk)
 echo "$&count" > ctrl_count.txt
 .endc
