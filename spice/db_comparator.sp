@@ -11,11 +11,23 @@
 * off-state leakage is the only path of the precharged latch (nfet_01v8 L=0.5: 1.7e-11 A/um at VGS 0.2
 * against 5.1e-11 at L=0.15, tables/gmid.csv)
 XM0 tail CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- input filter (design review F5): the pair's gates sit behind ~0.2 Mohm and ~0.2 pF to VSS. When
+* CLK rises the pair kicks ~4 fC into its gates; straight into the integrator's outputs that charge
+* went through Cint to the bridge nodes at once (~4 to 5 mV at the integrator's input at ff_cold,
+* where the outputs stand 0.5 V apart and the kick is unbalanced). Behind the filter it lands on the
+* local capacitors and reaches the outputs over ~40 ns, which the integrator's loop (~10 ns) follows.
+* The decision sees the integrator's output 40 ns late: a fixed delay in the loop. res_high_po W 0.35
+* L 200 (~0.19 Mohm, ~975 ohm/um); nfet_01v8 W 5 L 5 as capacitor (~0.21 pF, inverted at the
+* 0.5 to 1.3 V common mode).
+XRF1 INP gp VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XRF2 INN gn VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XCF1 VSS gp VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCF2 VSS gn VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * input pair: lvt so that it still conducts at a common mode of 0.5 V at ss_cold; gm/ID ~15 at VGS 0.6,
 * L=0.5 (tables/gmid.csv nfet_01v8_lvt). W = 2 halves the 1 mV decision time at 0.5 V common mode
 * against W = 1 (~150 to ~71 ns at ss_cold) for twice the kickback (1.6 to 3.4 fC common mode).
-XM1 xp INP tail VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 xn INN tail VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 xp gp tail VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 xn gn tail VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cross-coupled inverters: minimum length and width for a short regeneration time constant C/gm
 * (nfet_01v8 L=0.15 gm/ID ~12 at VGS 0.8; pfet_01v8 L=0.15 gm/ID ~11 at VSG 0.8, tables/gmid.csv)
 XM3 op on xp VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

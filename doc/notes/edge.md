@@ -40,3 +40,40 @@ through the gate lines (DA, DB and the lines stay coupled; the supplies are neve
 
 - Same 22 us deck, extracted bridge: 6.9 mV at tt (peak ~100 ns after the BS edge).
 - `signoff run signoff/db_bridge.toml`: SIGNOFF PASS (LVS and DRC clean), 2026-12-21.
+- `signoff sim signoff/dense-bridge.toml trimmed --corner ff_cold` (build/r1_ff_cold, 23 min 41 s;
+  bridge with the gate lines, comparator as before): code 7/30, count 122, ideal_count 119.65,
+  count_error 2.349, swing_mv 9.63, cm_offset_mv -14.9, vin_mean_mv 0.041, ideal_count_cm 122.00,
+  count_error_cm 0.005.
+- `... --corner ss_hot` (build/r1_ss_hot, 19 min 42 s): code 54/49, count 7, ideal_count 8.875,
+  count_error 1.875, swing_mv 7.50, cm_offset_mv +13.0, vin_mean_mv -0.038, ideal_count_cm 6.36,
+  count_error_cm 0.64.
+
+## The remaining swing at ff_cold: the comparator's kickback
+
+The 22 us deck at ff_cold (code 7/30, mu 0.93, outputs ~0.5 V apart): after a BS edge 3.5 mV,
+but each CMP_CLK rising edge lifts V(VGP) - V(VGN) by 4 to 5 mV at once (12.503 us: 3.9 to 7.8
+mV; 13.503 us: -0.1 to 5.0 mV): the comparator's input pair kicks ~4.5 fC (comparator bench,
+kick_fc at ff_hot) into the integrator's outputs, unbalanced where the outputs stand far apart, and
+Cint carries the outputs' jump to the bridge nodes (their own capacitance to ground is small).
+
+## The count error: the nodes' common mode (design review F3)
+
+The count error is not the swing: vin_mean_mv is ~0.04 mV (~0.06 counts). The trim currents flow
+into VGP alone, so they move both nodes together (the integrator holds only their difference) by
+I_tr / G_cm: -14.9 mV at ff_cold (code 7: ~-0.6 uA), +13.0 mV at ss_hot (code 54). The trim paths'
+conductance into VGP (Rt_c + R_tap, Rt_f + k u, Rt_fc: ~2 uS) then carries ~2 uS x dV less, in the
+difference. The ideal ratio taken at the nodes' own common mode (two forcings 10 mV apart,
+interpolated) agrees with the count within 0.005 counts at ff_cold and 0.64 at ss_hot. DC check
+(build/cmchk, schematic bridge, fixture at 25 C, ff_cold, code 7/30): mu 0.5679 at VDD_BR/2, 128 mu
+moves by +2.36 / -2.36 counts with the nodes 15 mV below / above.
+
+Attempt (reverted): Rcm, five half pieces from the coarse string's middle tap C32 to VGN (~0.54
+Mohm with the tap's resistance, the trim paths' conductance at VGN), so that a common-mode move
+draws equal currents from both nodes. DC check, same conditions: the sensitivity fell to 0.95
+counts per 15 mV, but mu at VDD_BR/2 moved from 0.5679 to 0.5433: C32 is not at VDD_BR/2 when a
+far coarse tap is selected (its ~0.6 uA loads the string; ~30 mV at C32 for code 7). A clean
+mid-supply reference costs standing current (two ~1.1 Mohm resistors: ~0.8 uA against the
+bridge's 17.63 of 18 uA at tt). Left open: the remedy is the trim's topology (a common-mode-free
+injection), the model (the ideal ratio at the nodes' own common mode, which the bench now
+reports), or a trim made on the conversion at 25 C (the term is nearly the same at every
+temperature, being a ratio of like resistors times a fixed trim current).
