@@ -77,3 +77,26 @@ bridge's 17.63 of 18 uA at tt). Left open: the remedy is the trim's topology (a 
 injection), the model (the ideal ratio at the nodes' own common mode, which the bench now
 reports), or a trim made on the conversion at 25 C (the term is nearly the same at every
 temperature, being a ratio of like resistors times a fixed trim current).
+
+## Fix: an RC at the comparator's input pair (spice/db_comparator.sp)
+
+res_high_po W 0.35 L 200 (~0.19 Mohm) from INP/INN to the pair's gates, nfet W 5 L 5 (~0.21 pF) from
+each gate to VSS. The 22 us deck at ff_cold (code 7/30): a CMP_CLK rising edge now moves V(VGP) -
+V(VGN) by < 0.4 mV (was 4 to 5 mV); the largest |V(VGP) - V(VGN)| in the window is the level left
+by the reset at the first decision, 3.9 mV (was 8.2 mV); after a CHOP edge 0.8 mV (was 4.3 mV).
+`signoff sim signoff/dense-bridge.toml comparator --corner tt,ss_cold,ff_hot -j 1`, before
+(build/cmp_base) and after (build/cmp_rc), 2026-12-21:
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| t_res_1mv_ns | 4.88 -> 4.92 | 7.41 -> 7.77 | 3.90 -> 3.92 | <= 50 |
+| delay_spread_ns | 0.224 -> 0.262 | 0.328 -> 0.697 | 0.206 -> 0.221 | <= 2 |
+| i_avg_ua | 0.0918 -> 0.0918 | 0.0795 -> 0.0797 | 0.1475 -> 0.1476 | <= 1 |
+| i_pd_na | 0.0257 -> 0.0257 | 0.0219 -> 0.0219 | 0.283 -> 0.283 | <= 50 |
+| dec_ok | 1 -> 1 | 1 -> 1 | 1 -> 1 | >= 1 |
+| kick_fc (reported) | 4.01 -> 3.70 | 3.45 -> 3.08 | 4.79 -> 4.48 | |
+| t_res_1mv_cm05_ns (reported) | 13.9 -> 15.3 | 70.7 -> 76.8 | 6.56 -> 6.94 | |
+
+The bench still loads Q and QB with 30 fF; in the macro they now drive the bridge's four gate-line
+inverters (~0.12 pF each line with the weak devices' long gates), where they drove the switches'
+gates (~0.25 pF) before.
