@@ -100,3 +100,15 @@ by the reset at the first decision, 3.9 mV (was 8.2 mV); after a CHOP edge 0.8 m
 The bench still loads Q and QB with 30 fF; in the macro they now drive the bridge's four gate-line
 inverters (~0.12 pF each line with the weak devices' long gates), where they drove the switches'
 gates (~0.25 pF) before.
+
+## Final figures (tree 84774e7: gate lines in db_bridge, RC at the comparator's inputs)
+
+- `signoff sim signoff/dense-bridge.toml trimmed --corner ff_cold` (build/r2_ff_cold, 23 min 33 s):
+  code 7/30, count 122, ideal_count 119.65, count_error 2.349 (row: missed), swing_mv 9.52 (row:
+  missed), cm_offset_mv -14.9, vin_mean_mv 0.044, ideal_count_cm 122.00, count_error_cm 0.005,
+  ideal_settle_ppm 2.0.
+- `... --corner ss_hot` (build/r2_ss_hot, 20 min 40 s): code 54/49, count 7, ideal_count 8.875,
+  count_error 1.875 (met), swing_mv 7.81 (met), cm_offset_mv +13.0, vin_mean_mv -0.037,
+  ideal_count_cm 6.36, count_error_cm 0.64, ideal_settle_ppm 85.7.
+- The comparator's RC left ff_cold's swing where the gate lines had put it (9.63 -> 9.52 mV): its
+  peak is not at a clock edge.
