@@ -578,8 +578,10 @@ set GDP_WN      2      ;# the PMOS gate-line drivers XDP1, XDP0 (strong nfet ...
 set GDP_LN      0.15
 set GDP_WP      0.42   ;#   ... weak pfet)
 set GDP_LP      16
-set GC_W        10     ;# the NMOS gate lines' capacitors XCN1, XCN0 (nfet W L)
+set GC_W        20     ;# the NMOS gate lines' capacitors XCN1, XCN0 (nfet W L)
 set GC_L        10
+set GCP_W       5      ;# the PMOS gate lines' capacitors XCP1, XCP0 (pfet W L)
+set GCP_L       5
 set INV_WN      1      ;# trim-bit inverters XI0..XI11 (db_bridge_inv XN, XP)
 set INV_WP      2
 set INV_L       0.15
@@ -633,7 +635,7 @@ proc main {} {
   set minv_n [mos nfet $INV_WN $INV_L]; set minv_p [mos pfet $INV_WP $INV_L]
   set mgdn_n [mos nfet $GDN_WN $GDN_LN]; set mgdn_p [mos pfet $GDN_WP $GDN_LP]
   set mgdp_n [mos nfet $GDP_WN $GDP_LN]; set mgdp_p [mos pfet $GDP_WP $GDP_LP]
-  set mgc [mos nfet $GC_W $GC_L]
+  set mgc [mos nfet $GC_W $GC_L]; set mgcp [mos pfet $GCP_W $GCP_L]
   set mtc_n [mos nfet $TC_WN $TC_LN]; set mtc_p [mos pfet $TC_WP $TC_LP]
   set mtf_n [mos nfet $TF_WN $TF_LN]
   set mhs_n [mos nfet $HS_WN $HS_LN]; set mhs_p [mos pfet $HS_WP $HS_LP]
@@ -748,7 +750,7 @@ proc main {} {
   foreach {g gb} {GN1 GP1 GN0 GP0} a {DB DB} b {VGP VGN} {
     lappend devs [list $mtg_n $a $g $b VSS] [list $mtg_p $a $gb $b VDD_BR]
   }
-  # their gate lines' drivers (inverters: output, input) and the NMOS lines' capacitors
+  # their gate lines' drivers (inverters: output, input) and the lines' capacitors
   foreach {y a} {GN1 BSB GN0 BS} {
     lappend devs [list $mgdn_n $y $a VSS VSS] [list $mgdn_p $y $a VDD_BR VDD_BR]
   }
@@ -756,6 +758,7 @@ proc main {} {
     lappend devs [list $mgdp_n $y $a VSS VSS] [list $mgdp_p $y $a VDD_BR VDD_BR]
   }
   lappend devs [list $mgc VSS GN1 VSS VSS] [list $mgc VSS GN0 VSS VSS]
+  lappend devs [list $mgcp VDD_BR GP1 VDD_BR VDD_BR] [list $mgcp VDD_BR GP0 VDD_BR VDD_BR]
   for {set i 0} {$i < 12} {incr i} {
     lappend devs [list $minv_n T${i}B T$i VSS VSS] [list $minv_p T${i}B T$i VDD_BR VDD_BR]
   }

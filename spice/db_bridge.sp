@@ -25,7 +25,7 @@
 *   RDAC     4 transmission gates (8 MOS) at the virtual ground: DA->VGP, DB->VGN when BS = 0;
 *            DA->VGN, DB->VGP when BS = 1 (design review F7: Rd's currents never change);
 *            their gates on four lines GN1 GN0 GP1 GP0, each from an inverter on VDD_BR with one
-*            weak long device (8 MOS), GN1 and GN0 each with an nfet capacitor (2 MOS): the
+*            weak long device (8 MOS), each line with a MOS capacitor (4 MOS): the
 *            current moves make-before-break on a slow ramp (design review F5)
 *   coarse   string of 64 units CU = 7 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {141.4},
 *            VSS (C0) to VDD_BR (C64); code k (T11..T6) selects C(k+1): C1..C32 through a
@@ -41,7 +41,7 @@
 *   Rt_fc    {13} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
 *   logic    12 inverters on VDD_BR for T0B..T11B (24 MOS)
 *   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 36 x 60 (Rt) + 448 (coarse) + 63 (fine)
-*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 10 + 130 + 126 + 24 = 298
+*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 12 + 130 + 126 + 24 = 300
 * Values in braces above are values (tuned), not topology.
 
 * ---- resistor building blocks ------------------------------------------------------------
@@ -374,10 +374,12 @@ XSBN DB VGN GN0 GP0 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
 * turns on in a fast edge and off on a slow ramp, so the current always has a path (a floating DA or
 * DB stores Rd's current and dumps it at once) and moves over as the closing switch's resistance
 * rises through its subthreshold range. So the NMOS gate lines GN1 (= BS), GN0 (= BSB) rise fast
-* (pfet W 4 L 0.15) and fall at ~4 mV/ns (nfet W 0.42 L 16, ~3.6 uA at tt, into ~0.94 pF: the
-* switches' ~0.09 pF and an nfet_01v8 W 10 L 10 capacitor, inverted over the line's upper half where
+* (pfet W 4 L 0.15) and fall at ~2 mV/ns (nfet W 0.42 L 16, ~3.6 uA at tt, into ~1.8 pF: the
+* switches' ~0.09 pF and an nfet_01v8 W 20 L 10 capacitor, inverted over the line's upper half where
 * the NMOS turn off); the PMOS gate lines GP1 (= BSB), GP0 (= BS) fall fast (nfet W 2 L 0.15) and
-* rise at ~4 mV/ns (pfet W 0.42 L 16, ~0.7 uA at tt, into the PMOS gates' ~0.18 pF). Both
+* rise at ~2 mV/ns (pfet W 0.42 L 16, ~0.7 uA at tt, into the PMOS gates' ~0.18 pF and a pfet_01v8
+* W 5 L 5 capacitor to VDD_BR, inverted over the line's lower part). The ramps are ~2x faster at
+* ff_cold, where 4 mV/ns at tt left 9.5 mV at the input 70 ns after an edge (doc/notes/edge.md). Both
 * transitions are mirror images (GN1/GP1 and GN0/GP0 swap roles), so the current moves with the same
 * delay (~0.1 to 0.2 us) each way and no charge is lost per transition. The lines' drivers load BS and
 * BSB with ~0.1 pF, less than the switches' gates did.
@@ -385,8 +387,10 @@ XDN1 BSB GN1 VDD_BR VSS db_bridge_gdrv nw=0.42 nl=16 pw=4 pl=0.15
 XDN0 BS GN0 VDD_BR VSS db_bridge_gdrv nw=0.42 nl=16 pw=4 pl=0.15
 XDP1 BS GP1 VDD_BR VSS db_bridge_gdrv nw=2 nl=0.15 pw=0.42 pl=16
 XDP0 BSB GP0 VDD_BR VSS db_bridge_gdrv nw=2 nl=0.15 pw=0.42 pl=16
-XCN1 VSS GN1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCN0 VSS GN0 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN1 VSS GN1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCN0 VSS GN0 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCP1 VDD_BR GP1 VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCP0 VDD_BR GP0 VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * trim-bit complements
 XI0 T0 T0B VDD_BR VSS db_bridge_inv
