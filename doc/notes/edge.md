@@ -112,3 +112,19 @@ gates (~0.25 pF) before.
   ideal_count_cm 6.36, count_error_cm 0.64, ideal_settle_ppm 85.7.
 - The comparator's RC left ff_cold's swing where the gate lines had put it (9.63 -> 9.52 mV): its
   peak is not at a clock edge.
+
+## ff_cold's remaining peak: the opening ramp, still too fast there
+
+A 40 us deck at ff_cold (code 7/30, 28 decisions, build/diag/long_ffc): the peak, 9.50 mV, comes
+68 ns after BS falls, as the opening switch's ramp moves the current (~40 ns from 0.3 to 9.5 mV and
+back to the ramp's level of ~3.7 to 4 mV); 4 ns after the edge the closing edges give -6.7 mV. The
+weak devices are ~2x stronger at ff -40 C than at tt. Attempt: twice the capacitance on each gate
+line (nfet W 20 L 10 on GN1/GN0, pfet W 5 L 5 on GP1/GP0, ~2 mV/ns at tt); LVS and DRC clean
+(`signoff run signoff/db_bridge.toml --only lvs,drc`), area 0.8793 mm2 (0.8703 with W 10 caps only,
+0.870 before the gate lines).
+
+## ota_loop with the comparator's input RC as the integrator's load
+
+`signoff sim signoff/dense-bridge.toml ota_loop --corner tt,ss_cold,ff_hot -j 1` (build/ota_new,
+5 min 30 s, tree 0a33f52): pm_deg 63.57 (tt), 66.20 (ss_cold), 61.41 (ff_hot): ota_phase_margin
+(>= 55, both chop states) met. Before: 59.4 to 64.9 deg over five corners (doc/review.md, run A).
