@@ -128,3 +128,17 @@ line (nfet W 20 L 10 on GN1/GN0, pfet W 5 L 5 on GP1/GP0, ~2 mV/ns at tt); LVS a
 `signoff sim signoff/dense-bridge.toml ota_loop --corner tt,ss_cold,ff_hot -j 1` (build/ota_new,
 5 min 30 s, tree 0a33f52): pm_deg 63.57 (tt), 66.20 (ss_cold), 61.41 (ff_hot): ota_phase_margin
 (>= 55, both chop states) met. Before: 59.4 to 64.9 deg over five corners (doc/review.md, run A).
+
+## Final figures (tree b829757: gate lines with twice the capacitance, RC at the comparator)
+
+- `signoff sim signoff/dense-bridge.toml trimmed --corner ff_cold` (build/r3_ff_cold, 22 min 27 s):
+  code 7/30, count 122, ideal_count 119.65, count_error 2.349 (row: missed), swing_mv 7.70 (row:
+  met), cm_offset_mv -14.9, vin_mean_mv 0.042, ideal_count_cm 122.00, count_error_cm 0.005,
+  ideal_settle_ppm 7.8.
+- `... --corner ss_hot` (build/r3_ss_hot, 17 min 50 s): code 54/49, count 6, ideal_count 8.875,
+  count_error 2.875 (row: missed), swing_mv 6.38 (row: met), cm_offset_mv +13.0, vin_mean_mv 0.003,
+  ideal_count_cm 6.357, count_error_cm 0.357. The count moved from 7 (r2) to 6: both lie within a
+  count of the ratio at the nodes' own common mode; against the ratio at VDD_BR/2 the common-mode
+  term (~2.5 counts here) puts either outside 2.
+- `signoff run signoff/db_bridge.toml`: SIGNOFF PASS (LVS, DRC, drawn_mu_25 0.743955 at tt,
+  0.230678 at ss_cold, 0.914876 at ff_hot: the same as before the gate lines).
