@@ -1,7 +1,7 @@
 * db_comparator: clocked comparator, a StrongARM latch and a NOR SR latch that holds its decision.
 * Ports: VDD VSS (supply, 1.62 to 1.98 V), CLK (in, 1 MHz, 1 = evaluate, 0 = precharge; held low in
 *        power-down), INP INN (in, integrator outputs, 0.5 to 1.3 V, VDD/2 +- 0.4 V differential),
-*        Q QB (out, Q = 1 when INP > INN at CLK's rising edge, held until the next rising edge; ~30 fF each).
+*        Q QB (out, Q = 1 when INP > INN at CLK's rising edge, held until the next rising edge; in the macro each drives two of the bridge's RDAC gate-line inverters, ~0.12 pF, and the controller; the comparator bench loads 30 fF).
 * Budget (the architecture, Blocks and ports): <= 1 uA at 1 MHz; resolves 1 mV in <= 50 ns; delay spread
 *        with input <= 2 ns; <= 50 nA in power-down (CLK low) at ff_hot. No PD_N port: what stays powered
 *        is long-L (the design review, R8).
