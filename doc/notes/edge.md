@@ -142,3 +142,7 @@ line (nfet W 20 L 10 on GN1/GN0, pfet W 5 L 5 on GP1/GP0, ~2 mV/ns at tt); LVS a
   term (~2.5 counts here) puts either outside 2.
 - `signoff run signoff/db_bridge.toml`: SIGNOFF PASS (LVS, DRC, drawn_mu_25 0.743955 at tt,
   0.230678 at ss_cold, 0.914876 at ff_hot: the same as before the gate lines).
+- `signoff sim signoff/dense-bridge.toml bridge_dc --corner tt` (build/bdc_tt, 7 min 53 s, tree
+  38401f3): mu_25 0.74396, slope_25_ppm 5395.7, trim_code 1151 (17/63), trim_mu_m40 0.93332,
+  trim_mu_125 0.066414, trim_err_m40_c 0, trim_err_125_c 0, margins 20.44 / 44.41 steps,
+  i_bridge_ua 17.631: the same as doc/bridge.md's tt column (the gate lines carry no DC current).
