@@ -146,3 +146,16 @@ line (nfet W 20 L 10 on GN1/GN0, pfet W 5 L 5 on GP1/GP0, ~2 mV/ns at tt); LVS a
   38401f3): mu_25 0.74396, slope_25_ppm 5395.7, trim_code 1151 (17/63), trim_mu_m40 0.93332,
   trim_mu_125 0.066414, trim_err_m40_c 0, trim_err_125_c 0, margins 20.44 / 44.41 steps,
   i_bridge_ua 17.631: the same as doc/bridge.md's tt column (the gate lines carry no DC current).
+- `signoff sim signoff/long.toml typical --corner tt` (make typical's run; build/typ_tt, 20 min 17 s,
+  tree 38401f3): count 93, ideal_count 93.84, count_error 0.84 (typical_count_error met), swing_mv
+  5.07 (typical_swing met; 17.9 mV by hand before), ideal_settle_ppm 50, and the new reported
+  figures cm_offset_mv 0.59 (code 31/31 injects nothing), vin_mean_mv 0.002, ideal_count_cm 93.74.
+  The deck prints the figures it printed before, with the four reported ones added; it now runs to
+  165 us (the common-mode forcing), ~8 % longer.
+
+## Open
+
+- trimmed_count_error at ff_cold (2.35) and ss_hot (2.87): the nodes' common mode (above).
+- Not run in this session: `make corners` (tt, ss_cold, ff_hot trimmed), `make rdac` (rdac_cap on
+  the regenerated db_bridge_f7), the integrator bench (db_integrator untouched), noise and wake-up
+  with the comparator's input RC (the noise bench loads the integrator with the comparator).
