@@ -59,10 +59,10 @@ Each failure met while designing, as symptom, cause and fix. Newest last within 
   with the real bridge's static imbalance that gives no DC point. Cause: the design review R5 asks
   for 1 TH (an inductor: a short at DC, open at AC). Fix: 1e12 H across each Cint, real db_bridge,
   db_pdsw and db_comparator at the OTA's pins.
-- **Open: the input swing at each DAC edge.** With a 5 ns ideal DAC edge the peak input swing
+- **The input swing at each DAC edge (first cut).** With a 5 ns ideal DAC edge the peak input swing
   reaches 13.7 to 19.6 mV (the 8 mV budget holds on the ramp itself, 3.9 to 5.9 mV). The real RDAC
   edge is slowed by Rd's distributed RC; the conversion decks show +-2.2 mV at the sampling points
-  at tt. Left for the corner closure.
+  at tt. Left for the corner closure, which fixed it on the real edges (The RDAC edge, below).
 
 ## db_comparator
 
@@ -119,7 +119,7 @@ Each failure met while designing, as symptom, cause and fix. Newest last within 
   nodesets on the OTA's pins with noopiter. Fix: the last, which found the right point at all five
   corners clean (PM 81.9 to 86.0 deg) and, with the fault, PM -7 to -12 deg at four corners and a
   wrong point at ss_cold that fails the OP check (pm_deg = -999).
-- **Open: the noise deck finds no valid operating point at ss_cold.** Symptom: gmin and source
+- **The noise deck found no valid operating point at ss_cold (first cut).** Symptom: gmin and source
   stepping fail and ngspice's transient fallback leaves the outputs ~1.17 V apart, so the deck
   stops and prints noise_c_rms = -1 there (the other four corners converge). Tried, each through
   signoff at ss_cold: rshunt = 1 Tohm (hung in the fallback); nodesets on the OTA's pins with
@@ -127,7 +127,7 @@ Each failure met while designing, as symptom, cause and fix. Newest last within 
   0.17 mV, but the noise analysis's own re-solve failed); nodesets on the bias and the OTA's inner
   nodes from a converged ss_cold point, with and without noopiter (wrong point); without the
   sensitivity copy of the bridge (wrong point). ota_loop, with the same DC set-up, converges at
-  ss_cold. Left on signoff/pending for the corner closure.
+  ss_cold. Left for the corner closure, which fixed it (Simulating the extracted bridge, below).
 
 ## Crossed corners (the issue of that name)
 
@@ -199,6 +199,38 @@ Runs of 2026-12-21 on the corner closure's extracted bridge (`signoff sim signof
   a follower between each tree and its Rt (a bias port; the trees then carry no current and can 
   be long and narrow), or fewer series switches (one decoded level) with pfet_01v8_lvt on the 
   upper half; neither was tried.
+
+## The RDAC edge and the trimmed conversion (design review F5, F3)
+
+Diagnostic decks outside CI: the trimmed conversion's deck stopped after 10 decisions, with the
+swing split by the last event before each time point (tt, code 31/31, 2026-12-21).
+- **The integrator's input swing on the steered RDAC's edges read 21 to 28 mV against 8.** Split at
+  tt (24.4 mV in all): after a BS edge 24.4 mV, after CMP_CLK's rising edge ~2 mV above the quiet
+  level, after a CHOP edge ~1.5 mV, quiet 2.7 mV. Ideal switches alone gave 15.5 mV (the DAC current
+  step against the integrator's ~10 ns loop); the gates' charge and the latch's skew add the rest.
+  Tried: an RC on BS and BSB at the gates (tau 50 ns: 13.3 mV; 200 ns: 7.2 mV): a transmission gate
+  at mid-rail breaks before it makes, so DA or DB floats through the edge and dumps Rd's current
+  when the other switch closes. Fix: four gate lines (db_bridge_gdrv: an inverter on VDD_BR with one
+  strong and one weak long device, and a MOS capacitor), each switch closing on a fast edge and
+  opening on a ~2 mV/ns ramp (make before break), the two transitions mirror images; 12 MOS, area
+  0.870 -> 0.879 mm2, LVS and DRC clean; bridge_dc at tt unchanged. Trimmed conversion swing 7.70 mV
+  (ff_cold) and 6.38 mV (ss_hot), typical 5.07 mV (tt).
+- **The comparator's kickback moved the integrator's outputs by 4 to 5 mV at ff_cold**, where they
+  stand ~0.5 V apart, and Cint carried the step to the bridge nodes. Fix: an RC in front of the
+  input pair (res_high_po W 0.35 L 200, ~0.19 Mohm; nfet W 5 L 5, ~0.21 pF): < 0.4 mV. Comparator
+  rows still met (1 mV decision 7.41 -> 7.77 ns at ss_cold, spread 0.33 -> 0.70 ns); ota_loop 61.4
+  to 66.2 deg at tt, ss_cold, ff_hot.
+- **Open: the trimmed count misses by 2.35 (ff_cold) and 2.87 counts (ss_hot).** Not the swing (the
+  mean input is ~0.04 mV, ~0.06 counts). Cause: the trim currents flow into VGP alone, so they move
+  both nodes together by -14.9 mV (ff_cold, code 7/30) and +13.0 mV (ss_hot, 54/49) from VDD_BR/2,
+  where the bench's ideal ratio is taken; the trim paths' ~2 uS into VGP then carry that much less.
+  The ideal ratio at the nodes' own common mode (reported, count_error_cm) agrees with the count
+  within 0.005 (ff_cold) and 0.36 counts (ss_hot). Attempt (reverted): Rcm from the coarse string's
+  mid tap to VGN, so that a common-mode move draws alike from both nodes: the sensitivity fell from
+  2.36 to 0.95 counts per 15 mV, but mu at VDD_BR/2 moved 0.5679 -> 0.5433 (the mid tap is loaded
+  by the coarse trim current); a clean mid-supply reference costs ~0.8 uA against the bridge's
+  17.63 of 18 uA. Next: a trim injection free of common mode (the trim's topology), or the model
+  and the production trim taking the nodes' own common mode (the next issue).
 
 ## db_integrator and db_ctrl: the chopper (design review F1)
 
@@ -314,10 +346,43 @@ Runs of 2026-12-21 on the corner closure's extracted bridge (`signoff sim signof
 - **make extract could not start on a clean clone.** Symptom: `signoff extract` of the sign-off
   configuration refused to run because the netlist that its `extracted` key names did not exist
   yet. Fix: the extraction runs through the drawn bridge's own configuration (signoff/db_bridge.toml).
-- **Open: chop_factor does not finish on the corner closure's bridge.** Its operating points through
-  the bridge's trim trees fall to gmin stepping; after 30 minutes signoff stops it, on the extracted
-  bridge and on the schematic, with direct Newton up to 1,000 iterations too. The chopped residual's
-  constants stay the first cut's (signoff/pending, chop_k_constants).
-- **Open: the noise deck's operating point at ss_cold on the extracted bridge** ends railed (outputs
-  ~1.04 V apart) where it converged on the schematic; tried once more with direct Newton up to 1,000
-  iterations (signoff/pending, thermal_noise_ss_cold).
+- **chop_factor did not finish on the corner closure's bridge (fixed).** Its operating points
+  through the trim trees fell to gmin stepping after 1,000 failed Newton iterations each (its
+  tolerances, reltol 1e-5, keep direct Newton from converging). Fix: gmin stepping from the start
+  (`.option noopiter`): ~4 min at tt. The constants were 6.2 % off the first cut's; chop_k.sp was
+  regenerated from that run (`make chopk`, 2026-12-21), and chop_factor_const then read 0.00034 %.
+- **The noise deck's operating point railed at ss_cold on the extracted bridge (fixed).** Cause: the
+  1 TH inductors across Cint tie the inputs' common mode to the outputs' (VDD/2, ~20 mV above the
+  bridge's own), and the transient fallback cannot move the inductors' currents. Fix: ota_loop's
+  DC servo with a 1e11 s time constant (0.07 % of Cint's admittance at 1 Hz). All five corners
+  converge (outputs 0.01 to 0.12 mV apart; `signoff sim signoff/dense-bridge.toml noise --corner
+  tt,ss_cold,ss_hot,ff_hot,ff_cold`, run N4 of 2026-12-21: 2.83 to 7.34 mC). The input pair now
+  sits at the bridge's common mode: tt moved 4.303 -> 4.264 mC, ff_hot 5.039 -> 5.033 mC.
+- **The noise deck took 6 to 14 min a corner.** Cause: six operating points of 40 to 75 s each
+  (Newton failing, then gmin stepping) and a second extracted bridge for the sensitivity. Fix: no
+  copy (after the noise analysis, switches hold the nodes at VDD_BR/2 and the outputs at VDD/2 and
+  one DC sweep over BS and temperature reads the currents), the operating-point gate read from the
+  noise analysis's own point through reverse-biased probe diodes, gmin stepping from the start,
+  10 points a decade (0.01 % on the chopped figure): ~36 s a corner (run N4).
+- **The bridge's DC benches spent most of their time failing Newton below 0 C.** Each operating
+  point starts afresh in ngspice; below 0 C direct Newton never converged within 1,000 iterations
+  (~16 s) before gmin stepping (~6 s). Fix: the first Newton try cut to 100 iterations below 0 C,
+  `.option klu` in the bridge's DC decks (the same figures as Sparse 1.3 at tt, ss_cold, ff_hot),
+  operating points simulated once and shared (bridge_dc 49 -> 31, bridge_codes at tt 53 -> 39), and
+  a trim search that narrows a bracket of simulated codes by interpolation: the same code as the
+  successive approximation (162 targets on a mock bridge, and the corners' codes 1151, 54/49, 7/30
+  on the extracted one) in 5 to 9 operating points instead of 22 to 29. bridge_dc at tt 576 -> 154 s,
+  the trim session of the trimmed conversion 153 -> 61 s (ss_hot); every printed figure the same.
+- **Transient decks: the time points follow the logic edges.** 73 % of a conversion's time points
+  lie within 30 ns after a CLK edge (the 1 ns ramps of the clock and of the controller's outputs
+  through the digital-to-analog bridges); ngspice forces trtol to 1 with XSPICE devices, and gear,
+  device bypass, itl4 and minbreak did not help. The wake-up deck's maximum step 50 -> 200 ns: 7 %
+  fewer points, the same figures (run W2, five corners). The conversion keeps 50 ns (its swing is
+  read on the time points; 200 ns saved 4 % and swapped two decisions of the bit-stream).
+- **The power-down deck crawled or stopped.** Symptom: at tt it did not finish within signoff's 30
+  minutes (KLU, 2026-12-21), and at two crossed corners KLU stopped it at 1 ns (Crossed corners,
+  above). A lead: the DC point leaves the comparator's SR latch metastable (BS = BSB = 0.735 V at
+  tt) and this deck aborts the wake-up before the first decision; a nodeset on BS/BSB fixed tt but
+  moved the trouble to ss_hot and ff_hot. Fix so far: the sparse solver (ff_hot, the row's corner,
+  2.56 nA as before; both crossings measured). Not robust yet at every corner: next, the power-down
+  state taken after a real decision.
