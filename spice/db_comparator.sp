@@ -15,12 +15,13 @@ XM0 tail CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 p
 * CLK rises the pair kicks ~4 fC into its gates; straight into the integrator's outputs that charge
 * went through Cint to the bridge nodes at once (~4 to 5 mV at the integrator's input at ff_cold,
 * where the outputs stand 0.5 V apart and the kick is unbalanced). Behind the filter it lands on the
-* local capacitors and reaches the outputs over ~40 ns, which the integrator's loop (~10 ns) follows.
-* The decision sees the integrator's output 40 ns late: a fixed delay in the loop. res_high_po W 0.35
-* L 200 (~0.19 Mohm, ~975 ohm/um); nfet_01v8 W 5 L 5 as capacitor (~0.21 pF, inverted at the
-* 0.5 to 1.3 V common mode).
-XRF1 INP gp VSS sky130_fd_pr__res_high_po W=0.35 L=200
-XRF2 INN gn VSS sky130_fd_pr__res_high_po W=0.35 L=200
+* local capacitors and reaches the outputs over ~20 ns, which the integrator's loop (~10 ns) follows.
+* The decision sees the integrator's output ~20 ns late: a fixed delay in the loop. res_high_po W 0.35
+* L 100 (~0.1 Mohm, ~975 ohm/um); nfet_01v8 W 5 L 5 as capacitor (~0.21 pF, inverted at the
+* 0.5 to 1.3 V common mode). At L 200 (~40 ns) a 1 mV decision 250 ns after a 300 mV step came out
+* wrong at ff, 125 C, 1.98 V with high passives (a crossed corner): the filter had not settled.
+XRF1 INP gp VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRF2 INN gn VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XCF1 VSS gp VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCF2 VSS gn VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * input pair: lvt so that it still conducts at a common mode of 0.5 V at ss_cold; gm/ID ~15 at VGS 0.6,
