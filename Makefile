@@ -37,7 +37,7 @@ crossed: cosim extract
 	signoff sim signoff/crossed.toml bias comparator integrator ota_loop bridge_dc powerdown wakeup --corner $(CROSSED)
 
 ## the chopped residual's conversion constants (benches/include/chop_k.sp) against the real bridge's
-## (outside CI: the bridge's operating points make it slow)
+## (outside CI, ~6 minutes; run again whenever the bridge changes)
 chopk: extract
 	signoff sim signoff/long.toml chop_factor --corner tt
 
