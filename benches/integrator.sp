@@ -52,9 +52,7 @@ Bx vx 0 V = (v(vdd) - 0.04)/2
 * ---- bias
 Xbias vdd 0 pd1 vbn vbp db_bias
 Vpd pd_n 0 PWL(0 0 1u 0 1.01u {vdd} 12u {vdd} 12.01u 0)
-* RST closes the reset switches again at 9.5 us over 100 ns: with a 10 ns edge the transient stopped
-* there ("timestep too small") in 3 of 30 mismatch samples; at tt the figures are the same either way
-Vrst rst 0 PWL(0 {vdd} 6u {vdd} 6.01u 0 9.5u 0 9.6u {vdd})
+Vrst rst 0 PWL(0 {vdd} 6u {vdd} 6.01u 0 9.5u 0 9.51u {vdd})
 Xbiast vdd 0 pd_n vbnt vbpt db_bias
 
 * ---- XT: transient
