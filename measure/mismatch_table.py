@@ -4,8 +4,9 @@
 Reads OUT/spec/values.csv that `signoff sim signoff/mismatch.toml ... --samples 30 --out OUT` wrote
 and the rows of signoff/mismatch.toml that carry samples (their limits give the sense of "worst"),
 and prints a Markdown table: one line a sample, one column a row, then the worst of each column and
-its limit. A row with no value for a sample prints "none" there, and the script exits non-zero (a
-missing figure is never a pass)."""
+its limit (a reported row, with no limit, gives its range). A row with no value for a sample prints
+"none" there (signoff writes no sample's value for a row that some sample left unmeasured), and
+the script exits non-zero (a missing figure is never a pass)."""
 import csv
 import os
 import re
@@ -62,9 +63,12 @@ def main(argv):
         if "max" in r:
             worst.append(f"{max(vals):.4g}" if vals else "none")
             limits.append(f"at most {r['max']}")
-        else:
+        elif "min" in r:
             worst.append(f"{min(vals):.4g}" if vals else "none")
             limits.append(f"at least {r['min']}")
+        else:  # a reported row: its range
+            worst.append(f"{min(vals):.4g} to {max(vals):.4g}" if vals else "none")
+            limits.append("reported")
     print("| worst | " + " | ".join(worst) + " |")
     print("| limit | " + " | ".join(limits) + " |")
     return 1 if status else 0
