@@ -39,7 +39,6 @@ def synthetic(gain=1e9, s_i=1e-28, split=(0.6, 0.4), flicker_i=0.0, chopped=CHOP
         "onoise_spectrum": np.sqrt(so),
         "onoise_r.xbr.xrpa.rsky130_fd_pr__res_generic_po_thermal": np.sqrt(s_i * gain ** 2 * split[0]),
         "onoise_r.xbr.xrna.x1.x1.xr1.rbody_thermal": np.sqrt(s_i * gain ** 2 * split[1]),
-        "onoise_r.xsns.xrpa.rsky130_fd_pr__res_generic_po_thermal": np.sqrt(so),
         # not chopped (CMFB pair): must keep its density
         "onoise.m.xdut.xm10.msky130_fd_pr__nfet_01v8.1overf": np.sqrt(fl_i * gain ** 2),
     }
