@@ -69,8 +69,13 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
   never needed at the slow corners, whose code lies ~17 coarse steps above mid. Their drift is
   printed (drift_28_31_c, drift_34_31_c), not bound.
 - **Steered RDAC.** RdA (10 pieces) from VDD_BR and RdB (10 pieces) to VSS; four transmission
-  gates at the virtual ground swap their far ends between VGP and VGN (gates straight from BS and
-  BSB). The gates' resistance adds to Rd.
+  gates at the virtual ground swap their far ends between VGP and VGN. The gates' resistance adds
+  to Rd. The gates are driven by four lines (db_bridge_gdrv: an inverter on VDD_BR from BS or BSB
+  with one strong and one weak W 0.42 L 16 device, and a MOS capacitor on the line): each switch
+  closes on a fast edge and opens on a ~2 mV/ns ramp, so the new path is made before the old one
+  breaks and the DAC current moves over ~0.1 us instead of in one edge (design review F5: the
+  integrator's input swing 20.9 to 28.4 mV -> 4.8 to 7.7 mV; doc/failures.md, The RDAC edge). The
+  lines carry no DC current: bridge_dc's figures are unchanged.
 
 ## The trim target and tt's curve
 
