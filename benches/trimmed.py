@@ -84,10 +84,23 @@ def main():
         c, f = int(trim["trim_coarse"]), int(trim["trim_fine"])
         print(f"trim_c = {c}")
         print(f"trim_f = {f}")
+        # ngspice lowercases the d_cosim model's sim_args, so a project path with capitals (a
+        # clean clone in a mktemp folder) would not open: the controller is linked into the run
+        # folder under a lowercase name and named relative to it, as signoff does for its decks
+        vvp = os.path.join(ROOT, "build", "cosim", "db_ctrl.vvp")
+        if not os.path.isfile(vvp):
+            raise RuntimeError(f"{vvp} is missing (make cosim)")
+        link = os.path.join(run, "db_ctrl.vvp")
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(vvp, link)
         deck = ("dense-bridge: trimmed 128-cycle conversion\n"
                 f".include {header}\n.include {netlist}\n"
                 f".param tc={c} tf={f}\n"
-                + expand(os.path.join(ROOT, "benches", "include", "conversion.sp"), ROOT) + ".end\n")
+                + expand(os.path.join(ROOT, "benches", "include", "conversion.sp"), ROOT)
+                .replace(f'"{vvp}"', '"db_ctrl.vvp"') + ".end\n")
+        if '"db_ctrl.vvp"' not in deck:
+            raise RuntimeError("the conversion deck names no $ROOT/build/cosim/db_ctrl.vvp to link")
         figs = ngspice(deck, run, "conversion")
         need = ["count", "ideal_count", "count_error", "mu_ideal", "swing_mv", "t_ready_us",
                 "ideal_settle_ppm", "cm_offset_mv", "vin_mean_mv", "ideal_count_cm", "count_error_cm"]

@@ -5,7 +5,7 @@
 * itself; the controller's COUNT is read after READY.
 * The ideal count comes from the same die's bridge, in the same transient after the conversion
 * (one analysis only: the co-simulated controller cannot be restarted within a session). When READY
-* rises, switches (1 mohm on, 1e15 ohm off) hold PD_N high and INT_RST low (the reset switches
+* rises, switches hold PD_N high and INT_RST low (the reset switches
 * open, so the OTA cannot drive the nodes), so the bridge never powers down; from 141 us they force
 * the bridge nodes to VDD_BR/2, the integrator's outputs to VDD/2 (so that Cint's voltage stands
 * still and carries no current into the nodes) and BS to 0, from 147 us BS to 1. The
@@ -61,9 +61,13 @@ Sfbsb bsh bsb ctl 0 swf
 Bfo fo 0 V = v(vdd)/2
 Sfop fo outp ctl 0 swf
 Sfon fo outn ctl 0 swf
-Sfpd fpd pd_n ready 0 swf
-Sfrst 0 int_rst ready 0 swf
-.model swf sw vt=0.5 vh=0.1 ron=1m roff=1e15
+Sfpd fpd pd_n ready 0 swr
+Sfrst 0 int_rst ready 0 swr
+* the forcing's switches 1 ohm on: with 1 mohm the transient stopped at the forcing's start at
+* ss_cold ("timestep too small", 141 us); 1 ohm moves the forced nodes by microvolts at the
+* bridge's currents. PD_N and INT_RST are held through 1 mohm against their drivers' 1 ohm.
+.model swf sw vt=0.5 vh=0.1 ron=1 roff=1e15
+.model swr sw vt=0.5 vh=0.1 ron=1m roff=1e15
 
 * KLU: with the extracted bridge (~6,000 nets, ~6,900 capacitors) the whole-macro transient runs about
 * twice as fast as with ngspice's default Sparse 1.3 (the wake-up deck at tt: 315 s against 680 s)
