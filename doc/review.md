@@ -3,47 +3,47 @@
 Every finding of the reviews, each with the test or run that answers it in this project and its
 status today: the design review of the architecture (R1 to R12), the second review of the plan
 (its cases 1 and 2), the review of the first cut (F1 to F9) and the issue "Crossed corners".
-Figures name the run that made them: runs A and B are the README's (2026-12-21, the extracted
-bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --corner CORNER` of
+Figures name the run that made them: runs C, K, M and X are the README's (2026-12-21, the
+extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --corner CORNER` of
 2026-12-20; doc/bridge.md, doc/chop.md and doc/layout.md hold the blocks' own runs.
 
 ## Design review of the architecture
 
 | id | finding (short) | test or run that answers it | status today |
 |---|---|---|---|
-| R1 | slope d(mu)/dT changes 1.8x over temperature; Rn needs a ~30 % TC-free head share | `bridge_dc`: slope at -40, 25, 125 C (stretch rows bridge_slope_*), mu after the one-point trim at -40 and 125 C (bridge_trim_mu_cold, bridge_trim_mu_hot, binding); Rn of 120 W 1 L 2 segments; Rd, Rt and the strings of the same W 1 L 2 segments with res_generic_po W 1, half and half | built; -d(mu)/dT at 125 C 4494 to 4581 ppm/C (a 512-cycle step of at most 0.435 C), mu after the trim 0.933 to 0.935 at -40 C and 0.063 to 0.069 at 125 C (run A, tt, ss_cold, ff_hot); quantization_step itself is the model's (not built, on signoff/pending) |
+| R1 | slope d(mu)/dT changes 1.8x over temperature; Rn needs a ~30 % TC-free head share | `bridge_dc`: slope at -40, 25, 125 C (stretch rows bridge_slope_*), mu after the one-point trim at -40 and 125 C (bridge_trim_mu_cold, bridge_trim_mu_hot, binding); Rn of 120 W 1 L 2 segments; Rd, Rt and the strings of the same W 1 L 2 segments with res_generic_po W 1, half and half | built; -d(mu)/dT at 125 C 4494 to 4581 ppm/C (a 512-cycle step of at most 0.435 C), mu after the trim 0.933 to 0.935 at -40 C and 0.063 to 0.069 at 125 C (run C, tt, ss_cold, ff_hot); quantization_step itself is the model's (not built, on signoff/pending) |
 | R2 | error budget too optimistic | inaccuracy row per corner with each source's share (model) | not built: the model is the next issue's; inaccuracy is on signoff/pending |
 | R3 | full-rail fine ladder needs 140 to 300 Mohm | fine trim as a rheostat next to VSS into Rt_f, its standing current cancelled by Rt_fc from VDD_BR (doc/bridge.md, Design); switches in series with Rt only | built; fine range 1.359 coarse steps at tt, ss_cold and ff_hot (row bridge_fine_range); area from `make layout` (README) |
 | R4 | R-2R of res_generic_po breaks its carries | tapped strings of equal units (coarse 64 units, fine 63 units, each of the Rd mix); trim_step = largest gap of all 4096 sorted codes | built; trim_step and trim_step_mismatch are the model's (not built, on signoff/pending); a tapped string's step error is one unit's mismatch |
-| R5 | ota_loop had no DC point | `ota_loop`: a DC servo that feeds the bridge's imbalance current into INP/INN and is open at AC (it replaced the 1 TH across each Cint when the choppers came in: four attempts with 1 TH failed at ss_cold, doc/failures.md), Tian probe, PM at the highest 0 dB crossing in both chop states, OP checked; fault tests/faults/no_miller.patch must fail ota_phase_margin | met: 59.4 to 64.9 deg at five corners with the extracted bridge (run A); the faulty copy fails the row, PM -0.1 to 1.7 deg (run B's fault run) |
+| R5 | ota_loop had no DC point | `ota_loop`: a DC servo that feeds the bridge's imbalance current into INP/INN and is open at AC (it replaced the 1 TH across each Cint when the choppers came in: four attempts with 1 TH failed at ss_cold, doc/failures.md), Tian probe, PM at the highest 0 dB crossing in both chop states, OP checked; fault tests/faults/no_miller.patch must fail ota_phase_margin | met: 61.0 to 65.1 deg at five corners with the extracted bridge (run C); the faulty copy fails the row, PM 3.6 to 5.8 deg (run C's fault run) |
 | R6 | input-pair nonlinearity | `integrator` bench: swing at the largest DAC ramp (integrator_swing); the conversions' swing on the real RDAC edges (trimmed_swing, design review F5) | integrator_swing met at five corners; the swing on the real edges met since the RDAC's gate lines and the comparator's input filter (F5 below); the model's agreement rows at -40 and 125 C are the next issue's (signoff/pending) |
 | R7 | model from one temperature, silent OP failures | extraction per corner on a temperature grid; fault of 5 nA into VGP above 100 C | not built (model); on signoff/pending |
-| R8 | power-down budget broken by header and logic | `powerdown` bench at ff_hot printing each block's share | met: 2.56 nA at ff_hot with the extracted bridge (run A) |
+| R8 | power-down budget broken by header and logic | `powerdown` bench at ff_hot printing each block's share | met: 2.56 nA at ff_hot with the extracted bridge (run C) |
 | R9 | first trim conversion can saturate; trim tool takes bad input | the mid code 31/31 at the centre of the corners' spread at 25 C (doc/bridge.md); the trim search (benches/include/trim_search.sp: the coarse bits, then the fine bits, with a carry); `make trim` input checks | the centring and the search are built; the margins to the range's ends are rows at three corners and over 30 samples; `make trim` is the next issue's |
-| R10 | CI too slow on 2 cores | the 128-cycle conversions in CI only at ss_hot and ff_cold (trimmed); typical and the RDAC test outside CI (signoff/long.toml); `make test` prints each bench's wall time and the runs' CPU-minutes | over the budget of 150 CPU-minutes with the extracted bridge (run A's wall times in the README; signoff/pending, ci_cpu_budget) |
-| R11 | controller mode changes | `ctrl` bench (Icarus): counts for every OSR, OSR changed mid-run, aborts during wake and conversion, restart at the handshake limit, reset mid-run, CHOP's rate, phase, rest and aborts | 34 cases, 0 failures (ctrl_failures, run A) |
+| R10 | CI too slow on 2 cores | the 128-cycle conversions in CI only at ss_hot and ff_cold (trimmed); typical and the RDAC test outside CI (signoff/long.toml); `make test` prints each bench's wall time and the runs' CPU-minutes | met: 146.8 CPU-minutes as `make test` counts them (run C), against 150, after the noise deck (~36 s a corner), the bridge's DC benches and trim search (half their time) and the wake-up deck's step were made cheaper with the same figures (doc/failures.md, Simulating the extracted bridge) |
+| R11 | controller mode changes | `ctrl` bench (Icarus): counts for every OSR, OSR changed mid-run, aborts during wake and conversion, restart at the handshake limit, reset mid-run, CHOP's rate, phase, rest and aborts | 34 cases, 0 failures (ctrl_failures, run C) |
 | R12 | Rd's distributed RC invisible | Rd as ten series pieces; the F7 test adds the capacitance that the kit and Magic's extraction leave out of res_generic_po | built; F7 below |
 
 ## Second review of the plan
 
 | case | finding (short) | test or run that answers it | status today |
 |---|---|---|---|
-| 1 | the OTA's offset makes the trimmed reading depend on supply | the chopped integrator (F1); `chop_mismatch` over 30 samples: the residual's change from 25 C, 1.8 V to -40/125 C and 1.62/1.98 V (row chop_residual_trimmed); the model's supply rows (each sample trimmed at 1.8 V, read at 1.62 and 1.98 V) | chopped; the residual's change with supply and temperature after the trim at most 0.033 C over 30 samples (run B); the model's supply rows are the next issue's (signoff/pending, supply_trim_rows) |
+| 1 | the OTA's offset makes the trimmed reading depend on supply | the chopped integrator (F1); `chop_mismatch` over 30 samples: the residual's change from 25 C, 1.8 V to -40/125 C and 1.62/1.98 V (row chop_residual_trimmed); the model's supply rows (each sample trimmed at 1.8 V, read at 1.62 and 1.98 V) | chopped; the residual's change with supply and temperature after the trim at most 0.0345 C over 30 samples (run C); the model's supply rows are the next issue's (signoff/pending, supply_trim_rows) |
 | 2 | a short EN low pulse is missed and READY stays over an old count | the handshake (EN low for at least 3 CLK cycles and until READY is 0) in the controller's header and the README; the controller's bench restarts at that limit at three clock phases and prints what a 100 ns pulse does | met (ctrl_failures = 0) |
 
 ## Review of the first cut
 
 | id | finding (short) | test or run that answers it | status today |
 |---|---|---|---|
-| F1 | the OTA's offset is not a ratio; its flicker dominates the noise | choppers at the OTA input and at the first stage's output ahead of the Miller node, CHOP from db_ctrl at f_clk/2 on CLK's falling edges; `chop_mismatch` (30 samples: resid_trim_change_c <= 0.05 C, the untrimmed residual and the unchopped offset reported); ota_loop in both chop states; fault tests/faults/chop_stuck.patch (CHOP stuck at 0) must fail ctrl_failures; noise reported as a labelled chopped estimate | met: resid_trim_change_c at most 0.0345 C over 30 samples with the constants measured on this bridge (chop_factor, `make chopk`, and chop_mismatch, 2026-12-21; 0.033 C with the first cut's, which were 6.2 % off); untrimmed residual 3 sigma 0.215 C, unchopped offset 3 sigma 6.8 mV (15.5 C); the faulty copy fails ctrl_failures (31 failing cases, run B's fault run); the switching term is measured at 25 C, 1.8 V only (doc/chop.md) |
-| F2 | the resistor corners move the ratio three times as far as planned | the split confirmed on the bridge's own bench (doc/bridge.md: res high -0.166, res low -0.168, ss -0.343, ff +0.343, supply 3e-4 in mu at 25 C); arms recentred so that 31/31 sits at the centre of the corners' spread; coarse range +-0.49 in mu; rows bridge_trim_margin_lo/hi (three corners) and their 30-sample rows | met: margins 9.4 (low, ff_hot) and 11.4 (high, ss_cold) coarse steps at the corners (run A), 17.7 and 41.2 at worst over 30 samples (run B), against 5.4 |
-| F3 | no conversion at a corner is trimmed | `trimmed` (command bench): the trim search at 25 C on the bridge at the corner's process and supply, then 128 cycles at the corner's temperature; row trimmed_count_error at ss_hot and ff_cold in CI, all five by `make corners` | missed: run K (`make corners`' command, 2026-12-21) 0.87 counts at ss_hot, 2.35 at ff_cold, 0.68 at tt, 3.97 at ff_hot against 2; at ss_cold the count came (116) but the deck's ideal-ratio forcing stopped; cause: the trim currents move the bridge nodes' common mode by up to 15 mV from VDD_BR/2, where the ideal ratio is taken (doc/failures.md, The RDAC edge); on signoff/pending |
+| F1 | the OTA's offset is not a ratio; its flicker dominates the noise | choppers at the OTA input and at the first stage's output ahead of the Miller node, CHOP from db_ctrl at f_clk/2 on CLK's falling edges; `chop_mismatch` (30 samples: resid_trim_change_c <= 0.05 C, the untrimmed residual and the unchopped offset reported); ota_loop in both chop states; fault tests/faults/chop_stuck.patch (CHOP stuck at 0) must fail ctrl_failures; noise reported as a labelled chopped estimate | met: resid_trim_change_c at most 0.0345 C over 30 samples with the constants measured on this bridge (chop_factor, `make chopk`, and chop_mismatch, 2026-12-21; 0.033 C with the first cut's, which were 6.2 % off); untrimmed residual 3 sigma 0.215 C, unchopped offset 3 sigma 6.8 mV (15.5 C); the faulty copy fails ctrl_failures (31 failing cases, run C's fault run); the switching term is measured at 25 C, 1.8 V only (doc/chop.md) |
+| F2 | the resistor corners move the ratio three times as far as planned | the split confirmed on the bridge's own bench (doc/bridge.md: res high -0.166, res low -0.168, ss -0.343, ff +0.343, supply 3e-4 in mu at 25 C); arms recentred so that 31/31 sits at the centre of the corners' spread; coarse range +-0.49 in mu; rows bridge_trim_margin_lo/hi (three corners) and their 30-sample rows | met: margins 9.4 (low, ff_hot) and 11.4 (high, ss_cold) coarse steps at the corners (run C), 17.0 and 41.6 at worst over 30 samples (run C), against 5.4 |
+| F3 | no conversion at a corner is trimmed | `trimmed` (command bench): the trim search at 25 C on the bridge at the corner's process and supply, then 128 cycles at the corner's temperature; row trimmed_count_error at ss_hot and ff_cold in CI, all five by `make corners` | missed: run K (`make corners`' command, 2026-12-21) 0.87 counts at ss_hot, 2.35 at ff_cold, 0.68 at tt, 3.97 at ff_hot and (run K2, after the forcing switches' mend) 3.45 at ss_cold against 2; in CI (run C) 0.87 at ss_hot and 2.35 at ff_cold; cause: the trim currents move the bridge nodes' common mode by up to 15 mV from VDD_BR/2, where the ideal ratio is taken (doc/failures.md, The RDAC edge); on signoff/pending |
 | F4 | a noise analysis that could not run printed -1 | the noise deck prints no figure when its operating point or resistor check fails; the ss_cold operating point mended (ota_loop's DC servo in place of 1 TH, gmin stepping from the start) | met: 2.83 to 7.34 mC at five corners (run N4, `signoff sim ... noise` at five corners, 2026-12-21), ~36 s a corner |
 | F5 | the input swing at each DAC edge was measured only on an ideal edge | swing_mv in the conversions, on the real RDAC edges (rows trimmed_swing, typical_swing); the RDAC switches on make-before-break gate lines that open on a slow ramp; an RC in front of the comparator's pair against its kickback | met: 4.85 mV (ss_hot) and 7.65 mV (ff_cold), 5.64 (tt) and 6.27 (ff_hot) in run K; 5.07 mV in make typical (tt, 2026-12-21) against 8 (before: 20.9 to 28.4) |
-| F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | built; over the budget with the extracted bridge (run A: a trimmed conversion 21 to 26 min, noise 6 to 14 min a corner; signoff/pending, ci_cpu_budget) |
-| F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | built; rdac_count_shift 0.025 counts against 0.2 (sim rdac_cap tt, before the bridge's last values; `make rdac`, outside CI) |
-| F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.25 C); missed at 125 C (-0.61 C at ss_cold, +0.78 C at ff_hot, run A) after three attempts (doc/failures.md); on signoff/pending |
-| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.3587 to 1.3592 coarse steps (met, run B); the coarse terms drift 0.337 C at tt, 0.417 C at ss_cold and 0.278 C at ff_hot (run B) against 0.05, the fine ones 0.02 to 0.03 C, after three attempts; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
+| F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | met: 146.8 CPU-minutes as `make test` counts them (run C), against 150, after the noise deck (~36 s a corner), the bridge's DC benches and trim search (half their time) and the wake-up deck's step were made cheaper with the same figures (doc/failures.md, Simulating the extracted bridge) |
+| F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | met: rdac_count_shift 0.022 counts against 0.2 (`make rdac`'s run on this tree with the RDAC's gate lines, 2026-12-21; outside CI) |
+| F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.25 C); missed at 125 C (-0.61 C at ss_cold, +0.78 C at ff_hot, run C; at the crossed corners +0.57 and +0.77 C with low passives) after three attempts (doc/failures.md); on signoff/pending |
+| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.3587 to 1.3592 coarse steps (met, run C); the coarse terms drift 0.337 C at tt, 0.417 C at ss_cold and 0.278 C at ff_hot (run C) against 0.05, the fine ones 0.02 to 0.03 C, after three attempts; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
 
 ## Crossed corners
 
