@@ -14,7 +14,7 @@ dense-bridge: bridge DC transfer and the one-point trim on it (design review R1,
 *    converted temperature less the true one).
 * Also i_bridge_ua, the block's supply current at 25 C, mid code, and search_ops, the operating
 * points that the trim search simulated itself.
-* Operating points (doc/notes/speed.md): ~30, each figure from the same operating points and
+* Operating points (doc/failures.md, Simulating the extracted bridge): ~30, each figure from the same operating points and
 * the same arithmetic as the first cut's deck. With VGP and VGN held by ideal sources the RDAC's step i0 - i1
 * does not depend on the trim code: part 1's at 25 C serves the search and the ends, and the
 * search is given what part 1 and the range's ends have simulated. Below 0 C direct Newton does
@@ -22,7 +22,7 @@ dense-bridge: bridge DC transfer and the one-point trim on it (design review R1,
 * afresh: there the first try is cut to ngspice's least (100 iterations).
 .include include/bridge_fixture.sp
 * KLU: the same printed figures as Sparse 1.3 at tt, ss_cold and ff_hot, the deck ~20 to 30 %
-* faster on the extracted bridge's ~11,000 nodes (doc/notes/speed.md; no .noise here)
+* faster on the extracted bridge's ~11,000 nodes (doc/failures.md, Simulating the extracted bridge; no .noise here)
 .option klu
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ dense-bridge: the trim range against the mismatch spread (design review F2; 30 s
 * margin_hi_steps), with mu at the mid code (mu_mid_25). Six operating points, no search.
 .include include/bridge_fixture.sp
 * KLU: the same printed figures as Sparse 1.3 on the samples compared (2 and 6 of 30, the rows'
-* worst; doc/notes/speed.md; no .noise here)
+* worst; doc/failures.md, Simulating the extracted bridge; no .noise here)
 .option klu
 .control
 set num_threads=1

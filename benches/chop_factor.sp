@@ -88,7 +88,7 @@ Vs3 ks3 0 {chop_s3}
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14
 * At these tolerances direct Newton does not converge within 1,000 iterations on the extracted
 * bridge (the first five at tt each fell to gmin stepping after them, ~30 s an op), and gmin
-* stepping starts afresh: go to it at once (doc/notes/speed.md)
+* stepping starts afresh: go to it at once (doc/failures.md, Simulating the extracted bridge)
 .option noopiter
 .control
 set num_threads=1

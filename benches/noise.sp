@@ -30,7 +30,7 @@ dense-bridge: noise of a 512-cycle conversion of the chopped integrator in C rms
 *   log grid cannot follow the sidelobes). Dividing by the grid integral of W makes a white density
 *   give exactly S/(2T). The 1 Hz lower limit bounds the flicker part: it is stated, not derived.
 *   10 points a decade: on the first run's density plot at tt (20 a decade) every other point gave
-*   the same chopped figure to 0.01 % and the unchopped one to 0.2 % (see doc/notes/noise.md).
+*   the same chopped figure to 0.01 % and the unchopped one to 0.2 % (see doc/failures.md, Simulating the extracted bridge).
 * The sensitivity is that of the count, taken on the same bridge after the noise analysis: switches
 * (1 mohm on, 1e15 ohm off: open during the noise analysis) hold VGP and VGN at VDD_BR/2 and the
 * integrator's outputs at VDD/2, as the conversion decks' ideal ratio does, and give I0 and I1, the
@@ -41,7 +41,7 @@ dense-bridge: noise of a 512-cycle conversion of the chopped integrator in C rms
 * (sens_bs0_na_per_c, the plain d[(Ip - In)/2]/dT with BS = 0, is printed beside it: it also holds
 * the RDAC current's own drift.) The four points are one DC sweep. Before, they came from a second
 * db_bridge held by ideal sources, by four operating points: ngspice's expansion of a second
-* extracted bridge and its operating points made ~80 % of the deck's time (see doc/notes/noise.md).
+* extracted bridge and its operating points made ~80 % of the deck's time (see doc/failures.md, Simulating the extracted bridge).
 * Check (the kit notes: every poly resistor must make thermal noise): the shares of the
 * conversion's noise power from res_generic_po and from res_high_po devices, summed from
 * ngspice's per-device thermal-noise densities by the post-processing. The operating point judged
@@ -110,7 +110,7 @@ Rtp tprobe 0 1 noisy=0
 * the DC point: nodesets at VDD/2 on the OTA's pins and on the input pair's gates behind the input
 * chopper (g1, g2), and gmin stepping from the start (noopiter): with the servo, Newton's method alone
 * never converged (100 iterations, 4 to 16 s an operating point), and with or without it the
-* operating points and figures were the same at tt and ss_cold (by hand; doc/notes/noise.md). With
+* operating points and figures were the same at tt and ss_cold (by hand; doc/failures.md, Simulating the extracted bridge). With
 * the inductors the first cut needed Newton first at ss_cold.
 .option sparse noopiter
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}

@@ -29,7 +29,7 @@ save v(cmp_clk) v(int_rst) v(bs) v(bsb) v(xa.vbn) v(xa.vbp) v(outp) v(outn) v(vd
 * maximum step 200 ns (the default would be 50 ns, the print step): the time points follow the
 * logic edges (~20 an edge, under 1 ns apart near each); between edges the longer step took 7 % of
 * the points away, kept t_wake and the active current (to 1e-5) and moved the checks by under
-* 0.001 mV (doc/notes/noise.md; 1 us took no more points away)
+* 0.001 mV (doc/failures.md, Simulating the extracted bridge; 1 us took no more points away)
 tran 50n 30u 0 200n
 meas tran t_dec when v(cmp_clk)=0.9 rise=1
 meas tran vbn_dec find v(xa.vbn) at=t_dec

@@ -379,7 +379,7 @@ XSBN DB VGN GN0 GP0 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
 * the NMOS turn off); the PMOS gate lines GP1 (= BSB), GP0 (= BS) fall fast (nfet W 2 L 0.15) and
 * rise at ~2 mV/ns (pfet W 0.42 L 16, ~0.7 uA at tt, into the PMOS gates' ~0.18 pF and a pfet_01v8
 * W 5 L 5 capacitor to VDD_BR, inverted over the line's lower part). The ramps are ~2x faster at
-* ff_cold, where 4 mV/ns at tt left 9.5 mV at the input 70 ns after an edge (doc/notes/edge.md). Both
+* ff_cold, where 4 mV/ns at tt left 9.5 mV at the input 70 ns after an edge (doc/failures.md, The RDAC edge). Both
 * transitions are mirror images (GN1/GP1 and GN0/GP0 swap roles), so the current moves with the same
 * delay (~0.1 to 0.2 us) each way and no charge is lost per transition. The lines' drivers load BS and
 * BSB with ~0.1 pF, less than the switches' gates did.

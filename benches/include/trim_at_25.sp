@@ -4,7 +4,7 @@
 * (bridge_tt_curve.sp) by benches/include/trim_search.sp. Figures: trim_code, trim_coarse,
 * trim_fine, trim_mu_25, mu_target, search_ops.
 .include bridge_fixture.sp
-* KLU: the same trim code and mu as Sparse 1.3 at ss_hot and ff_cold (doc/notes/speed.md)
+* KLU: the same trim code and mu as Sparse 1.3 at ss_hot and ff_cold (doc/failures.md, Simulating the extracted bridge)
 .option klu
 .control
 set num_threads=1

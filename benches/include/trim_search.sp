@@ -18,7 +18,7 @@
 *   BS is left at 0 and the trim sources at ts_code.
 *
 * What it finds (the successive approximation of the first cut, whose result this search gives
-* op for op: doc/notes/speed.md). With VGP and VGN held by ideal sources, the trim's, the arms'
+* op for op: doc/failures.md, Simulating the extracted bridge). With VGP and VGN held by ideal sources, the trim's, the arms'
 * and the RDAC's currents into the nodes add independently, so i0 - i1 (BS = 0 against BS = 1)
 * does not depend on the code, and each code costs one operating point, mu = i0 / (i0 - i1). mu
 * rises with the coarse code and with the fine code (both inject into VGP). Then:
