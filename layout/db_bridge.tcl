@@ -565,7 +565,7 @@ set PH_HC       3      ;#   of PH_HC ...
 set PH_G        1212   ;#   ... and XG res_generic_po W 1 L PH_G, drawn as PH_GN units
 set PH_GN       9
 set RD_N        10     ;# XRDA0.., XRDB0..: pieces of each Rd
-set RTC_N       10     ;# XRTC (db_bridge_rtc): half pieces of Rt_c
+set RTC_N       20     ;# XRTC, XRTC2 (db_bridge_rtc): half pieces of each Rt_c
 set RTF_N       13     ;# XRTF, XRTFC (db_bridge_rtf): half pieces of Rt_f and of Rt_fc
 set TG_WN       24     ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
 set TG_WP       48
@@ -585,14 +585,14 @@ set GCP_L       5
 set INV_WN      1      ;# trim-bit inverters XI0..XI11 (db_bridge_inv XN, XP)
 set INV_WP      2
 set INV_L       0.15
-set TC_WN       16     ;# coarse lower tree XTCL (db_bridge_nmux32 wnm lnm)
-set TC_LN       0.35
-set TC_WP       64     ;# coarse upper tree XTCH (db_bridge_pmux32 wpm lpm)
-set TC_LP       0.35
-set HS_WN       48     ;# the coarse half selection, two T-switches: XMCL1, XMCL2 (nfet W L) ...
-set HS_LN       0.5
-set HS_WP       144    ;#   ... XMCH1, XMCH2 (pfet W L) ...
-set HS_LP       0.5
+set TC_WN       4      ;# coarse lower trees XTCL, XTCL2 (db_bridge_nmux32 wnm lnm)
+set TC_LN       0.15
+set TC_WP       8      ;# coarse upper trees XTCH, XTCH2 (db_bridge_pmux32 wpm lpm)
+set TC_LP       0.15
+set HS_WN       8      ;# the coarse half selections, T-switches: XMCL1, XMCL2, XMDL1, XMDL2 (nfet W L) ...
+set HS_LN       0.15
+set HS_WP       24     ;#   ... XMCH1, XMCH2 (pfet W L) ...
+set HS_LP       0.15
 set HSS_WP      1      ;#   ... and their shunts XMCLS (pfet W L) ...
 set HSS_LP      2
 set HSS_WN      1      ;#   ... and XMCHS (nfet W L)
@@ -648,6 +648,7 @@ proc main {} {
   set rda {VDD_BR}; for {set i 1} {$i < $RD_N} {incr i} { lappend rda da$i }; lappend rda DA
   set rdb {DB};     for {set i 1} {$i < $RD_N} {incr i} { lappend rdb db$i }; lappend rdb VSS
   set rtc {VTC};    for {set i 1} {$i < $RTC_N} {incr i} { lappend rtc rtc$i }; lappend rtc VGP
+  set rtd {VTC2};   for {set i 1} {$i < $RTC_N} {incr i} { lappend rtd rtd$i }; lappend rtd VGN
   set rtf {VTF};    for {set i 1} {$i < $RTF_N} {incr i} { lappend rtf rtf$i }; lappend rtf VGP
   set rtfc {VDD_BR}; for {set i 1} {$i < $RTF_N} {incr i} { lappend rtfc rtfc$i }; lappend rtfc VGP
   # Rd's pieces interleaved A B B A
@@ -656,9 +657,12 @@ proc main {} {
     lappend rd [list P [lindex $rda $i] [lindex $rda [expr {$i+1}]]] [list P [lindex $rdb $i] [lindex $rdb [expr {$i+1}]]]
     lappend rd [list P [lindex $rdb [expr {$i+1}]] [lindex $rdb [expr {$i+2}]]] [list P [lindex $rda [expr {$i+1}]] [lindex $rda [expr {$i+2}]]]
   }
-  # Rt_c's half pieces, then Rt_f's and Rt_fc's interleaved
+  # the two Rt_c's half pieces interleaved A B B A, then Rt_f's and Rt_fc's interleaved
   set rt {}
-  for {set i 0} {$i < $RTC_N} {incr i} { lappend rt [list PH [lindex $rtc $i] [lindex $rtc [expr {$i+1}]]] }
+  for {set i 0} {$i < $RTC_N} {incr i 2} {
+    lappend rt [list PH [lindex $rtc $i] [lindex $rtc [expr {$i+1}]]] [list PH [lindex $rtd $i] [lindex $rtd [expr {$i+1}]]]
+    lappend rt [list PH [lindex $rtd [expr {$i+1}]] [lindex $rtd [expr {$i+2}]]] [list PH [lindex $rtc [expr {$i+1}]] [lindex $rtc [expr {$i+2}]]]
+  }
   for {set i 0} {$i < $RTF_N} {incr i} {
     lappend rt [list PH [lindex $rtf $i] [lindex $rtf [expr {$i+1}]]] [list PH [lindex $rtfc $i] [lindex $rtfc [expr {$i+1}]]]
   }
@@ -770,6 +774,12 @@ proc main {} {
   lappend devs [list $mhs_n VCL T11B ML VSS] [list $mhs_n ML T11B VTC VSS] [list $mhss_p ML T11B VDD_BR VDD_BR]
   lappend devs [list $mhss_n MH T11B VSS VSS] [list $mhs_p MH T11B VTC VDD_BR] [list $mhs_p VCH T11B MH VDD_BR]
   set devs [concat $devs [tree $mtc_p 1 [lrange $ctaps 33 64] $cb VCH VDD_BR ch]]
+  # the mirror selection into VGN: taps C0..C63, each bit's lines swapped; its half selection on T11
+  set cb2 {}; foreach i {6 7 8 9 10} { lappend cb2 T${i}B T$i }
+  set devs [concat $devs [tree $mtc_n 0 [lrange $ctaps 0 31] $cb2 VCL2 VSS dl]]
+  lappend devs [list $mhs_n VCL2 T11 ML2 VSS] [list $mhs_n ML2 T11 VTC2 VSS] [list $mhss_p ML2 T11 VDD_BR VDD_BR]
+  lappend devs [list $mhss_n MH2 T11 VSS VSS] [list $mhs_p MH2 T11 VTC2 VDD_BR] [list $mhs_p VCH2 T11 MH2 VDD_BR]
+  set devs [concat $devs [tree $mtc_p 1 [lrange $ctaps 32 63] $cb2 VCH2 VDD_BR dh]]
   set devs [concat $devs [tree $mtf_n 0 $ftaps $fb VTF VSS fl]]
   set ::NMOS [llength $devs]
   # count the risers first (nets met in more than one channel), to place the column

@@ -32,16 +32,19 @@
 *            5-level NMOS tree (62 NMOS), C33..C64 through a 5-level PMOS tree (62 PMOS), then
 *            the half by T11B through two T-switches: VCL-NMOS-ML-NMOS-VTC with a PMOS from ML
 *            to VDD_BR, VCH-PMOS-MH-PMOS-VTC with an NMOS from MH to VSS  (130 MOS)
+*            mirror selection: the same trees and T-switches on taps C0..C63 with each bit's lines
+*            swapped, so code k passes C(63-k) = VDD_BR - V_C to VTC2                  (130 MOS)
 *   PH       half piece: 60 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {1212}   (db_bridge_ph)
-*   Rt_c     {10} half pieces PH, from the coarse selection (VTC) to VGP
+*   Rt_c     {20} half pieces PH, from the coarse selection (VTC) to VGP; another {20} from the
+*            mirror selection (VTC2) to VGN
 *   fine     rheostat string of 63 units FU = 1 res_high_po W 1 L 2 + 1 res_generic_po W 1
 *            L {20.2}, F0 = VSS .. F63; code k (T5..T0) selects F(k) through a 6-level NMOS tree
 *            (126 NMOS) next to VSS
 *   Rt_f     {13} half pieces PH, from the fine selection (VTF) to VGP
 *   Rt_fc    {13} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
 *   logic    12 inverters on VDD_BR for T0B..T11B (24 MOS)
-*   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 36 x 60 (Rt) + 448 (coarse) + 63 (fine)
-*            = 5311; res_generic_po: 48 (arms) + 20 + 36 + 64 + 63 = 231; MOS: 8 + 12 + 130 + 126 + 24 = 300
+*   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 66 x 60 (Rt) + 448 (coarse) + 63 (fine)
+*            = 7111; res_generic_po: 48 (arms) + 20 + 66 + 64 + 63 = 261; MOS: 8 + 12 + 260 + 126 + 24 = 430
 * Values in braces above are values (tuned), not topology.
 
 * ---- resistor building blocks ------------------------------------------------------------
@@ -190,8 +193,9 @@ XG n11 B sky130_fd_pr__res_generic_po W=1 L=1212
 .ends db_bridge_ph
 
 .subckt db_bridge_rtc A B VSS
-* Rt_c: 10 half pieces in series (~1.235 Mohm): coarse range ~+-0.49 in mu (Rd/(4 Rt_c) less
-* the string's tap resistance at the ends)
+* Rt_c: 20 half pieces in series (~2.47 Mohm), one for each of the two coarse selections (into VGP
+* and into VGN): the differential injection 2 (V_C - VDD_BR/2)/(Rt_c + R_tap) gives a coarse range of
+* ~+-0.49 in mu (Rd/(2 Rt_c) less the string's tap resistance at the middle codes)
 X1 A n1 VSS db_bridge_ph
 X2 n1 n2 VSS db_bridge_ph
 X3 n2 n3 VSS db_bridge_ph
@@ -201,7 +205,17 @@ X6 n5 n6 VSS db_bridge_ph
 X7 n6 n7 VSS db_bridge_ph
 X8 n7 n8 VSS db_bridge_ph
 X9 n8 n9 VSS db_bridge_ph
-X10 n9 B VSS db_bridge_ph
+X10 n9 n10 VSS db_bridge_ph
+X11 n10 n11 VSS db_bridge_ph
+X12 n11 n12 VSS db_bridge_ph
+X13 n12 n13 VSS db_bridge_ph
+X14 n13 n14 VSS db_bridge_ph
+X15 n14 n15 VSS db_bridge_ph
+X16 n15 n16 VSS db_bridge_ph
+X17 n16 n17 VSS db_bridge_ph
+X18 n17 n18 VSS db_bridge_ph
+X19 n18 n19 VSS db_bridge_ph
+X20 n19 B VSS db_bridge_ph
 .ends db_bridge_rtc
 
 .subckt db_bridge_rtf A B VSS
@@ -406,8 +420,14 @@ XI9 T9 T9B VDD_BR VSS db_bridge_inv
 XI10 T10 T10B VDD_BR VSS db_bridge_inv
 XI11 T11 T11B VDD_BR VSS db_bridge_inv
 
-* Coarse trim (T11..T6), into VGP: I_c = (V_C - V_GP)/(Rt_c + R_tap), a ratio of like resistors
-* (the string's units are the pieces' mix). Code 31 selects C32 = VDD_BR/2 and injects nothing.
+* Coarse trim (T11..T6), into both nodes: code k selects V_C = C(k+1) into VGP through one Rt_c and its
+* mirror V_C' = C(63-k) = VDD_BR - V_C into VGN through another, so I_c = 2 (V_C - VDD_BR/2)/(Rt_c +
+* R_tap), a ratio of like resistors (the string's units are the pieces' mix), and the two currents'
+* sum is zero at every code: the trim moves no common mode at the nodes, which then stay at
+* VDD_BR/2 (the architecture, Principle). With one selection into VGP alone, codes 7/30 and 54/49
+* moved both nodes by -15 and +13 mV, and the trim paths' conductance at VGP turned that into 2 to 4
+* counts of a 128-cycle conversion (doc/failures.md, The trimmed conversion's common mode). Code 31
+* selects C32 and C32 and injects nothing.
 XSC0 VSS C1 C2 C3 C4 C5 C6 C7 C8 VSS db_bridge_str8
 XSC1 C8 C9 C10 C11 C12 C13 C14 C15 C16 VSS db_bridge_str8
 XSC2 C16 C17 C18 C19 C20 C21 C22 C23 C24 VSS db_bridge_str8
@@ -418,12 +438,12 @@ XSC6 C48 C49 C50 C51 C52 C53 C54 C55 C56 VSS db_bridge_str8
 XSC7 C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR VSS db_bridge_str8
 * lower half (codes 0..31, taps C1..C32 at 1/64..1/2 of VDD_BR): NMOS tree
 XTCL C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25
-+ C26 C27 C28 C29 C30 C31 C32 T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCL VSS db_bridge_nmux32 wnm=16
-+ lnm=0.35
++ C26 C27 C28 C29 C30 C31 C32 T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCL VSS db_bridge_nmux32 wnm=4
++ lnm=0.15
 * upper half (codes 32..63, taps C33..C64): PMOS tree
 XTCH C33 C34 C35 C36 C37 C38 C39 C40 C41 C42 C43 C44 C45 C46 C47 C48 C49 C50 C51 C52 C53 C54 C55
 + C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCH VDD_BR
-+ db_bridge_pmux32 wpm=64 lpm=0.35
++ db_bridge_pmux32 wpm=8 lpm=0.15
 * the half: T11 = 0 passes VCL (NMOS on with T11B high), T11 = 1 passes VCH (PMOS on with T11B low).
 * Each is a T-switch: two devices in series with their middle node pulled to the far rail while
 * off. The unselected tree's output sits half a rail from VTC; at the codes whose unselected
@@ -431,18 +451,40 @@ XTCH C33 C34 C35 C36 C37 C38 C39 C40 C41 C42 C43 C44 C45 C46 C47 C48 C49 C50 C51
 * ~ VSS at codes 32..36), a single device would see VGS ~ 0 and leak straight into Rt_c (~1 nA at
 * 125 C, ~0.14 C; seen as a 1.4 % fall of tt's mid-code slope at 125 C with a single W 96 L 1
 * PMOS). The shunt takes that leak; the device next to VTC has its gate at the far rail from VTC.
-* Sizes: the path's resistance is in series with Rt_c + R_tap (~1.3 Mohm) and carries the trim
-* current, so its change over temperature and supply must stay below ~1e-3 of that at codes
-* 12/31 and 50/31 (design review F9: 0.05 C of a ~50 C trim term). Trees at L 0.35 (W 16 NMOS,
-* W 64 PMOS); these at L 0.5 (W 48 NMOS, W 144 PMOS); shunts W 1 L 2 (off, they leak little into
-* the selected path).
-XMCL1 VCL T11B ML VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMCL2 ML T11B VTC VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* Sizes: a trade between two drifts of the trim terms (design review F9: 0.05 C of a ~54 C term at
+* codes 12/31 and 50/31). (1) The path's resistance is in series with Rt_c + R_tap (~2.6 Mohm) and
+* carries the trim current; it grows at -40 C and 1.62 V (ss). (2) At 125 C the trees' junctions
+* leak into the string's taps (the PMOS trees' drains into the upper taps from the n-well, the NMOS
+* trees' to VSS from the lower), which bows the string outward and raises every coarse term: with
+* two selections on every tap, W 64 L 0.35 PMOS trees moved C51 - C13 by +9.8 mV at 125 C (tt),
+* ~0.6 C on a 54 C term. Narrow minimum-length devices give the most conductance for the least
+* junction: trees NMOS W 4, PMOS W 8 at L 0.15; these W 8 and W 24 at L 0.15 (C51 - C13 +2.0 mV
+* at 125 C, tt; the PMOS path at code 50 ~2,700 ppm of Rt_c's at ss, -40 C, 1.62 V; schematic
+* scratch runs, doc/failures.md, The trimmed conversion's common mode). Shunts W 1 L 2 (off, they
+* leak little into the selected path).
+XMCL1 VCL T11B ML VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCL2 ML T11B VTC VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMCLS ML T11B VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCH1 VCH T11B MH VDD_BR sky130_fd_pr__pfet_01v8 W=144 L=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58
-XMCH2 MH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=144 L=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58
+XMCH1 VCH T11B MH VDD_BR sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMCH2 MH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMCHS MH T11B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTC VTC VGP VSS db_bridge_rtc
+* the mirror selection into VGN: the same trees and half selection on taps C0..C63 with each bit's
+* true and complement lines swapped, so code k passes tap 63 - k (C0..C31 through the NMOS tree when
+* T11 = 1, C32..C63 through the PMOS tree when T11 = 0); sizes as the first selection's
+XTCL2 VSS C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24
++ C25 C26 C27 C28 C29 C30 C31 T6B T6 T7B T7 T8B T8 T9B T9 T10B T10 VCL2 VSS db_bridge_nmux32 wnm=4
++ lnm=0.15
+XTCH2 C32 C33 C34 C35 C36 C37 C38 C39 C40 C41 C42 C43 C44 C45 C46 C47 C48 C49 C50 C51 C52 C53 C54
++ C55 C56 C57 C58 C59 C60 C61 C62 C63 T6B T6 T7B T7 T8B T8 T9B T9 T10B T10 VCH2 VDD_BR
++ db_bridge_pmux32 wpm=8 lpm=0.15
+XMDL1 VCL2 T11 ML2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDL2 ML2 T11 VTC2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDLS ML2 T11 VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDH1 VCH2 T11 MH2 VDD_BR sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMDH2 MH2 T11 VTC2 VDD_BR sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMDHS MH2 T11 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRTC2 VTC2 VGN VSS db_bridge_rtc
 
 * Fine trim (T5..T0), into VGP: a rheostat next to VSS. Rt_f runs from VGP to tap F(k), k units
 * above VSS, and Rt_fc from VDD_BR to VGP carries the same standing current the other way, so

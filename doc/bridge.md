@@ -62,12 +62,20 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
   VDD_BR into VGP carries the same standing current VDD_BR/2/Rt_f the other way. The fine
   injection VDD_BR/2 (1/Rt_fc - 1/(Rt_f + k u)) is monotonic and a ratio of like resistors; no
   divider resistor Rx is needed.
-- **Coarse tap selection.** The full-rail string is kept (the injection is (V_C - Vx)/(Rt_c +
-  R_tap), zero at the mid code); codes 0..31 pass through an NMOS tree, 32..63 through a PMOS
-  tree, and one NMOS and one PMOS of long L choose the half. At ss_cold (1.62 V, -40 C) taps
-  within ~0.1 VDD of mid-rail see neither device on (body effect): those codes (about 26..37) are
-  never needed at the slow corners, whose code lies ~17 coarse steps above mid. Their drift is
-  printed (drift_28_31_c, drift_34_31_c), not bound.
+- **Coarse tap selection, into both nodes.** The full-rail string is kept. Code k selects V_C =
+  C(k+1) into VGP through one Rt_c and its mirror C(63-k) = VDD_BR - V_C into VGN through another
+  (the same trees with each bit's lines swapped), so the injection is 2 (V_C - VDD_BR/2)/(Rt_c +
+  R_tap), zero at the mid code, and the two currents cancel in common mode at every code: the
+  nodes stay at VDD_BR/2, as the architecture's Principle takes them (a selection into VGP alone
+  moved them by up to 15 mV and cost the trimmed conversion 2 to 4 counts: doc/failures.md, The
+  trimmed conversion's common mode). Each Rt_c is twice the single one's (20 half pieces), so the
+  range is the same. Codes 0..31 pass through an NMOS tree, 32..63 through a PMOS tree, and a
+  T-switch of each type chooses the half. The trees are narrow minimum-length devices (NMOS W 4,
+  PMOS W 8, L 0.15): at 125 C their junctions leak into the string's taps and bow it outward,
+  which raises every coarse term, and wider trees (W 64 L 0.35 PMOS) made that ~0.6 C at tt. At
+  ss_cold (1.62 V, -40 C) taps within ~0.1 VDD of mid-rail see neither device on (body effect):
+  those codes (about 26..37) are never needed at the slow corners, whose code lies ~17 coarse
+  steps above mid. Their drift is printed (drift_28_31_c, drift_34_31_c), not bound.
 - **Steered RDAC.** RdA (10 pieces) from VDD_BR and RdB (10 pieces) to VSS; four transmission
   gates at the virtual ground swap their far ends between VGP and VGN. The gates' resistance adds
   to Rd. The gates are driven by four lines (db_bridge_gdrv: an inverter on VDD_BR from BS or BSB
