@@ -30,7 +30,8 @@ dense-bridge: db_integrator block figures (current, gain, GBW, CM loop margin, i
 * configuration with 1 Tohm across each Cint; the probe sits between each output and its CM sense branch
 * (res_high_po and MIM to the sense node, inside the leaf), written as Norton currents from a copy of one
 * sense branch driven by vt: Y_oo vt drawn from each output, Y_so vt from the sense node. The deck checks
-* that the copy equals the leaf's branch element by element (else cm_pm_deg = -999).
+* that the copy has the leaf's branch's sizes (else cm_pm_deg = -999) and gives it the leaf's element
+* values (a mismatch sample draws the copy's own).
 *   cm_ugf_mhz, cm_pm_deg at the highest-frequency 0 dB crossing of the CM loop gain
 * XT, XA, XL and XC hold CHOP at 0 (one static chop state; ota_loop measures the margin in both).
 * XK, chopping (design review F1): inputs from Vx through 57 kohm, a DC servo (time constant 1e9 s)
@@ -51,8 +52,14 @@ Vpd1 pd1 0 {vdd}
 Bx vx 0 V = (v(vdd) - 0.04)/2
 * ---- bias
 Xbias vdd 0 pd1 vbn vbp db_bias
-Vpd pd_n 0 PWL(0 0 1u 0 1.01u {vdd} 12u {vdd} 12.01u 0)
-Vrst rst 0 PWL(0 {vdd} 6u {vdd} 6.01u 0 9.5u 0 9.51u {vdd})
+* PD_N's fall at 12 us and RST's rise at 9.5 us come from B sources (the same 10 ns ramps), not from
+* PWL corners: a voltage source's breakpoint after ~9 us stopped the transient of 3 of 30 mismatch
+* samples at tt ("timestep too small" at the breakpoint, under signoff's start-up file; doc/failures.md,
+* Integrator bench under mismatch). The pulse sources' breakpoints (Idp, Idn) never did.
+Vpdr pdr 0 PWL(0 0 1u 0 1.01u {vdd})
+Bpd pd_n 0 V = v(pdr) - {vdd}*min(1, max(0, (time - 12u)/10n))
+Vrstf rstf 0 PWL(0 {vdd} 6u {vdd} 6.01u 0)
+Brst rst 0 V = v(rstf) + {vdd}*min(1, max(0, (time - 9.5u)/10n))
 Xbiast vdd 0 pd_n vbnt vbpt db_bias
 
 * ---- XT: transient
@@ -149,16 +156,32 @@ let vos0k = v(inpk) - v(innk)
 let vos0_mv = vos0k*1000
 echo "vos0_mv = $&vos0_mv"
 set vos0v = $&vos0_mv
+* the copy of the sense branch: the same drawn sizes as the leaf's (resistor bodies and heads, W and L;
+* the MIM's capacitance, which the kit gives without its sizes, within 2 %: a mismatch sample moves it
+* ~0.1 %, a step of W or L by 1 um ~30 %), else cm_pm_deg = -999; then the copy takes the leaf's
+* element values, since under mismatch it draws its own (every sample read -999 before)
 let cmok = 1
-if abs(@r.xc.xrs1.rbody[resistance]/@r.xrsc.rbody[resistance] - 1) > 1e-9
+if abs(@r.xc.xrs1.rbody[w]/@r.xrsc.rbody[w] - 1) > 1e-9
   let cmok = 0
 end
-if abs(@r.xc.xrs1.rhead[resistance]/@r.xrsc.rhead[resistance] - 1) > 1e-9
+if abs(@r.xc.xrs1.rbody[l]/@r.xrsc.rbody[l] - 1) > 1e-9
   let cmok = 0
 end
-if abs(@c.xc.xcs1.c1[capacitance]/@c.xcsc.c1[capacitance] - 1) > 1e-9
+if abs(@r.xc.xrs1.rhead[w]/@r.xrsc.rhead[w] - 1) > 1e-9
   let cmok = 0
 end
+if abs(@r.xc.xrs1.rhead[l]/@r.xrsc.rhead[l] - 1) > 1e-9
+  let cmok = 0
+end
+if abs(@c.xc.xcs1.c1[capacitance]/@c.xcsc.c1[capacitance] - 1) > 0.02
+  let cmok = 0
+end
+let rbody_leaf = @r.xc.xrs1.rbody[resistance]
+let rhead_leaf = @r.xc.xrs1.rhead[resistance]
+let cs_leaf = @c.xc.xcs1.c1[capacitance]
+alter @r.xrsc.rbody[resistance] = rbody_leaf
+alter @r.xrsc.rhead[resistance] = rhead_leaf
+alter @c.xcsc.c1[capacitance] = cs_leaf
 * ---- AC: open-loop gain of XA, CM run 1 (voltage) on XC
 alter @vt[acmag] = 1
 ac dec 20 1 1g
@@ -226,8 +249,9 @@ echo "vos1_mv = $&vos1_mv"
 let resid_mv = ($vos0v + vos1_mv)/2
 echo "resid_mv = $&resid_mv"
 alter vck dc = 0
-* ---- transient
+* ---- transient (last: a transient that stops leaves the figures above printed, and prints none of its own)
 tran 2n 20u
+let tlast = time[length(time) - 1]
 let vid = v(inpt) - v(innt)
 meas tran vidmax max vid from=7u to=9u
 meas tran vidmin min vid from=7u to=9u
@@ -236,7 +260,6 @@ if abs(vidmin) > sw
   let sw = abs(vidmin)
 end
 let swing_peak_mv = sw*1000
-echo "swing_peak_mv = $&swing_peak_mv"
 meas tran vr1max max vid from=7.1u to=7.5u
 meas tran vr1min min vid from=7.1u to=7.5u
 meas tran vr2max max vid from=8.1u to=8.5u
@@ -252,20 +275,26 @@ if abs(vr2min) > sw
   let sw = abs(vr2min)
 end
 let swing_mv = sw*1000
-echo "swing_mv = $&swing_mv"
 let idd = -i(vddt)
 meas tran iint avg idd from=7u to=9u
 let i_int_ua = iint*1e6
-echo "i_int_ua = $&i_int_ua"
 meas tran ipd avg idd from=16u to=20u
 let i_pd_na = ipd*1e9
-echo "i_pd_na = $&i_pd_na"
 let vce = abs((v(outpt) + v(outnt))/2 - v(vdd)/2)
 meas tran tw when vce=0.02 fall=LAST from=1u to=6u
 let t_wake_us = (tw - 1u)*1e6
-echo "t_wake_us = $&t_wake_us"
 let vodend = v(outpt) - v(outnt)
 meas tran vod9 find vodend at=9.4u
-echo "vod_end_v = $&vod9"
+if tlast > 19.999u
+  echo "swing_peak_mv = $&swing_peak_mv"
+  echo "swing_mv = $&swing_mv"
+  echo "i_int_ua = $&i_int_ua"
+  echo "i_pd_na = $&i_pd_na"
+  echo "t_wake_us = $&t_wake_us"
+  echo "vod_end_v = $&vod9"
+else
+  let tlast_us = tlast*1e6
+  echo "integrator: the transient stopped at $&tlast_us us; no transient figure"
+end
 .endc
 .end
