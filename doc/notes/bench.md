@@ -19,12 +19,14 @@ extracted bridge rebuilt by `make extract` from this tree).
   - with RST's rise taken off breakpoints the full deck stopped at PD_N's fall (12 us) in all
     three samples;
   - it needs `set ngbehavior=hs` (signoff's start-up file has hsa): without it sample 27 runs;
-    ngspice's own step and Newton limits (itl4 = 100, reltol = 1e-4) did not help; looser charge
+    more Newton iterations a step (itl4 = 100) and reltol = 1e-4 did not help; looser charge
     tolerance (chgtol = 1e-12), a 10 ns maximum step and Gear's method ran all three, xmu = 0.495
     one of three. Why a voltage source's breakpoint fails there was not found.
 - **Fix.** RST's rise at 9.5 us and PD_N's fall at 12 us come from B sources (the same 10 ns
   ramps), so no voltage source has a breakpoint after 6.01 us; the deck prints no transient figure
-  when the transient ends before 20 us (the operating-point and AC figures above it still print).
+  when the transient ends before 20 us (the operating-point and AC figures above it still print;
+  checked by hand on sample 27's run.sp with the former PWL sources put back: a0_db, gbw_mhz and
+  cm_pm_deg printed, then "the transient stopped at 9.5 us; no transient figure").
   Chosen over Gear, chgtol and the maximum step because every figure before 12 us stays bit for bit
   the same at tt (the others moved t_wake_us by 0.05 to 0.6 % and swing_peak_mv by up to 1.7 %);
   i_pd_na (16 to 20 us, after the new PD_N ramp) moved 0.57691 -> 0.579997 nA at tt.
@@ -33,7 +35,7 @@ extracted bridge rebuilt by `make extract` from this tree).
   the same to its six printed digits (swing 3.9375 to 5.9075 mV, current 8.0868 to 17.037 uA, A0
   71.874 to 74.834 dB, GBW 10.998 to 21.309 MHz, CM margin 57.764 to 64.271 deg) but i_pd_na:
   0.57691 -> 0.579997 (tt), 0.466997 -> 0.469811 (ss_cold), 2.12891 -> 2.12987 (ff_hot), 2.09203 ->
-  2.0928 (ss_hot), 0.467667 -> 0.465774 nA (ff_cold); leak_na moved in its fifth digit. `signoff sim
+  2.0928 (ss_hot), 0.467667 -> 0.465774 nA (ff_cold); leak_na moved by under 3e-5 of itself. `signoff sim
   signoff/mismatch.toml integrator --corner tt --samples 30` (run IM2): all 30 samples ran;
   mm_integrator_a0 71.973 to 75.089 dB (worst sample 1), met; GBW 11.73 to 19.53 MHz, CM margin
   55.59 to 75.07 deg, current 9.92 to 14.26 uA, power-down 0.577 to 0.582 nA, t_wake 0.45 to 4.04 us,
