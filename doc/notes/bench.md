@@ -40,6 +40,9 @@ extracted bridge rebuilt by `make extract` from this tree).
   mm_integrator_a0 71.973 to 75.089 dB (worst sample 1), met; GBW 11.73 to 19.53 MHz, CM margin
   55.59 to 75.07 deg, current 9.92 to 14.26 uA, power-down 0.577 to 0.582 nA, t_wake 0.45 to 4.04 us,
   headroom 254.5 to 295.1 mV, offset (vos0_mv) -4.94 to +5.53 mV.
+  `signoff sim signoff/crossed.toml integrator --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_rlow,x_ff_rhigh`
+  (run IX): all four ran; swing 4.25 to 5.43 mV, current 8.88 to 16.07 uA, A0 72.26 to 74.45 dB, GBW
+  11.80 to 19.87 MHz, CM margin 54.69 to 66.96 deg, power-down 0.48 to 2.13 nA: met.
 - **Open: the input swing under mismatch.** swing_mv reads 0.53 to 9.75 mV over the 30 samples, above
   8 mV in samples 1, 5, 8, 16, 22 and 24 (9.09, 9.10, 8.30, 8.32, 9.75, 8.00 mV). The bench's swing
   holds the sample's input offset as well as the ramp's error (sample 22: offset -4.94 mV; sample 1:
