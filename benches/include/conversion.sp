@@ -13,9 +13,10 @@
 * by charge balance mu = i0/(i0 - i1); ideal count 128 mu. i0 is also taken at 144.0 to 144.9 us:
 * ideal_settle_ppm is the change between the two, relative to i0 - i1 (a settled measurement reads
 * a few ppm). From 153 us the forcing lifts both nodes by 10 mV with BS = 0 (i0c, 158.0 to 158.9 us),
-* then BS = 1 (i1c, 164.0 to 164.9 us): the ideal ratio's change with the nodes' common mode (the trim
-* currents flow into VGP alone and depend on its voltage; the arms' and Rd's differential currents do
-* not), taken to the common mode the nodes held in the conversion (reported, design review F3).
+* then BS = 1 (i1c, 164.0 to 164.9 us): the ideal ratio's change with the nodes' common mode (the fine
+* trim's currents flow into VGP alone and depend on its voltage; the arms', Rd's and the coarse trim's
+* differential currents do not), taken to the common mode the nodes held in the conversion (reported,
+* design review F3).
 * Figures: count (the controller's), ideal_count, count_error = |count - ideal_count| (counts),
 * mu_ideal, t_ready_us, and the integrator's input swing on the real RDAC edges (design review F5):
 * swing_mv, the largest |V(VGP) - V(VGN)| from the first counted decision to the last, read on the

@@ -21,7 +21,8 @@
 * op for op: doc/failures.md, Simulating the extracted bridge). With VGP and VGN held by ideal sources, the trim's, the arms'
 * and the RDAC's currents into the nodes add independently, so i0 - i1 (BS = 0 against BS = 1)
 * does not depend on the code, and each code costs one operating point, mu = i0 / (i0 - i1). mu
-* rises with the coarse code and with the fine code (both inject into VGP). Then:
+* rises with the coarse code and with the fine code (the trim's differential current into VGP rises
+* with either). Then:
 *   c = the largest coarse code with mu(c/31) <= target (0 if none);
 *   f = the largest fine code with mu(c/f) <= target (0 if none); if f = 63 and mu(c/63) is still
 *       below the target, c steps up once and f is found again; if f = 0 and mu(c/0) is above

@@ -46,7 +46,7 @@ built yet; signoff/pending lists all that is open, with the rows still missed.
 | RST_N | in | asynchronous reset, low active (hold low over two CLK rising edges at power-up) |
 | EN | in | rising edge starts a conversion (wake, convert, sleep); falling edge clears READY or aborts |
 | OSR[1:0] | in | conversion length, latched when EN rises: 00 = 128, 01 = 512 (product), 10 = 1024, 11 = 4096 |
-| TRIM[11:0] | in | trim code: [11:6] coarse, [5:0] fine; 31/31 is the middle of the corners' spread at 25 C; the one-point trim at 25 C finds the code (17/63 at tt) |
+| TRIM[11:0] | in | trim code: [11:6] coarse, [5:0] fine; 31/31 is the middle of the corners' spread at 25 C; the one-point trim at 25 C finds the code (19/39 at tt) |
 | COUNT[12:0] | out | ones among the conversion's decisions (sinc1) |
 | READY | out | COUNT is valid; the macro has put itself to sleep |
 

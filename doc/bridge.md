@@ -90,7 +90,7 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
 The trim target is a design constant, mu_target = 0.568 at 25 C (benches/bridge_tt.sp): it leaves
 mu after trim ~0.035 inside 0.03 and 0.97 at both ends. The arms (Rp's unit length) put the mid
 code 31/31 at the centre of the corners' spread at 25 C, so the slow corners need ~+0.34 and the
-fast ~-0.34 of trim, and tt itself needs ~-0.17 (code 17/62): with a linear coarse range
+fast ~-0.34 of trim, and tt itself needs ~-0.17 (code 19/39 since the mirror selection, 17/63 before): with a linear coarse range
 symmetric about the mid code, tt cannot sit at the mid code and the range stay centred (tt is not
 at the centre of the corners: -0.51 and +0.18). So tt's committed curve
 (tables/bridge_tt.csv) is tt's mu(T) at the code that the same trim search finds at tt, not at
@@ -100,15 +100,38 @@ against trim_step's 0.1 C.
 
 ## Coarse steps and fine range
 
-The coarse injection (V_C - Vx)/(Rt_c + R_tap) is not linear in the code: the string's tap
-resistance R_tap is largest at the middle (a quarter of the string) and least at the ends, so the
-end steps are ~1.3x the middle ones (string 0.92 Mohm, Rt_c 1.235 Mohm). The fine range must
-cover the largest step 1.25 times in 63 steps, and the fine rheostat's own steps shrink ~18 % from
-code 0 to 63: the largest fine step comes to ~0.09 C at 25 C for a coarse range of +-0.49 in mu.
-A lower string resistance or a larger Rt_c would help; the first costs current (RDAC and trim
-are at ~2.9 uA of 3 at tt), the second range.
+The coarse injection 2 (V_C - VDD_BR/2)/(Rt_c + R_tap) is not linear in the code: the string's
+tap resistance R_tap is largest at the middle (a quarter of the string) and least at the ends, so
+the end steps are larger than the middle ones (string 0.92 Mohm; ~1.3x with the single 1.235 Mohm
+Rt_c, less with each Rt_c 2.47 Mohm since the mirror selection). The fine range must cover the
+largest step 1.25 times in 63 steps, and the fine rheostat's own steps shrink ~18 % from code 0 to
+63. With the mirror selection the fine range is 1.56 of the largest coarse step (1.36 before). A
+lower string resistance would also stiffen the string against the trees' leakage at 125 C, but
+costs current (RDAC and trim are at ~2.9 uA of 3 at tt).
 
-## Results (each from `signoff sim signoff/dense-bridge.toml BENCH --corner C -j 1`, 2026-12-20)
+## Results since the mirror selection (2026-12-21, second session)
+
+`signoff sim signoff/dense-bridge.toml BENCH --corner tt,ss_cold,ff_hot -j 3`, runs b2 (bridge_codes)
+and b3 (bridge_dc, tt's curve regenerated at code 1255 = 19/39), on the extracted bridge of commit
+f5ebf3c (coarse trim into both nodes, trees NMOS W 4 / PMOS W 8 at L 0.15):
+
+| figure | tt | ss_cold (= ss_hot) | ff_hot (= ff_cold) | row |
+|---|---|---|---|---|
+| bridge_dc trim code (coarse/fine) | 19/39 | 53/47 | 8/29 | |
+| trim_err_m40_c | 0 | +0.050 | -0.216 | +-0.5: met |
+| trim_err_125_c | 0 | -0.273 | +0.778 | +-0.5: missed at ff_hot |
+| trim_mu_m40 / trim_mu_125 | 0.9336 / 0.0655 | 0.9333 / 0.0667 | 0.9348 / 0.0618 | 0.97 / 0.03: met |
+| margin_lo / margin_hi (coarse steps) | 20.6 / 44.3 | 53.5 / 11.3 | 9.6 / 55.3 | >= 5.4: met |
+| i_bridge_ua (25 C, mid code) | 17.63 | 13.78 | 22.68 | <= 18 at tt: met |
+| term_drift_c (50/31, 12/31, 31/0, 31/63) | 0.124 | 0.126 | 0.191 | <= 0.05: missed |
+| fine_range_steps | 1.559 | 1.558 | 1.559 | >= 1.25: met |
+| drift 28/31, 34/31 (C, printed) | 0.248, 0.245 | 2.36, 2.36 | 0.048, 0.049 | |
+| PMOS path at 50/31, -40 C (ppm of Rt_c's) | 1677 | 2687 | 1324 | |
+
+The trimmed conversion on this bridge: see the README (Results) and doc/failures.md (The trimmed
+conversion's common mode).
+
+## Results before the mirror selection (each from `signoff sim signoff/dense-bridge.toml BENCH --corner C -j 1`, 2026-12-20)
 
 Netlist 5438b05 (T-switches) unless said; tt's curve 1d3e077 (tt code 1151 = 17/63).
 

@@ -199,6 +199,11 @@ Runs of 2026-12-21 on the corner closure's extracted bridge (`signoff sim signof
   a follower between each tree and its Rt (a bias port; the trees then carry no current and can 
   be long and narrow), or fewer series switches (one decoded level) with pfet_01v8_lvt on the 
   upper half; neither was tried.
+  (4) (session of 2026-12-21, second) the trees narrow at minimum length, once the coarse trim
+  had a mirror selection and each Rt_c doubled (The trimmed conversion's common mode, below): the
+  junctions' leakage into the string at 125 C was the larger part of the drift. Term drift 0.124,
+  0.126, 0.191 C at tt, ss_cold, ff_hot; trimmed error at 125 C -0.273 C at ss_cold (met) and
+  +0.778 C at ff_hot (the resistors', unchanged).
 
 ## The RDAC edge and the trimmed conversion (design review F5, F3)
 
@@ -220,7 +225,8 @@ swing split by the last event before each time point (tt, code 31/31, 2026-12-21
   input pair (res_high_po W 0.35 L 200, ~0.19 Mohm; nfet W 5 L 5, ~0.21 pF): < 0.4 mV. Comparator
   rows still met (1 mV decision 7.41 -> 7.77 ns at ss_cold, spread 0.33 -> 0.70 ns); ota_loop 61.4
   to 66.2 deg at tt, ss_cold, ff_hot.
-- **Open: the trimmed count misses by 2.35 (ff_cold) and 2.87 counts (ss_hot).** Not the swing (the
+- **The trimmed count missed by 2.35 (ff_cold) and 2.87 counts (ss_hot)** (fixed: The trimmed
+  conversion's common mode, below). Not the swing (the
   mean input is ~0.04 mV, ~0.06 counts). Cause: the trim currents flow into VGP alone, so they move
   both nodes together by -14.9 mV (ff_cold, code 7/30) and +13.0 mV (ss_hot, 54/49) from VDD_BR/2,
   where the bench's ideal ratio is taken; the trim paths' ~2 uS into VGP then carry that much less.
@@ -231,6 +237,42 @@ swing split by the last event before each time point (tt, code 31/31, 2026-12-21
   by the coarse trim current); a clean mid-supply reference costs ~0.8 uA against the bridge's
   17.63 of 18 uA. Next: a trim injection free of common mode (the trim's topology), or the model
   and the production trim taking the nodes' own common mode (the next issue).
+
+## The trimmed conversion's common mode (design review F3, F9)
+
+Runs of 2026-12-21 (second session), `signoff sim signoff/dense-bridge.toml BENCH --corner ...`
+on the extracted bridge; scratch decks (the bridge_codes deck's header with the schematic of a
+variant, one operating point each) outside CI.
+- **The trimmed count missed by 2.35 (ff_cold) to 3.97 counts (ff_hot).** Cause (previous entry
+  of "The RDAC edge and the trimmed conversion"): the coarse trim flowed into VGP alone and moved
+  both nodes by up to 15 mV from VDD_BR/2. The architecture's Principle takes the bridge, RDAC and
+  trim as symmetric, so that their common-mode currents cancel: the trim was not. Fix (attempt 3
+  on trimmed_count_error after the gate lines and the filter, which mended the swing, and the
+  reverted Rcm): a mirror selection, the same trees on taps C0..C63 with each bit's lines swapped,
+  so code k passes C(63-k) = VDD_BR - V_C into VGN through its own Rt_c; each Rt_c 20 half pieces
+  (twice the single one's, the same range). With the first cut's tree sizes (run tr1, ss_hot and
+  ff_cold): the nodes' common mode 0.59 and 0.77 mV from VDD_BR/2 (was -14.9 and +13.0), counts
+  0.70 (ff_cold, was 2.35) and 1.16 (ss_hot).
+- **The mirror doubled the trees' leakage into the string at 125 C.** Symptom: bridge_codes' term
+  drift rose to 0.60 C at tt (0.34 before), bridge_dc's trimmed error at 125 C at tt against the
+  former curve +0.69 C. Cause, from scratch decks at tt, 125 C: the string bows outward (C44 +11.7
+  mV, C8 +0.1 mV at the mid code), which raises every coarse term by ~1 %; with the PMOS trees'
+  junctions removed (ad = as = pd = ps = 0) the bow's upper half disappears, and L 0.35 -> 0.5
+  changed nothing: the PMOS trees' drain junctions in the n-well (W 64, twice as many now) feed the
+  upper taps, the NMOS trees' pull the lower ones. Narrower trees trade this against their path
+  resistance at ss, -40 C, 1.62 V. C51 - C13 change from 25 to 125 C at code 50/31 (tt; ff at
+  1.98 V) and the PMOS path at code 50 (ss, -40 C, 1.62 V), schematic: W 64 L 0.35 +9.8 mV (ff
+  +8.5), 1786 ppm; W 32 L 0.35 +6.5 mV, 3166 ppm; W 24 L 0.25 +4.1 mV, 2268 ppm; W 24 L 0.15 (NMOS
+  W 6) +3.6 mV, 958 ppm (W 32 at L 0.15 +15.5 mV at the mid code's bow: minimum length leaks
+  below threshold when wide); W 16 L 0.15 +3.6 mV, 1354 ppm; W 12 L 0.15 +2.7 mV (ff +4.7), 1827
+  ppm; W 8 L 0.15 (NMOS W 4, half selection W 24 / W 8) +2.0 mV (ff +3.4), 2687 ppm. Kept: W 8 /
+  W 4 at L 0.15 (attempt 4 on bridge_trim_term_drift). bridge_codes (run b2): term drift 0.124 C
+  (tt), 0.126 (ss_cold), 0.191 (ff_hot), from 0.337, 0.417, 0.278 before the mirror: still above
+  0.05. The codes next to mid-rail drift 0.25 C at tt (4.96 before). bridge_dc with tt's curve
+  regenerated (code 19/39; run b3): trimmed error at 125 C -0.273 C at ss_cold (met; -0.612
+  before), +0.778 C at ff_hot (missed, as before: the resistors' head/body split at the res-low
+  corner, not the trim). The bridge's area 0.879 -> 0.938 mm2; with the first cut's tree sizes it
+  was 1.61 mm2 (the switch column).
 
 ## db_integrator and db_ctrl: the chopper (design review F1)
 
@@ -384,5 +426,81 @@ swing split by the last event before each time point (tt, code 31/31, 2026-12-21
   above). A lead: the DC point leaves the comparator's SR latch metastable (BS = BSB = 0.735 V at
   tt) and this deck aborts the wake-up before the first decision; a nodeset on BS/BSB fixed tt but
   moved the trouble to ss_hot and ff_hot. Fix so far: the sparse solver (ff_hot, the row's corner,
-  2.56 nA as before; both crossings measured). Not robust yet at every corner: next, the power-down
-  state taken after a real decision.
+  2.56 nA as before; both crossings measured). Then (session of 2026-12-21, second): the power-down
+  state taken after three real decisions (Power-down deck, below).
+
+Symptom, cause, fix, with the runs that showed each (2026-12-21, on the tree before the coarse
+trim's mirror selection; the extracted bridge rebuilt by `make extract` from that tree).
+
+## Integrator bench under mismatch
+
+- **The transient stopped in 3 of 30 samples.** Symptom: `signoff sim signoff/mismatch.toml
+  integrator --corner tt --samples 30` (run IM0) voided samples 8, 27 and 29: "timestep too small;
+  time = 9.5e-06, timestep = 2.5e-21: trouble with node vck#branch", so mm_integrator_a0 had 27 of
+  30 values though each log held its a0_db (signoff voids a run on any ngspice error). The deck
+  itself then printed transient figures from the truncated window (i_pd_na = 0 over 16 to 9.5 us).
+- **Cause, as far as it was traced.** On sample 27 by hand (its run.sp and signoff's start-up file):
+  - XT alone (XA, XL, XK, XC and their servos removed) stops the same way, at RST's rise;
+  - the stop is at the first step after a voltage source's breakpoint from ~9 us on, whatever the
+    source and the edge: RST's rise at 9.0, 9.45, 9.5 or 9.55 us, a breakpoint on RST's PWL with no
+    edge at 9.4 us, an unconnected PWL source's corner at 9.4 us, RST as a PULSE; a breakpoint at
+    8.4 us runs, and the current sources' pulse breakpoints (Idp, Idn, every 0.5 us) always run;
+  - with RST's rise taken off breakpoints the full deck stopped at PD_N's fall (12 us) in all
+    three samples;
+  - it needs `set ngbehavior=hs` (signoff's start-up file has hsa): without it sample 27 runs;
+    more Newton iterations a step (itl4 = 100) and reltol = 1e-4 did not help; looser charge
+    tolerance (chgtol = 1e-12), a 10 ns maximum step and Gear's method ran all three, xmu = 0.495
+    one of three. Why a voltage source's breakpoint fails there was not found.
+- **Fix.** RST's rise at 9.5 us and PD_N's fall at 12 us come from B sources (the same 10 ns
+  ramps), so no voltage source has a breakpoint after 6.01 us; the deck prints no transient figure
+  when the transient ends before 20 us (the operating-point and AC figures above it still print;
+  checked by hand on sample 27's run.sp with the former PWL sources put back: a0_db, gbw_mhz and
+  cm_pm_deg printed, then "the transient stopped at 9.5 us; no transient figure").
+  Chosen over Gear, chgtol and the maximum step because every figure before 12 us stays bit for bit
+  the same at tt (the others moved t_wake_us by 0.05 to 0.6 % and swing_peak_mv by up to 1.7 %);
+  i_pd_na (16 to 20 us, after the new PD_N ramp) moved 0.57691 -> 0.579997 nA at tt.
+- **Runs after the fix.** `signoff sim signoff/dense-bridge.toml integrator --corner
+  tt,ss_cold,ff_hot,ss_hot,ff_cold` (run I1, against the former deck as run I0): every row figure
+  the same to its six printed digits (swing 3.9375 to 5.9075 mV, current 8.0868 to 17.037 uA, A0
+  71.874 to 74.834 dB, GBW 10.998 to 21.309 MHz, CM margin 57.764 to 64.271 deg) but i_pd_na:
+  0.57691 -> 0.579997 (tt), 0.466997 -> 0.469811 (ss_cold), 2.12891 -> 2.12987 (ff_hot), 2.09203 ->
+  2.0928 (ss_hot), 0.467667 -> 0.465774 nA (ff_cold); leak_na moved by under 3e-5 of itself. `signoff sim
+  signoff/mismatch.toml integrator --corner tt --samples 30` (run IM2): all 30 samples ran;
+  mm_integrator_a0 71.973 to 75.089 dB (worst sample 1), met; GBW 11.73 to 19.53 MHz, CM margin
+  55.59 to 75.07 deg, current 9.92 to 14.26 uA, power-down 0.577 to 0.582 nA, t_wake 0.45 to 4.04 us,
+  headroom 254.5 to 295.1 mV, offset (vos0_mv) -4.94 to +5.53 mV.
+  `signoff sim signoff/crossed.toml integrator --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_rlow,x_ff_rhigh`
+  (run IX): all four ran; swing 4.25 to 5.43 mV, current 8.88 to 16.07 uA, A0 72.26 to 74.45 dB, GBW
+  11.80 to 19.87 MHz, CM margin 54.69 to 66.96 deg, power-down 0.48 to 2.13 nA: met.
+- **Open: the input swing under mismatch.** swing_mv reads 0.53 to 9.75 mV over the 30 samples, above
+  8 mV in samples 1, 5, 8, 16, 22 and 24 (9.09, 9.10, 8.30, 8.32, 9.75, 8.00 mV). The bench's swing
+  holds the sample's input offset as well as the ramp's error (sample 22: offset -4.94 mV; sample 1:
+  0.81 mV, with the lowest GBW, 11.7 MHz). The row integrator_swing is judged at the corners only and
+  signoff/mismatch.toml has no integrator swing row (mm_trimmed_swing is the conversion's); not
+  changed here.
+- **cm_pm_deg read -999 in every mismatch sample.** Cause: the copy of the CM sense branch draws its
+  own mismatch, so its element-by-element equality with the leaf's failed. Fix: the check compares
+  the drawn sizes (the resistors' W and L; the MIM's capacitance within 2 %, which the kit gives
+  without sizes), then the copy takes the leaf's element values.
+
+## Power-down deck
+
+- **Fragile start.** Symptom (doc/failures.md, The power-down deck crawled or stopped): the deck
+  aborted the wake-up at 8 us, before any decision, so the comparator's SR latch kept the DC point's
+  metastable state (BS = BSB = 0.735 V at tt), and its figure depended on when PD_N fell. Fix: EN
+  falls at 12.7 us, after the first decision; the controller's abort lowers PD_N at 15.5 us after
+  three decisions (12.5, 13.5, 14.5 us). The figure is printed only when the third CMP_CLK rise came
+  before PD_N's fall, PD_N fell before 25 us, and |BS - BSB| was above 0.8 VDD at PD_N's fall and
+  at the window's end. The window is 35 to 40 us (19.5 us after PD_N's fall, as before), so the
+  transient still ends at 40 us. Sparse solver kept.
+- **Runs.** Former deck (run P0) against this one (run P1), `signoff sim signoff/crossed.toml
+  powerdown --corner tt,ss_cold,ff_hot,x_ss_rlow,x_ff_rhigh` (the former deck under another bench
+  name, the same configuration): i_pd_na 0.1844 -> 0.20726 nA (tt), 0.14779 -> 0.17023 (ss_cold),
+  2.5587 -> 2.5764 (ff_hot, the row's corner; limit 500), 0.14334 -> 0.1646 (x_ss_rlow), 2.5669 ->
+  2.5902 (x_ff_rhigh). Every run: third decision at 14.503 us, PD_N fell at 15.503 us, latch_v 0.9998
+  to 1. The figures rise by 1 to 15 %. Both windows start 19.5 us after PD_N's fall, but
+  the state before it differs (three decisions and integration here, the wake-up's reset before), and
+  the sub-nA corners' tail still decays in the window (tt: 0.222 to 0.201 nA from 34-37 to 37-40 us);
+  not traced further. Time at ff_hot, the two decks side by side: 3 min 24 s
+  against 3 min 14 s (ngspice 137 s against 123 s). The same deck with EN falling at 8 us, before any
+  decision, printed "no figure" (t_dec3 not found), run by hand on P1's tt run.sp.

@@ -44,6 +44,15 @@ the sign-off run's figures are in the README.
 
 ## Status
 
+Since the coarse trim's mirror selection (2026-12-21, second session; doc/failures.md, The trimmed
+conversion's common mode): `make layout` draws 7,111 res_high_po units and 430 MOS (the second
+selection's trees and T-switches, the two Rt_c of 20 half pieces interleaved A B B A), 9 MOS rows,
+181 risers; db_bridge 1051.2 x 892.6 um = 0.938 mm2 with the narrow trees (1.61 mm2 with the
+former W 64 PMOS trees, whose rows pushed the column down). `signoff run signoff/db_bridge.toml` on
+the first drawing (W 64 trees): SIGNOFF PASS (LVS matched, DRC 0), 8 min 37 s on a loaded machine;
+the drawing with the narrow trees is checked by CI's run of the same configuration (README, run D).
+The paragraphs below are of the earlier drawing.
+
 Runs of 2026-12-20 on this branch merged with `bridge` at 5438b05 (A's topology with the coarse
 half selection as two T-switches, and the values of that commit), in a scratch worktree, the
 machine shared with other runs:
