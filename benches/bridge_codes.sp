@@ -16,7 +16,8 @@ dense-bridge: the trim is a resistor ratio at non-mid codes (design review F9)
 * Operating points (doc/failures.md, Simulating the extracted bridge): 13 a condition; where the corner's supply is 1.8 V (tt)
 * condition 2 is condition 0 (same temperature, supply and codes) and is not simulated again.
 * Below 0 C direct Newton does not converge within 1,000 iterations here and ngspice goes on to
-* gmin stepping, which starts afresh: there the first try is cut to ngspice's least (100).
+* gmin stepping, which starts afresh: there the first try is cut to ngspice's least (100). Since
+* bridge_fixture's noopiter no first try is made at all; these limits stay.
 .include include/bridge_fixture.sp
 * KLU: the same printed figures as Sparse 1.3 at tt, ss_cold and ff_hot, the deck ~20 to 30 %
 * faster on the extracted bridge's ~11,000 nodes (doc/failures.md, Simulating the extracted bridge; no .noise here)

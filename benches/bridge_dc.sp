@@ -19,7 +19,8 @@ dense-bridge: bridge DC transfer and the one-point trim on it (design review R1,
 * does not depend on the trim code: part 1's at 25 C serves the search and the ends, and the
 * search is given what part 1 and the range's ends have simulated. Below 0 C direct Newton does
 * not converge within 1,000 iterations here and ngspice goes on to gmin stepping, which starts
-* afresh: there the first try is cut to ngspice's least (100 iterations).
+* afresh: there the first try is cut to ngspice's least (100 iterations). Since bridge_fixture's
+* noopiter no first try is made at all; these limits stay, the figures unchanged.
 .include include/bridge_fixture.sp
 * KLU: the same printed figures as Sparse 1.3 at tt, ss_cold and ff_hot, the deck ~20 to 30 %
 * faster on the extracted bridge's ~11,000 nodes (doc/failures.md, Simulating the extracted bridge; no .noise here)

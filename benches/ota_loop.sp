@@ -69,6 +69,10 @@ Iin 0 outn DC 0 AC 0 180
 * which cannot move the inductors' currents, left the outputs 13 mV to 1.17 V apart; each edit of the
 * deck moved the result (see the design failures). The servo above converged at ss_cold in both
 * chop states with and without nodesets. A wrong point still fails the OP check (pm_deg = -999).
+* With the servo, noopiter (straight to gmin stepping, where direct Newton failed on the bridge with
+* the mirror selection's narrow trees) gives the same figures at tt, ss_cold and ff_cold to the last
+* digit, in ~0.6 of the time (doc/failures.md, Simulating the extracted bridge).
+.option noopiter
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vcp) i(vcn)

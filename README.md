@@ -29,7 +29,7 @@ built yet; signoff/pending lists all that is open, with the rows still missed.
 
 | block | file | what it is |
 |---|---|---|
-| db_bridge | spice/db_bridge.sp | bridge arms (Rp of 24 res_generic_po units, Rn of 120 res_high_po segments), RDAC steered at the virtual ground (two Rd of ten pieces, four transmission gates on make-before-break gate lines that open on a slow ramp), coarse trim string with NMOS and PMOS trees, fine rheostat next to VSS, every resistor W 1 um; drawn: layout/db_bridge.tcl |
+| db_bridge | spice/db_bridge.sp | bridge arms (Rp of 24 res_generic_po units, Rn of 120 res_high_po segments), RDAC steered at the virtual ground (two Rd of ten pieces, four transmission gates on make-before-break gate lines that open on a slow ramp), coarse trim string with two selections (code k into VGP, its mirror 63 - k into VGN, so the trim moves no common mode), each of an NMOS and a PMOS tree, fine rheostat next to VSS, every resistor W 1 um; drawn: layout/db_bridge.tcl |
 | db_integrator | spice/db_integrator.sp | fully differential two-stage Miller OTA, lvt input pair, choppers at the OTA input and at the first stage's output (CHOP), resistive CMFB, Cint 3.9 pF MIM a side, reset switches |
 | db_comparator | spice/db_comparator.sp | input RC filter (~20 ns, keeps the clock's kickback off the integrator), StrongARM latch, buffers, NOR SR latch holding the decision |
 | db_bias | spice/db_bias.sp | beta multiplier with start-up detector and power-down pull-offs |

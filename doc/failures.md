@@ -159,6 +159,13 @@ Runs of 2026-12-21 on the corner closure's extracted bridge (`signoff sim signof
   C; pending row bridge_trim_err_hot, three attempts above). The bridge's own current is 18.20 and
   18.46 uA at the low-passive crossings against its 18 uA share of the budget, a row set at tt
   only; the whole macro's active current there is 32.3 and 37.3 uA (wake-up deck) against 50.
+- **bridge_dc again, on the mirror selection's bridge** (run x2, second session): codes 53/47
+  (ss, 1.98 V), 8/29 (ff, 1.62 V), 53/51 (ss, low passives), 7/61 (ff, high passives); -40 C errors
+  +0.137, -0.271, -0.371, +0.184 C (met); 125 C errors -0.273 and -0.006 C (met; -0.428 and -0.240
+  before) and +0.804 and +0.769 C at the two low-passive crossings (missed, the resistors' as
+  before); margins 9.46 steps or more; the bridge's current 16.8 to 18.5 uA (18.49 at ff, 1.62 V).
+  The power-down and integrator decks' runs at the crossings since their mends: Integrator bench
+  under mismatch and Power-down deck, below.
 - **wakeup:** 11.203 us at all four, every validity check passed; active current 27.8 to 37.3 uA.
 - **ota_loop:** 57.6 to 66.8 deg (both chop states) against 55.
 - **powerdown: the deck stopped at two crossings.** Symptom: the transient aborted at 1 ns ("timestep
@@ -431,6 +438,20 @@ variant, one operating point each) outside CI.
 
 Symptom, cause, fix, with the runs that showed each (2026-12-21, on the tree before the coarse
 trim's mirror selection; the extracted bridge rebuilt by `make extract` from that tree).
+
+- **CI's CPU went over its budget on the mirror selection's bridge.** Symptom: the clean-clone
+  .ci/run of 4a5323c (run D0, 2026-12-21, second session; other runs sharing the machine for part
+  of it) passed, but its benches took 217.9 CPU-minutes against 150 (125.8 before): bridge_mm
+  3375 s of runs (931 before), bridge_dc 1292 (507), bridge_codes 1694 (942), trimmed 2802 (1704),
+  wakeup 1322 (750), layout_dc 400 (100). Cause: besides the bigger netlist (7,111 res_high_po
+  against 5,311; 430 MOS against 300), direct Newton now fails within 1,000 iterations at the
+  bridge's operating points (every one of bridge_mm's under mismatch, 0 of 6 before; 18 of 31 in
+  bridge_dc at tt, 8 before) and ngspice then starts gmin stepping afresh. Fix: noopiter in the
+  bridge fixture (bridge_dc, bridge_codes, bridge_mm, bridge_tt, layout_dc, the trim search) and in
+  ota_loop: the same printed figures (bridge_dc and ota_loop at tt, bridge_mm samples 2 and 6 to the
+  last digit; bridge_codes at tt to 2e-4 of a figure), 2 to 2.4 times faster (bridge_mm sample 2:
+  111 s -> 46 s, bridge_dc tt 480 -> 225 s, bridge_codes tt 455 -> 316 s, ota_loop tt 152 -> 91 s;
+  the first figures under CI's load, the second alone). The CI run after it: README, run D.
 
 ## Integrator bench under mismatch
 

@@ -37,16 +37,16 @@ extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml 
 |---|---|---|---|
 | F1 | the OTA's offset is not a ratio; its flicker dominates the noise | choppers at the OTA input and at the first stage's output ahead of the Miller node, CHOP from db_ctrl at f_clk/2 on CLK's falling edges; `chop_mismatch` (30 samples: resid_trim_change_c <= 0.05 C, the untrimmed residual and the unchopped offset reported); ota_loop in both chop states; fault tests/faults/chop_stuck.patch (CHOP stuck at 0) must fail ctrl_failures; noise reported as a labelled chopped estimate | met: resid_trim_change_c at most 0.0345 C over 30 samples with the constants measured on this bridge (chop_factor, `make chopk`, and chop_mismatch, 2026-12-21; 0.033 C with the first cut's, which were 6.2 % off); untrimmed residual 3 sigma 0.215 C, unchopped offset 3 sigma 6.8 mV (15.5 C); the faulty copy fails ctrl_failures (31 failing cases, run C's fault run); the switching term is measured at 25 C, 1.8 V only (doc/chop.md) |
 | F2 | the resistor corners move the ratio three times as far as planned | the split confirmed on the bridge's own bench (doc/bridge.md: res high -0.166, res low -0.168, ss -0.343, ff +0.343, supply 3e-4 in mu at 25 C); arms recentred so that 31/31 sits at the centre of the corners' spread; coarse range +-0.49 in mu; rows bridge_trim_margin_lo/hi (three corners) and their 30-sample rows | met: margins 9.4 (low, ff_hot) and 11.4 (high, ss_cold) coarse steps at the corners (run C), 17.0 and 41.6 at worst over 30 samples (run C), against 5.4 |
-| F3 | no conversion at a corner is trimmed | `trimmed` (command bench): the trim search at 25 C on the bridge at the corner's process and supply, then 128 cycles at the corner's temperature; row trimmed_count_error at ss_hot and ff_cold in CI, all five by `make corners` | missed: run K (`make corners`' command, 2026-12-21) 0.87 counts at ss_hot, 2.35 at ff_cold, 0.68 at tt, 3.97 at ff_hot and (run K2, after the forcing switches' mend) 3.45 at ss_cold against 2; in CI (run C) 0.87 at ss_hot and 2.35 at ff_cold; cause: the trim currents move the bridge nodes' common mode by up to 15 mV from VDD_BR/2, where the ideal ratio is taken (doc/failures.md, The RDAC edge); on signoff/pending |
+| F3 | no conversion at a corner is trimmed | `trimmed` (command bench): the trim search at 25 C on the bridge at the corner's process and supply, then 128 cycles at the corner's temperature; row trimmed_count_error at ss_hot and ff_cold in CI, all five by `make corners` | met since the coarse trim flows into both nodes (a mirror selection; doc/failures.md, The trimmed conversion's common mode): run tr2 (`make corners`' command, 2026-12-21, second session) 1.46 counts at ss_hot, 0.66 at ff_cold, 0.47 at ss_cold, 1.08 at ff_hot; tt and the CI run: README (Results); before (run C) 2.35 at ff_cold and 3.97 at ff_hot, the trim having moved the nodes' common mode by up to 15 mV (now 0.6 to 0.8 mV) |
 | F4 | a noise analysis that could not run printed -1 | the noise deck prints no figure when its operating point or resistor check fails; the ss_cold operating point mended (ota_loop's DC servo in place of 1 TH, gmin stepping from the start) | met: 2.83 to 7.34 mC at five corners (run N4, `signoff sim ... noise` at five corners, 2026-12-21), ~36 s a corner |
 | F5 | the input swing at each DAC edge was measured only on an ideal edge | swing_mv in the conversions, on the real RDAC edges (rows trimmed_swing, typical_swing); the RDAC switches on make-before-break gate lines that open on a slow ramp; an RC in front of the comparator's pair against its kickback | met: 4.85 mV (ss_hot) and 7.65 mV (ff_cold), 5.64 (tt) and 6.27 (ff_hot) in run K; 5.07 mV in make typical (tt, 2026-12-21) against 8 (before: 20.9 to 28.4) |
 | F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | met: 146.8 CPU-minutes as `make test` counts them (run C), against 150, after the noise deck (~36 s a corner), the bridge's DC benches and trim search (half their time) and the wake-up deck's step were made cheaper with the same figures (doc/failures.md, Simulating the extracted bridge) |
 | F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | met: rdac_count_shift 0.022 counts against 0.2 (`make rdac`'s run on this tree with the RDAC's gate lines, 2026-12-21; outside CI) |
-| F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.25 C); missed at 125 C (-0.61 C at ss_cold, +0.78 C at ff_hot, run C; at the crossed corners +0.57 and +0.77 C with low passives) after three attempts (doc/failures.md); on signoff/pending |
-| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.3587 to 1.3592 coarse steps (met, run C); the coarse terms drift 0.337 C at tt, 0.417 C at ss_cold and 0.278 C at ff_hot (run C) against 0.05, the fine ones 0.02 to 0.03 C, after three attempts; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
+| F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.22 C, run b3); at 125 C met at ss_cold (-0.273 C since the narrow trees, -0.61 before) and missed at ff_hot (+0.778 C, run b3; the crossed corners with low passives +0.80 and +0.77 C, run x2): the res-low corner's head/body split, after four attempts (doc/failures.md); on signoff/pending |
+| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half, twice (the mirror selection into VGN), narrow at minimum length; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.558 to 1.559 coarse steps (met, run b2); the coarse terms drift 0.124 C at tt, 0.126 C at ss_cold and 0.191 C at ff_hot (run b2; 0.337, 0.417, 0.278 before) against 0.05, the fine ones 0.02 to 0.03 C, after four attempts; what is left is the trees' junction leakage into the string at 125 C against their path resistance at -40 C; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
 
 ## Crossed corners
 
 | case | test or run that answers it | status today |
 |---|---|---|
-| ss at -40 C and 1.98 V; ff at 125 C and 1.62 V; ss transistors with low passives; ff transistors with high passives | `make crossed` (signoff/crossed.toml: the locked corners untouched, four crossings added): each leaf's shortest bench once, outside CI | run on the first cut's leaves, then on the corner closure's tree (doc/failures.md, Crossed corners, runs of 2026-12-21): bias, integrator, ota_loop (57.6 to 66.8 deg), wake-up (11.203 us) met at all four; the comparator's first input filter lost a 1 mV decision at ff with high passives (mended: half the resistance; met at all four since); the power-down deck stopped at two crossings under KLU (mended: sparse solver); the bridge's trimmed error at 125 C misses at the two low-passive crossings (+0.573, +0.768 C), as at ff_hot (pending, bridge_trim_err_hot), and its current reads 18.2 and 18.5 uA against its 18 uA share (a tt row) |
+| ss at -40 C and 1.98 V; ff at 125 C and 1.62 V; ss transistors with low passives; ff transistors with high passives | `make crossed` (signoff/crossed.toml: the locked corners untouched, four crossings added): each leaf's shortest bench once, outside CI | run on the first cut's leaves, then on the corner closure's tree (doc/failures.md, Crossed corners, runs of 2026-12-21): bias, integrator, ota_loop (57.6 to 66.8 deg), wake-up (11.203 us) met at all four; the comparator's first input filter lost a 1 mV decision at ff with high passives (mended: half the resistance; met at all four since); the power-down deck stopped at two crossings under KLU (mended: sparse solver); the bridge's trimmed error at 125 C misses at the two low-passive crossings (+0.573, +0.768 C), as at ff_hot (pending, bridge_trim_err_hot), and its current reads 18.2 and 18.5 uA against its 18 uA share (a tt row); on the mirror selection's bridge (run x2, bridge_dc at the four crossings, 2026-12-21, second session): -40 C errors -0.37 to +0.18 C (met), 125 C errors -0.273, -0.006 C (met) and +0.804, +0.769 C at the two low-passive crossings (missed, as at ff_hot), margins 9.5 to 11.2 coarse steps at least, current 16.8 to 18.5 uA |
