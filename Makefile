@@ -41,8 +41,8 @@ crossed: cosim extract
 chopk: extract
 	signoff sim signoff/long.toml chop_factor --corner tt
 
-## the short benches and the trimmed conversion over 30 mismatch samples at tt (outside CI, ~11 CPU-hours,
-## ~10 of them the trimmed conversions)
+## the short benches and the trimmed conversion over 30 mismatch samples at tt (outside CI, ~13 CPU-hours,
+## ~12 of them the trimmed conversions)
 mismatch: cosim extract
 	signoff sim signoff/mismatch.toml ota_loop integrator comparator bias trimmed --corner tt --samples 30 --out build/mismatch; \
 	status=$$?; $(PYTHON) measure/mismatch_table.py build/mismatch; exit $$status

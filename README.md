@@ -57,72 +57,85 @@ raising it again; a shorter low pulse may be missed, and READY would stay high o
 
 From the runs of 2026-12-21 on this tree, on the extracted bridge (capacitance only) and the other
 leaves' schematics:
-- **run C**, a clean clone's `.ci/run` (pytest 32 passed; `signoff run signoff/db_bridge.toml`:
-  SIGNOFF PASS, DRC 0 errors in Magic's rules and the kit's KLayout deck, LVS matched; `signoff run
-  signoff/dense-bridge.toml`: SIGNOFF OPEN, every failure on signoff/pending; 146.8 CPU-minutes as
-  `make test` counts them, within the budget of 150; 34.5 min wall on this 8-core machine);
-- **run K**, `make corners`' command (`signoff sim signoff/dense-bridge.toml trimmed --corner
-  ss_hot,ff_cold,tt,ss_cold,ff_hot`) on the tree before the trimmed bench's last two mends (its
-  forcing switches and the controller's link), and ss_cold again after them (run K2);
-- **run M**, `signoff sim signoff/mismatch.toml BENCH --corner tt --samples 30` for bias, ota_loop,
-  integrator and comparator (Mismatch, below);
+- **run D**, a clean clone's `.ci/run` of e9fb4f4 (pytest 32 passed; `signoff run
+  signoff/db_bridge.toml`: SIGNOFF PASS, DRC 0 errors in Magic's rules and the kit's KLayout deck, LVS
+  matched, area 0.938 mm2; `signoff run signoff/dense-bridge.toml`: SIGNOFF OPEN, 33 of 42 rows
+  passed, every failure on signoff/pending, both planted faults caught; 161.0 CPU-minutes as `make
+  test` counts them, over the budget of 150 (signoff/pending, ci_cpu_budget; seven other simulations shared the machine in its last ~9 minutes); 34.1 min wall on this 8-core machine);
+- **run tr2**, `make corners`' command (`signoff sim signoff/dense-bridge.toml trimmed --corner
+  ss_hot,ff_cold,tt,ss_cold,ff_hot`) on 4a5323c (the same circuit as run D; tt stopped at the
+  bench's former 30-minute limit, with five runs sharing the machine with others) and tt again
+  with 60 minutes (run tr4);
+- **runs b2, b3, x2**: bridge_codes and bridge_dc at tt, ss_cold, ff_hot and bridge_dc at the four
+  crossed corners on the same bridge (doc/bridge.md; doc/failures.md, Crossed corners);
+- **run M** and **run IM2**, `signoff sim signoff/mismatch.toml BENCH --corner tt --samples 30` for
+  bias, ota_loop, comparator (run M) and integrator (run IM2), on the bridge before the coarse
+  trim's mirror selection (Mismatch, below);
 - **run X**, `signoff sim signoff/crossed.toml BENCH --corner ...` at the four crossed corners
-  (doc/failures.md, Crossed corners).
+  (doc/failures.md, Crossed corners), the leaves' benches on the bridge before the mirror selection.
 
 | Row | Limit | Worst | Unit | Where | Status (run) |
 |---|---|---|---|---|---|
-| Wake-up from power-down to the first valid decision | at most 20 | 11.203 | us | every corner | met (C) |
-| Active supply current, whole macro converting | at most 50 | 32.04 | uA | tt | met (C) |
-| Power-down current of the analog blocks | at most 500 | 2.56 | nA | ff_hot | met (C) |
-| Integrator OTA phase margin with its loads (the lower chop state) | at least 55 | 61.0 | deg | ff_hot | met (C; 61.0 to 65.1) |
+| Wake-up from power-down to the first valid decision | at most 20 | 11.203 | us | every corner | met (D) |
+| Active supply current, whole macro converting | at most 50 | 32.02 | uA | tt | met (D) |
+| Power-down current of the analog blocks | at most 500 | 2.57 | nA | ff_hot | met (D) |
+| Integrator OTA phase margin with its loads (the lower chop state) | at least 55 | 58.9 | deg | ff_hot | met (D; 58.9 to 62.9) |
 | Quantization step, trim error and step, inaccuracy, model agreement, untrimmed offset (model) | | | | | not built (signoff/pending) |
-| Thermal noise of a 512-cycle conversion, chopped .noise estimate (reported) | no limit | 7.34 | mC | ss_hot | 2.83 to 7.34 mC at five corners (C) |
-| Trimmed 128-cycle conversion against the same die's ideal ratio | at most 2 | 2.35 | counts | ff_cold | missed (C; 0.87 at ss_hot; signoff/pending) |
-| Integrator input swing on the real RDAC edges, trimmed conversion | at most 8 | 7.65 | mV | ff_cold | met (C; 4.85 at ss_hot) |
-| Bridge DC trimmed at 25 C, error at -40 C against tt's curve | within 0.5 | -0.252 | C | ff_hot | met (C; tt, ss_cold, ff_hot cover the five corners) |
-| Bridge DC trimmed at 25 C, error at 125 C against tt's curve | within 0.5 | +0.784 | C | ff_hot | missed (C; -0.612 at ss_cold; signoff/pending after three attempts) |
-| Density after the trim at -40 C / at 125 C | at most 0.97 / at least 0.03 | 0.935 / 0.063 | | ff_hot | met (C) |
-| Trim target's margin to the range's ends (coarse steps) | at least 5.4 | 9.43 (low), 11.37 (high) | steps | ff_hot, ss_cold | met (C) |
-| The same margins over 30 mismatch samples | at least 5.4 | 17.0 (low), 41.6 (high) | steps | tt | met (C) |
-| Non-mid codes' trim terms from -40 to 125 C against 25 C, 1.8 V | at most 0.05 | 0.417 | C | ss_cold | missed (C: 0.278 to 0.417, all at code 50/31; signoff/pending after three attempts) |
-| Fine range in coarse steps | at least 1.25 | 1.3587 | steps | ff_hot | met (C; 1.3587 to 1.3592) |
-| Bridge supply current at 25 C | at most 18 | 17.63 | uA | tt | met (C) |
-| Bridge density slope at 125 C (stretch) | at least 3906 | 4494 | ppm/C | ss_cold | met (C) |
-| Chopped residual's change after a one-point trim, 30 samples | at most 0.05 | 0.0345 | C | tt, sample 20 | met (C; constants from `make chopk` on this bridge) |
-| Chopped residual untrimmed, 3 sigma / mean (reported) | | -0.215 / -0.015 | C | tt | (C) |
-| Offset without chopping, 3 sigma / mean (reported) | | -6.8 mV, -15.5 C / 0.97 C | | tt | (C) |
-| Integrator bench: swing at the largest ramp, current, A0, GBW, CM margin, power-down | 8 mV, 18 uA, 70 dB, 5 MHz, 45 deg, 100 nA | 5.91, 17.04, 71.87, 11.0, 57.8, 2.13 | | every corner | met (C) |
-| Bias: current, settling, power-down | 3 uA, 5 us, 50 nA | 2.20, 1.53, 0.28 | | every corner | met (C) |
-| Comparator: 1 mV decision, delay spread, current, power-down, every decision right | 50 ns, 2 ns, 1 uA, 50 nA, 1 | 7.42, 0.34, 0.148, 0.28, 1 | | every corner | met (C) |
-| Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (C; 34 cases) |
-| Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.915 | | ff_hot | met (C; 0.231 to 0.915) |
-| Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | PM 3.6 to 5.8 deg; 31 failing cases | | | both caught (C) |
+| Thermal noise of a 512-cycle conversion, chopped .noise estimate (reported) | no limit | 7.13 | mC | ss_hot | 2.84 to 7.13 mC at five corners (D) |
+| Trimmed 128-cycle conversion against the same die's ideal ratio | at most 2 | 1.46 | counts | ss_hot | met (D; 0.66 at ff_cold) |
+| Integrator input swing on the real RDAC edges, trimmed conversion | at most 8 | 7.28 | mV | ff_cold | met (D; 4.45 at ss_hot) |
+| Bridge DC trimmed at 25 C, error at -40 C against tt's curve | within 0.5 | -0.216 | C | ff_hot | met (D; tt, ss_cold, ff_hot cover the five corners) |
+| Bridge DC trimmed at 25 C, error at 125 C against tt's curve | within 0.5 | +0.778 | C | ff_hot | missed (D; -0.273 at ss_cold, met; signoff/pending after four attempts) |
+| Density after the trim at -40 C / at 125 C | at most 0.97 / at least 0.03 | 0.935 / 0.062 | | ff_hot | met (D) |
+| Trim target's margin to the range's ends (coarse steps) | at least 5.4 | 9.58 (low), 11.34 (high) | steps | ff_hot, ss_cold | met (D) |
+| The same margins over 30 mismatch samples | at least 5.4 | 18.3 (low), 41.9 (high) | steps | tt | met (D) |
+| Non-mid codes' trim terms from -40 to 125 C against 25 C, 1.8 V | at most 0.05 | 0.189 | C | ff_hot | missed (D: 0.123 to 0.189, codes 50/31 and 12/31; signoff/pending after four attempts) |
+| Fine range in coarse steps | at least 1.25 | 1.558 | steps | ss_cold | met (D; 1.558 to 1.559) |
+| Bridge supply current at 25 C | at most 18 | 17.63 | uA | tt | met (D) |
+| Bridge density slope at 125 C (stretch) | at least 3906 | 4641 | ppm/C | tt | met (D) |
+| Chopped residual's change after a one-point trim, 30 samples | at most 0.05 | 0.0345 | C | tt, sample 20 | met (D; constants from `make chopk` on this bridge) |
+| Chopped residual untrimmed, 3 sigma / mean (reported) | | -0.216 / -0.015 | C | tt | (D) |
+| Offset without chopping, 3 sigma / mean (reported) | | -6.8 mV, -15.5 C / 0.98 C | | tt | (D) |
+| Integrator bench: swing at the largest ramp, current, A0, GBW, CM margin, power-down | 8 mV, 18 uA, 70 dB, 5 MHz, 45 deg, 100 nA | 5.91, 17.04, 71.87, 11.0, 57.8, 2.13 | | every corner | met (D) |
+| Bias: current, settling, power-down | 3 uA, 5 us, 50 nA | 2.20, 1.53, 0.28 | | every corner | met (D) |
+| Comparator: 1 mV decision, delay spread, current, power-down, every decision right | 50 ns, 2 ns, 1 uA, 50 nA, 1 | 7.42, 0.34, 0.148, 0.28, 1 | | every corner | met (D) |
+| Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (D; 34 cases) |
+| Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.915 | | ff_hot | met (D; 0.231 to 0.915) |
+| Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | | | | both caught (D) |
 
 Outside CI:
-- `make corners` (run K; trim code at 25 C, then 128 cycles): count error 0.68 (tt, 17/63), 0.87
-  (ss_hot, 54/49), 2.35 (ff_cold, 7/30), 3.97 (ff_hot, 7/30) counts; swing 4.85 to 7.65 mV. At
-  ss_cold the forcing for the ideal ratio stopped (1 mohm switches); with 1 ohm (run K2: `signoff sim signoff/dense-bridge.toml
-  trimmed --corner ss_cold` on this tree) 3.45 counts (54/49), swing 6.91 mV.
-  The misses come from the bridge nodes' common mode, which the trim currents move by up to 15 mV
-  from where the ideal ratio is taken (signoff/pending, trimmed_count_error; doc/failures.md).
-- `make typical` (tt, code 31/31, 2026-12-21): count error 0.84 counts, swing 5.07 mV.
+- `make corners` (run tr2, tt in run tr4; trim code at 25 C, then 128 cycles): count error 0.35
+  (tt, 19/39), 1.46 (ss_hot, 53/47), 0.66 (ff_cold, 8/29), 0.47 (ss_cold, 53/47), 1.08 (ff_hot,
+  8/29) counts, all met; the nodes' common mode 0.6 to 0.8 mV from VDD_BR/2 (up to 15 mV before the
+  mirror selection, when the count missed by 2.35 to 3.97); swing 3.46 to 7.28 mV.
+- `make typical` (tt, code 31/31, 2026-12-21, on the bridge before the mirror selection): count
+  error 0.84 counts, swing 5.07 mV; not run again.
 - `make rdac` (the steered RDAC's test with the capacitance the kit leaves out; `signoff sim
-  signoff/long.toml rdac_cap --corner tt`, 2026-12-21, this tree): the fractional count moves by
-  0.022 counts between BS held at 0 and at 1 through the wake, against 0.2 (met).
-- `make crossed` (run X): nothing stopped working after two mends (the comparator's input filter,
-  the power-down deck's solver); the bridge's trimmed error at 125 C misses at the two
-  low-passive crossings (+0.573, +0.768 C) as at ff_hot.
+  signoff/long.toml rdac_cap --corner tt`, 2026-12-21, on the bridge before the mirror selection,
+  whose RDAC is unchanged): the fractional count moves by 0.022 counts between BS held at 0 and at 1
+  through the wake, against 0.2 (met); not run again.
+- `make chopk` (2026-12-21, this bridge): the chopped residual's constants rewritten (3.1 % off in
+  the mid code's slope at 125 C, which the former trees' leakage had lowered).
+- `make crossed` (run X; the bridge DC again in run x2 on this bridge): nothing stopped working
+  after two mends (the comparator's input filter, the power-down deck's solver); the bridge's
+  trimmed error at 125 C misses at the two low-passive crossings (+0.804, +0.769 C) as at ff_hot,
+  and is met at the other two (-0.273, -0.006 C).
 
-### Mismatch (run M, 30 samples at tt)
+### Mismatch (runs M and IM2, 30 samples at tt, on the bridge before the mirror selection)
 
 | Row | Limit | Worst over 30 samples | Status |
 |---|---|---|---|
 | OTA phase margin with its loads (ota_loop) | at least 55 deg | 59.3 deg (59.3 to 64.8) | met (on the comparator before its input filter) |
-| Integrator DC gain (integrator bench) | at least 70 dB | 71.97 dB (71.97 to 75.09, read from each sample's log) | not measured as a row: 3 of 30 samples stop at 9.5 us ("timestep too small"; Gear's method runs them) |
+| Integrator DC gain (integrator bench) | at least 70 dB | 71.97 dB (71.97 to 75.09; run IM2, all 30 samples since the deck's mend) | met |
 | Comparator: every +-300 mV decision right, held, glitch-free | 1 | 1 in all 30 | met |
 | Comparator: every decision right from 1 mV (reported) | | 0 in all 30: each sample's offset exceeds 1 mV, which the first-order loop absorbs | reported |
 | Bias supply current | at most 3 uA | 1.72 uA (1.18 to 1.72) | met |
-| Trimmed 128-cycle conversion, count error and swing | 2 counts, 8 mV | | not run (~10 CPU-hours; signoff/pending, mismatch_runs) |
+| Trimmed 128-cycle conversion, count error and swing | 2 counts, 8 mV | | not run (~12 CPU-hours: ~25 CPU-minutes a sample at tt's density, run tr4; signoff/pending, mismatch_runs) |
+
+The integrator bench's input-pair swing (no row under mismatch; the row is judged at the corners)
+reads 0.53 to 9.75 mV over the 30 samples of run IM2, above 8 mV in six: the bench holds CHOP at 0,
+so the figure carries each sample's offset (up to 5.5 mV); in the conversion the integrator chops,
+and its swing there is the trimmed conversion's row, not run over mismatch (above).
 
 `python3 measure/mismatch_table.py OUT` prints each sample's figures from a `make mismatch` run.
 

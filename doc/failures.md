@@ -451,7 +451,14 @@ trim's mirror selection; the extracted bridge rebuilt by `make extract` from tha
   ota_loop: the same printed figures (bridge_dc and ota_loop at tt, bridge_mm samples 2 and 6 to the
   last digit; bridge_codes at tt to 2e-4 of a figure), 2 to 2.4 times faster (bridge_mm sample 2:
   111 s -> 46 s, bridge_dc tt 480 -> 225 s, bridge_codes tt 455 -> 316 s, ota_loop tt 152 -> 91 s;
-  the first figures under CI's load, the second alone). The CI run after it: README, run D.
+  the first figures under CI's load, the second alone). The CI run after it (run D, the clean clone
+  of e9fb4f4): 161.0 CPU-minutes, still over 150 (trimmed 2296 s of runs, bridge_mm 1324,
+  bridge_codes 1162, wakeup 1100, bridge_dc 693, ota_loop 583, the no_miller fault's five ota_loop
+  runs ~710; seven other simulations shared the machine during its last ~9 minutes, the faults'). Open
+  (pending row ci_cpu_budget, one attempt): the bridge's cost per operating point and per transient
+  step grew with the mirror selection's ~1,800 segments and 130 MOS; next, the bridge_mm samples in
+  fewer sessions, a cheaper first point for the trimmed conversion's search, or the extracted
+  bridge's coupling capacitors thinned where no bench moves them.
 
 ## Integrator bench under mismatch
 
