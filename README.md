@@ -130,7 +130,7 @@ Outside CI:
 | Comparator: every +-300 mV decision right, held, glitch-free | 1 | 1 in all 30 | met |
 | Comparator: every decision right from 1 mV (reported) | | 0 in all 30: each sample's offset exceeds 1 mV, which the first-order loop absorbs | reported |
 | Bias supply current | at most 3 uA | 1.72 uA (1.18 to 1.72) | met |
-| Trimmed 128-cycle conversion, count error and swing | 2 counts, 8 mV | | not run (~12 CPU-hours: ~25 CPU-minutes a sample at tt's density, run tr4; signoff/pending, mismatch_runs) |
+| Trimmed 128-cycle conversion, count error and swing | 2 counts, 8 mV | 1.95 counts (0.14 to 1.95), 7.28 mV (3.36 to 7.28) over samples 1 to 6 only (run mm7, on this bridge: `signoff sim signoff/mismatch.toml trimmed --corner tt --samples 7`, stopped for time after six; 0.35 counts and 3.46 mV on the nominal die) | met in the six run; 24 of 30 not run (~25 CPU-minutes a sample; signoff/pending, mismatch_runs). Each sample's trim search and conversion run in two ngspice sessions, whose mismatch draws differ: the ideal counts spread 66.0 to 73.4 where a die trimmed on itself reads ~71, so the code is not that die's (the count is still judged against the conversion's own die) |
 
 The integrator bench's input-pair swing (no row under mismatch; the row is judged at the corners)
 reads 0.53 to 9.75 mV over the 30 samples of run IM2, above 8 mV in six: the bench holds CHOP at 0,

@@ -281,6 +281,15 @@ variant, one operating point each) outside CI.
   corner, not the trim). The bridge's area 0.879 -> 0.938 mm2; with the first cut's tree sizes it
   was 1.61 mm2 (the switch column).
 
+- **Open: under mismatch the trimmed bench trims one die and converts another.** Symptom (run
+  mm7, `signoff sim signoff/mismatch.toml trimmed --corner tt --samples 7`, samples 1 to 6): the
+  ideal counts spread 66.0 to 73.4 where every die trimmed on itself should read ~71 at tt (the
+  nominal die: 71.35). Cause, as far as read: benches/trimmed.py runs the trim search and the
+  conversion as two ngspice sessions, and the kit's mismatch is drawn per session (the same seed,
+  other instances and order), so the code found is another die's. The count error is still taken
+  against the conversion's own die (0.14 to 1.95 counts, met in the six). Next: one session for
+  both, or the search's operating points inside the conversion's session.
+
 ## db_integrator and db_ctrl: the chopper (design review F1)
 
 - **CHOP high for half a period after an abort (first sketch, not committed).** Cause: a toggle flop
