@@ -62,6 +62,9 @@ leaves' schematics:
   matched, area 0.938 mm2; `signoff run signoff/dense-bridge.toml`: SIGNOFF OPEN, 33 of 42 rows
   passed, every failure on signoff/pending, both planted faults caught; 161.0 CPU-minutes as `make
   test` counts them, over the budget of 150 (signoff/pending, ci_cpu_budget; seven other simulations shared the machine in its last ~9 minutes); 34.1 min wall on this 8-core machine);
+- **run E**, a clean clone's `.ci/run` of 7d4f8d1 (docs, the pending list and one pytest file after
+  run D) on a quiet machine: exit 0, pytest 34 passed, the same verdicts and rows, 140.8 CPU-minutes,
+  within the budget of 150 (run D's 161.0 shared the machine), 28.7 min wall;
 - **run tr2**, `make corners`' command (`signoff sim signoff/dense-bridge.toml trimmed --corner
   ss_hot,ff_cold,tt,ss_cold,ff_hot`) on 4a5323c (the same circuit as run D; tt stopped at the
   bench's former 30-minute limit, with five runs sharing the machine with others) and tt again

@@ -20,7 +20,7 @@ extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml 
 | R7 | model from one temperature, silent OP failures | extraction per corner on a temperature grid; fault of 5 nA into VGP above 100 C | not built (model); on signoff/pending |
 | R8 | power-down budget broken by header and logic | `powerdown` bench at ff_hot printing each block's share | met: 2.56 nA at ff_hot with the extracted bridge (run C) |
 | R9 | first trim conversion can saturate; trim tool takes bad input | the mid code 31/31 at the centre of the corners' spread at 25 C (doc/bridge.md); the trim search (benches/include/trim_search.sp: the coarse bits, then the fine bits, with a carry); `make trim` input checks | the centring and the search are built; the margins to the range's ends are rows at three corners and over 30 samples; `make trim` is the next issue's |
-| R10 | CI too slow on 2 cores | the 128-cycle conversions in CI only at ss_hot and ff_cold (trimmed); typical and the RDAC test outside CI (signoff/long.toml); `make test` prints each bench's wall time and the runs' CPU-minutes | missed since the mirror selection: 161.0 CPU-minutes as `make test` counts them (run D; 125.8 on the former bridge, 217.9 on the new one before noopiter, run D0), against 150; on signoff/pending (ci_cpu_budget) with its attempts (doc/failures.md, Simulating the extracted bridge) |
+| R10 | CI too slow on 2 cores | the 128-cycle conversions in CI only at ss_hot and ff_cold (trimmed); typical and the RDAC test outside CI (signoff/long.toml); `make test` prints each bench's wall time and the runs' CPU-minutes | met: 140.8 CPU-minutes as `make test` counts them (run E, a quiet machine), against 150; 217.9 on the mirror selection's bridge before noopiter (run D0), 161.0 with other runs sharing the machine (run D) (doc/failures.md, Simulating the extracted bridge) |
 | R11 | controller mode changes | `ctrl` bench (Icarus): counts for every OSR, OSR changed mid-run, aborts during wake and conversion, restart at the handshake limit, reset mid-run, CHOP's rate, phase, rest and aborts | 34 cases, 0 failures (ctrl_failures, run C) |
 | R12 | Rd's distributed RC invisible | Rd as ten series pieces; the F7 test adds the capacitance that the kit and Magic's extraction leave out of res_generic_po | built; F7 below |
 
@@ -40,7 +40,7 @@ extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml 
 | F3 | no conversion at a corner is trimmed | `trimmed` (command bench): the trim search at 25 C on the bridge at the corner's process and supply, then 128 cycles at the corner's temperature; row trimmed_count_error at ss_hot and ff_cold in CI, all five by `make corners` | met since the coarse trim flows into both nodes (a mirror selection; doc/failures.md, The trimmed conversion's common mode): run tr2 (`make corners`' command, 2026-12-21, second session) 1.46 counts at ss_hot, 0.66 at ff_cold, 0.47 at ss_cold, 1.08 at ff_hot; tt and the CI run: README (Results); before (run C) 2.35 at ff_cold and 3.97 at ff_hot, the trim having moved the nodes' common mode by up to 15 mV (now 0.6 to 0.8 mV) |
 | F4 | a noise analysis that could not run printed -1 | the noise deck prints no figure when its operating point or resistor check fails; the ss_cold operating point mended (ota_loop's DC servo in place of 1 TH, gmin stepping from the start) | met: 2.83 to 7.34 mC at five corners (run N4, `signoff sim ... noise` at five corners, 2026-12-21), ~36 s a corner |
 | F5 | the input swing at each DAC edge was measured only on an ideal edge | swing_mv in the conversions, on the real RDAC edges (rows trimmed_swing, typical_swing); the RDAC switches on make-before-break gate lines that open on a slow ramp; an RC in front of the comparator's pair against its kickback | met: 4.85 mV (ss_hot) and 7.65 mV (ff_cold), 5.64 (tt) and 6.27 (ff_hot) in run K; 5.07 mV in make typical (tt, 2026-12-21) against 8 (before: 20.9 to 28.4) |
-| F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | missed since the mirror selection: 161.0 CPU-minutes as `make test` counts them (run D; 125.8 on the former bridge, 217.9 on the new one before noopiter, run D0), against 150; on signoff/pending (ci_cpu_budget) with its attempts (doc/failures.md, Simulating the extracted bridge) |
+| F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | met: 140.8 CPU-minutes as `make test` counts them (run E, a quiet machine), against 150; 217.9 on the mirror selection's bridge before noopiter (run D0), 161.0 with other runs sharing the machine (run D) (doc/failures.md, Simulating the extracted bridge) |
 | F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | met: rdac_count_shift 0.022 counts against 0.2 (`make rdac`'s run on this tree with the RDAC's gate lines, 2026-12-21; outside CI) |
 | F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.22 C, run b3); at 125 C met at ss_cold (-0.273 C since the narrow trees, -0.61 before) and missed at ff_hot (+0.778 C, run b3; the crossed corners with low passives +0.80 and +0.77 C, run x2): the res-low corner's head/body split, after four attempts (doc/failures.md); on signoff/pending |
 | F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half, twice (the mirror selection into VGN), narrow at minimum length; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.558 to 1.559 coarse steps (met, run b2); the coarse terms drift 0.124 C at tt, 0.126 C at ss_cold and 0.191 C at ff_hot (run b2; 0.337, 0.417, 0.278 before) against 0.05, the fine ones 0.02 to 0.03 C, after four attempts; what is left is the trees' junction leakage into the string at 125 C against their path resistance at -40 C; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
