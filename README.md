@@ -61,7 +61,7 @@ leaves' schematics:
   signoff/db_bridge.toml`: SIGNOFF PASS, DRC 0 errors in Magic's rules and the kit's KLayout deck, LVS
   matched, area 0.938 mm2; `signoff run signoff/dense-bridge.toml`: SIGNOFF OPEN, 33 of 42 rows
   passed, every failure on signoff/pending, both planted faults caught; 161.0 CPU-minutes as `make
-  test` counts them, over the budget of 150 (signoff/pending, ci_cpu_budget; seven other simulations shared the machine in its last ~9 minutes); 34.1 min wall on this 8-core machine);
+  test` counts them, over the budget of 150 (seven other simulations shared the machine in its last ~9 minutes; run E below); 34.1 min wall on this 8-core machine);
 - **run E**, a clean clone's `.ci/run` of 7d4f8d1 (docs, the pending list and one pytest file after
   run D) on a quiet machine: exit 0, pytest 34 passed, the same verdicts and rows, 140.8 CPU-minutes,
   within the budget of 150 (run D's 161.0 shared the machine), 28.7 min wall;

@@ -463,11 +463,8 @@ trim's mirror selection; the extracted bridge rebuilt by `make extract` from tha
   the first figures under CI's load, the second alone). The CI run after it (run D, the clean clone
   of e9fb4f4): 161.0 CPU-minutes, still over 150 (trimmed 2296 s of runs, bridge_mm 1324,
   bridge_codes 1162, wakeup 1100, bridge_dc 693, ota_loop 583, the no_miller fault's five ota_loop
-  runs ~710; seven other simulations shared the machine during its last ~9 minutes, the faults'). Open
-  (pending row ci_cpu_budget, one attempt): the bridge's cost per operating point and per transient
-  step grew with the mirror selection's ~1,800 segments and 130 MOS; next, the bridge_mm samples in
-  fewer sessions, a cheaper first point for the trimmed conversion's search, or the extracted
-  bridge's coupling capacitors thinned where no bench moves them.
+  runs ~710; seven other simulations shared the machine during its last ~9 minutes, the faults').
+  On a quiet machine (run E, the clean clone of 7d4f8d1): 140.8 CPU-minutes, within 150.
 
 ## Integrator bench under mismatch
 
