@@ -211,6 +211,17 @@ Runs of 2026-12-21 on the corner closure's extracted bridge (`signoff sim signof
   junctions' leakage into the string at 125 C was the larger part of the drift. Term drift 0.124,
   0.126, 0.191 C at tt, ss_cold, ff_hot; trimmed error at 125 C -0.273 C at ss_cold (met) and
   +0.778 C at ff_hot (the resistors', unchanged).
+  Out of reach (issue 13, 2026-12-21; design review G3): what misses is the kit's res-low corner,
+  which scales res_high_po's TC-free head by 0.875 and its body by 0.852, so Rn's head share rises
+  from 0.290 to 0.2955 and its TC falls: a change of the bridge's slope that a one-point trim
+  cannot remove. The review's hand model of the kit's resistor equations gives +0.66 C (ff), +0.75
+  C (tt) and +0.97 C (ss) at 125 C with low resistors; none of the pair's levers brings every
+  transistor corner within 0.5 C (a larger res_generic_po share in Rd and Rt moves ss three times
+  faster than ff and the other way; longer res_high_po segments in Rd and Rt leave tt and ss at
+  +0.72 and +1.16 C; longer arm segments move tt and ff apart and push the 512-cycle step at 125 C
+  to 0.51 C, past 0.5). The row keeps printing its figure as unmet, with out_of_reach records
+  (doc/attempts/bridge_trim_err_hot-1.md to -4.md: the three simulated attempts above and this
+  analysis), and the error budget carries up to +1.0 C at 125 C for low resistors.
 
 ## The RDAC edge and the trimmed conversion (design review F5, F3)
 
