@@ -41,11 +41,17 @@ crossed: cosim extract
 chopk: extract
 	signoff sim signoff/long.toml chop_factor --corner tt
 
-## the short benches and the trimmed conversion over 30 mismatch samples at tt (outside CI, ~13 CPU-hours,
-## ~12 of them the trimmed conversions)
+## the short benches and the trimmed conversion over 30 mismatch samples at tt (outside CI; ~13 CPU-hours
+## with the trimmed conversions on the extracted bridge, ~25 CPU-minutes a sample in run mm7; on the
+## schematic bridge not timed yet), then a table of each sample's figures and the worst.
+## The trimmed conversion runs on the bridge's schematic (--schematic): mismatch moves the bridge's DC
+## ratio, which the extraction's capacitance does not; the extraction's capacitance moves the RDAC's
+## edges, which make corners judges on the extracted bridge at five corners.
 mismatch: cosim extract
-	signoff sim signoff/mismatch.toml ota_loop integrator comparator bias trimmed --corner tt --samples 30 --out build/mismatch; \
-	status=$$?; $(PYTHON) measure/mismatch_table.py build/mismatch; exit $$status
+	signoff sim signoff/mismatch.toml ota_loop integrator comparator bias --corner tt --samples 30 --out build/mismatch; s1=$$?; \
+	signoff sim signoff/mismatch.toml trimmed --corner tt --samples 30 --schematic --out build/mismatch-trimmed; s2=$$?; \
+	$(PYTHON) measure/mismatch_table.py build/mismatch build/mismatch-trimmed; s3=$$?; \
+	test $$s1 -eq 0 && test $$s2 -eq 0 && test $$s3 -eq 0
 
 ## the controller's own bench (Icarus)
 ctrl:

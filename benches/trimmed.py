@@ -8,10 +8,20 @@ cycles of the whole macro at the corner's temperature with that code (benches/in
 a second session: the co-simulated controller runs one analysis a session) and compares the count
 with the same die's ideal ratio. The bit-stream is counted again by measure/post_typical.py.
 
+One die in both sessions (design review G4). Under mismatch (a sample's header sets the seed) the
+kit draws each device's deviation as a session expands its netlist, instance after instance, so
+both sessions instantiate the same die from the same file (benches/include/macro.sp: the whole
+macro, XA, with the forcing's switches), the trim session with the controller replaced by sources.
+The check: the trim session takes mu at the code found and the conversion's temperature with the
+conversion's forcing (trim_check_mu), the conversion its mu_ideal; trim_check_diff is the first
+less the second, and the bench exits non-zero, printing no count, when |trim_check_diff| > 1e-4
+(CHECK_LIMIT), after printing both.
+
 Environment (set by signoff): SIGNOFF_DIR (run folder), SIGNOFF_HEADER (models, corner, .temp,
 .param vdd), SIGNOFF_NETLIST (the cells), SIGNOFF_VDD. The project's root is the working folder.
 Prints figures as "name = value": trim_c, trim_f (the code), trim_mu_25, mu_target, search_ops
-(the search's result, aim and operating points), count, ideal_count, count_error, mu_ideal, swing_mv, t_ready_us,
+(the search's result, aim and operating points), trim_check_mu, trim_check_temp, trim_check_diff,
+trim_check_ppm (the check above: |trim_check_diff| in ppm of mu; mu_ideal is the conversion's), count, ideal_count, count_error, mu_ideal, swing_mv, t_ready_us,
 ideal_settle_ppm, cm_offset_mv, vin_mean_mv, ideal_count_cm, count_error_cm (reported: the nodes'
 common mode in the conversion and the ideal count taken there; benches/include/conversion.sp),
 stream_count, stream_density. Exits non-zero, printing no count, when a
@@ -25,6 +35,22 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+# the two sessions' ratios at the conversion's code and temperature may differ by this much at most
+# (the issue's limit: 1e-4 in mu is 0.0128 counts at 128 cycles)
+CHECK_LIMIT = 1e-4
+
+
+def header_temp(header):
+    """The temperature that the corner's header sets (its one .temp line): the conversion's."""
+    temps = []
+    with open(header) as f:
+        for line in f:
+            m = re.match(r"^\s*\.temp\s+(\S+)\s*$", line, re.I)
+            if m:
+                temps.append(float(m.group(1)))
+    if len(temps) != 1:
+        raise RuntimeError(f"{header} has {len(temps)} .temp lines, not one")
+    return temps[0]
 
 
 def expand(path, root):
@@ -71,15 +97,21 @@ def main():
               file=sys.stderr)
         return 1
     try:
+        temp = header_temp(header)
         deck = ("dense-bridge: trim search at 25 C\n"
                 f".include {header}\n.include {netlist}\n"
+                f".csparam check_temp = {temp:g}\n"
                 + expand(os.path.join(ROOT, "benches", "include", "trim_at_25.sp"), ROOT) + ".end\n")
         trim = ngspice(deck, run, "trim")
-        need = ["trim_coarse", "trim_fine", "trim_mu_25", "mu_target", "search_ops"]
+        need = ["trim_coarse", "trim_fine", "trim_mu_25", "mu_target", "search_ops",
+                "trim_check_mu", "trim_check_temp"]
         missing = [n for n in need if n not in trim]
         if missing:
             raise RuntimeError(f"the trim search printed no {', '.join(missing)}")
-        for n in need[2:]:
+        if trim["trim_check_temp"] != temp:
+            raise RuntimeError(f"the trim session's check ran at {trim['trim_check_temp']:g} C, "
+                               f"not the conversion's {temp:g} C")
+        for n in need[2:5]:
             print(f"{n} = {trim[n]:.6g}")
         c, f = int(trim["trim_coarse"]), int(trim["trim_fine"])
         print(f"trim_c = {c}")
@@ -107,11 +139,25 @@ def main():
         missing = [n for n in need if n not in figs]
         if missing:
             raise RuntimeError(f"the conversion printed no {', '.join(missing)}")
+        # one die in both sessions: the bridge's ratio at the conversion's code and temperature
+        diff = trim["trim_check_mu"] - figs["mu_ideal"]
+        print(f"trim_check_temp = {trim['trim_check_temp']:g}")
+        print(f"trim_check_mu = {trim['trim_check_mu']:.9f}")
+        print(f"mu_ideal = {figs['mu_ideal']:.9f}")
+        print(f"trim_check_diff = {diff:.3e}")
+        print(f"trim_check_ppm = {1e6 * abs(diff):.2f}")
+        sys.stdout.flush()
+        if not abs(diff) <= CHECK_LIMIT:
+            raise RuntimeError(f"the trim session's ratio at code {c}/{f} and {temp:g} C "
+                               f"({trim['trim_check_mu']:.9f}) differs from the conversion's "
+                               f"mu_ideal ({figs['mu_ideal']:.9f}) by {diff:.3e}, more than "
+                               f"{CHECK_LIMIT:g}: the two sessions did not hold the same die")
     except (RuntimeError, OSError, ValueError) as e:
         print(f"trimmed: error: {e}", file=sys.stderr)
         return 1
     for n in need:
-        print(f"{n} = {figs[n]:.6g}")
+        if n != "mu_ideal":
+            print(f"{n} = {figs[n]:.6g}")
     sys.stdout.flush()
     import post_typical
     return post_typical.main()

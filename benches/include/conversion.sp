@@ -28,47 +28,18 @@
 * stream.txt for the measurement code (measure/post_typical.py), which counts it independently and
 * fails on any disagreement.
 .include ctrl.sp
-* trim pins from the code: bit k of n is floor(n/2^k) - 2 floor(n/2^(k+1))
-Vt0 t0 0 {vdd*(floor(tf/1) - 2*floor(tf/2))}
-Vt1 t1 0 {vdd*(floor(tf/2) - 2*floor(tf/4))}
-Vt2 t2 0 {vdd*(floor(tf/4) - 2*floor(tf/8))}
-Vt3 t3 0 {vdd*(floor(tf/8) - 2*floor(tf/16))}
-Vt4 t4 0 {vdd*(floor(tf/16) - 2*floor(tf/32))}
-Vt5 t5 0 {vdd*(floor(tf/32) - 2*floor(tf/64))}
-Vt6 t6 0 {vdd*(floor(tc/1) - 2*floor(tc/2))}
-Vt7 t7 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
-Vt8 t8 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
-Vt9 t9 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
-Vt10 t10 0 {vdd*(floor(tc/16) - 2*floor(tc/32))}
-Vt11 t11 0 {vdd*(floor(tc/32) - 2*floor(tc/64))}
-XA vdd 0 pd_n int_rst cmp_clk chop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 bs bsb vgp vgn outp outn db_analog
+* the die (trim pins, XA, the forcing's switches and sensors), the same file as the trim search's
+* session (benches/include/macro.sp says why)
+.include macro.sp
 Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
 Vosr1 osr1 0 0
 Vosr0 osr0 0 0
 
-* forcing for the ideal ratio, after the conversion
-Bfx fx 0 V = v(xa.vdd_br)/2 + v(dcm)
+* the forcing's timing, after the conversion
 Vdcm dcm 0 PWL(0 0 153u 0 153.01u 10m)
-Vfxp fx fxp 0
-Vfxn fx fxn 0
 Vctl ctl 0 PWL(0 0 141u 0 141.01u 1)
 Vbsl bsl 0 PWL(0 0 147u 0 147.01u {vdd} 153u {vdd} 153.01u 0 159u 0 159.01u {vdd})
 Bbsh bsh 0 V = {vdd} - v(bsl)
-Vfpd fpd 0 {vdd}
-Sfp fxp vgp ctl 0 swf
-Sfn fxn vgn ctl 0 swf
-Sfbs bsl bs ctl 0 swf
-Sfbsb bsh bsb ctl 0 swf
-Bfo fo 0 V = v(vdd)/2
-Sfop fo outp ctl 0 swf
-Sfon fo outn ctl 0 swf
-Sfpd fpd pd_n ready 0 swr
-Sfrst 0 int_rst ready 0 swr
-* the forcing's switches 1 ohm on: with 1 mohm the transient stopped at the forcing's start at
-* ss_cold ("timestep too small", 141 us); 1 ohm moves the forced nodes by microvolts at the
-* bridge's currents. PD_N and INT_RST are held through 1 mohm against their drivers' 1 ohm.
-.model swf sw vt=0.5 vh=0.1 ron=1 roff=1e15
-.model swr sw vt=0.5 vh=0.1 ron=1m roff=1e15
 
 * KLU: with the extracted bridge (~6,000 nets, ~6,900 capacitors) the whole-macro transient runs about
 * twice as fast as with ngspice's default Sparse 1.3 (the wake-up deck at tt: 315 s against 680 s)

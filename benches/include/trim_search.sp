@@ -5,12 +5,14 @@
 *
 * What the including deck provides (bridge alone, as in benches/bridge_dc.sp):
 *   voltage sources vt0 .. vt11 on the trim pins T0 .. T11 left at the mid code 31/31, vbs and
-*   vbsb on BS and BSB, vxp and vxn holding VGP and VGN at VDD_BR/2 (their currents are the
+*   vbsb setting BS and BSB, vxp and vxn holding VGP and VGN at VDD_BR/2 (their currents are the
 *   bridge's); variables: vdv (the logic high level, e.g. VDD), mu_target (from
 *   bridge_tt_curve.sp); the temperature already set (set temp = 25).
-*   Optional, when the deck has already simulated them at this temperature and supply: ts_i0 and
-*   ts_d (the differential current i(vxp) - i(vxn) at the mid code with BS = 0, and the RDAC's
-*   step i0 - i1), ts_m0 and ts_m63 (mu at the codes 0/31 and 63/31).
+*   Optional: ts_ip and ts_in, the vectors of the two nodes' currents when other sources than vxp
+*   and vxn carry them (the trimmed bench's whole-macro session, benches/include/trim_at_25.sp:
+*   "i(vfxp)" and "i(vfxn)"); when the deck has already simulated them at this temperature and
+*   supply: ts_i0 and ts_d (the differential current i(vxp) - i(vxn) at the mid code with BS = 0,
+*   and the RDAC's step i0 - i1), ts_m0 and ts_m63 (mu at the codes 0/31 and 63/31).
 * What it leaves (variables): ts_code (0..4095), ts_coarse, ts_fine, ts_mu (mu at that code),
 *   ts_d (the RDAC's current step i0 - i1, code-independent), ts_ops (operating points used here),
 *   ts_m0 and ts_m63 (mu at 0/31 and 63/31: the search measures the one on the target's side;
@@ -41,6 +43,13 @@
 * 29 operating points) it takes ~6 to 9.
 
 * the RDAC's step and mu at the mid code (BS = 0, then BS = 1), unless given
+* the nodes' current vectors (vxp and vxn unless the deck names others)
+if $?ts_ip = 0
+  set ts_ip = "i(vxp)"
+end
+if $?ts_in = 0
+  set ts_in = "i(vxn)"
+end
 set ts_ops = 0
 if $?ts_d
   let ts_v = $ts_i0 / $ts_d
@@ -49,12 +58,12 @@ else
   alter vbs dc = 0
   alter vbsb dc = $vdv
   op
-  let ts_v = i(vxp) - i(vxn)
+  let ts_v = $ts_ip - $ts_in
   set ts_i0 = $&ts_v
   alter vbs dc = $vdv
   alter vbsb dc = 0
   op
-  let ts_v = $ts_i0 - (i(vxp) - i(vxn))
+  let ts_v = $ts_i0 - ($ts_ip - $ts_in)
   set ts_d = $&ts_v
   let ts_v = $ts_i0 / $ts_d
   set ts_mid = $&ts_v
@@ -258,7 +267,7 @@ while ph < 4
       set sc_code = $&code
 .include set_code.sp
       op
-      let ts_v = (i(vxp) - i(vxn)) / $ts_d
+      let ts_v = ($ts_ip - $ts_in) / $ts_d
       set ts_m = $&ts_v
       setplot $ts_store
       let nops = nops + 1
