@@ -101,7 +101,11 @@ def main(argv):
     worst, limits = [], []
     for r in rows:
         vals = [table[k][r["name"]] for k in table if r["name"] in table[k]]
-        if "max" in r:
+        if r["name"] not in printed:
+            worst.append("not printed")
+            limits.append(f"at most {r['max']}" if "max" in r else
+                          f"at least {r['min']}" if "min" in r else "reported")
+        elif "max" in r:
             worst.append(f"{max(vals):.4g}" if vals else "none")
             limits.append(f"at most {r['max']}")
         elif "min" in r:

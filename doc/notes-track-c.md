@@ -1,0 +1,61 @@
+# Notes of track C: one die trimmed and converted (design review G4), the mismatch run's tooling
+
+For the lead to fold into doc/failures.md (The trimmed conversion's common mode: the open note
+"under mismatch the trimmed bench trims one die and converts another" is answered here).
+
+## The trimmed bench trimmed one die and converted another (G4)
+
+- **Symptom** (run mm7, before this track): under mismatch the ideal counts of samples 1 to 6
+  spread 66.0 to 73.4 where a die trimmed on itself reads ~71 at tt.
+- **Cause.** The kit draws each device's mismatch when a session expands its netlist: every
+  resistor and MOS subcircuit of the combined models carries `AGAUSS(0,1,1)` in its parameter
+  expressions, scaled by `MC_MM_SWITCH` (1 in a sample's header, with `.option seed=N`), and each
+  instance's expansion calls it again, one instance after another from the seed. The trim session
+  expanded the bridge alone (XB db_bridge in bridge_fixture.sp), the conversion the whole macro
+  (XA db_analog: XPDSW and XBIAS before XBR), so the bridge's devices took other numbers of the same
+  sequence: another die.
+- **Fix.** Both sessions now instantiate one file, benches/include/macro.sp: the trim pins, XA
+  db_analog and the forcing's switches and sensors that the conversion used for its ideal ratio.
+  XA is the only subcircuit instance of either deck; the rest (sources, switches, B sources, the
+  controller's XSPICE models) draws nothing. The trim session (benches/include/trim_at_25.sp)
+  replaces the controller by sources at the levels it leaves asleep after READY (PD_N 0 and
+  INT_RST 1 through the same 1 ohm, CMP_CLK 0, CHOP 0, READY 1), turns the forcing on (ctl 1, no
+  lift) and sets BS through the forcing's switches from vbs and vbsb. So the search's operating
+  points see what the conversion's ideal ratio sees: the nodes at VDD_BR/2 behind the real header
+  (db_pdsw), the integrator's outputs at VDD/2, PD_N held high and INT_RST low through 1 mohm, the
+  currents read through the same sensors vfxp and vfxn. trim_search.sp takes the sensors' names in
+  ts_ip and ts_in (default i(vxp), i(vxn): bridge_dc and bridge_tt are unchanged).
+- **The check.** After its search the trim session takes one more pair of operating points (BS 0,
+  BS 1) at the code found and the conversion's temperature (the header's .temp, passed as
+  `.csparam check_temp`): trim_check_mu. benches/trimmed.py prints it, the conversion's mu_ideal and
+  their difference (trim_check_diff, trim_check_ppm), and exits non-zero, printing no count, when
+  they differ by more than 1e-4 (0.0128 counts at 128 cycles).
+
+## Runs (2026-12-21, branch track-c)
+
+RUNS_PLACEHOLDER
+
+## CPU of the trim session
+
+The whole macro's operating points against the bridge alone's, at ss_hot (nominal), the same
+header and cells, timed by /usr/bin/time on a shared machine: the former bridge-alone session 117 s
+user (9 operating points, code 53/47); the new whole-macro session 155 s user (the same 9 search
+points and code, and the check's 2): +38 s, +33 %. CI runs the trimmed bench at ss_hot and ff_cold:
+about +1.3 CPU-minutes (ff_cold not timed).
+
+## The mismatch run's tooling
+
+- `make mismatch`: the short benches as before (build/mismatch), then the trimmed conversion over 30
+  samples at tt on the bridge's schematic (`--schematic`, build/mismatch-trimmed), the reason beside
+  the target: mismatch moves the bridge's DC ratio, which the extraction's capacitance does not. What
+  the schematic leaves out: the extraction's capacitance moves the RDAC's edges, so the count error
+  and the swing over the 30 samples are without the wiring's capacitance; make corners judges those
+  on the extracted bridge at five corners. The schematic run is not timed yet.
+- signoff/mismatch.toml: mm_trimmed_frac_count_error (trimmed.frac_count_error, at most 0.4 counts;
+  the figure comes with track B's fractional count: until it is merged, the row fails as not
+  measured) and mm_trimmed_one_die (trimmed.trim_check_ppm, at most 100 ppm, the bench's 1e-4).
+- measure/mismatch_table.py OUT [OUT ...]: reads both folders; a row's column reads "not printed"
+  when no sample printed its figure (frac_count_error before track B's merge), "none" for a sample
+  without a value; either exits non-zero. Then the one-die check of each sample from its run log
+  (trim_check_mu, mu_ideal, the difference, within 1e-4 or not), so that a sample whose check failed
+  (its bench exited non-zero, no row judged) still shows its two ratios. Not run on a 30-sample run.
