@@ -7,13 +7,13 @@ For the lead to fold into doc/failures.md (The trimmed conversion's common mode:
 
 - **Symptom** (run mm7, before this track): under mismatch the ideal counts of samples 1 to 6
   spread 66.0 to 73.4 where a die trimmed on itself reads ~71 at tt.
-- **Cause.** The kit draws each device's mismatch when a session expands its netlist: every
-  resistor and MOS subcircuit of the combined models carries `AGAUSS(0,1,1)` in its parameter
-  expressions, scaled by `MC_MM_SWITCH` (1 in a sample's header, with `.option seed=N`), and each
-  instance's expansion calls it again, one instance after another from the seed. The trim session
-  expanded the bridge alone (XB db_bridge in bridge_fixture.sp), the conversion the whole macro
-  (XA db_analog: XPDSW and XBIAS before XBR), so the bridge's devices took other numbers of the same
-  sequence: another die.
+- **Cause.** The kit's resistor and MOS subcircuits (the combined models that signoff's header
+  includes) carry `AGAUSS(0,1,1)` in their parameter expressions, scaled by `MC_MM_SWITCH` (1 in a
+  sample's header, with `.option seed=N`); each instance's expressions are evaluated as the session
+  expands its netlist, so a device's draw depends on what was expanded before it (as read from the
+  models and shown by run c3 below; ngspice's source was not read). The trim session expanded the
+  bridge alone (XB db_bridge in bridge_fixture.sp), the conversion the whole macro (XA db_analog:
+  XPDSW and XBIAS before XBR), so the bridge's devices took other draws: another die.
 - **Fix.** Both sessions now instantiate one file, benches/include/macro.sp: the trim pins, XA
   db_analog and the forcing's switches and sensors that the conversion used for its ideal ratio.
   XA is the only subcircuit instance of either deck; the rest (sources, switches, B sources, the
@@ -33,7 +33,29 @@ For the lead to fold into doc/failures.md (The trimmed conversion's common mode:
 
 ## Runs (2026-12-21, branch track-c)
 
-RUNS_PLACEHOLDER
+On the extracted bridge unless said. c1 ran in the worktree just before commit 6952e9c (the same
+bench less its trim_check_ppm line); c2 to c4 in copies of 6952e9c whose signoff/dense-bridge.toml
+left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran the samples alone
+(without them it adds a nominal run at the overridden corner); the bench files are the commit's.
+
+| run | command | code | trim_check_mu | mu_ideal | difference | count error | swing |
+|---|---|---|---|---|---|---|---|
+| c1 | `signoff sim signoff/dense-bridge.toml trimmed --corner ss_hot` (nominal die) | 53/47 | 0.0667423 | 0.0667432 | -9e-7 | 1.457 counts | 4.45 mV |
+| c2, sample 1 | `signoff sim signoff/mismatch.toml trimmed --corner tt --samples 2 -j 1` | 20/54 | 0.557409 | 0.557412 | -3e-6 | 0.349 counts | 3.52 mV |
+| c2, sample 2 | the same run | 18/51 | 0.557022 | S2_MU | S2_DIFF | S2_ERR | S2_SWING |
+| c3, sample 1 | the same command on a copy with tests/faults/other_die.patch applied | 18/56 | 0.557342 | 0.528856 | +2.85e-2 | (none: exit 1) | |
+
+- c1: the nominal die passes; code, count error (1.457) and swing (4.45 mV) as CI's run D (1.46,
+  4.45): the trim session's whole-macro operating points find the bridge-alone search's code. The
+  difference is at the echo's six digits; the conversion's i0 still moves by 14.5 ppm of i0 - i1
+  between 144 and 146 us (ideal_settle_ppm), of the same order.
+- c2: under mismatch both sessions hold one die: sample 1's ideal count is 71.35 (the nominal die's
+  at tt: 71.35), where run mm7's samples read 66.0 to 73.4.
+- c3: the planted difference (one kit resistor expanded before XA in the trim session only) gives
+  the trim session another die: it trims to 18/56 where the same sample's own die trims to 20/54,
+  and the check fails by 2.85e-2 (bench exit 1, no count printed). The run's sample 2 was stopped
+  after its trim session (not needed).
+- c4 (make mismatch's path, the schematic bridge): SCH_LINE
 
 ## CPU of the trim session
 
@@ -59,3 +81,16 @@ about +1.3 CPU-minutes (ff_cold not timed).
   without a value; either exits non-zero. Then the one-die check of each sample from its run log
   (trim_check_mu, mu_ideal, the difference, within 1e-4 or not), so that a sample whose check failed
   (its bench exited non-zero, no row judged) still shows its two ratios. Not run on a 30-sample run.
+
+## Trap: a deck run by hand is not the deck signoff runs
+
+- **Symptom.** The planted trim session, run by hand with `ngspice -b` on sample 1's header and
+  cells, trimmed to 18/53 (mu 0.567925 at 25 C); the same deck (comments and include paths apart)
+  under signoff trimmed to 18/56 (0.568102).
+- **Cause.** signoff runs every simulation, a command bench's sessions too, with
+  SPICE_USERINIT_DIR on its run's spice/ folder, whose .spiceinit sets `ngbehavior=hsa` among
+  others ("Compatibility modes selected: hs a" in the log); by hand ngspice ran without a
+  compatibility mode, which draws and evaluates the kit's expressions otherwise.
+- **Fix.** A hand run of a deck that signoff wrote sets SPICE_USERINIT_DIR to that run's spice/
+  folder. Figures from hand runs without it are not used here except the CPU comparison, whose
+  two sessions were both run so (and again with it: below).
