@@ -119,7 +119,7 @@ def main(argv):
     for n in names:
         if n not in printed:
             fig = next(r["figure"] for r in rows if r["name"] == n)
-            print(f"{n}: not printed (no sample's run printed {fig})")
+            print(f"{n}: not printed (no sample's run in these folders printed {fig})")
 
     print()
     print("== the trimmed bench's one-die check (trim session's ratio at the conversion's code and "

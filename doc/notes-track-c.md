@@ -42,15 +42,20 @@ left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran
 |---|---|---|---|---|---|---|---|
 | c1 | `signoff sim signoff/dense-bridge.toml trimmed --corner ss_hot` (nominal die) | 53/47 | 0.0667423 | 0.0667432 | -9e-7 | 1.457 counts | 4.45 mV |
 | c2, sample 1 | `signoff sim signoff/mismatch.toml trimmed --corner tt --samples 2 -j 1` | 20/54 | 0.557409 | 0.557412 | -3e-6 | 0.349 counts | 3.52 mV |
-| c2, sample 2 | the same run | 18/51 | 0.557022 | S2_MU | S2_DIFF | S2_ERR | S2_SWING |
+| c2, sample 2 | the same run | 18/51 | 0.557022 | 0.557027 | -5e-6 | 1.300 counts | 7.20 mV |
 | c3, sample 1 | the same command on a copy with tests/faults/other_die.patch applied | 18/56 | 0.557342 | 0.528856 | +2.85e-2 | (none: exit 1) | |
 
 - c1: the nominal die passes; code, count error (1.457) and swing (4.45 mV) as CI's run D (1.46,
   4.45): the trim session's whole-macro operating points find the bridge-alone search's code. The
   difference is at the echo's six digits; the conversion's i0 still moves by 14.5 ppm of i0 - i1
   between 144 and 146 us (ideal_settle_ppm), of the same order.
-- c2: under mismatch both sessions hold one die: sample 1's ideal count is 71.35 (the nominal die's
-  at tt: 71.35), where run mm7's samples read 66.0 to 73.4.
+- c2: under mismatch both sessions hold one die: the ideal counts of samples 1 and 2 are 71.35 and
+  71.30 (the nominal die's at tt: 71.35), where run mm7's samples read 66.0 to 73.4. Both samples
+  meet mm_trimmed_count_error (2 counts) and mm_trimmed_swing (8 mV) and the new
+  mm_trimmed_one_die (3 and 5 ppm against 100); mm_trimmed_frac_count_error is not measured (no
+  frac_count_error on this branch: track B's). measure/mismatch_table.py on this run's folder
+  printed the table and both checks (and exits 1: the short benches' rows and frac_count_error
+  were not printed there).
 - c3: the planted difference (one kit resistor expanded before XA in the trim session only) gives
   the trim session another die: it trims to 18/56 where the same sample's own die trims to 20/54,
   and the check fails by 2.85e-2 (bench exit 1, no count printed). The run's sample 2 was stopped
