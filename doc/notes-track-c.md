@@ -64,11 +64,16 @@ left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran
 
 ## CPU of the trim session
 
-The whole macro's operating points against the bridge alone's, at ss_hot (nominal), the same
-header and cells, timed by /usr/bin/time on a shared machine: the former bridge-alone session 117 s
-user (9 operating points, code 53/47); the new whole-macro session 155 s user (the same 9 search
-points and code, and the check's 2): +38 s, +33 %. CI runs the trimmed bench at ss_hot and ff_cold:
-about +1.3 CPU-minutes (ff_cold not timed).
+The whole macro's operating points against the bridge alone's, at ss_hot (nominal), on run c1's
+header and cells, each session run by hand with /usr/bin/time and signoff's .spiceinit
+(SPICE_USERINIT_DIR on c1's spice/ folder), one after the other on the shared machine: the former
+bridge-alone session (benches/include/trim_at_25.sp as at 62e9220) 70.6 s user, 9 operating
+points, code 53/47; the whole-macro session (6952e9c) 87.3 s user, the same 9 search points and
+code, and the check's 2: +16.7 s, +24 %. CI runs the trimmed bench at ss_hot and ff_cold: about
++0.6 CPU-minutes if ff_cold's share is alike (ff_cold not timed). Without signoff's .spiceinit the
+same two sessions took 117 and 155 s. The search's mu at 25 C behind the real header (0.5681) and
+the bridge-alone one (0.56813) give the same code: the header's drop cancels in the ratio, so tt's
+committed curve (made on the bridge alone) stays the search's aim.
 
 ## The mismatch run's tooling
 
@@ -97,5 +102,5 @@ about +1.3 CPU-minutes (ff_cold not timed).
   others ("Compatibility modes selected: hs a" in the log); by hand ngspice ran without a
   compatibility mode, which draws and evaluates the kit's expressions otherwise.
 - **Fix.** A hand run of a deck that signoff wrote sets SPICE_USERINIT_DIR to that run's spice/
-  folder. Figures from hand runs without it are not used here except the CPU comparison, whose
-  two sessions were both run so (and again with it: below).
+  folder. Figures from hand runs without it are not used here (the CPU comparison above was run
+  with it).
