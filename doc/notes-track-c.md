@@ -60,7 +60,12 @@ left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran
   the trim session another die: it trims to 18/56 where the same sample's own die trims to 20/54,
   and the check fails by 2.85e-2 (bench exit 1, no count printed). The run's sample 2 was stopped
   after its trim session (not needed).
-- c4 (make mismatch's path, the schematic bridge): SCH_LINE
+- c4 (make mismatch's path): `signoff sim signoff/mismatch.toml trimmed --corner tt --samples 2 -j 1
+  --schematic`, sample 2: code 17/55 (the schematic's devices expand in another order than the
+  extracted netlist's, so its sample 2 is another die than c2's), trim_check_mu 0.557262 and
+  mu_ideal 0.557262 (no difference at the echo's six digits), count error 0.670 counts, swing 5.14
+  mV. Wall time on the shared machine: trim session 2.0 min, conversion 18.2 min (c2 on the
+  extracted bridge: 1.6 to 1.8 and 26.2 to 28.0 min). SAMPLE1_LINE
 
 ## CPU of the trim session
 
@@ -82,7 +87,8 @@ committed curve (made on the bridge alone) stays the search's aim.
   the target: mismatch moves the bridge's DC ratio, which the extraction's capacitance does not. What
   the schematic leaves out: the extraction's capacitance moves the RDAC's edges, so the count error
   and the swing over the 30 samples are without the wiring's capacitance; make corners judges those
-  on the extracted bridge at five corners. The schematic run is not timed yet.
+  on the extracted bridge at five corners. A sample took ~20 minutes of wall time on the schematic
+  (run c4) against ~28 on the extracted bridge (run c2), on a shared machine.
 - signoff/mismatch.toml: mm_trimmed_frac_count_error (trimmed.frac_count_error, at most 0.4 counts;
   the figure comes with track B's fractional count: until it is merged, the row fails as not
   measured) and mm_trimmed_one_die (trimmed.trim_check_ppm, at most 100 ppm, the bench's 1e-4).
