@@ -41,10 +41,10 @@ crossed: cosim extract
 chopk: extract
 	signoff sim signoff/long.toml chop_factor --corner tt
 
-## the short benches and the trimmed conversion over 30 mismatch samples at tt (outside CI; ~13 CPU-hours
-## with the trimmed conversions on the extracted bridge, ~25 CPU-minutes a sample in run mm7; ~20
-## minutes a sample on the schematic bridge, doc/notes-track-c.md run c4), then a table of each
-## sample's figures and the worst.
+## the short benches and the trimmed conversion over 30 mismatch samples at tt, then a table of each
+## sample's figures and the worst (outside CI; ~13 CPU-hours with the trimmed conversions on the
+## extracted bridge, ~25 CPU-minutes a sample in run mm7; a sample on the schematic bridge took ~20
+## minutes, one sample timed on a shared machine on 2026-12-21).
 ## The trimmed conversion runs on the bridge's schematic (--schematic): mismatch moves the bridge's DC
 ## ratio, which the extraction's capacitance does not; the extraction's capacitance moves the RDAC's
 ## edges, which make corners judges on the extracted bridge at five corners.
