@@ -34,7 +34,8 @@ For the lead to fold into doc/failures.md (The trimmed conversion's common mode:
 ## Runs (2026-12-21, branch track-c)
 
 On the extracted bridge unless said. c1 ran in the worktree just before commit 6952e9c (the same
-bench less its trim_check_ppm line); c2 to c4 in copies of 6952e9c whose signoff/dense-bridge.toml
+bench less its trim_check_ppm line), c5 in the worktree at a later commit with the same benches;
+c2 to c4 in copies of 6952e9c whose signoff/dense-bridge.toml
 left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran the samples alone
 (without them it adds a nominal run at the overridden corner); the bench files are the commit's.
 
@@ -43,12 +44,15 @@ left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran
 | c1 | `signoff sim signoff/dense-bridge.toml trimmed --corner ss_hot` (nominal die) | 53/47 | 0.0667423 | 0.0667432 | -9e-7 | 1.457 counts | 4.45 mV |
 | c2, sample 1 | `signoff sim signoff/mismatch.toml trimmed --corner tt --samples 2 -j 1` | 20/54 | 0.557409 | 0.557412 | -3e-6 | 0.349 counts | 3.52 mV |
 | c2, sample 2 | the same run | 18/51 | 0.557022 | 0.557027 | -5e-6 | 1.300 counts | 7.20 mV |
+| c5 | `signoff sim signoff/dense-bridge.toml trimmed --corner ff_cold` (nominal die) | 8/29 | 0.934824 | 0.934824 | 0 | 0.658 counts | 7.28 mV |
 | c3, sample 1 | the same command on a copy with tests/faults/other_die.patch applied | 18/56 | 0.557342 | 0.528856 | +2.85e-2 | (none: exit 1) | |
 
 - c1: the nominal die passes; code, count error (1.457) and swing (4.45 mV) as CI's run D (1.46,
   4.45): the trim session's whole-macro operating points find the bridge-alone search's code. The
   difference is at the echo's six digits; the conversion's i0 still moves by 14.5 ppm of i0 - i1
   between 144 and 146 us (ideal_settle_ppm), of the same order.
+- c5: the other corner CI runs the bench at: the same code, count error and swing as run D (8/29,
+  0.66 counts, 7.28 mV); no difference at the echo's six digits.
 - c2: under mismatch both sessions hold one die: the ideal counts of samples 1 and 2 are 71.35 and
   71.30 (the nominal die's at tt: 71.35), where run mm7's samples read 66.0 to 73.4. Both samples
   meet mm_trimmed_count_error (2 counts) and mm_trimmed_swing (8 mV) and the new
