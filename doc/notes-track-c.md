@@ -45,7 +45,7 @@ left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran
 | c2, sample 1 | `signoff sim signoff/mismatch.toml trimmed --corner tt --samples 2 -j 1` | 20/54 | 0.557409 | 0.557412 | -3e-6 | 0.349 counts | 3.52 mV |
 | c2, sample 2 | the same run | 18/51 | 0.557022 | 0.557027 | -5e-6 | 1.300 counts | 7.20 mV |
 | c5 | `signoff sim signoff/dense-bridge.toml trimmed --corner ff_cold` (nominal die) | 8/29 | 0.934824 | 0.934824 | 0 | 0.658 counts | 7.28 mV |
-| c3, sample 1 | the same command on a copy with tests/faults/other_die.patch applied | 18/56 | 0.557342 | 0.528856 | +2.85e-2 | (none: exit 1) | |
+| c3, sample 1 | c2's command on a copy with tests/faults/other_die.patch applied | 18/56 | 0.557342 | 0.528856 | +2.85e-2 | (none: exit 1) | |
 
 - c1: the nominal die passes; code, count error (1.457) and swing (4.45 mV) as CI's run D (1.46,
   4.45): the trim session's whole-macro operating points find the bridge-alone search's code. The
@@ -62,7 +62,8 @@ left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran
   were not printed there).
 - c3: the planted difference (one kit resistor expanded before XA in the trim session only) gives
   the trim session another die: it trims to 18/56 where the same sample's own die trims to 20/54,
-  and the check fails by 2.85e-2 (bench exit 1, no count printed). The run's sample 2 was stopped
+  and the check fails by 2.85e-2 (bench exit 1, no count printed); its conversion's ideal count,
+  67.7, lies in run mm7's spread. The run's sample 2 was stopped
   after its trim session (not needed).
 - c4 (make mismatch's path): `signoff sim signoff/mismatch.toml trimmed --corner tt --samples 2 -j 1
   --schematic`, sample 2: code 17/55 (the schematic's devices expand in another order than the
