@@ -70,7 +70,13 @@ left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran
   extracted netlist's, so its sample 2 is another die than c2's), trim_check_mu 0.557262 and
   mu_ideal 0.557262 (no difference at the echo's six digits), count error 0.670 counts, swing 5.14
   mV. Wall time on the shared machine: trim session 2.0 min, conversion 18.2 min (c2 on the
-  extracted bridge: 1.6 to 1.8 and 26.2 to 28.0 min). SAMPLE1_LINE
+  extracted bridge: 1.6 to 1.8 and 26.2 to 28.0 min).
+  Sample 1: code 18/52, trim_check_mu and mu_ideal 0.557365 (no difference), count error 1.343
+  counts, swing 6.71 mV; trim session 1.7 min, conversion 19.4 min. On the schematic the
+  conversion's forced currents settle to 0.07 and 0.55 ppm (ideal_settle_ppm) against 13.6 to 30.6
+  ppm on the extracted bridge, whose capacitance slows the forcing's settling: the extracted runs'
+  differences of a few 1e-6 are of that order. measure/mismatch_table.py on this folder printed
+  both samples' checks (and exits 1: frac_count_error not printed, the short benches not run).
 
 ## CPU of the trim session
 
