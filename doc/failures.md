@@ -555,7 +555,7 @@ trim's mirror selection; the extracted bridge rebuilt by `make extract` from tha
 
 Issue 13, 2026-12-21 (third session of the corner closure), runs c1 to c5 below.
 
-- **Symptom** (run mm7, before this track): under mismatch the ideal counts of samples 1 to 6
+- **Symptom** (run mm7, before the mend): under mismatch the ideal counts of samples 1 to 6
   spread 66.0 to 73.4 where a die trimmed on itself reads ~71 at tt.
 - **Cause.** The kit's resistor and MOS subcircuits (the combined models that signoff's header
   includes) carry `AGAUSS(0,1,1)` in their parameter expressions, scaled by `MC_MM_SWITCH` (1 in a
@@ -607,7 +607,7 @@ left out the rows trimmed_count_error and trimmed_swing, so that `--samples` ran
   71.30 (the nominal die's at tt: 71.35), where run mm7's samples read 66.0 to 73.4. Both samples
   meet mm_trimmed_count_error (2 counts) and mm_trimmed_swing (8 mV) and the new
   mm_trimmed_one_die (3 and 5 ppm against 100); mm_trimmed_frac_count_error is not measured (no
-  frac_count_error on this branch: track B's). measure/mismatch_table.py on this run's folder
+  frac_count_error in that tree: it came with the fractional count, below). measure/mismatch_table.py on this run's folder
   printed the table and both checks (and exits 1: the short benches' rows and frac_count_error
   were not printed there).
 - c3: the planted difference (one kit resistor expanded before XA in the trim session only) gives
@@ -651,10 +651,9 @@ committed curve (made on the bridge alone) stays the search's aim.
   on the extracted bridge at five corners. A sample took ~20 minutes of wall time on the schematic
   (run c4) against ~28 on the extracted bridge (run c2), on a shared machine.
 - signoff/mismatch.toml: mm_trimmed_frac_count_error (trimmed.frac_count_error, at most 0.4 counts;
-  the figure comes with track B's fractional count: until it is merged, the row fails as not
-  measured) and mm_trimmed_one_die (trimmed.trim_check_ppm, at most 100 ppm, the bench's 1e-4).
+  the figure comes with the conversion's fractional count, design review G5) and mm_trimmed_one_die (trimmed.trim_check_ppm, at most 100 ppm, the bench's 1e-4).
 - measure/mismatch_table.py OUT [OUT ...]: reads both folders; a row's column reads "not printed"
-  when no sample printed its figure (frac_count_error before track B's merge), "none" for a sample
+  when no sample printed its figure, "none" for a sample
   without a value; either exits non-zero. Then the one-die check of each sample from its run log
   (trim_check_mu, mu_ideal, the difference, within 1e-4 or not), so that a sample whose check failed
   (its bench exited non-zero, no row judged) still shows its two ratios. Not run on a 30-sample run.
