@@ -31,10 +31,16 @@ rdac: cosim extract
 corners: cosim extract
 	signoff sim $(CONFIG) trimmed --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
 
-## each leaf's shortest bench once at the crossed corners (outside CI; the issue "Crossed corners")
+## each leaf's shortest bench once at the crossed corners (outside CI; the issue "Crossed corners"),
+## then the bridge at the four combinations of transistor and resistor corners that complete the
+## nine (design review G1, G2): bridge_dc (range and margins) at all four, bridge_codes (the trim
+## terms' drift) at tt transistors with high and with low resistors
 CROSSED := x_ss_cold_hv,x_ff_hot_lv,x_ss_rlow,x_ff_rhigh
+NINE := x_ss_rnom,x_ff_rnom,x_tt_rhigh,x_tt_rlow
 crossed: cosim extract
 	signoff sim signoff/crossed.toml bias comparator integrator ota_loop bridge_dc powerdown wakeup --corner $(CROSSED)
+	signoff sim signoff/crossed.toml bridge_dc --corner $(NINE)
+	signoff sim signoff/crossed.toml bridge_codes --corner x_tt_rhigh,x_tt_rlow
 
 ## the chopped residual's conversion constants (benches/include/chop_k.sp) against the real bridge's
 ## (outside CI, ~6 minutes; run again whenever the bridge changes)

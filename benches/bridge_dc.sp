@@ -1,6 +1,6 @@
 dense-bridge: bridge DC transfer and the one-point trim on it (design review R1, F2, F8)
 * The bridge alone, VGP and VGN held at VDD_BR/2 by ideal sources (what the integrator does),
-* VDD_BR = VDD (the corner's supply). mu = i0 / (i0 - i1) by charge balance, i0 and i1 the
+* VDD_BR from VDD (the corner's supply) through the header (bridge_fixture). mu = i0 / (i0 - i1) by charge balance, i0 and i1 the
 * differential currents into the nodes with BS = 0 and BS = 1.
 * 1. Mid code 31/31 at -45 .. 130 C: mu_m40, mu_25, mu_125 and the slopes -d(mu)/dT at -40, 25,
 *    125 C from +-5 C (slope_*_ppm, 1e6 x per C), slope_ratio (cold over hot).
@@ -33,7 +33,7 @@ set temp = 25
 op
 let v = -1e6 * i(vdd)
 set i_bridge_ua = $&v
-let v = v(vdd_br)
+let v = v(vdd)
 set vdv = $&v
 let v = i(vxp) - i(vxn)
 set i0_25 = $&v

@@ -12,7 +12,7 @@ set num_threads=1
 .include include/bridge_tt_curve.sp
 set temp = 25
 op
-let v = v(vdd_br)
+let v = v(vdd)
 set vdv = $&v
 * the RDAC step at the mid code
 let v = i(vxp) - i(vxn)

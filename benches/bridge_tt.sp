@@ -13,7 +13,7 @@ set num_threads=1
 set mu_target = 0.568
 set temp = 25
 op
-let v = v(vdd_br)
+let v = v(vdd)
 set vdv = $&v
 .include include/trim_search.sp
 echo "tt_code = $ts_code"

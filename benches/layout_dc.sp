@@ -1,9 +1,10 @@
 dense-bridge: the drawn bridge core alone, its density at 25 C
 * The bridge (db_bridge; the extracted netlist when the layout is drawn) with VGP and VGN held at
-* VDD/2 by ideal sources (what the integrator does), VDD_BR = VDD, trim at the mid code 31/31.
+* VDD_BR/2 by ideal sources (what the integrator does), VDD_BR from VDD through the header db_pdsw
+* (benches/include/bridge_fixture.sp), trim at the mid code 31/31.
 * Two operating points, BS = 0 and BS = 1, give the differential current into the nodes; charge
 * balance gives the density mu = i0/(i0 - i1). The row's conditions set 25 C.
-* Figures: mu_25 (density), i_bridge_ua (current from VDD_BR with BS = 0).
+* Figures: mu_25 (density), i_bridge_ua (current from VDD, through the header, with BS = 0).
 .include include/bridge_fixture.sp
 .control
 set num_threads=1
@@ -12,7 +13,7 @@ let isup = -1e6 * i(vdd)
 let i0 = i(vxp) - i(vxn)
 set i0v = $&i0
 set ibr = $&isup
-let vdv = v(vdd_br)
+let vdv = v(vdd)
 set vd = $&vdv
 alter vbs dc = $vd
 alter vbsb dc = 0

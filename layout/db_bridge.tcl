@@ -547,16 +547,16 @@ set RN_C        15     ;# XRNA, XRNB (db_bridge_rn): 120 segments an arm = RN_RO
 set RN_ROWS     8
 set HP_W        1      ;# every res_high_po segment (db_bridge_h8 XR1..XR8 and the like): W, L
 set HP_L        2
-set RP_LU       98.65  ;# XRPA, XRPB (db_bridge_rp lu): 24 units of L lu a side in the schematic,
+set RP_LU       99.45  ;# XRPA, XRPB (db_bridge_rp lu): 24 units of L lu a side in the schematic,
 set RP_C        19     ;#   drawn as 2 rows of RP_C units (equal but the last, so that the total
                         #   is 24 lu to 0.01 um: series units merge in LVS), 4 rows A B B A
 set P_HN        120    ;# piece (db_bridge_piece): X1 (db_bridge_h120), P_HN segments in rows
 set P_HC        3      ;#   of P_HC ...
 set P_G         2424   ;#   ... and XG res_generic_po W 1 L P_G, drawn as P_GN units
 set P_GN        9
-set CU_KH       7      ;# coarse unit (db_bridge_cu): XR1.. segments, and XG res_generic_po L CU_GL
-set CU_GL       141.4
-set CU_N        64     ;# coarse string XSC0..XSC7: CU_N units, C0 = VSS .. C64 = VDD_BR
+set CU_KH       5      ;# coarse unit (db_bridge_cu): XR1.. segments, and XG res_generic_po L CU_GL
+set CU_GL       101
+set CU_N        63     ;# coarse rheostats XKA..XKD (db_bridge_rheo): CU_N units, segments of 1, 2, .. 32
 set FU_KH       1      ;# fine unit (db_bridge_fu): XR1.. segments, and XG res_generic_po L FU_GL
 set FU_GL       20.2
 set FU_N        63     ;# fine string XSF0..XSF7G: FU_N units, F0 = VSS .. F63
@@ -565,8 +565,10 @@ set PH_HC       3      ;#   of PH_HC ...
 set PH_G        1212   ;#   ... and XG res_generic_po W 1 L PH_G, drawn as PH_GN units
 set PH_GN       9
 set RD_N        10     ;# XRDA0.., XRDB0..: pieces of each Rd
-set RTC_N       20     ;# XRTC, XRTC2 (db_bridge_rtc): half pieces of each Rt_c
-set RTF_N       13     ;# XRTF, XRTFC (db_bridge_rtf): half pieces of Rt_f and of Rt_fc
+set RTC_N       5      ;# XRTA, XRTB, XRTC, XRTD (db_bridge_rtc): half pieces of each Rt_c's node part
+set RT0_N       2      ;# XR0A, XR0B, XR0C, XR0D (db_bridge_rt0): half pieces of each Rt_c's rail part
+set RTF_N       12     ;# XRTFC (db_bridge_rtf): half pieces of Rt_fc; Rt_f the same: XRF0
+set RF0_N       2      ;#   (db_bridge_rt0, VSS to F0) and XRTF (db_bridge_rtfn, VTF to VGP)
 set TG_WN       24     ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
 set TG_WP       48
 set TG_L        0.15
@@ -585,25 +587,17 @@ set GCP_L       5
 set INV_WN      1      ;# trim-bit inverters XI0..XI11 (db_bridge_inv XN, XP)
 set INV_WP      2
 set INV_L       0.15
-set TC_WN       4      ;# coarse lower trees XTCL, XTCL2 (db_bridge_nmux32 wnm lnm)
+set TC_WN       12     ;# coarse rheostats' NMOS switches XKA, XKB (db_bridge_rheon wsn lsn)
 set TC_LN       0.15
-set TC_WP       8      ;# coarse upper trees XTCH, XTCH2 (db_bridge_pmux32 wpm lpm)
+set TC_WP       36     ;# coarse rheostats' PMOS switches XKC, XKD (db_bridge_rheop wsp lsp)
 set TC_LP       0.15
-set HS_WN       8      ;# the coarse half selections, T-switches: XMCL1, XMCL2, XMDL1, XMDL2 (nfet W L) ...
-set HS_LN       0.15
-set HS_WP       24     ;#   ... XMCH1, XMCH2 (pfet W L) ...
-set HS_LP       0.15
-set HSS_WP      1      ;#   ... and their shunts XMCLS (pfet W L) ...
-set HSS_LP      2
-set HSS_WN      1      ;#   ... and XMCHS (nfet W L)
-set HSS_LN      2
 set TF_WN       4      ;# fine tree XTF (db_bridge_nmux64 wnm lnm)
 set TF_LN       0.15
 # drawing choices (not in the schematic)
 set GAP         2.0    ;# between blocks of a tier
 set MOS_ROW     48     ;# MOS a row of the switch column
-set CH_RES      {10 10 10 10} ;# tracks of each resistor tier's channel
-set CH_MOS      50     ;# tracks of each MOS row's channel
+set CH_RES      {10 10 16 16} ;# tracks of each resistor tier's channel
+set CH_MOS      70     ;# tracks of each MOS row's channel
 
 # ================================================================ drawing
 proc main {} {
@@ -626,7 +620,7 @@ proc main {} {
   for {set i 0} {$i < $RN_ROWS / 2} {incr i} { lappend abba A B B A }
   set frn [field db_rn $hp $RN_C $abba]
   set frp [field db_rp $rpu $RP_C {A B B A} 1 $rpx]
-  set fcs [cstring db_cstr $hp $CU_KH $cgu $CU_N]
+  set fcs [cstring db_cstr $hp $CU_KH $cgu $CU_N]   ;# drawn four times: XKA .. XKD
   set ffs [cstring db_fstr $hp $FU_KH $fgu $FU_N]
   set fpc(P) [piece db_piece $hp $P_HN $P_HC $pgu $P_GN 1 $pgx]
   set fpc(PH) [piece db_phalf $hp $PH_HN $PH_HC $phu $PH_GN 1 $phx]
@@ -638,8 +632,6 @@ proc main {} {
   set mgc [mos nfet $GC_W $GC_L]; set mgcp [mos pfet $GCP_W $GCP_L]
   set mtc_n [mos nfet $TC_WN $TC_LN]; set mtc_p [mos pfet $TC_WP $TC_LP]
   set mtf_n [mos nfet $TF_WN $TF_LN]
-  set mhs_n [mos nfet $HS_WN $HS_LN]; set mhs_p [mos pfet $HS_WP $HS_LP]
-  set mhss_n [mos nfet $HSS_WN $HSS_LN]; set mhss_p [mos pfet $HSS_WP $HSS_LP]
 
   cellname create db_bridge
   load db_bridge
@@ -647,9 +639,12 @@ proc main {} {
   # schematic's A), in the schematic's order
   set rda {VDD_BR}; for {set i 1} {$i < $RD_N} {incr i} { lappend rda da$i }; lappend rda DA
   set rdb {DB};     for {set i 1} {$i < $RD_N} {incr i} { lappend rdb db$i }; lappend rdb VSS
-  set rtc {VTC};    for {set i 1} {$i < $RTC_N} {incr i} { lappend rtc rtc$i }; lappend rtc VGP
-  set rtd {VTC2};   for {set i 1} {$i < $RTC_N} {incr i} { lappend rtd rtd$i }; lappend rtd VGN
-  set rtf {VTF};    for {set i 1} {$i < $RTF_N} {incr i} { lappend rtf rtf$i }; lappend rtf VGP
+  foreach t {A B C D} o {VGP VGN VGP VGN} rail {VSS VSS VDD_BR VDD_BR} {
+    set rt$t V$t; for {set i 1} {$i < $RTC_N} {incr i} { lappend rt$t rt[string tolower $t]$i }; lappend rt$t $o
+    set r0$t $rail; for {set i 1} {$i < $RT0_N} {incr i} { lappend r0$t r0[string tolower $t]$i }; lappend r0$t K${t}0
+  }
+  set rtf {VTF};    for {set i 1} {$i < $RTF_N - $RF0_N} {incr i} { lappend rtf rtf$i }; lappend rtf VGP
+  set rf0 {VSS};    for {set i 1} {$i < $RF0_N} {incr i} { lappend rf0 rf0$i }; lappend rf0 F0
   set rtfc {VDD_BR}; for {set i 1} {$i < $RTF_N} {incr i} { lappend rtfc rtfc$i }; lappend rtfc VGP
   # Rd's pieces interleaved A B B A
   set rd {}
@@ -657,22 +652,34 @@ proc main {} {
     lappend rd [list P [lindex $rda $i] [lindex $rda [expr {$i+1}]]] [list P [lindex $rdb $i] [lindex $rdb [expr {$i+1}]]]
     lappend rd [list P [lindex $rdb [expr {$i+1}]] [lindex $rdb [expr {$i+2}]]] [list P [lindex $rda [expr {$i+1}]] [lindex $rda [expr {$i+2}]]]
   }
-  # the two Rt_c's half pieces interleaved A B B A, then Rt_f's and Rt_fc's interleaved
+  # the four Rt_c's half pieces interleaved A B C D D C B A .., then Rt_f's and Rt_fc's interleaved
   set rt {}
-  for {set i 0} {$i < $RTC_N} {incr i 2} {
-    lappend rt [list PH [lindex $rtc $i] [lindex $rtc [expr {$i+1}]]] [list PH [lindex $rtd $i] [lindex $rtd [expr {$i+1}]]]
-    lappend rt [list PH [lindex $rtd [expr {$i+1}]] [lindex $rtd [expr {$i+2}]]] [list PH [lindex $rtc [expr {$i+1}]] [lindex $rtc [expr {$i+2}]]]
+  for {set i 0} {$i < $RTC_N + $RT0_N} {incr i} {
+    set ord [expr {$i % 2 == 0 ? {A B C D} : {D C B A}}]
+    foreach t $ord {
+      if {$i < $RT0_N} { set c [set r0$t]; set j $i } else { set c [set rt$t]; set j [expr {$i - $RT0_N}] }
+      lappend rt [list PH [lindex $c $j] [lindex $c [expr {$j+1}]]]
+    }
   }
   for {set i 0} {$i < $RTF_N} {incr i} {
-    lappend rt [list PH [lindex $rtf $i] [lindex $rtf [expr {$i+1}]]] [list PH [lindex $rtfc $i] [lindex $rtfc [expr {$i+1}]]]
+    if {$i < $RF0_N} { set c $rf0; set j $i } else { set c $rtf; set j [expr {$i - $RF0_N}] }
+    lappend rt [list PH [lindex $c $j] [lindex $c [expr {$j+1}]]] [list PH [lindex $rtfc $i] [lindex $rtfc [expr {$i+1}]]]
   }
   # tiers of about equal width: 4 pieces of Rd beside the arms and strings, then 16; the half
   # pieces in two tiers of half the height
   set nh [expr {([llength $rt] + 1) / 2}]
   set tiers [list [list t1 [lrange $rd 0 3]] [list t2 [lrange $rd 4 end]] \
       [list t3 [lrange $rt 0 [expr {$nh - 1}]]] [list t4 [lrange $rt $nh end]]]
-  set ctaps {VSS}; for {set j 1} {$j < $CU_N} {incr j} { lappend ctaps C$j }; lappend ctaps VDD_BR
-  set ftaps {VSS}; for {set j 1} {$j <= $FU_N} {incr j} { lappend ftaps F$j }
+  # the coarse rheostats' junctions (K?0 the foot, at Rt_c's rail part): the segment ends (after 1, 3, 7, 15, 31, 63 units) are
+  # the switches' nodes, the others inner (not wired); "-" marks an inner junction
+  foreach t {A B C D} {
+    set k$t [list K${t}0]
+    for {set j 1} {$j <= $CU_N} {incr j} {
+      set b [expr {round(log($j + 1) / log(2))}]
+      if {(1 << $b) - 1 != $j} { lappend k$t - } elseif {$j == $CU_N} { lappend k$t V$t } else { lappend k$t k[string tolower $t]$b }
+    }
+  }
+  set ftaps {F0}; for {set j 1} {$j <= $FU_N} {incr j} { lappend ftaps F$j }
 
   set y 0.0
   set xmax 0
@@ -714,10 +721,10 @@ proc main {} {
       # their taps leave to the right, each on its own metal3 track straight to its riser
       set x0 [expr {$x + max([dict get $fcs h], [dict get $ffs h])}]
       set ys $ytop
-      foreach {cell f taps} [list db_cstr $fcs $ctaps db_fstr $ffs $ftaps] {
+      foreach {cell f taps} [list db_cstr $fcs $kA db_cstr $fcs $kB db_cstr $fcs $kC db_cstr $fcs $kD db_fstr $ffs $ftaps] {
         box values [u $x0] [u $ys] [u $x0] [u $ys]
         getcell $cell 90 child 0 0
-        foreach px [dict get $f taps] n $taps { direct $n [expr {$x0 + 1.2}] [expr {$ys - $px}] }
+        foreach px [dict get $f taps] n $taps { if {$n ne "-"} { direct $n [expr {$x0 + 1.2}] [expr {$ys - $px}] } }
         set ys [expr {$ys - [dict get $f w] - $GAP}]
       }
       lappend ::RES_BANDS [list [expr {$ytop + 1.0}] [expr {$ys - 1.0}]]
@@ -766,20 +773,20 @@ proc main {} {
   for {set i 0} {$i < 12} {incr i} {
     lappend devs [list $minv_n T${i}B T$i VSS VSS] [list $minv_p T${i}B T$i VDD_BR VDD_BR]
   }
-  set cb {}; foreach i {6 7 8 9 10} { lappend cb T$i T${i}B }
+  set cb {}; foreach i {6 7 8 9 10 11} { lappend cb T$i T${i}B }
+  set cbm {}; foreach i {6 7 8 9 10 11} { lappend cbm T${i}B T$i }
   set fb {}; foreach i {0 1 2 3 4 5} { lappend fb T$i T${i}B }
-  set devs [concat $devs [tree $mtc_n 0 [lrange $ctaps 1 32] $cb VCL VSS cl]]
-  # the half selection: VCL - XMCL1 - ML - XMCL2 - VTC with XMCLS from ML to VDD_BR, and
-  # VCH - XMCH1 - MH - XMCH2 - VTC with XMCHS from MH to VSS
-  lappend devs [list $mhs_n VCL T11B ML VSS] [list $mhs_n ML T11B VTC VSS] [list $mhss_p ML T11B VDD_BR VDD_BR]
-  lappend devs [list $mhss_n MH T11B VSS VSS] [list $mhs_p MH T11B VTC VDD_BR] [list $mhs_p VCH T11B MH VDD_BR]
-  set devs [concat $devs [tree $mtc_p 1 [lrange $ctaps 33 64] $cb VCH VDD_BR ch]]
-  # the mirror selection into VGN: taps C0..C63, each bit's lines swapped; its half selection on T11
-  set cb2 {}; foreach i {6 7 8 9 10} { lappend cb2 T${i}B T$i }
-  set devs [concat $devs [tree $mtc_n 0 [lrange $ctaps 0 31] $cb2 VCL2 VSS dl]]
-  lappend devs [list $mhs_n VCL2 T11 ML2 VSS] [list $mhs_n ML2 T11 VTC2 VSS] [list $mhss_p ML2 T11 VDD_BR VDD_BR]
-  lappend devs [list $mhss_n MH2 T11 VSS VSS] [list $mhs_p MH2 T11 VTC2 VDD_BR] [list $mhs_p VCH2 T11 MH2 VDD_BR]
-  set devs [concat $devs [tree $mtc_p 1 [lrange $ctaps 32 63] $cb2 VCH2 VDD_BR dh]]
+  # the coarse rheostats' switches XS0..XS5 (db_bridge_rheon: drain N(b+1), gate, source N(b);
+  # db_bridge_rheop: N(b), gate, N(b+1)): segment b bypassed; gates XKA, XKC on T6B..T11B,
+  # XKB, XKD on T6..T11
+  foreach t {A B C D} cell [list $mtc_n $mtc_n $mtc_p $mtc_p] body {VSS VSS VDD_BR VDD_BR} inv {1 0 1 0} {
+    set nodes [lmap j {0 1 3 7 15 31 63} { lindex [set k$t] $j }]
+    for {set b 0} {$b < 6} {incr b} {
+      set g T[expr {6 + $b}][expr {$inv ? "B" : ""}]
+      set lo [lindex $nodes $b]; set hi [lindex $nodes [expr {$b + 1}]]
+      lappend devs [list $cell $lo $g $hi $body]
+    }
+  }
   set devs [concat $devs [tree $mtf_n 0 $ftaps $fb VTF VSS fl]]
   set ::NMOS [llength $devs]
   # count the risers first (nets met in more than one channel), to place the column

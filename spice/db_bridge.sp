@@ -27,24 +27,23 @@
 *            their gates on four lines GN1 GN0 GP1 GP0, each from an inverter on VDD_BR with one
 *            weak long device (8 MOS), each line with a MOS capacitor (4 MOS): the
 *            current moves make-before-break on a slow ramp (design review F5)
-*   coarse   string of 64 units CU = 7 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {141.4},
-*            VSS (C0) to VDD_BR (C64); code k (T11..T6) selects C(k+1): C1..C32 through a
-*            5-level NMOS tree (62 NMOS), C33..C64 through a 5-level PMOS tree (62 PMOS), then
-*            the half by T11B through two T-switches: VCL-NMOS-ML-NMOS-VTC with a PMOS from ML
-*            to VDD_BR, VCH-PMOS-MH-PMOS-VTC with an NMOS from MH to VSS  (130 MOS)
-*            mirror selection: the same trees and T-switches on taps C0..C63 with each bit's lines
-*            swapped, so code k passes C(63-k) = VDD_BR - V_C to VTC2                  (130 MOS)
+*   coarse   four binary rheostats of 63 units CU = 5 res_high_po W 1 L 2 + 1 res_generic_po W 1
+*            L {101}, in segments of 1, 2, 4, 8, 16, 32 units, each bypassed by one switch:
+*            XKA (from KA0 near VSS, to VA; NMOS on T6B..T11B: k u), XKB (KB0 to VB; NMOS on
+*            T6..T11: (63-k) u), XKC (KC0 near VDD_BR, to VC; PMOS on T6B..T11B: (63-k) u), XKD
+*            (KD0 to VD; PMOS on T6..T11: k u)                                          (24 MOS)
 *   PH       half piece: 60 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {1212}   (db_bridge_ph)
-*   Rt_c     {20} half pieces PH, from the coarse selection (VTC) to VGP; another {20} from the
-*            mirror selection (VTC2) to VGN
+*   Rt_c     {2} half pieces PH from the rail to each rheostat's foot (XR0A, XR0B from VSS to KA0,
+*            KB0; XR0C, XR0D from VDD_BR to KC0, KD0) and {5} from its top to a node (XRTA
+*            VA->VGP, XRTB VB->VGN, XRTC VC->VGP, XRTD VD->VGN)
 *   fine     rheostat string of 63 units FU = 1 res_high_po W 1 L 2 + 1 res_generic_po W 1
-*            L {20.2}, F0 = VSS .. F63; code k (T5..T0) selects F(k) through a 6-level NMOS tree
-*            (126 NMOS) next to VSS
-*   Rt_f     {13} half pieces PH, from the fine selection (VTF) to VGP
-*   Rt_fc    {13} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
+*            L {20.2}, F0 .. F63; code k (T5..T0) selects F(k) through a 6-level NMOS tree
+*            (126 NMOS) near VSS
+*   Rt_f     {2} half pieces PH from VSS to F0 and {10} from the fine selection (VTF) to VGP
+*   Rt_fc    {12} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
 *   logic    12 inverters on VDD_BR for T0B..T11B (24 MOS)
-*   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 66 x 60 (Rt) + 448 (coarse) + 63 (fine)
-*            = 7111; res_generic_po: 48 (arms) + 20 + 66 + 64 + 63 = 261; MOS: 8 + 12 + 260 + 126 + 24 = 430
+*   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 52 x 60 (Rt) + 1260 (coarse) + 63 (fine)
+*            = 7083; res_generic_po: 48 (arms) + 20 + 52 + 252 + 63 = 435; MOS: 8 + 12 + 24 + 126 + 24 = 194
 * Values in braces above are values (tuned), not topology.
 
 * ---- resistor building blocks ------------------------------------------------------------
@@ -128,21 +127,18 @@ XG n1 B sky130_fd_pr__res_generic_po W=1 L=2424
 .ends db_bridge_piece
 
 .subckt db_bridge_cu A B VSS
-* one unit of the coarse string: 7 segments and res_generic_po L 141.4, the mix of P (~14.4
-* kohm; string ~0.92 Mohm, ~2 uA at 1.8 V), so that the string's tap resistance, which is part of
-* the coarse trim path, tracks Rt_c and Rd. The string's resistance is a trade: its tap
-* resistance (at most a quarter of it, at the mid code) makes the coarse steps at the ends up to
-* ~1.4x those at the middle, and the fine range must cover the largest step 1.25 times in 63
-* fine steps of at most 0.1 C. Mismatch ~0.55 % a unit: a tapped string's step error is one
-* unit's, far inside the fine range's 25 % overlap (R4).
+* one unit u of the coarse rheostats: 5 segments and res_generic_po L 101, the mix of P (~10.3
+* kohm; a rheostat's full 63 u ~ 0.65 Mohm ~ 0.75 Rt_c). R/Rt_c sets two trades: the range
+* (Rd/2)(1/Rt_c - 1/(Rt_c + 63 u)) against each path's standing current (supply) and the rail
+* distance of the switches' nodes (overdrive), and the rheostat's steps (~1/(Rt_c + j u)^2),
+* largest at the range's ends, ~1.25x the middle's, which the fine range must cover 1.25 times in
+* 63 fine steps of at most ~0.1 C.
 XR1 A n1 VSS sky130_fd_pr__res_high_po W=1 L=2
 XR2 n1 n2 VSS sky130_fd_pr__res_high_po W=1 L=2
 XR3 n2 n3 VSS sky130_fd_pr__res_high_po W=1 L=2
 XR4 n3 n4 VSS sky130_fd_pr__res_high_po W=1 L=2
 XR5 n4 n5 VSS sky130_fd_pr__res_high_po W=1 L=2
-XR6 n5 n6 VSS sky130_fd_pr__res_high_po W=1 L=2
-XR7 n6 n7 VSS sky130_fd_pr__res_high_po W=1 L=2
-XG n7 B sky130_fd_pr__res_generic_po W=1 L=141.4
+XG n5 B sky130_fd_pr__res_generic_po W=1 L=101
 .ends db_bridge_cu
 
 .subckt db_bridge_fu A B VSS
@@ -193,34 +189,34 @@ XG n11 B sky130_fd_pr__res_generic_po W=1 L=1212
 .ends db_bridge_ph
 
 .subckt db_bridge_rtc A B VSS
-* Rt_c: 20 half pieces in series (~2.47 Mohm), one for each of the two coarse selections (into VGP
-* and into VGN): the differential injection 2 (V_C - VDD_BR/2)/(Rt_c + R_tap) gives a coarse range of
-* ~+-0.49 in mu (Rd/(2 Rt_c) less the string's tap resistance at the middle codes)
+* Rt_c's node part: 5 half pieces in series (~0.62 Mohm), between a coarse rheostat's top and a
+* node; with its rail part (db_bridge_rt0, 2 half pieces) each coarse path's Rt_c is 7 half pieces
+* (~0.86 Mohm): with the rheostats' 63 u ~ 0.75 Rt_c the coarse range is ~+-0.61 in mu about
+* the mid code ((Rd/2)(1/Rt_c - 1/(Rt_c + 63 u))), the half-spread of the nine corner
+* combinations (-0.515 to +0.341 about tt) and 30 samples with more than 20 % to spare (design
+* review G1)
 X1 A n1 VSS db_bridge_ph
 X2 n1 n2 VSS db_bridge_ph
 X3 n2 n3 VSS db_bridge_ph
 X4 n3 n4 VSS db_bridge_ph
-X5 n4 n5 VSS db_bridge_ph
-X6 n5 n6 VSS db_bridge_ph
-X7 n6 n7 VSS db_bridge_ph
-X8 n7 n8 VSS db_bridge_ph
-X9 n8 n9 VSS db_bridge_ph
-X10 n9 n10 VSS db_bridge_ph
-X11 n10 n11 VSS db_bridge_ph
-X12 n11 n12 VSS db_bridge_ph
-X13 n12 n13 VSS db_bridge_ph
-X14 n13 n14 VSS db_bridge_ph
-X15 n14 n15 VSS db_bridge_ph
-X16 n15 n16 VSS db_bridge_ph
-X17 n16 n17 VSS db_bridge_ph
-X18 n17 n18 VSS db_bridge_ph
-X19 n18 n19 VSS db_bridge_ph
-X20 n19 B VSS db_bridge_ph
+X5 n4 B VSS db_bridge_ph
 .ends db_bridge_rtc
 
+.subckt db_bridge_rt0 A B VSS
+* Rt_c's rail part: 2 half pieces (~0.25 Mohm) between the rail and a coarse rheostat's foot, so
+* that every rheostat node sits 0.13 to 0.26 V from its rail: each off switch then has its gate
+* that far beyond its source (VGS or VSG <= -0.13 V), which cuts its subthreshold leakage across
+* its segment ~20x at 125 C; at the foot at the rail, L 0.15 switches of W 12 leaked enough at
+* 125 C to move the code-0 and code-63 terms by 0.9 and 1.3 C (tt; doc/notes-track-a.md)
+X1 A n1 VSS db_bridge_ph
+X2 n1 B VSS db_bridge_ph
+.ends db_bridge_rt0
+
 .subckt db_bridge_rtf A B VSS
-* Rt_f and Rt_fc: 13 half pieces in series (~1.61 Mohm): fine range VDD_BR/2 x 63 u /
-* (Rt_f (Rt_f + 63 u)) ~1.35 of the largest coarse step, standing current ~0.56 uA
+* Rt_fc: 12 half pieces in series (~1.48 Mohm), from VDD_BR to VGP; it carries the standing current
+* of the fine path (~0.61 uA), whose Rt_f is the same 12 half pieces (db_bridge_rt0 at the rail,
+* db_bridge_rtfn at the node): fine range VDD_BR/2 x 63 u / (Rt_f (Rt_f + 63 u)) ~1.4 of the largest
+* coarse step
 X1 A n1 VSS db_bridge_ph
 X2 n1 n2 VSS db_bridge_ph
 X3 n2 n3 VSS db_bridge_ph
@@ -232,9 +228,22 @@ X8 n7 n8 VSS db_bridge_ph
 X9 n8 n9 VSS db_bridge_ph
 X10 n9 n10 VSS db_bridge_ph
 X11 n10 n11 VSS db_bridge_ph
-X12 n11 n12 VSS db_bridge_ph
-X13 n12 B VSS db_bridge_ph
+X12 n11 B VSS db_bridge_ph
 .ends db_bridge_rtf
+
+.subckt db_bridge_rtfn A B VSS
+* Rt_f's node part: 10 half pieces in series (~1.24 Mohm), from the fine selection (VTF) to VGP
+X1 A n1 VSS db_bridge_ph
+X2 n1 n2 VSS db_bridge_ph
+X3 n2 n3 VSS db_bridge_ph
+X4 n3 n4 VSS db_bridge_ph
+X5 n4 n5 VSS db_bridge_ph
+X6 n5 n6 VSS db_bridge_ph
+X7 n6 n7 VSS db_bridge_ph
+X8 n7 n8 VSS db_bridge_ph
+X9 n8 n9 VSS db_bridge_ph
+X10 n9 B VSS db_bridge_ph
+.ends db_bridge_rtfn
 
 * ---- switches ------------------------------------------------------------------------------
 .subckt db_bridge_nmux2 A0 A1 S SB Y VN wnm=4 lnm=0.15
@@ -319,6 +328,110 @@ XH A16 A17 A18 A19 A20 A21 A22 A23 A24 A25 A26 A27 A28 A29 A30 A31 S0 S0B S1 S1B
 XT YL YH S4 S4B Y VP db_bridge_pmux2 wpm={wpm} lpm={lpm}
 .ends db_bridge_pmux32
 
+.subckt db_bridge_pmux64 A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 A16 A17 A18 A19 A20
++ A21 A22 A23 A24 A25 A26 A27 A28 A29 A30 A31 A32 A33 A34 A35 A36 A37 A38 A39 A40 A41 A42 A43 A44
++ A45 A46 A47 A48 A49 A50 A51 A52 A53 A54 A55 A56 A57 A58 A59 A60 A61 A62 A63 S0 S0B S1 S1B S2 S2B
++ S3 S3B S4 S4B S5 S5B Y VP wpm=8 lpm=0.15
+XL A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 A16 A17 A18 A19 A20 A21 A22 A23 A24 A25 A26
++ A27 A28 A29 A30 A31 S0 S0B S1 S1B S2 S2B S3 S3B S4 S4B YL VP db_bridge_pmux32 wpm={wpm} lpm={lpm}
+XH A32 A33 A34 A35 A36 A37 A38 A39 A40 A41 A42 A43 A44 A45 A46 A47 A48 A49 A50 A51 A52 A53 A54 A55
++ A56 A57 A58 A59 A60 A61 A62 A63 S0 S0B S1 S1B S2 S2B S3 S3B S4 S4B YH VP db_bridge_pmux32
++ wpm={wpm} lpm={lpm}
+XT YL YH S5 S5B Y VP db_bridge_pmux2 wpm={wpm} lpm={lpm}
+.ends db_bridge_pmux64
+
+.subckt db_bridge_rheo N0 N1 N2 N3 N4 N5 N6 VSS
+* a binary rheostat of 63 units u: segments of 1, 2, 4, 8, 16 and 32 units between N0 .. N6 (N0 the
+* rail end), each bypassed by its own switch (db_bridge_rheon, db_bridge_rheop)
+XU1 N0 N1 VSS db_bridge_cu
+XU2 N1 r2 VSS db_bridge_cu
+XU3 r2 N2 VSS db_bridge_cu
+XU4 N2 r4 VSS db_bridge_cu
+XU5 r4 r5 VSS db_bridge_cu
+XU6 r5 r6 VSS db_bridge_cu
+XU7 r6 N3 VSS db_bridge_cu
+XU8 N3 r8 VSS db_bridge_cu
+XU9 r8 r9 VSS db_bridge_cu
+XU10 r9 r10 VSS db_bridge_cu
+XU11 r10 r11 VSS db_bridge_cu
+XU12 r11 r12 VSS db_bridge_cu
+XU13 r12 r13 VSS db_bridge_cu
+XU14 r13 r14 VSS db_bridge_cu
+XU15 r14 N4 VSS db_bridge_cu
+XU16 N4 r16 VSS db_bridge_cu
+XU17 r16 r17 VSS db_bridge_cu
+XU18 r17 r18 VSS db_bridge_cu
+XU19 r18 r19 VSS db_bridge_cu
+XU20 r19 r20 VSS db_bridge_cu
+XU21 r20 r21 VSS db_bridge_cu
+XU22 r21 r22 VSS db_bridge_cu
+XU23 r22 r23 VSS db_bridge_cu
+XU24 r23 r24 VSS db_bridge_cu
+XU25 r24 r25 VSS db_bridge_cu
+XU26 r25 r26 VSS db_bridge_cu
+XU27 r26 r27 VSS db_bridge_cu
+XU28 r27 r28 VSS db_bridge_cu
+XU29 r28 r29 VSS db_bridge_cu
+XU30 r29 r30 VSS db_bridge_cu
+XU31 r30 N5 VSS db_bridge_cu
+XU32 N5 r32 VSS db_bridge_cu
+XU33 r32 r33 VSS db_bridge_cu
+XU34 r33 r34 VSS db_bridge_cu
+XU35 r34 r35 VSS db_bridge_cu
+XU36 r35 r36 VSS db_bridge_cu
+XU37 r36 r37 VSS db_bridge_cu
+XU38 r37 r38 VSS db_bridge_cu
+XU39 r38 r39 VSS db_bridge_cu
+XU40 r39 r40 VSS db_bridge_cu
+XU41 r40 r41 VSS db_bridge_cu
+XU42 r41 r42 VSS db_bridge_cu
+XU43 r42 r43 VSS db_bridge_cu
+XU44 r43 r44 VSS db_bridge_cu
+XU45 r44 r45 VSS db_bridge_cu
+XU46 r45 r46 VSS db_bridge_cu
+XU47 r46 r47 VSS db_bridge_cu
+XU48 r47 r48 VSS db_bridge_cu
+XU49 r48 r49 VSS db_bridge_cu
+XU50 r49 r50 VSS db_bridge_cu
+XU51 r50 r51 VSS db_bridge_cu
+XU52 r51 r52 VSS db_bridge_cu
+XU53 r52 r53 VSS db_bridge_cu
+XU54 r53 r54 VSS db_bridge_cu
+XU55 r54 r55 VSS db_bridge_cu
+XU56 r55 r56 VSS db_bridge_cu
+XU57 r56 r57 VSS db_bridge_cu
+XU58 r57 r58 VSS db_bridge_cu
+XU59 r58 r59 VSS db_bridge_cu
+XU60 r59 r60 VSS db_bridge_cu
+XU61 r60 r61 VSS db_bridge_cu
+XU62 r61 r62 VSS db_bridge_cu
+XU63 r62 N6 VSS db_bridge_cu
+.ends db_bridge_rheo
+
+.subckt db_bridge_rheon N0 G0 G1 G2 G3 G4 G5 TOP VSS wsn=12 lsn=0.15
+* binary rheostat near VSS (N0 at the foot of Rt_c's rail part): segment b (2^b u) is bypassed by an NMOS whose gate Gb
+* is high; every node lies within ~0.4 V of VSS, so each switch has VGS >= ~1.1 V when on
+XR N0 N1 N2 N3 N4 N5 TOP VSS db_bridge_rheo
+XS0 N1 G0 N0 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+XS1 N2 G1 N1 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+XS2 N3 G2 N2 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+XS3 N4 G3 N3 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+XS4 N5 G4 N4 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+XS5 TOP G5 N5 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
+.ends db_bridge_rheon
+
+.subckt db_bridge_rheop N0 G0 G1 G2 G3 G4 G5 TOP VP VSS wsp=36 lsp=0.15
+* binary rheostat near VDD_BR (N0 at the foot of Rt_c's rail part; bodies VP = VDD_BR): segment b is bypassed by a PMOS whose gate Gb
+* is low; every node lies within ~0.4 V of VDD_BR (VSG >= ~1.1 V when on); n-wells on VDD_BR
+XR N0 N1 N2 N3 N4 N5 TOP VSS db_bridge_rheo
+XS0 N0 G0 N1 VP sky130_fd_pr__pfet_01v8 W={wsp} L={lsp} ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+XS1 N1 G1 N2 VP sky130_fd_pr__pfet_01v8 W={wsp} L={lsp} ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+XS2 N2 G2 N3 VP sky130_fd_pr__pfet_01v8 W={wsp} L={lsp} ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+XS3 N3 G3 N4 VP sky130_fd_pr__pfet_01v8 W={wsp} L={lsp} ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+XS4 N4 G4 N5 VP sky130_fd_pr__pfet_01v8 W={wsp} L={lsp} ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+XS5 N5 G5 TOP VP sky130_fd_pr__pfet_01v8 W={wsp} L={lsp} ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+.ends db_bridge_rheop
+
 .subckt db_bridge_inv A Y VP VN
 * logic inverter on VDD_BR (trim-bit complements); nfet_01v8 L 0.15 in strong inversion
 XN Y A VN VN sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -347,11 +460,14 @@ XP A GB B VP sky130_fd_pr__pfet_01v8 W={wpm} L={lsw} ad={0.29*wpm} as={0.29*wpm}
 .subckt db_bridge VDD_BR VSS BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN
 
 * arms: VDD_BR - Rp - VGP - Rn - VSS and VDD_BR - Rn - VGN - Rp - VSS (the architecture,
-* Principle). Bridge current 2 x VDD_BR/(2 R_arm) ~ 14.7 uA at 1.8 V.
-XRPA VDD_BR VGP db_bridge_rp lu=98.65
+* Principle). Bridge current 2 x VDD_BR/(2 R_arm) ~ 14.7 uA at 1.8 V. lu puts tt's mid code at
+* the middle of the nine combinations of the kit's transistor and resistor corners at 25 C
+* (design review G1: mu(31/31) -0.515 (ss, low or high resistors) to +0.341 (ff, nominal) about
+* tt), i.e. at the target 0.568 + 0.087 (doc/notes-track-a.md)
+XRPA VDD_BR VGP db_bridge_rp lu=99.45
 XRNA VGP VSS VSS db_bridge_rn
 XRNB VDD_BR VGN VSS db_bridge_rn
-XRPB VGN VSS db_bridge_rp lu=98.65
+XRPB VGN VSS db_bridge_rp lu=99.45
 
 * RDAC, steered at its node end (design review F7): RdA (10 pieces, ~2.47 Mohm, ~20 R_arm) from
 * VDD_BR to DA and RdB from DB to VSS each carry a constant ~VDD_BR/(2 Rd); BS swaps their far
@@ -420,77 +536,44 @@ XI9 T9 T9B VDD_BR VSS db_bridge_inv
 XI10 T10 T10B VDD_BR VSS db_bridge_inv
 XI11 T11 T11B VDD_BR VSS db_bridge_inv
 
-* Coarse trim (T11..T6), into both nodes: code k selects V_C = C(k+1) into VGP through one Rt_c and its
-* mirror V_C' = C(63-k) = VDD_BR - V_C into VGN through another, so I_c = 2 (V_C - VDD_BR/2)/(Rt_c +
-* R_tap), a ratio of like resistors (the string's units are the pieces' mix), and the two currents'
-* sum is zero at every code: the trim moves no common mode at the nodes, which then stay at
-* VDD_BR/2 (the architecture, Principle). With one selection into VGP alone, codes 7/30 and 54/49
-* moved both nodes by -15 and +13 mV, and the trim paths' conductance at VGP turned that into 2 to 4
-* counts of a 128-cycle conversion (doc/failures.md, The trimmed conversion's common mode). Code 31
-* selects C32 and C32 and injects nothing.
-XSC0 VSS C1 C2 C3 C4 C5 C6 C7 C8 VSS db_bridge_str8
-XSC1 C8 C9 C10 C11 C12 C13 C14 C15 C16 VSS db_bridge_str8
-XSC2 C16 C17 C18 C19 C20 C21 C22 C23 C24 VSS db_bridge_str8
-XSC3 C24 C25 C26 C27 C28 C29 C30 C31 C32 VSS db_bridge_str8
-XSC4 C32 C33 C34 C35 C36 C37 C38 C39 C40 VSS db_bridge_str8
-XSC5 C40 C41 C42 C43 C44 C45 C46 C47 C48 VSS db_bridge_str8
-XSC6 C48 C49 C50 C51 C52 C53 C54 C55 C56 VSS db_bridge_str8
-XSC7 C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR VSS db_bridge_str8
-* lower half (codes 0..31, taps C1..C32 at 1/64..1/2 of VDD_BR): NMOS tree
-XTCL C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25
-+ C26 C27 C28 C29 C30 C31 C32 T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCL VSS db_bridge_nmux32 wnm=4
-+ lnm=0.15
-* upper half (codes 32..63, taps C33..C64): PMOS tree
-XTCH C33 C34 C35 C36 C37 C38 C39 C40 C41 C42 C43 C44 C45 C46 C47 C48 C49 C50 C51 C52 C53 C54 C55
-+ C56 C57 C58 C59 C60 C61 C62 C63 VDD_BR T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B VCH VDD_BR
-+ db_bridge_pmux32 wpm=8 lpm=0.15
-* the half: T11 = 0 passes VCL (NMOS on with T11B high), T11 = 1 passes VCH (PMOS on with T11B low).
-* Each is a T-switch: two devices in series with their middle node pulled to the far rail while
-* off. The unselected tree's output sits half a rail from VTC; at the codes whose unselected
-* tree passes a tap next to its own off-level (VCH ~ VDD_BR at codes 27..31, 31/31 included; VCL
-* ~ VSS at codes 32..36), a single device would see VGS ~ 0 and leak straight into Rt_c (~1 nA at
-* 125 C, ~0.14 C; seen as a 1.4 % fall of tt's mid-code slope at 125 C with a single W 96 L 1
-* PMOS). The shunt takes that leak; the device next to VTC has its gate at the far rail from VTC.
-* Sizes: a trade between two drifts of the trim terms (design review F9: 0.05 C of a ~54 C term at
-* codes 12/31 and 50/31). (1) The path's resistance is in series with Rt_c + R_tap (~2.6 Mohm) and
-* carries the trim current; it grows at -40 C and 1.62 V (ss). (2) At 125 C the trees' junctions
-* leak into the string's taps (the PMOS trees' drains into the upper taps from the n-well, the NMOS
-* trees' to VSS from the lower), which bows the string outward and raises every coarse term: with
-* two selections on every tap, W 64 L 0.35 PMOS trees moved C51 - C13 by +9.8 mV at 125 C (tt),
-* ~0.6 C on a 54 C term. Narrow minimum-length devices give the most conductance for the least
-* junction: trees NMOS W 4, PMOS W 8 at L 0.15; these W 8 and W 24 at L 0.15 (C51 - C13 +2.0 mV
-* at 125 C, tt; the PMOS path at code 50 ~2,700 ppm of Rt_c's at ss, -40 C, 1.62 V; schematic
-* scratch runs, doc/failures.md, The trimmed conversion's common mode). Shunts W 1 L 2 (off, they
-* leak little into the selected path).
-XMCL1 VCL T11B ML VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCL2 ML T11B VTC VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCLS ML T11B VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCH1 VCH T11B MH VDD_BR sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMCH2 MH T11B VTC VDD_BR sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMCHS MH T11B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRTC VTC VGP VSS db_bridge_rtc
-* the mirror selection into VGN: the same trees and half selection on taps C0..C63 with each bit's
-* true and complement lines swapped, so code k passes tap 63 - k (C0..C31 through the NMOS tree when
-* T11 = 1, C32..C63 through the PMOS tree when T11 = 0); sizes as the first selection's
-XTCL2 VSS C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24
-+ C25 C26 C27 C28 C29 C30 C31 T6B T6 T7B T7 T8B T8 T9B T9 T10B T10 VCL2 VSS db_bridge_nmux32 wnm=4
-+ lnm=0.15
-XTCH2 C32 C33 C34 C35 C36 C37 C38 C39 C40 C41 C42 C43 C44 C45 C46 C47 C48 C49 C50 C51 C52 C53 C54
-+ C55 C56 C57 C58 C59 C60 C61 C62 C63 T6B T6 T7B T7 T8B T8 T9B T9 T10B T10 VCH2 VDD_BR
-+ db_bridge_pmux32 wpm=8 lpm=0.15
-XMDL1 VCL2 T11 ML2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMDL2 ML2 T11 VTC2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMDLS ML2 T11 VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDH1 VCH2 T11 MH2 VDD_BR sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMDH2 MH2 T11 VTC2 VDD_BR sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMDHS MH2 T11 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRTC2 VTC2 VGN VSS db_bridge_rtc
+* Coarse trim (T11..T6), into both nodes (design review G1, G2). Four paths, each a binary
+* rheostat at a rail in series with its own Rt_c (7 half pieces) to a node:
+*   VSS - k u - Rt_c - VGP        (XKA, out of VGP)     VDD_BR - (63-k) u - Rt_c - VGP  (XKC, into VGP)
+*   VSS - (63-k) u - Rt_c - VGN   (XKB, out of VGN)     VDD_BR - k u - Rt_c - VGN       (XKD, into VGN)
+* With the nodes at VDD_BR/2 each path carries I(j) = VDD_BR/2 / (Rt_c + j u): into VGP I(63-k) -
+* I(k), into VGN the opposite, so the trim moves no common mode at the nodes at any code (the
+* architecture, Principle; with one selection into VGP alone a 15 mV shift cost 2 to 4 counts,
+* doc/failures.md, The trimmed conversion's common mode), and the differential 2 (I(63-k) - I(k))
+* rises with k, a ratio of like resistors (the units are the pieces' mix), ~+-0.61 in mu at the
+* ends. A rheostat's segment of 2^b units is bypassed by one switch when its bit says so: six
+* switches a path, each next to its rail (every node within ~0.4 V of it: VGS or VSG >= ~1.1 V
+* at 1.58 V, every code, corner and temperature; design review G2), and six switches' junctions
+* on a path's nodes. The first cut of this trim, two shared rheostats tapped through four 64:1
+* trees (504 MOS), had the same overdrive, but the trees' junctions on the taps leaked at 125 C
+* into the floating string ends and shrank every coarse term by 5.4 % (6.8 C at code 0; doc/
+* notes-track-a.md). Supply: the two PMOS paths, ~2 x 0.75 uA at the mid code.
+XR0A VSS KA0 VSS db_bridge_rt0
+XR0B VSS KB0 VSS db_bridge_rt0
+XR0C VDD_BR KC0 VSS db_bridge_rt0
+XR0D VDD_BR KD0 VSS db_bridge_rt0
+XKA KA0 T6B T7B T8B T9B T10B T11B VA VSS db_bridge_rheon wsn=12 lsn=0.15
+XKB KB0 T6 T7 T8 T9 T10 T11 VB VSS db_bridge_rheon wsn=12 lsn=0.15
+XKC KC0 T6B T7B T8B T9B T10B T11B VC VDD_BR VSS db_bridge_rheop wsp=36 lsp=0.15
+XKD KD0 T6 T7 T8 T9 T10 T11 VD VDD_BR VSS db_bridge_rheop wsp=36 lsp=0.15
+XRTA VA VGP VSS db_bridge_rtc
+XRTB VB VGN VSS db_bridge_rtc
+XRTC VC VGP VSS db_bridge_rtc
+XRTD VD VGN VSS db_bridge_rtc
 
-* Fine trim (T5..T0), into VGP: a rheostat next to VSS. Rt_f runs from VGP to tap F(k), k units
-* above VSS, and Rt_fc from VDD_BR to VGP carries the same standing current the other way, so
-* I_f = VDD_BR/2 (1/Rt_fc - 1/(Rt_f + k u)): monotonic in k, a ratio of like resistors, and the
-* taps sit within ~70 mV of VSS, where the NMOS tree has full overdrive (design review F9).
-XSF0 VSS F1 F2 F3 F4 F5 F6 F7 F8 VSS db_bridge_fstr8
+* Fine trim (T5..T0), into VGP: a rheostat near VSS. Rt_f runs from VGP to tap F(k), k units
+* above the string's foot F0, and Rt_fc from VDD_BR to VGP carries the same standing current the
+* other way, so I_f = VDD_BR/2 (1/Rt_fc - 1/(Rt_f + k u)): monotonic in k, a ratio of like
+* resistors. Rt_f's rail part (2 half pieces, from VSS to F0) lifts every tap 0.14 to 0.2 V above
+* VSS: the NMOS tree keeps full overdrive (design review F9) and each off device has its gate
+* that far below its source, which cuts its subthreshold leakage at 125 C, as in the coarse
+* rheostats (with F0 = VSS, 31/0 moved 0.057 C at ff, 125 C; doc/notes-track-a.md).
+XRF0 VSS F0 VSS db_bridge_rt0
+XSF0 F0 F1 F2 F3 F4 F5 F6 F7 F8 VSS db_bridge_fstr8
 XSF1 F8 F9 F10 F11 F12 F13 F14 F15 F16 VSS db_bridge_fstr8
 XSF2 F16 F17 F18 F19 F20 F21 F22 F23 F24 VSS db_bridge_fstr8
 XSF3 F24 F25 F26 F27 F28 F29 F30 F31 F32 VSS db_bridge_fstr8
@@ -504,10 +587,10 @@ XSF7D F59 F60 VSS db_bridge_fu
 XSF7E F60 F61 VSS db_bridge_fu
 XSF7F F61 F62 VSS db_bridge_fu
 XSF7G F62 F63 VSS db_bridge_fu
-XTF VSS F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24
+XTF F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24
 + F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48
 + F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63 T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B
 + T5 T5B VTF VSS db_bridge_nmux64 wnm=4 lnm=0.15
-XRTF VTF VGP VSS db_bridge_rtf
+XRTF VTF VGP VSS db_bridge_rtfn
 XRTFC VDD_BR VGP VSS db_bridge_rtf
 .ends db_bridge

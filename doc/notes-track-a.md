@@ -1,0 +1,57 @@
+# Notes of track A (issue 13, parts 1 to 3): the coarse trim, the range, the layout
+
+Failure notes for the lead to fold into doc/failures.md (db_bridge), newest last. Figures are
+from scratch runs on the schematic bridge (plain ngspice decks under /tmp, one corner each, the
+kit's files as `signoff sim` writes them, the bridge through db_pdsw as in the new fixture), unless
+a note names a `signoff sim` run.
+
+## The nine combinations of transistor and resistor corners (G1)
+
+mu(31/31) at 25 C, 1.8 V, on the first cut of the new coarse trim (two shared rheostats, below;
+the arms at lu 98.65), against tt with nominal resistors (0.7371):
+
+| transistors \ resistors | low | nominal | high |
+|---|---|---|---|
+| ss | -0.515 | -0.345 | -0.513 |
+| tt | -0.170 | 0 | -0.168 |
+| ff | +0.173 (ff_low 0.9080) | +0.341 | +0.173 |
+
+Spread -0.515 to +0.341 about tt (the review's -0.51 to +0.34): its middle is -0.087 and its
+half-spread 0.428, so the arms put tt's mid code at the target + 0.087 and the coarse range is
+sized to ~+-0.6 about the mid code (0.428 and the 5.4-step margin rows at ~0.019 a step, 0.53,
+with room for the 30 samples at tt, where the target sits in the middle).
+
+## Coarse trim, attempt 1: two shared rheostats tapped by four trees (not kept)
+
+- Symptom: at tt, 125 C, every coarse term shrank by ~5.4 % against 25 C: 6.82 C at code 0/31,
+  4.80 C at 4/31 (bridge_codes on the schematic, `signoff sim ... bridge_codes --corner tt
+  --schematic`, this track's first run); -40 C moved them by only 1.5e-4 in mu (~0.03 C), so
+  the path resistance was not the cause.
+- Design: a rheostat string of 63 units next to VSS and its mirror next to VDD_BR, each carrying
+  only its paths' currents; VGP drew from tap L(k) through a 64:1 NMOS tree and Rt_c and took
+  from U(63-k) through a PMOS tree, VGN the mirror; every tap within ~0.45 V of its rail, no
+  common-mode current at the nodes (by symmetry), supply 16.40 uA at tt. Trees NMOS W 8,
+  PMOS W 24 at L 0.15 (504 MOS).
+- Cause: the trees' junctions (126 devices on each pair of trees, ~1,200 um^2 of n+ on the lower
+  string and ~3,500 um^2 of p+ on the upper) leak at 125 C into the strings' taps; a rheostat's
+  far end floats, so what leaks beyond the selected tap flows into the path (~46 nA of
+  differential current at code 0). With the junctions' areas set to zero the shrink fell to
+  ~1.1 % (the rest subthreshold leakage of the off devices). No width meets both ends: the
+  junctions scale with W, the path's resistance at -40 C with 1/W.
+- Fix: the taps and the trees go; see attempt 2.
+
+## Coarse trim, attempt 2: four binary rheostats with bypass switches
+
+- Design: each of the four paths is its own rheostat of 63 units at its rail, in segments of 1, 2,
+  4, .., 32 units, each bypassed by one switch (NMOS next to VSS, PMOS next to VDD_BR): six
+  switches a path instead of a 126-device tree, so ~20 times less junction on the path's nodes.
+  Rt_c 7 half pieces, unit 5 segments + res_generic_po L 101 (range ~+-0.61), supply 17.16 uA
+  at tt.
+- Figures (tt, 1.8 V; term drift from 25 C in mu and in C at tt's slope): switches W 12/36 L 0.15:
+  code 0/31 -0.00013 (0.02 C) at -40 C, -0.0042 (0.90 C) at 125 C; 63/31 +0.00007, -0.0061
+  (1.31 C). W 6/18: 0.03, 0.44 C; 0.02, 0.69 C. W 12/36 with the junctions' areas set to zero:
+  as with them (-0.0047 at 0/31); W 24/72 L 0.3 (the same on-resistance): +0.0012 (0.26 C) and
+  -0.0003 (0.06 C) at 125 C.
+- Cause: subthreshold leakage of the off bypass switches across their segments at 125 C: the
+  lowest switches have their source at the rail and VGS = 0 (the leak halves with W and falls
+  ~20x at twice the length with the same W/L); the junctions move the terms less (~0.13 C at W 12).
