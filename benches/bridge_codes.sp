@@ -106,6 +106,9 @@ foreach cond 25 -40 25 125
   set ci = $&v
 end
 option itl1=1000
+* the post-processing below works on variables only: a plot of ~10,000 node vectors made each
+* let and compose slow (~3 minutes on the schematic at tt)
+destroy all
 
 * tt's slope at -40, 25, 125 C from the committed curve (points every 5 C from -40)
 let sl = vector(4)

@@ -591,7 +591,7 @@ set TC_WN       12     ;# coarse rheostats' NMOS switches XKA, XKB (db_bridge_rh
 set TC_LN       0.15
 set TC_WP       36     ;# coarse rheostats' PMOS switches XKC, XKD (db_bridge_rheop wsp lsp)
 set TC_LP       0.15
-set TF_WN       4      ;# fine tree XTF (db_bridge_nmux64 wnm lnm)
+set TF_WN       1      ;# fine tree XTF (db_bridge_nmux64 wnm lnm)
 set TF_LN       0.15
 # drawing choices (not in the schematic)
 set GAP         2.0    ;# between blocks of a tier

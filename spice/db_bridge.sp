@@ -551,7 +551,24 @@ XI11 T11 T11B VDD_BR VSS db_bridge_inv
 * on a path's nodes. The first cut of this trim, two shared rheostats tapped through four 64:1
 * trees (504 MOS), had the same overdrive, but the trees' junctions on the taps leaked at 125 C
 * into the floating string ends and shrank every coarse term by 5.4 % (6.8 C at code 0; doc/
-* notes-track-a.md). Supply: the two PMOS paths, ~2 x 0.75 uA at the mid code.
+* notes-track-a.md). Supply: the two PMOS paths, ~2 x 0.75 uA at the mid code (block 17.16 uA at tt).
+* Rt_c's rail part (2 of its 7 half pieces, db_bridge_rt0) sits between the rail and each
+* rheostat's foot: every switch node lies 0.13 to 0.4 V from its rail, so an off switch has its
+* gate at least 0.13 V beyond its source and leaks ~20x less across its segment at 125 C
+* (tables/gmid.csv: nfet_01v8 L 0.15 passes ~5e-11 A/um at VGS 0.2 V and 27 C, and the leak
+* rises ~100x to 125 C); with the feet at the rails the code-0 and code-63 terms moved 0.9 and
+* 1.3 C at 125 C (tt).
+* Switch sizes: at code 0 (63) six NMOS and six PMOS switches carry a path's whole ~1 uA in series
+* with ~0.86 Mohm; their resistance's change from 25 C, 1.8 V to -40 C, 1.62 V or 125 C moves
+* the ~110 C term at that code by (change)/(0.86 Mohm) x ~1.2, i.e. 0.05 C per ~170 ohm.
+* tables/gmid.csv: nfet_01v8 L 0.15 ~1.3e-4 A/um saturated at VGS 1.1 V (pfet ~2.9e-5, ~4.5x
+* less), so the PMOS are 3x the NMOS. At W 12/36, six in series measured 0.44 and 0.69 kohm
+* at ss, 25 C, 0.43 and 0.98 kohm at -40 C, 1.62 V, 0.60 and 0.74 kohm at 125 C (schematic
+* scratch runs). The other side of the trade is their junctions' leakage into the path's nodes
+* at 125 C, which scales with W: W 24/72 at L 0.3 (the same resistance, twice the junction)
+* moved the code-63 term 0.16 C at tt, 125 C, against 0.06 C at W 12/36 L 0.15; W 8/24 left
+* the code 32 to 63 terms 0.07 to 0.09 C off at tt, 125 C (the MSB's four extra switches in
+* each path against the mid code's). W 12/36 at L 0.15 (doc/notes-track-a.md).
 XR0A VSS KA0 VSS db_bridge_rt0
 XR0B VSS KB0 VSS db_bridge_rt0
 XR0C VDD_BR KC0 VSS db_bridge_rt0
@@ -568,7 +585,11 @@ XRTD VD VGN VSS db_bridge_rtc
 * Fine trim (T5..T0), into VGP: a rheostat near VSS. Rt_f runs from VGP to tap F(k), k units
 * above the string's foot F0, and Rt_fc from VDD_BR to VGP carries the same standing current the
 * other way, so I_f = VDD_BR/2 (1/Rt_fc - 1/(Rt_f + k u)): monotonic in k, a ratio of like
-* resistors. Rt_f's rail part (2 half pieces, from VSS to F0) lifts every tap 0.14 to 0.2 V above
+* resistors. The tree's devices are W 1 L 0.15: their junctions on the string's 64 taps leak at
+* 125 C into the path (with the tap near F0 most of the string floats beyond it, and what leaks
+* there flows through the tree), which moved 31/0 by 0.063 C at ff, 125 C with W 4 and 0.039 C
+* with W 1; six W 1 devices in series are ~10 kohm, under 0.7 % of Rt_f, whose change moves the
+* fine terms by ~0.01 C. Rt_f's rail part (2 half pieces, from VSS to F0) lifts every tap 0.14 to 0.2 V above
 * VSS: the NMOS tree keeps full overdrive (design review F9) and each off device has its gate
 * that far below its source, which cuts its subthreshold leakage at 125 C, as in the coarse
 * rheostats (with F0 = VSS, 31/0 moved 0.057 C at ff, 125 C; doc/notes-track-a.md).
@@ -590,7 +611,7 @@ XSF7G F62 F63 VSS db_bridge_fu
 XTF F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24
 + F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48
 + F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63 T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B
-+ T5 T5B VTF VSS db_bridge_nmux64 wnm=4 lnm=0.15
++ T5 T5B VTF VSS db_bridge_nmux64 wnm=1 lnm=0.15
 XRTF VTF VGP VSS db_bridge_rtfn
 XRTFC VDD_BR VGP VSS db_bridge_rtf
 .ends db_bridge

@@ -25,16 +25,24 @@ the sign-off run's figures are in the README.
   remainder), both ends at the top; Rt_c, Rt_f and Rt_fc are built of half pieces PH (60 and
   1212), drawn alike at half the height in two tiers of their own. Rd's pieces are interleaved
   A B B A.
-- **Strings**: the coarse string (64 units of 7 res_high_po and res_generic_po L 141.4) and the
-  fine one (63 units of 1 res_high_po and res_generic_po L 20.2) are rows of columns, each column one
-  unit stacked in series, alternate columns running up and down, with a dummy column at each
-  end; every junction (tap) leaves on metal2 through the cell's top edge.
+- **Strings**: the four coarse rheostats (63 units each of 5 res_high_po and res_generic_po L
+  101, one cell `db_cstr` placed four times) and the fine one (63 units of 1 res_high_po and
+  res_generic_po L 20.2) are rows of columns, each column one unit stacked in series, alternate
+  columns running up and down, with a dummy column at each end; every junction leaves on metal2
+  through the cell's top edge. Of a coarse rheostat's junctions only the segment ends (after 1,
+  3, 7, 15, 31 and 63 units: its switches' nodes) and its foot are wired; the others are inner
+  nets of the segments, as in the schematic.
+- **Rt**: the four Rt_c are 7 half pieces each, a rail part of 2 (rail to the rheostat's foot)
+  and a node part of 5, interleaved A B C D D C B A over the seven positions; Rt_f (2 half pieces
+  from VSS to F0 and 10 from the fine selection to VGP) and Rt_fc (12) interleaved piece by piece.
 - **Guard rings**: a p-tap ring on VSS around each of the four tiers of resistors; the dummy
   rails reach it. The strings lie turned a quarter in the first tier, so their taps leave to the
   right, each on its own metal3 track straight to its riser.
-- **MOS column** (on the right): the 284 MOS, each with its own guard ring from the generator
-  (p tap on VSS, or n tap in its nwell on VDD_BR), in rows of 48 over a channel; the selection
-  trees are listed in order (left subtree, node, right subtree) so their inner nets stay short.
+- **MOS column** (on the right): the 194 MOS, each with its own guard ring from the generator
+  (p tap on VSS, or n tap in its nwell on VDD_BR), in rows of 48 over a channel: the RDAC's
+  switches, drivers and line capacitors, the trim-bit inverters, the coarse rheostats' 24 bypass
+  switches (rheostat by rheostat, segment by segment) and the fine tree, listed in order (left
+  subtree, node, right subtree) so its inner nets stay short.
 - **Wiring**: every pin is a metal2 point, joined by a metal2 stub to its net's metal3 track in the
   channel above (resistor tiers) or below (MOS rows); tracks are packed left to right; a net in
   more than one channel gets a metal2 riser in the riser column between the resistors and the

@@ -55,3 +55,30 @@ with room for the 30 samples at tt, where the target sits in the middle).
 - Cause: subthreshold leakage of the off bypass switches across their segments at 125 C: the
   lowest switches have their source at the rail and VGS = 0 (the leak halves with W and falls
   ~20x at twice the length with the same W/L); the junctions move the terms less (~0.13 C at W 12).
+
+## Coarse trim, attempt 3: the rheostats' feet lifted off the rails (kept)
+
+- Fix of attempt 2: 2 of each Rt_c's 7 half pieces moved between the rail and the rheostat's foot
+  (db_bridge_rt0). Every switch node then sits 0.13 to 0.4 V from its rail, and an off switch
+  has its gate at least 0.13 V beyond its source. The on switches keep VGS (VSG) >= ~1.1 V at
+  1.58 V.
+- Figures (schematic scratch runs, drift from 25 C 1.8 V): W 12/36: tt 0.02 C at -40 C, 0.05 and
+  0.06 C at 125 C (codes 0/31 and 63/31); ff, low resistors, 1.98 V: 0.04 C at most. W 6/18: tt
+  0.03/0.04 C; ss, high resistors, 1.62 V: 0.07 C at -40 C, 0.13 C at 125 C, and 0.05 C at 25 C
+  from the supply alone (the switches' resistance). W 24/72 L 0.3 (the same on-resistance, twice
+  the junction): 0.11 and 0.16 C at tt, 125 C, so with the feet lifted the junctions, not the
+  subthreshold current, are what leaks.
+- What is left, two parts. (1) At 125 C the switches' resistance rises (NMOS six in series W 12:
+  0.44 to 0.60 kohm, ss) and the mid code 31/31 has four switches fewer in series in each path
+  than codes 32 to 63 and four more than 0 to 30 have at most: the codes above the middle move
+  together (W 8/24 at tt: +0.00035 in mu at every code from 32 to 60 against +0.0001 below;
+  bridge_codes on the schematic, 0.087 C at 48/31). (2) At ss, -40 C, 1.62 V every coarse term grows
+  by ~0.1 %, as a gain (-0.00055 at 0/31, +0.0005 at 56/31, proportional to the term): the trim
+  paths' own resistors and currents keep their ratio to 1e-5 there (node voltages read at code 0:
+  each path's current in units of its rail part the same at 25 C and -40 C to 4e-4, the PMOS's
+  on-resistance), so the change is the RDAC step's, i0 - i1, which the terms are divided by: the
+  RDAC's transmission gates sit at mid-rail (track B's part) and their resistance in series with
+  Rd rises at ss, -40 C, 1.62 V (inferred, not measured on the gates).
+- The fine trim's tree (W 4) leaked into its string at 125 C (31/0 moved 0.063 C at ff, low
+  resistors, 1.98 V); at W 1 0.039 C. Its rail part (2 half pieces of Rt_f between VSS and F0)
+  made no difference there (0.057 C without it at W 4): its junctions, not subthreshold current.
