@@ -587,9 +587,9 @@ set GCP_L       5
 set INV_WN      1      ;# trim-bit inverters XI0..XI11 (db_bridge_inv XN, XP)
 set INV_WP      2
 set INV_L       0.15
-set TC_WN       12     ;# coarse rheostats' NMOS switches XKA, XKB (db_bridge_rheon wsn lsn)
+set TC_WN       8      ;# coarse rheostats' NMOS switches XKA, XKB (db_bridge_rheon wsn lsn)
 set TC_LN       0.15
-set TC_WP       36     ;# coarse rheostats' PMOS switches XKC, XKD (db_bridge_rheop wsp lsp)
+set TC_WP       24     ;# coarse rheostats' PMOS switches XKC, XKD (db_bridge_rheop wsp lsp)
 set TC_LP       0.15
 set TF_WN       1      ;# fine tree XTF (db_bridge_nmux64 wnm lnm)
 set TF_LN       0.15

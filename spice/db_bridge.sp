@@ -408,7 +408,7 @@ XU62 r61 r62 VSS db_bridge_cu
 XU63 r62 N6 VSS db_bridge_cu
 .ends db_bridge_rheo
 
-.subckt db_bridge_rheon N0 G0 G1 G2 G3 G4 G5 TOP VSS wsn=12 lsn=0.15
+.subckt db_bridge_rheon N0 G0 G1 G2 G3 G4 G5 TOP VSS wsn=8 lsn=0.15
 * binary rheostat near VSS (N0 at the foot of Rt_c's rail part): segment b (2^b u) is bypassed by an NMOS whose gate Gb
 * is high; every node lies within ~0.4 V of VSS, so each switch has VGS >= ~1.1 V when on
 XR N0 N1 N2 N3 N4 N5 TOP VSS db_bridge_rheo
@@ -420,7 +420,7 @@ XS4 N5 G4 N4 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*
 XS5 TOP G5 N5 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
 .ends db_bridge_rheon
 
-.subckt db_bridge_rheop N0 G0 G1 G2 G3 G4 G5 TOP VP VSS wsp=36 lsp=0.15
+.subckt db_bridge_rheop N0 G0 G1 G2 G3 G4 G5 TOP VP VSS wsp=24 lsp=0.15
 * binary rheostat near VDD_BR (N0 at the foot of Rt_c's rail part; bodies VP = VDD_BR): segment b is bypassed by a PMOS whose gate Gb
 * is low; every node lies within ~0.4 V of VDD_BR (VSG >= ~1.1 V when on); n-wells on VDD_BR
 XR N0 N1 N2 N3 N4 N5 TOP VSS db_bridge_rheo
@@ -562,21 +562,24 @@ XI11 T11 T11B VDD_BR VSS db_bridge_inv
 * with ~0.86 Mohm; their resistance's change from 25 C, 1.8 V to -40 C, 1.62 V or 125 C moves
 * the ~110 C term at that code by (change)/(0.86 Mohm) x ~1.2, i.e. 0.05 C per ~170 ohm.
 * tables/gmid.csv: nfet_01v8 L 0.15 ~1.3e-4 A/um saturated at VGS 1.1 V (pfet ~2.9e-5, ~4.5x
-* less), so the PMOS are 3x the NMOS. At W 12/36, six in series measured 0.44 and 0.69 kohm
+* less), so the PMOS are 3x the NMOS. At W 12/36 (2/3 of these), six in series measured 0.44 and 0.69 kohm
 * at ss, 25 C, 0.43 and 0.98 kohm at -40 C, 1.62 V, 0.60 and 0.74 kohm at 125 C (schematic
 * scratch runs). The other side of the trade is their junctions' leakage into the path's nodes
 * at 125 C, which scales with W: W 24/72 at L 0.3 (the same resistance, twice the junction)
-* moved the code-63 term 0.16 C at tt, 125 C, against 0.06 C at W 12/36 L 0.15; W 8/24 left
-* the code 32 to 63 terms 0.07 to 0.09 C off at tt, 125 C (the MSB's four extra switches in
-* each path against the mid code's). W 12/36 at L 0.15 (doc/notes-track-a.md).
+* moved the code-63 term 0.16 C at tt, 125 C, against 0.06 C at W 12/36 L 0.15. The codes 32 to
+* 63 move together at 125 C against the mid code 31 (whose paths hold 31 u with five switches
+* off and 32 u with one, the reverse of code 32's): 0.087 C at tt with W 8/24, 0.122 C with W
+* 12/36 (bridge_codes, 48/31), so there the junctions' leakage, not the resistance, rules; at
+* ss, -40 C, 1.62 V the resistance's share grows as W falls. W 8/24 at L 0.15
+* (doc/notes-track-a.md).
 XR0A VSS KA0 VSS db_bridge_rt0
 XR0B VSS KB0 VSS db_bridge_rt0
 XR0C VDD_BR KC0 VSS db_bridge_rt0
 XR0D VDD_BR KD0 VSS db_bridge_rt0
-XKA KA0 T6B T7B T8B T9B T10B T11B VA VSS db_bridge_rheon wsn=12 lsn=0.15
-XKB KB0 T6 T7 T8 T9 T10 T11 VB VSS db_bridge_rheon wsn=12 lsn=0.15
-XKC KC0 T6B T7B T8B T9B T10B T11B VC VDD_BR VSS db_bridge_rheop wsp=36 lsp=0.15
-XKD KD0 T6 T7 T8 T9 T10 T11 VD VDD_BR VSS db_bridge_rheop wsp=36 lsp=0.15
+XKA KA0 T6B T7B T8B T9B T10B T11B VA VSS db_bridge_rheon wsn=8 lsn=0.15
+XKB KB0 T6 T7 T8 T9 T10 T11 VB VSS db_bridge_rheon wsn=8 lsn=0.15
+XKC KC0 T6B T7B T8B T9B T10B T11B VC VDD_BR VSS db_bridge_rheop wsp=24 lsp=0.15
+XKD KD0 T6 T7 T8 T9 T10 T11 VD VDD_BR VSS db_bridge_rheop wsp=24 lsp=0.15
 XRTA VA VGP VSS db_bridge_rtc
 XRTB VB VGN VSS db_bridge_rtc
 XRTC VC VGP VSS db_bridge_rtc
