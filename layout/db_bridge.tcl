@@ -567,7 +567,7 @@ set PH_GN       9
 set RD_N        10     ;# XRDA0.., XRDB0..: pieces of each Rd
 set RTC_N       5      ;# XRTA, XRTB, XRTC, XRTD (db_bridge_rtc): half pieces of each Rt_c's node part
 set RT0_N       2      ;# XR0A, XR0B, XR0C, XR0D (db_bridge_rt0): half pieces of each Rt_c's rail part
-set RTF_N       12     ;# XRTFC (db_bridge_rtf): half pieces of Rt_fc; Rt_f the same: XRF0
+set RTF_N       13     ;# XRTFC (db_bridge_rtf): half pieces of Rt_fc; Rt_f the same: XRF0
 set RF0_N       2      ;#   (db_bridge_rt0, VSS to F0) and XRTF (db_bridge_rtfn, VTF to VGP)
 set TG_WN       24     ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
 set TG_WP       48

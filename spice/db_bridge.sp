@@ -39,11 +39,11 @@
 *   fine     rheostat string of 63 units FU = 1 res_high_po W 1 L 2 + 1 res_generic_po W 1
 *            L {20.2}, F0 .. F63; code k (T5..T0) selects F(k) through a 6-level NMOS tree
 *            (126 NMOS) near VSS
-*   Rt_f     {2} half pieces PH from VSS to F0 and {10} from the fine selection (VTF) to VGP
-*   Rt_fc    {12} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
+*   Rt_f     {2} half pieces PH from VSS to F0 and {11} from the fine selection (VTF) to VGP
+*   Rt_fc    {13} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
 *   logic    12 inverters on VDD_BR for T0B..T11B (24 MOS)
-*   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 52 x 60 (Rt) + 1260 (coarse) + 63 (fine)
-*            = 7083; res_generic_po: 48 (arms) + 20 + 52 + 252 + 63 = 435; MOS: 8 + 12 + 24 + 126 + 24 = 194
+*   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 54 x 60 (Rt) + 1260 (coarse) + 63 (fine)
+*            = 7203; res_generic_po: 48 (arms) + 20 + 54 + 252 + 63 = 437; MOS: 8 + 12 + 24 + 126 + 24 = 194
 * Values in braces above are values (tuned), not topology.
 
 * ---- resistor building blocks ------------------------------------------------------------
@@ -213,10 +213,11 @@ X2 n1 B VSS db_bridge_ph
 .ends db_bridge_rt0
 
 .subckt db_bridge_rtf A B VSS
-* Rt_fc: 12 half pieces in series (~1.48 Mohm), from VDD_BR to VGP; it carries the standing current
-* of the fine path (~0.61 uA), whose Rt_f is the same 12 half pieces (db_bridge_rt0 at the rail,
-* db_bridge_rtfn at the node): fine range VDD_BR/2 x 63 u / (Rt_f (Rt_f + 63 u)) ~1.4 of the largest
-* coarse step
+* Rt_fc: 13 half pieces in series (~1.61 Mohm), from VDD_BR to VGP; it carries the standing current
+* of the fine path (~0.56 uA), whose Rt_f is the same 13 half pieces (db_bridge_rt0 at the rail,
+* db_bridge_rtfn at the node): fine range VDD_BR/2 x 63 u / (Rt_f (Rt_f + 63 u)) ~1.3 of the
+* largest coarse step, in 63 steps of at most ~0.09 C at 25 C (12 half pieces gave 1.5 and
+* ~0.107 C, past the specification's trim_step of 0.1 C)
 X1 A n1 VSS db_bridge_ph
 X2 n1 n2 VSS db_bridge_ph
 X3 n2 n3 VSS db_bridge_ph
@@ -228,11 +229,12 @@ X8 n7 n8 VSS db_bridge_ph
 X9 n8 n9 VSS db_bridge_ph
 X10 n9 n10 VSS db_bridge_ph
 X11 n10 n11 VSS db_bridge_ph
-X12 n11 B VSS db_bridge_ph
+X12 n11 n12 VSS db_bridge_ph
+X13 n12 B VSS db_bridge_ph
 .ends db_bridge_rtf
 
 .subckt db_bridge_rtfn A B VSS
-* Rt_f's node part: 10 half pieces in series (~1.24 Mohm), from the fine selection (VTF) to VGP
+* Rt_f's node part: 11 half pieces in series (~1.36 Mohm), from the fine selection (VTF) to VGP
 X1 A n1 VSS db_bridge_ph
 X2 n1 n2 VSS db_bridge_ph
 X3 n2 n3 VSS db_bridge_ph
@@ -242,7 +244,8 @@ X6 n5 n6 VSS db_bridge_ph
 X7 n6 n7 VSS db_bridge_ph
 X8 n7 n8 VSS db_bridge_ph
 X9 n8 n9 VSS db_bridge_ph
-X10 n9 B VSS db_bridge_ph
+X10 n9 n10 VSS db_bridge_ph
+X11 n10 B VSS db_bridge_ph
 .ends db_bridge_rtfn
 
 * ---- switches ------------------------------------------------------------------------------

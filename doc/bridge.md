@@ -57,25 +57,33 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
   code 12/31 against the 0.05 C row. The strings' units are therefore of the pieces' mix (a
   tapped string's step error is one unit's mismatch, ~0.5 % here, so the R4 concern does not
   arise).
-- **Fine trim as a rheostat next to VSS.** Rt_f runs from VGP to tap F(k), k units of 2.06 kohm
-  above VSS, through a 6-level NMOS tree with ~1.5 V of overdrive; Rt_fc (equal to Rt_f) from
-  VDD_BR into VGP carries the same standing current VDD_BR/2/Rt_f the other way. The fine
-  injection VDD_BR/2 (1/Rt_fc - 1/(Rt_f + k u)) is monotonic and a ratio of like resistors; no
-  divider resistor Rx is needed.
-- **Coarse tap selection, into both nodes.** The full-rail string is kept. Code k selects V_C =
-  C(k+1) into VGP through one Rt_c and its mirror C(63-k) = VDD_BR - V_C into VGN through another
-  (the same trees with each bit's lines swapped), so the injection is 2 (V_C - VDD_BR/2)/(Rt_c +
-  R_tap), zero at the mid code, and the two currents cancel in common mode at every code: the
-  nodes stay at VDD_BR/2, as the architecture's Principle takes them (a selection into VGP alone
-  moved them by up to 15 mV and cost the trimmed conversion 2 to 4 counts: doc/failures.md, The
-  trimmed conversion's common mode). Each Rt_c is twice the single one's (20 half pieces), so the
-  range is the same. Codes 0..31 pass through an NMOS tree, 32..63 through a PMOS tree, and a
-  T-switch of each type chooses the half. The trees are narrow minimum-length devices (NMOS W 4,
-  PMOS W 8, L 0.15): at 125 C their junctions leak into the string's taps and bow it outward,
-  which raises every coarse term, and wider trees (W 64 L 0.35 PMOS) made that ~0.6 C at tt. At
-  ss_cold (1.62 V, -40 C) taps within ~0.1 VDD of mid-rail see neither device on (body effect):
-  those codes (about 26..37) are never needed at the slow corners, whose code lies ~17 coarse
-  steps above mid. Their drift is printed (drift_28_31_c, drift_34_31_c), not bound.
+- **Fine trim as a rheostat near VSS.** Rt_f runs from VGP to tap F(k), k units of 2.06 kohm
+  above the string's foot F0, through a 6-level NMOS tree (W 1 L 0.15) with ~1.4 V of overdrive;
+  Rt_fc (equal to Rt_f, 12 half pieces) from VDD_BR into VGP carries the same standing current
+  VDD_BR/2/Rt_f the other way. The fine injection VDD_BR/2 (1/Rt_fc - 1/(Rt_f + k u)) is monotonic
+  and a ratio of like resistors. Two of Rt_f's half pieces sit between VSS and F0, as in the coarse
+  paths. The tree is W 1 (W 4 before): its junctions on the string's taps leak at 125 C into the
+  path (31/0 moved 0.063 C at ff, low resistors, 1.98 V with W 4, 0.039 C with W 1; schematic
+  scratch runs, doc/notes-track-a.md).
+- **Coarse trim: four binary rheostats at the rails, into both nodes (design review G1, G2).**
+  Each node has two paths, each its own rheostat of 63 units at a rail and its own Rt_c (7 half
+  pieces, ~0.86 Mohm): VGP draws I(k) through a rheostat of k units next to VSS (XKA) and takes
+  I(63-k) from one of 63-k units next to VDD_BR (XKC); VGN the mirror (XKB: 63-k units at VSS,
+  XKD: k units at VDD_BR), with I(j) = VDD_BR/2 / (Rt_c + j u). Each node's net current I(63-k) -
+  I(k) is the other's with the sign changed, so the trim moves no common mode at any code (the
+  architecture's Principle; doc/failures.md, The trimmed conversion's common mode), and the
+  differential 2 (I(63-k) - I(k)) rises with k. A rheostat is six segments of 1, 2, .., 32 units,
+  each bypassed by one switch (NMOS W 8 at VSS, PMOS W 24 at VDD_BR, L 0.15), driven by the trim
+  bits or their complements. Two of each Rt_c's seven half pieces sit between the rail and the
+  rheostat's foot, so every switch node lies 0.13 to 0.4 V from its rail: an on switch has VGS
+  (VSG) >= ~1.1 V at 1.58 V at every code, corner and temperature, and an off switch has its gate
+  at least 0.13 V beyond its source, which cuts its subthreshold leakage across its segment.
+  What replaced: the full-rail string tapped through NMOS and PMOS trees and T-switches, whose
+  mid-rail codes (about 26 to 37) had no overdrive at ss, -40 C, 1.62 V (28/31 and 34/31 drifted
+  2.36 C at ss_cold, run b2). Tried on the way (doc/notes-track-a.md): two shared rheostats
+  tapped through four 64:1 trees (the trees' junctions leaked into the floating string ends at
+  125 C: every coarse term -5.4 %, 6.8 C at code 0), and the binary rheostats with their feet at
+  the rails (subthreshold leakage of the off switches: 0.9 and 1.3 C at codes 0 and 63, 125 C).
 - **Steered RDAC.** RdA (10 pieces) from VDD_BR and RdB (10 pieces) to VSS; four transmission
   gates at the virtual ground swap their far ends between VGP and VGN. The gates' resistance adds
   to Rd. The gates are driven by four lines (db_bridge_gdrv: an inverter on VDD_BR from BS or BSB
@@ -100,14 +108,13 @@ against trim_step's 0.1 C.
 
 ## Coarse steps and fine range
 
-The coarse injection 2 (V_C - VDD_BR/2)/(Rt_c + R_tap) is not linear in the code: the string's
-tap resistance R_tap is largest at the middle (a quarter of the string) and least at the ends, so
-the end steps are larger than the middle ones (string 0.92 Mohm; ~1.3x with the single 1.235 Mohm
-Rt_c, less with each Rt_c 2.47 Mohm since the mirror selection). The fine range must cover the
-largest step 1.25 times in 63 steps, and the fine rheostat's own steps shrink ~18 % from code 0 to
-63. With the mirror selection the fine range is 1.56 of the largest coarse step (1.36 before). A
-lower string resistance would also stiffen the string against the trees' leakage at 125 C, but
-costs current (RDAC and trim are at ~2.9 uA of 3 at tt).
+A path's current VDD_BR/2 / (Rt_c + j u) is not linear in j: with the rheostat's full 63 u ~ 0.75
+Rt_c the steps at the range's ends are ~1.25x those at the middle (0.0220 at 0/31 -> 1/31,
+0.0187 at 31/31 -> 32/31, tt; bridge_codes). The fine range must cover the largest step 1.25
+times in 63 fine steps; with Rt_f = Rt_fc = 12 half pieces (13 before) it is 1.50 of the largest
+coarse step at tt (bridge_codes on the schematic, this track's run with W 8/24). Its largest
+step is ~0.00058 in mu, ~0.107 C at tt's 25 C slope (the specification's trim_step, judged by
+the model, is at most 0.1 C: see doc/notes-track-a.md).
 
 ## Results since the mirror selection (2026-12-21, second session)
 
