@@ -59,7 +59,7 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
   arise).
 - **Fine trim as a rheostat near VSS.** Rt_f runs from VGP to tap F(k), k units of 2.06 kohm
   above the string's foot F0, through a 6-level NMOS tree (W 1 L 0.15) with ~1.4 V of overdrive;
-  Rt_fc (equal to Rt_f, 12 half pieces) from VDD_BR into VGP carries the same standing current
+  Rt_fc (equal to Rt_f, 13 half pieces) from VDD_BR into VGP carries the same standing current
   VDD_BR/2/Rt_f the other way. The fine injection VDD_BR/2 (1/Rt_fc - 1/(Rt_f + k u)) is monotonic
   and a ratio of like resistors. Two of Rt_f's half pieces sit between VSS and F0, as in the coarse
   paths. The tree is W 1 (W 4 before): its junctions on the string's taps leak at 125 C into the

@@ -52,8 +52,21 @@ the sign-off run's figures are in the README.
 
 ## Status
 
-Since the coarse trim's mirror selection (2026-12-21, second session; doc/failures.md, The trimmed
-conversion's common mode): `make layout` draws 7,111 res_high_po units and 430 MOS (the second
+Since the coarse trim's binary rheostats (issue 13, track A, 2026-12-21): `make layout` draws the
+four coarse rheostats (4 x 63 units of 5 res_high_po and res_generic_po L 101, 7 junctions of
+each wired), the four Rt_c of 7 half pieces (2 at the rail, 5 at the node) interleaved A B C D D
+C B A, Rt_f (2 + 11) and Rt_fc (13) interleaved, and 194 MOS (the 24 bypass switches NMOS W 8,
+PMOS W 24 in place of the 260 of the trees and T-switches; the fine tree at W 1) in 5 MOS rows,
+132 risers; db_bridge 893.2 x 1117.0 um = 0.998 mm2 (printed by the script). `signoff run
+signoff/db_bridge.toml --only lvs`: lvs passed (matched) in 40 s; `--only drc`: drc passed (0
+errors, Magic's rules and the kit's KLayout deck) in 64 s; `make extract`: 35,175 capacitors,
+26,079 between static nets moved to ground. The full `signoff run signoff/db_bridge.toml` (pex and
+the drawn_mu_25 row) was not run by this track on this drawing. Open: the five strings stand one
+over the other at tier 1's right end, which makes that tier ~170 um taller than its arms and
+pieces (see the picture); two columns of strings would take most of it back (not drawn).
+
+The drawing before, of the coarse trim's mirror selection (2026-12-21, second session;
+doc/failures.md, The trimmed conversion's common mode): `make layout` drew 7,111 res_high_po units and 430 MOS (the second
 selection's trees and T-switches, the two Rt_c of 20 half pieces interleaved A B B A), 9 MOS rows,
 181 risers; db_bridge 1051.2 x 892.6 um = 0.938 mm2 with the narrow trees (1.61 mm2 with the
 former W 64 PMOS trees, whose rows pushed the column down). `signoff run signoff/db_bridge.toml` on

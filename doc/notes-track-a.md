@@ -82,3 +82,23 @@ with room for the 30 samples at tt, where the target sits in the middle).
 - The fine trim's tree (W 4) leaked into its string at 125 C (31/0 moved 0.063 C at ff, low
   resistors, 1.98 V); at W 1 0.039 C. Its rail part (2 half pieces of Rt_f between VSS and F0)
   made no difference there (0.057 C without it at W 4): its junctions, not subthreshold current.
+
+## Switch widths (attempt 3's sizing)
+
+On the extracted bridge, `signoff sim signoff/dense-bridge.toml bridge_codes --corner tt` with the
+coarse switches at W 12/36 and Rt_f 12 half pieces (this track's run, not kept): term_drift_c
+0.122 C at 48/31, every code from 32 to 63 0.06 to 0.12 C, 0 to 28 0.015 to 0.05 C, fine
+range 1.50. The same bench on the schematic at W 8/24: 0.087 C at 48/31 (0.06 to 0.09 above
+the middle), ss_cold 0.14 C at 32/31 (125 C) and 0.09 C at 0/31 (-40 C). The codes above the
+middle move with W, so at tt and 125 C the junctions rule; at ss, -40 C the gain change of the
+RDAC step (above) and the switches' resistance. W 8/24 kept.
+
+## The fine range against trim_step
+
+With Rt_f = Rt_fc = 12 half pieces the fine range was 1.51 of the largest coarse step (0.0221, at
+the range's ends; 0.0188 at the middle; tt, schematic), but its largest step ~0.00057 in mu,
+~0.106 C at tt's slope at 25 C, past the specification's trim_step (0.1 C; judged by the model,
+not built). Back at 13 half pieces (as before this track): ~1.3 of the largest coarse step and
+~0.09 C. The margin of the fine range row is then ~4 %; a smaller coarse step would widen it
+(the coarse range is ~+-0.60 against the ~0.53 that the nine combinations and the 5.4-step rows
+need), not tried.
