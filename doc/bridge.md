@@ -116,6 +116,48 @@ coarse step at tt (bridge_codes on the schematic, this track's run with W 8/24).
 step is ~0.00058 in mu, ~0.107 C at tt's 25 C slope (the specification's trim_step, judged by
 the model, is at most 0.1 C: see doc/notes-track-a.md).
 
+## Results of the binary rheostats (issue 13, track A, 2026-12-21)
+
+On the extracted bridge of commit 8cc6c36 (coarse switches W 8/24, Rt_f 13 half pieces, arms at
+lu 99.45, tt's curve regenerated: code 1705, mu 0.93164 at -40 C to 0.06770 at 125 C), VDD_BR
+through db_pdsw; `signoff sim signoff/dense-bridge.toml BENCH --corner C -j 1` and `signoff sim
+signoff/crossed.toml bridge_dc --corner ... -j 1` (this track's runs r_dc_tt, r_dc_corners,
+r_dc_crossed, r_codes_tt, r_codes_corners):
+
+| corner (transistors, resistors) | mu(31/31), 25 C | trim code | margin lo / hi (steps) | trimmed error -40 / 125 C | supply (uA) |
+|---|---|---|---|---|---|
+| tt (tt, nominal) | 0.6532 | 26/41 | 27.4 / 37.1 | 0 / 0 | 17.05 |
+| ss_cold (ss, high) | 0.1421 | 54/23 | 53.7 / 10.7 | +0.014 / -0.090 | 13.31 |
+| ff_hot (ff, low) | 0.8233 | 17/31 | 18.6 / 45.9 | -0.287 / +0.583 | 21.87 |
+| x_ss_rnom (ss, nominal) | 0.3097 | 45/38 | 45.1 / 19.4 | -0.111 / +0.117 | 15.22 |
+| x_ff_rnom (ff, nominal) | 0.9924 | 8/46 | 9.9 / 54.6 | -0.082 / -0.106 | 18.96 |
+| x_tt_rhigh (tt, high) | 0.4858 | 35/53 | 36.0 / 28.5 | +0.159 / -0.275 | 14.91 |
+| x_tt_rlow (tt, low) | 0.4842 | 35/57 | 36.1 / 28.4 | -0.258 / +0.671 | 19.67 |
+| x_ss_rlow (ss, low) | 0.1406 | 54/26 | 53.8 / 10.7 | -0.384 / +0.924 | 17.55 |
+| x_ff_rhigh (ff, high) | 0.8251 | 17/27 | 18.5 / 45.9 | +0.138 / -0.343 | 16.59 |
+
+The nine combinations span -0.513 to +0.339 about tt at the mid code; the least margins are 9.9
+steps (low end, ff with nominal resistors, the case that lay 1.3 steps outside the former range)
+and 10.7 (high end, ss with high or low resistors), against the rows' 5.4. The supply row is
+tt's (17.05 against 18 uA); the other corners' currents are printed, not bound. The trimmed
+error at 125 C misses 0.5 C with low resistors at every transistor corner (+0.58 to +0.92 C):
+the kit's head and body split of res_high_po (design review G3), not the trim.
+
+bridge_codes (every fourth coarse code, 28/31, 34/31, 31/0, 31/63; -40, 25, 125 C at the corner's
+supply against 25 C, 1.8 V):
+
+| corner | term_drift_c (worst code) | codes 0 to 28 | codes 32 to 63, 34 | 31/0, 31/63 | fine range (steps) |
+|---|---|---|---|---|---|
+| tt | 0.088 (48/31) | 0.015 to 0.041 | 0.039 to 0.088 | 0.020, 0.007 | 1.292 |
+| ss_cold | 0.140 (32/31) | 0.036 to 0.111 | 0.091 to 0.140 | 0.023, 0.007 | 1.295 |
+
+The mid-rail codes that drifted 0.25 C (tt) and 2.36 C (ss_cold) in run b2 now move 0.016 and
+0.075 C (28/31, 34/31 at tt) and 0.036 and 0.120 C (ss_cold), like their neighbours: every switch
+has full overdrive. The row (0.05 C) is still missed: at 125 C the codes above the middle move
+together against the mid code (the binary rheostats' MSB transition: the switches' junction
+leakage and resistance, which pull opposite ways with W), and at ss, -40 C every coarse term
+grows ~0.1 % as a gain (the RDAC step's; doc/notes-track-a.md).
+
 ## Results since the mirror selection (2026-12-21, second session)
 
 `signoff sim signoff/dense-bridge.toml BENCH --corner tt,ss_cold,ff_hot -j 3`, runs b2 (bridge_codes)

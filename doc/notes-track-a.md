@@ -102,3 +102,17 @@ not built). Back at 13 half pieces (as before this track): ~1.3 of the largest c
 ~0.09 C. The margin of the fine range row is then ~4 %; a smaller coarse step would widen it
 (the coarse range is ~+-0.60 against the ~0.53 that the nine combinations and the 5.4-step rows
 need), not tried.
+
+## Figures on the extracted bridge (commit 8cc6c36)
+
+See doc/bridge.md, Results of the binary rheostats, for the table (bridge_dc at tt, ss_cold,
+ff_hot and the six crossings; bridge_codes at tt and ss_cold). In short: the trim target's
+margins hold at all nine combinations (least 9.9 steps at the low end, ff with nominal resistors,
+and 10.7 at the high end, ss with high or low resistors; the rows ask 5.4); supply 17.05 uA at tt;
+fine range 1.292 (tt) and 1.295 (ss_cold) coarse steps; bridge_trim_term_drift still missed,
+0.088 C at tt (48/31) and 0.140 C at ss_cold (32/31), with every code in it now (0 to 60 by
+fours, 63, 28, 34, 31/0, 31/63); bridge_trim_err_hot +0.583 C at ff_hot (+0.778 before), and
++0.671 and +0.924 C at tt and ss with low resistors (design review G3). Timing (this machine,
+shared): bridge_dc 2 min 36 s at tt, bridge_codes 8 min 19 s at tt (23 codes, 72 operating
+points at tt, 96 at the other corners, against 13 codes and 42 and 56 before; the former
+bench's time at tt was not measured by this track).
