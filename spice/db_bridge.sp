@@ -147,18 +147,6 @@ XR1 A n1 VSS sky130_fd_pr__res_high_po W=1 L=2
 XG n1 B sky130_fd_pr__res_generic_po W=1 L=20.2
 .ends db_bridge_fu
 
-.subckt db_bridge_str8 N0 N1 N2 N3 N4 N5 N6 N7 N8 VSS
-* eight coarse string units, tapped
-XU1 N0 N1 VSS db_bridge_cu
-XU2 N1 N2 VSS db_bridge_cu
-XU3 N2 N3 VSS db_bridge_cu
-XU4 N3 N4 VSS db_bridge_cu
-XU5 N4 N5 VSS db_bridge_cu
-XU6 N5 N6 VSS db_bridge_cu
-XU7 N6 N7 VSS db_bridge_cu
-XU8 N7 N8 VSS db_bridge_cu
-.ends db_bridge_str8
-
 .subckt db_bridge_fstr8 N0 N1 N2 N3 N4 N5 N6 N7 N8 VSS
 * eight fine rheostat units, tapped
 XU1 N0 N1 VSS db_bridge_fu
@@ -255,12 +243,6 @@ XN0 A0 SB Y VN sky130_fd_pr__nfet_01v8 W={wnm} L={lnm} ad={0.29*wnm} as={0.29*wn
 XN1 A1 S Y VN sky130_fd_pr__nfet_01v8 W={wnm} L={lnm} ad={0.29*wnm} as={0.29*wnm} pd={2*wnm+0.58} ps={2*wnm+0.58}
 .ends db_bridge_nmux2
 
-.subckt db_bridge_pmux2 A0 A1 S SB Y VP wpm=8 lpm=0.15
-* 2:1 PMOS selection (S = 1 passes A1), for taps near VDD_BR where the PMOS has full overdrive
-XP0 A0 S Y VP sky130_fd_pr__pfet_01v8 W={wpm} L={lpm} ad={0.29*wpm} as={0.29*wpm} pd={2*wpm+0.58} ps={2*wpm+0.58}
-XP1 A1 SB Y VP sky130_fd_pr__pfet_01v8 W={wpm} L={lpm} ad={0.29*wpm} as={0.29*wpm} pd={2*wpm+0.58} ps={2*wpm+0.58}
-.ends db_bridge_pmux2
-
 .subckt db_bridge_nmux4 A0 A1 A2 A3 S0 S0B S1 S1B Y VN wnm=4 lnm=0.15
 XL A0 A1 S0 S0B YL VN db_bridge_nmux2 wnm={wnm} lnm={lnm}
 XH A2 A3 S0 S0B YH VN db_bridge_nmux2 wnm={wnm} lnm={lnm}
@@ -301,47 +283,6 @@ XH A32 A33 A34 A35 A36 A37 A38 A39 A40 A41 A42 A43 A44 A45 A46 A47 A48 A49 A50 A
 + lnm={lnm}
 XT YL YH S5 S5B Y VN db_bridge_nmux2 wnm={wnm} lnm={lnm}
 .ends db_bridge_nmux64
-
-.subckt db_bridge_pmux4 A0 A1 A2 A3 S0 S0B S1 S1B Y VP wpm=8 lpm=0.15
-XL A0 A1 S0 S0B YL VP db_bridge_pmux2 wpm={wpm} lpm={lpm}
-XH A2 A3 S0 S0B YH VP db_bridge_pmux2 wpm={wpm} lpm={lpm}
-XT YL YH S1 S1B Y VP db_bridge_pmux2 wpm={wpm} lpm={lpm}
-.ends db_bridge_pmux4
-
-.subckt db_bridge_pmux8 A0 A1 A2 A3 A4 A5 A6 A7 S0 S0B S1 S1B S2 S2B Y VP wpm=8 lpm=0.15
-XL A0 A1 A2 A3 S0 S0B S1 S1B YL VP db_bridge_pmux4 wpm={wpm} lpm={lpm}
-XH A4 A5 A6 A7 S0 S0B S1 S1B YH VP db_bridge_pmux4 wpm={wpm} lpm={lpm}
-XT YL YH S2 S2B Y VP db_bridge_pmux2 wpm={wpm} lpm={lpm}
-.ends db_bridge_pmux8
-
-.subckt db_bridge_pmux16 A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 S0 S0B S1 S1B
-+ S2 S2B S3 S3B Y VP wpm=8 lpm=0.15
-XL A0 A1 A2 A3 A4 A5 A6 A7 S0 S0B S1 S1B S2 S2B YL VP db_bridge_pmux8 wpm={wpm} lpm={lpm}
-XH A8 A9 A10 A11 A12 A13 A14 A15 S0 S0B S1 S1B S2 S2B YH VP db_bridge_pmux8 wpm={wpm} lpm={lpm}
-XT YL YH S3 S3B Y VP db_bridge_pmux2 wpm={wpm} lpm={lpm}
-.ends db_bridge_pmux16
-
-.subckt db_bridge_pmux32 A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 A16 A17 A18 A19
-+ A20 A21 A22 A23 A24 A25 A26 A27 A28 A29 A30 A31 S0 S0B S1 S1B S2 S2B S3 S3B S4 S4B Y VP wpm=8
-+ lpm=0.15
-XL A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 S0 S0B S1 S1B S2 S2B S3 S3B YL VP
-+ db_bridge_pmux16 wpm={wpm} lpm={lpm}
-XH A16 A17 A18 A19 A20 A21 A22 A23 A24 A25 A26 A27 A28 A29 A30 A31 S0 S0B S1 S1B S2 S2B S3 S3B YH
-+ VP db_bridge_pmux16 wpm={wpm} lpm={lpm}
-XT YL YH S4 S4B Y VP db_bridge_pmux2 wpm={wpm} lpm={lpm}
-.ends db_bridge_pmux32
-
-.subckt db_bridge_pmux64 A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 A16 A17 A18 A19 A20
-+ A21 A22 A23 A24 A25 A26 A27 A28 A29 A30 A31 A32 A33 A34 A35 A36 A37 A38 A39 A40 A41 A42 A43 A44
-+ A45 A46 A47 A48 A49 A50 A51 A52 A53 A54 A55 A56 A57 A58 A59 A60 A61 A62 A63 S0 S0B S1 S1B S2 S2B
-+ S3 S3B S4 S4B S5 S5B Y VP wpm=8 lpm=0.15
-XL A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 A16 A17 A18 A19 A20 A21 A22 A23 A24 A25 A26
-+ A27 A28 A29 A30 A31 S0 S0B S1 S1B S2 S2B S3 S3B S4 S4B YL VP db_bridge_pmux32 wpm={wpm} lpm={lpm}
-XH A32 A33 A34 A35 A36 A37 A38 A39 A40 A41 A42 A43 A44 A45 A46 A47 A48 A49 A50 A51 A52 A53 A54 A55
-+ A56 A57 A58 A59 A60 A61 A62 A63 S0 S0B S1 S1B S2 S2B S3 S3B S4 S4B YH VP db_bridge_pmux32
-+ wpm={wpm} lpm={lpm}
-XT YL YH S5 S5B Y VP db_bridge_pmux2 wpm={wpm} lpm={lpm}
-.ends db_bridge_pmux64
 
 .subckt db_bridge_rheo N0 N1 N2 N3 N4 N5 N6 VSS
 * a binary rheostat of 63 units u: segments of 1, 2, 4, 8, 16 and 32 units between N0 .. N6 (N0 the
@@ -412,8 +353,8 @@ XU63 r62 N6 VSS db_bridge_cu
 .ends db_bridge_rheo
 
 .subckt db_bridge_rheon N0 G0 G1 G2 G3 G4 G5 TOP VSS wsn=8 lsn=0.15
-* binary rheostat near VSS (N0 at the foot of Rt_c's rail part): segment b (2^b u) is bypassed by an NMOS whose gate Gb
-* is high; every node lies within ~0.4 V of VSS, so each switch has VGS >= ~1.1 V when on
+* binary rheostat near VSS (N0 at the foot of Rt_c's rail part): segment b (2^b u) is bypassed
+* by an NMOS whose gate Gb is high; an on switch's nodes lie within ~0.45 V of VSS (VGS >= ~1.1 V)
 XR N0 N1 N2 N3 N4 N5 TOP VSS db_bridge_rheo
 XS0 N1 G0 N0 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
 XS1 N2 G1 N1 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
@@ -424,8 +365,9 @@ XS5 TOP G5 N5 VSS sky130_fd_pr__nfet_01v8 W={wsn} L={lsn} ad={0.29*wsn} as={0.29
 .ends db_bridge_rheon
 
 .subckt db_bridge_rheop N0 G0 G1 G2 G3 G4 G5 TOP VP VSS wsp=24 lsp=0.15
-* binary rheostat near VDD_BR (N0 at the foot of Rt_c's rail part; bodies VP = VDD_BR): segment b is bypassed by a PMOS whose gate Gb
-* is low; every node lies within ~0.4 V of VDD_BR (VSG >= ~1.1 V when on); n-wells on VDD_BR
+* binary rheostat near VDD_BR (N0 at the foot of Rt_c's rail part): segment b is bypassed by a
+* PMOS whose gate Gb is low; an on switch's nodes lie within ~0.45 V of VDD_BR (VSG >= ~1.1 V);
+* bodies (n-wells) VP = VDD_BR
 XR N0 N1 N2 N3 N4 N5 TOP VSS db_bridge_rheo
 XS0 N0 G0 N1 VP sky130_fd_pr__pfet_01v8 W={wsp} L={lsp} ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
 XS1 N1 G1 N2 VP sky130_fd_pr__pfet_01v8 W={wsp} L={lsp} ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
@@ -549,14 +491,15 @@ XI11 T11 T11B VDD_BR VSS db_bridge_inv
 * doc/failures.md, The trimmed conversion's common mode), and the differential 2 (I(63-k) - I(k))
 * rises with k, a ratio of like resistors (the units are the pieces' mix), ~+-0.61 in mu at the
 * ends. A rheostat's segment of 2^b units is bypassed by one switch when its bit says so: six
-* switches a path, each next to its rail (every node within ~0.4 V of it: VGS or VSG >= ~1.1 V
-* at 1.58 V, every code, corner and temperature; design review G2), and six switches' junctions
-* on a path's nodes. The first cut of this trim, two shared rheostats tapped through four 64:1
+* switches a path, each near its rail (an on switch's nodes within ~0.45 V of it: VGS or VSG >=
+* ~1.1 V at 1.58 V, every code, corner and temperature; design review G2), and six switches'
+* junctions on a path's nodes. The first cut of this trim, two shared rheostats tapped through four 64:1
 * trees (504 MOS), had the same overdrive, but the trees' junctions on the taps leaked at 125 C
 * into the floating string ends and shrank every coarse term by 5.4 % (6.8 C at code 0; doc/
-* notes-track-a.md). Supply: the two PMOS paths, ~2 x 0.75 uA at the mid code (block 17.16 uA at tt).
+* notes-track-a.md). Supply: the two PMOS paths, ~2 x 0.75 uA at the mid code (block 17.05 uA at
+* tt, bridge_dc on the extracted bridge).
 * Rt_c's rail part (2 of its 7 half pieces, db_bridge_rt0) sits between the rail and each
-* rheostat's foot: every switch node lies 0.13 to 0.4 V from its rail, so an off switch has its
+* rheostat's foot: every switch node lies 0.13 V or more from its rail, so an off switch has its
 * gate at least 0.13 V beyond its source and leaks ~20x less across its segment at 125 C
 * (tables/gmid.csv: nfet_01v8 L 0.15 passes ~5e-11 A/um at VGS 0.2 V and 27 C, and the leak
 * rises ~100x to 125 C); with the feet at the rails the code-0 and code-63 terms moved 0.9 and
@@ -565,8 +508,8 @@ XI11 T11 T11B VDD_BR VSS db_bridge_inv
 * with ~0.86 Mohm; their resistance's change from 25 C, 1.8 V to -40 C, 1.62 V or 125 C moves
 * the ~110 C term at that code by (change)/(0.86 Mohm) x ~1.2, i.e. 0.05 C per ~170 ohm.
 * tables/gmid.csv: nfet_01v8 L 0.15 ~1.3e-4 A/um saturated at VGS 1.1 V (pfet ~2.9e-5, ~4.5x
-* less), so the PMOS are 3x the NMOS. At W 12/36 (2/3 of these), six in series measured 0.44 and 0.69 kohm
-* at ss, 25 C, 0.43 and 0.98 kohm at -40 C, 1.62 V, 0.60 and 0.74 kohm at 125 C (schematic
+* less), so the PMOS are 3x the NMOS. At W 12/36 (1.5x the widths kept), six in series measured
+* 0.44 and 0.69 kohm at ss, 25 C, 0.43 and 0.98 kohm at -40 C, 1.62 V, 0.60 and 0.74 kohm at 125 C (schematic
 * scratch runs). The other side of the trade is their junctions' leakage into the path's nodes
 * at 125 C, which scales with W: W 24/72 at L 0.3 (the same resistance, twice the junction)
 * moved the code-63 term 0.16 C at tt, 125 C, against 0.06 C at W 12/36 L 0.15. The codes 32 to
