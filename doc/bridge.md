@@ -109,12 +109,12 @@ against trim_step's 0.1 C.
 ## Coarse steps and fine range
 
 A path's current VDD_BR/2 / (Rt_c + j u) is not linear in j: with the rheostat's full 63 u ~ 0.75
-Rt_c the steps at the range's ends are ~1.25x those at the middle (0.0220 at 0/31 -> 1/31,
-0.0187 at 31/31 -> 32/31, tt; bridge_codes). The fine range must cover the largest step 1.25
-times in 63 fine steps; with Rt_f = Rt_fc = 12 half pieces (13 before) it is 1.50 of the largest
-coarse step at tt (bridge_codes on the schematic, this track's run with W 8/24). Its largest
-step is ~0.00058 in mu, ~0.107 C at tt's 25 C slope (the specification's trim_step, judged by
-the model, is at most 0.1 C: see doc/notes-track-a.md).
+Rt_c the steps at the range's ends are ~1.17x those at the middle (0.0221 at 0/31 -> 1/31 and
+62/31 -> 63/31, 0.0188 at 31/31 -> 32/31, tt, schematic). The fine range must cover the largest
+step 1.25 times in 63 fine steps: with Rt_f = Rt_fc = 13 half pieces it is 1.285 to 1.295 of the
+largest coarse step over tt, ss_cold, ff_hot and tt with high resistors (bridge_codes, below), its
+largest step ~0.0005 in mu (~0.09 C at tt's 25 C slope). With 12 half pieces it was 1.51, but
+its largest step ~0.106 C, past the specification's trim_step (0.1 C, judged by the model).
 
 ## Results of the binary rheostats (issue 13, track A, 2026-12-21)
 
@@ -144,12 +144,14 @@ error at 125 C misses 0.5 C with low resistors at every transistor corner (+0.58
 the kit's head and body split of res_high_po (design review G3), not the trim.
 
 bridge_codes (every fourth coarse code, 28/31, 34/31, 31/0, 31/63; -40, 25, 125 C at the corner's
-supply against 25 C, 1.8 V):
+supply against 25 C, 1.8 V; runs r_codes_tt, r_codes_corners, r_codes_crossed3):
 
 | corner | term_drift_c (worst code) | codes 0 to 28 | codes 32 to 63, 34 | 31/0, 31/63 | fine range (steps) |
 |---|---|---|---|---|---|
 | tt | 0.088 (48/31) | 0.015 to 0.041 | 0.039 to 0.088 | 0.020, 0.007 | 1.292 |
 | ss_cold | 0.140 (32/31) | 0.036 to 0.111 | 0.091 to 0.140 | 0.023, 0.007 | 1.295 |
+| ff_hot | 0.062 (0/31) | 0.018 to 0.062 | 0.017 to 0.041 | 0.038, 0.010 | 1.285 |
+| x_tt_rhigh (crossed.toml) | 0.098 (48/31) | 0.012 to 0.040 | 0.045 to 0.098 | 0.019, 0.006 | 1.291 |
 
 The mid-rail codes that drifted 0.25 C (tt) and 2.36 C (ss_cold) in run b2 now move 0.016 and
 0.075 C (28/31, 34/31 at tt) and 0.036 and 0.120 C (ss_cold), like their neighbours: every switch
