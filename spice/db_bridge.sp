@@ -131,7 +131,7 @@ XG n1 B sky130_fd_pr__res_generic_po W=1 L=2424
 * kohm; a rheostat's full 63 u ~ 0.65 Mohm ~ 0.75 Rt_c). R/Rt_c sets two trades: the range
 * (Rd/2)(1/Rt_c - 1/(Rt_c + 63 u)) against each path's standing current (supply) and the rail
 * distance of the switches' nodes (overdrive), and the rheostat's steps (~1/(Rt_c + j u)^2),
-* largest at the range's ends, ~1.25x the middle's, which the fine range must cover 1.25 times in
+* largest at the range's ends, ~1.17x the middle's, which the fine range must cover 1.25 times in
 * 63 fine steps of at most ~0.1 C.
 XR1 A n1 VSS sky130_fd_pr__res_high_po W=1 L=2
 XR2 n1 n2 VSS sky130_fd_pr__res_high_po W=1 L=2
