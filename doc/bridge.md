@@ -152,6 +152,7 @@ supply against 25 C, 1.8 V; runs r_codes_tt, r_codes_corners, r_codes_crossed3):
 | ss_cold | 0.140 (32/31) | 0.036 to 0.111 | 0.091 to 0.140 | 0.023, 0.007 | 1.295 |
 | ff_hot | 0.062 (0/31) | 0.018 to 0.062 | 0.017 to 0.041 | 0.038, 0.010 | 1.285 |
 | x_tt_rhigh (crossed.toml) | 0.098 (48/31) | 0.012 to 0.040 | 0.045 to 0.098 | 0.019, 0.006 | 1.291 |
+| x_tt_rlow (crossed.toml) | 0.077 (48/31) | 0.014 to 0.039 | 0.032 to 0.077 | 0.016, 0.006 | 1.295 |
 
 The mid-rail codes that drifted 0.25 C (tt) and 2.36 C (ss_cold) in run b2 now move 0.016 and
 0.075 C (28/31, 34/31 at tt) and 0.036 and 0.120 C (ss_cold), like their neighbours: every switch
