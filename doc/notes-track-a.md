@@ -116,3 +116,14 @@ fours, 63, 28, 34, 31/0, 31/63); bridge_trim_err_hot +0.583 C at ff_hot (+0.778 
 shared): bridge_dc 2 min 36 s at tt, bridge_codes 8 min 19 s at tt (23 codes, 72 operating
 points at tt, 96 at the other corners, against 13 codes and 42 and 56 before; the former
 bench's time at tt was not measured by this track).
+
+## Still missed: bridge_trim_term_drift (three attempts of this track, above; four before)
+
+Best figures, on the extracted bridge of commit 8cc6c36 (bridge_codes, this track's runs
+r_codes_tt, r_codes_corners, r_codes_crossed3): 0.088 C at tt (48/31), 0.140 C at ss_cold
+(32/31), 0.062 C at ff_hot (0/31), 0.098 C and 0.077 C at tt with high and with low resistors
+(48/31), against 0.05. Every code now in the row (0 to 60 by fours, 63, 28/31, 34/31, 31/0,
+31/63); the mid-rail codes no longer stand out. Not tried: a coarse step split so that the mid
+code does not sit at the MSB's transition (e.g. the mid code's paths at 31.5 units by a half
+unit in each path), longer feet (more of Rt_c at the rail, less overdrive), the RDAC's gates'
+share at ss, -40 C (track B's part).
