@@ -143,6 +143,10 @@ tt's (17.05 against 18 uA); the other corners' currents are printed, not bound. 
 error at 125 C misses 0.5 C with low resistors at every transistor corner (+0.58 to +0.92 C):
 the kit's head and body split of res_high_po (design review G3), not the trim.
 
+bridge_mm (`signoff sim signoff/dense-bridge.toml bridge_mm --corner tt --samples 30 -j 1`, run
+r_mm, 14 min 54 s): margin_lo_steps 24.94 to 29.42, margin_hi_steps 35.06 to 39.54 (the rows ask
+5.4), mu(31/31) 0.614 to 0.701 (sigma 0.022) over the 30 samples at tt, 25 C.
+
 bridge_codes (every fourth coarse code, 28/31, 34/31, 31/0, 31/63; -40, 25, 125 C at the corner's
 supply against 25 C, 1.8 V; runs r_codes_tt, r_codes_corners, r_codes_crossed3):
 
