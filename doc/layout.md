@@ -25,16 +25,24 @@ the sign-off run's figures are in the README.
   remainder), both ends at the top; Rt_c, Rt_f and Rt_fc are built of half pieces PH (60 and
   1212), drawn alike at half the height in two tiers of their own. Rd's pieces are interleaved
   A B B A.
-- **Strings**: the coarse string (64 units of 7 res_high_po and res_generic_po L 141.4) and the
-  fine one (63 units of 1 res_high_po and res_generic_po L 20.2) are rows of columns, each column one
-  unit stacked in series, alternate columns running up and down, with a dummy column at each
-  end; every junction (tap) leaves on metal2 through the cell's top edge.
+- **Strings**: the four coarse rheostats (63 units each of 5 res_high_po and res_generic_po L
+  101, one cell `db_cstr` placed four times) and the fine one (63 units of 1 res_high_po and
+  res_generic_po L 20.2) are rows of columns, each column one unit stacked in series, alternate
+  columns running up and down, with a dummy column at each end; every junction leaves on metal2
+  through the cell's top edge. Of a coarse rheostat's junctions only the segment ends (after 1,
+  3, 7, 15, 31 and 63 units: its switches' nodes) and its foot are wired; the others are inner
+  nets of the segments, as in the schematic.
+- **Rt**: the four Rt_c are 7 half pieces each, a rail part of 2 (rail to the rheostat's foot)
+  and a node part of 5, interleaved A B C D D C B A over the seven positions; Rt_f (2 half pieces
+  from VSS to F0 and 10 from the fine selection to VGP) and Rt_fc (12) interleaved piece by piece.
 - **Guard rings**: a p-tap ring on VSS around each of the four tiers of resistors; the dummy
   rails reach it. The strings lie turned a quarter in the first tier, so their taps leave to the
   right, each on its own metal3 track straight to its riser.
-- **MOS column** (on the right): the 284 MOS, each with its own guard ring from the generator
-  (p tap on VSS, or n tap in its nwell on VDD_BR), in rows of 48 over a channel; the selection
-  trees are listed in order (left subtree, node, right subtree) so their inner nets stay short.
+- **MOS column** (on the right): the 194 MOS, each with its own guard ring from the generator
+  (p tap on VSS, or n tap in its nwell on VDD_BR), in rows of 48 over a channel: the RDAC's
+  switches, drivers and line capacitors, the trim-bit inverters, the coarse rheostats' 24 bypass
+  switches (rheostat by rheostat, segment by segment) and the fine tree, listed in order (left
+  subtree, node, right subtree) so its inner nets stay short.
 - **Wiring**: every pin is a metal2 point, joined by a metal2 stub to its net's metal3 track in the
   channel above (resistor tiers) or below (MOS rows); tracks are packed left to right; a net in
   more than one channel gets a metal2 riser in the riser column between the resistors and the
@@ -44,8 +52,21 @@ the sign-off run's figures are in the README.
 
 ## Status
 
-Since the coarse trim's mirror selection (2026-12-21, second session; doc/failures.md, The trimmed
-conversion's common mode): `make layout` draws 7,111 res_high_po units and 430 MOS (the second
+Since the coarse trim's binary rheostats (issue 13, track A, 2026-12-21): `make layout` draws the
+four coarse rheostats (4 x 63 units of 5 res_high_po and res_generic_po L 101, 7 junctions of
+each wired), the four Rt_c of 7 half pieces (2 at the rail, 5 at the node) interleaved A B C D D
+C B A, Rt_f (2 + 11) and Rt_fc (13) interleaved, and 194 MOS (the 24 bypass switches NMOS W 8,
+PMOS W 24 in place of the 260 of the trees and T-switches; the fine tree at W 1) in 5 MOS rows,
+132 risers; db_bridge 893.2 x 1117.0 um = 0.998 mm2 (printed by the script). `signoff run
+signoff/db_bridge.toml --only lvs`: lvs passed (matched) in 40 s; `--only drc`: drc passed (0
+errors, Magic's rules and the kit's KLayout deck) in 64 s; `make extract`: 35,175 capacitors,
+26,079 between static nets moved to ground. The full `signoff run signoff/db_bridge.toml` (pex and
+the drawn_mu_25 row) was not run by this track on this drawing. Open: the five strings stand one
+over the other at tier 1's right end, which makes that tier ~170 um taller than its arms and
+pieces (see the picture); two columns of strings would take most of it back (not drawn).
+
+The drawing before, of the coarse trim's mirror selection (2026-12-21, second session;
+doc/failures.md, The trimmed conversion's common mode): `make layout` drew 7,111 res_high_po units and 430 MOS (the second
 selection's trees and T-switches, the two Rt_c of 20 half pieces interleaved A B B A), 9 MOS rows,
 181 risers; db_bridge 1051.2 x 892.6 um = 0.938 mm2 with the narrow trees (1.61 mm2 with the
 former W 64 PMOS trees, whose rows pushed the column down). `signoff run signoff/db_bridge.toml` on
