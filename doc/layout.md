@@ -60,8 +60,9 @@ PMOS W 24 in place of the 260 of the trees and T-switches; the fine tree at W 1)
 132 risers; db_bridge 893.2 x 1117.0 um = 0.998 mm2 (printed by the script). `signoff run
 signoff/db_bridge.toml --only lvs`: lvs passed (matched) in 40 s; `--only drc`: drc passed (0
 errors, Magic's rules and the kit's KLayout deck) in 64 s; `make extract`: 35,175 capacitors,
-26,079 between static nets moved to ground. The full `signoff run signoff/db_bridge.toml` (pex and
-the drawn_mu_25 row) was not run by this track on this drawing. Open: the five strings stand one
+26,079 between static nets moved to ground. `signoff run signoff/db_bridge.toml` on commit 62a0bc0
+(this track, machine shared): SIGNOFF PASS, lvs 45 s, pex 46 s, drc 60 s, spec 72 s (drawn_mu_25
+0.6532 at tt, 0.1421 at ss_cold, 0.8233 at ff_hot). Open: the five strings stand one
 over the other at tier 1's right end, which makes that tier ~170 um taller than its arms and
 pieces (see the picture); two columns of strings would take most of it back (not drawn).
 

@@ -127,3 +127,15 @@ r_codes_tt, r_codes_corners, r_codes_crossed3): 0.088 C at tt (48/31), 0.140 C a
 code does not sit at the MSB's transition (e.g. the mid code's paths at 31.5 units by a half
 unit in each path), longer feet (more of Rt_c at the rail, less overdrive), the RDAC's gates'
 share at ss, -40 C (track B's part).
+
+## The drawn bridge's row and the header
+
+- Symptom: `signoff run signoff/db_bridge.toml` ended SIGNOFF FAIL, spec: "drawn_mu_25: db_pdsw
+  has no layout yet; met on the schematic".
+- Cause: with the bridge fixture feeding VDD_BR through db_pdsw, layout_dc needed db_pdsw, which
+  was listed there as a schematic-only cell; the drawn block's configuration holds one row on
+  that block alone, and a cell without layout fails it.
+- Fix: layout_dc feeds the bridge from VDD directly again; the fixture's sources and the bridge
+  moved to benches/include/bridge_core.sp, which bridge_fixture.sp (with the header, for the
+  macro's rows) and layout_dc.sp (without) include. bridge_tt re-run through the split fixture
+  gave tables/bridge_tt.csv's 34 points to the last digit; signoff run: SIGNOFF PASS.
