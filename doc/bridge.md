@@ -33,7 +33,7 @@ first cut's Rd and Rt segments): +13.45 %, -14.11 %, -2.96 %, +3.15 %. So: the s
 almost nothing; either resistor corner moves the material ratio the same way (generic against
 high_po +1.7 % at res high, +1.6 % at res low), -0.17 in mu; the transistor corner moves it by
 +3.4 % (ss) and -3.3 % (ff), -0.34 and +0.34 in mu. The slow-cold and fast-hot corners combine
-them: -0.51 and +0.18 (sim bridge_dc: -0.513 at ss_cold, +0.169 at ff_hot). The arms now put
+them: -0.51 and +0.18 (sim bridge_dc: -0.513 at ss_cold, +0.169 at ff_hot). The arms then put
 the mid code at the centre: mu(31/31, 25 C) = 0.742 at tt, ~0.23 at ss_cold and ~0.92 at
 ff_hot, around the trim target 0.568.
 
@@ -96,15 +96,13 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
 ## The trim target and tt's curve
 
 The trim target is a design constant, mu_target = 0.568 at 25 C (benches/bridge_tt.sp): it leaves
-mu after trim ~0.035 inside 0.03 and 0.97 at both ends. The arms (Rp's unit length) put the mid
-code 31/31 at the centre of the corners' spread at 25 C, so the slow corners need ~+0.34 and the
-fast ~-0.34 of trim, and tt itself needs ~-0.17 (code 19/39 since the mirror selection, 17/63 before): with a linear coarse range
-symmetric about the mid code, tt cannot sit at the mid code and the range stay centred (tt is not
-at the centre of the corners: -0.51 and +0.18). So tt's committed curve
-(tables/bridge_tt.csv) is tt's mu(T) at the code that the same trim search finds at tt, not at
-31/31; its value at 25 C is the target. Sized the other way (tt at 31/31 as the target) the coarse
-range would need ~+-0.72 in mu, a coarse step of ~4.3 C and a fine step of ~0.1 C at best,
-against trim_step's 0.1 C.
+mu after trim ~0.035 inside 0.03 and 0.97 at both ends. Since issue 13 (design review G1) the arms
+(Rp's unit length, lu 99.45) put the mid code 31/31 at the centre of all nine combinations of the
+kit's transistor and resistor corners at 25 C (-0.513 to +0.339 about tt): tt's mid code sits at
+0.653, and tt trims to 26/41 (tt's committed curve, tables/bridge_tt.csv, is tt's mu(T) at the
+code that the same trim search finds at tt; its value at 25 C is the target). Before, the arms
+centred the locked corners only (-0.51 and +0.18), tt's mid code sat at 0.742 and the kit's ff
+corner with nominal resistors lay ~1.3 coarse steps outside the range.
 
 ## Coarse steps and fine range
 
