@@ -117,6 +117,79 @@ def ideal_count(i0, i1, length):
     return mu, mu * length
 
 
+
+def _solve(m, y):
+    """Least squares: the coefficients x minimising |M x - y| (normal equations, Gauss-Jordan with
+    partial pivoting); StreamError when the columns of M are dependent."""
+    p = len(m[0])
+    a = [[sum(r[i] * r[j] for r in m) for j in range(p)] + [sum(r[i] * v for r, v in zip(m, y))]
+         for i in range(p)]
+    scale = max(abs(a[i][i]) for i in range(p)) or 1.0
+    for c in range(p):
+        piv = max(range(c, p), key=lambda i: abs(a[i][c]))
+        if abs(a[piv][c]) <= 1e-12 * scale:
+            raise StreamError("the stream's decisions leave the fit undetermined")
+        a[c], a[piv] = a[piv], a[c]
+        for i in range(p):
+            if i != c:
+                f = a[i][c] / a[c][c]
+                a[i] = [x - f * z for x, z in zip(a[i], a[c])]
+    return [a[i][p] / a[i][i] for i in range(p)]
+
+
+def fractional(bits, volts):
+    """Fractional count of one conversion from its decisions d_k and the integrator's output v_k at
+    each decision (k = 1..N). Over the N - 1 whole intervals v_{k+1} - v_k = a - b d_k (a, b fitted by
+    least squares); charge balance gives the fractional count N mu, mu = a / b, as
+    N / (N - 1) x (sum of d_1..d_{N-1} + (v_N - v_1) / b): the count plus what the integrator still
+    holds, in units of one decision's step. Returns (frac, rms, a, b), rms the fit's residual in units
+    of b."""
+    n = len(bits)
+    if n < 3 or len(volts) != n:
+        raise StreamError(f"{n} decisions and {len(volts)} samples")
+    if any(x not in (0, 1) for x in bits):
+        raise StreamError("the stream holds values other than 0 and 1")
+    if not all(math.isfinite(v) for v in volts):
+        raise StreamError("an integrator sample is not a number")
+    dv = [volts[k + 1] - volts[k] for k in range(n - 1)]
+    d = bits[:-1]
+    m = n - 1
+    if sum(d) in (0, m):
+        raise StreamError("the stream holds one value only: no step to fit")
+    a, c = _solve([[1.0, float(x)] for x in d], dv)
+    b = -c
+    if b == 0:
+        raise StreamError("the fitted decision step is zero")
+    frac = n / m * (sum(d) + (volts[-1] - volts[0]) / b)
+    rms = (sum((y - a - c * x) ** 2 for x, y in zip(d, dv)) / m) ** 0.5 / abs(b)
+    return frac, rms, a, b
+
+
+def transition_charge(bits, volts, mu):
+    """The DAC's charge at the stream's transitions against the same die's forced currents.
+
+    mu is the bridge's ratio from the forced currents (i0 / (i0 - i1)), so one decision's step is
+    b = a / mu with a the integrator's change over a 0. Over the intervals after the second decision
+    (k = 2..N-1, whose predecessor is known) v_{k+1} - v_k = a (1 - d_k / mu) + e r_k + g f_k, with
+    r_k = 1 for a 1 that follows a 0 and f_k = 1 for a 0 that follows a 1, fitted by least squares. Returns (rise, fall, ratio): the
+    extra DAC charge in the interval of a 0-to-1 and of a 1-to-0 transition, in units of one
+    decision's step (-e / b, -g / b; positive is more DAC charge than the decision asks), and the
+    interval-averaged step of the stream's ones against the forced currents' (b_fit / b, with b_fit
+    from fractional()). A pattern-independent DAC gives rise + fall = 0: a run of ones then
+    delivers its count's charge, however the charge is spread over the edges."""
+    if not 0.0 < mu < 1.0:
+        raise StreamError(f"bridge ratio mu = {mu} lies outside the modulator's range")
+    _, _, a_fit, b_fit = fractional(bits, volts)
+    n = len(bits)
+    dv = [volts[k + 1] - volts[k] for k in range(1, n - 1)]
+    rows = [[1.0 - bits[k] / mu, float(bits[k] == 1 and bits[k - 1] == 0),
+             float(bits[k] == 0 and bits[k - 1] == 1)] for k in range(1, n - 1)]
+    a, e, g = _solve(rows, dv)
+    if a == 0:
+        raise StreamError("the fitted integrator slope over a 0 is zero")
+    b = a / mu
+    return -e / b, -g / b, b_fit / (a_fit / mu)
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("wrdata", help="wrdata file with v(cmp_clk) v(bs) v(clk)")

@@ -7,7 +7,8 @@ SPLIT_S. For each, the decisions d_k (CMP_CLK rising edges t_k, k = 1..N, BS sam
 falling edge) and the integrator's output v_k = vod(t_k) give, over the N - 1 whole intervals,
 v_{k+1} - v_k = a - b d_k (a, b fitted by least squares). Charge balance then gives the fractional
 count N mu, mu = a / b, as N / (N - 1) x (sum of d_1..d_{N-1} + (v_N - v_1) / b): the count plus
-what the integrator still holds, in units of one decision's step. Prints count_<i>, frac_<i>,
+what the integrator still holds, in units of one decision's step (bitstream.fractional, shared with
+the trimmed and typical conversions' measurement). Prints count_<i>, frac_<i>,
 fit_rms_<i> (the fit's residual in units of b) and rdac_count_shift = |frac_2 - frac_1|; exits
 non-zero when the streams cannot be measured."""
 import os
@@ -18,30 +19,6 @@ import bitstream  # noqa: E402
 
 LENGTH = 128
 SPLIT_S = 145e-6
-
-
-def fractional(bits, volts):
-    """Fractional count of one conversion from its decisions and integrator samples."""
-    n = len(bits)
-    if n < 3 or len(volts) != n:
-        raise bitstream.StreamError(f"{n} decisions and {len(volts)} samples")
-    dv = [volts[k + 1] - volts[k] for k in range(n - 1)]
-    d = bits[:-1]
-    m = n - 1
-    sd, sdd = sum(d), sum(x * x for x in d)
-    sv, sdv = sum(dv), sum(x * y for x, y in zip(d, dv))
-    det = m * sdd - sd * sd
-    if det == 0:
-        raise bitstream.StreamError("the stream holds one value only: no step to fit")
-    # dv = a + c d, with c = -b
-    c = (m * sdv - sd * sv) / det
-    a = (sv - c * sd) / m
-    b = -c
-    if b == 0:
-        raise bitstream.StreamError("the fitted decision step is zero")
-    frac = n / m * (sd + (volts[-1] - volts[0]) / b)
-    rms = (sum((y - a - c * x) ** 2 for x, y in zip(d, dv)) / m) ** 0.5 / abs(b)
-    return frac, rms
 
 
 def main():
@@ -60,7 +37,7 @@ def main():
             b = [bits[k] for k in sel]
             n1 = bitstream.count(b, LENGTH)
             v = [bitstream.sample(*cols["vod"], rises[k]) for k in sel]
-            frac, rms = fractional(b, v)
+            frac, rms, _, _ = bitstream.fractional(b, v)
             fracs.append(frac)
             print(f"count_{i} = {n1}")
             print(f"frac_{i} = {frac:.4f}")

@@ -1,4 +1,5 @@
-"""The bridge benches' measurement code: tt's curve parser and the F7 fractional count."""
+"""The bridge benches' measurement code: tt's curve parser and the F7 fractional count (shared with
+the conversions' measurement in bitstream.fractional)."""
 import os
 import random
 import sys
@@ -7,7 +8,6 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 import bridge_tt  # noqa: E402
-import post_rdac_cap  # noqa: E402
 import bitstream  # noqa: E402
 
 
@@ -63,11 +63,11 @@ def modulate(mu, n, v0=0.0, b=0.01):
 @pytest.mark.parametrize("mu", [0.1234, 0.5, 0.6789, 0.91])
 def test_fractional_count_recovers_a_known_density(mu):
     bits, volts = modulate(mu, 128, v0=random.Random(1).uniform(-0.005, 0.005))
-    frac, rms = post_rdac_cap.fractional(bits, volts)
+    frac, rms, _, _ = bitstream.fractional(bits, volts)
     assert frac == pytest.approx(128 * mu, abs=1e-6)
     assert rms < 1e-9
 
 
 def test_fractional_count_rejects_a_constant_stream():
     with pytest.raises(bitstream.StreamError):
-        post_rdac_cap.fractional([1] * 128, [0.0] * 128)
+        bitstream.fractional([1] * 128, [0.0] * 128)

@@ -76,7 +76,7 @@ Sfrst 0 int_rst ready 0 swr
 .option trtol=1
 .control
 set num_threads=1
-save v(cmp_clk) v(bs) v(clk) v(ready) v(count) i(vfxp) i(vfxn) v(vgp) v(vgn) v(xa.vdd_br)
+save v(cmp_clk) v(bs) v(clk) v(ready) v(count) i(vfxp) i(vfxn) v(vgp) v(vgn) v(xa.vdd_br) v(outp) v(outn)
 tran 50n 165u
 meas tran count_end find v(count) at=140.9u
 meas tran ready_s when v(ready)=0.5 rise=1
@@ -131,6 +131,8 @@ echo "cm_offset_mv = $&cm_offset_mv"
 echo "vin_mean_mv = $&vin_mean_mv"
 echo "ideal_count_cm = $&ideal_count_cm"
 echo "count_error_cm = $&count_error_cm"
-wrdata stream.txt v(cmp_clk) v(bs) v(clk)
+let vod = v(outp) - v(outn)
+wrdata stream.txt v(cmp_clk) v(bs) v(clk) vod
 echo "$&count" > ctrl_count.txt
+echo "$&ideal_count" > ideal_count.txt
 .endc
