@@ -1,0 +1,84 @@
+# Track B notes: the steered RDAC's charge per decision (issue 13 part 4, design review G5)
+
+For the lead to fold into doc/failures.md. Runs and decks named; scratch decks were outside CI, in
+/tmp/track-b (not committed), on the kit's corner files as signoff's header includes them.
+
+## The trimmed conversion's density depends on the bit pattern (G5)
+
+- **Symptom, measured.** Trimmed conversion at ss_hot on this tree before any change (run
+  build/before_ss_hot, `signoff sim signoff/dense-bridge.toml trimmed --corner ss_hot`, code 53/47,
+  2026-12-21 14:33 to 14:56): count 10 against the die's ideal 8.543 (count_error 1.457), fractional
+  count 9.576, frac_count_error 1.033 counts against the new 0.4 row; dac_step_ratio 0.892 (the
+  review read 0.88), dac_rise_charge -0.248 and dac_fall_charge +0.132 decision steps, so each run
+  of ones delivers 0.115 of a step less than its count (dac_run_charge -0.115); swing 4.45 mV.
+  The stream is one isolated 1 every 13 cycles; read per interval, the 1's own interval moves the
+  integrator by -156.6 mV, the 0 after it by -15.0 mV against +15.25 mV for a plain 0, against the
+  -213 mV a decision should give (forced currents: a / mu = 228.6 mV a step).
+- **Not the gate lines' shape.** The bridge alone with its nodes held at VDD_BR/2 by ideal sources
+  (as benches/include/bridge_fixture.sp), BS and BSB from db_comparator with its inputs set per cycle,
+  the nodes' differential current integrated per cycle, code 31/31: the charge moves late by the
+  same amount both ways, and a run of ones delivers its count to within a few thousandths of a step.
+  Schematic bridge: ss_hot rise +0.062 / fall -0.063 steps late-early (sum over 9 transitions of a
+  54-cycle pattern -0.002 to +0.010 a run), ff_cold +0.021 / -0.021, tt sum -0.007 over 4 runs.
+  Extracted bridge (this tree's extraction) at ss_hot: rise +0.066 to +0.071, fall -0.070 to -0.071,
+  -0.011 over 4 runs. The four lines are mirror images by construction (XDN1 = XDN0, XDP1 = XDP0,
+  XCN1 = XCN0, XCP1 = XCP0, each line drives one switch of DA and one of DB) and measure so.
+- **Cause: the make-before-break overlap shunts the integrator's input.** A loop scratch (the
+  real db_pdsw, db_bias, db_integrator with CHOP toggling mid-cycle, db_comparator for BS, and a
+  reduced bridge: the real arms, switches, gate drive and lines, each Rd piece lumped into two
+  devices, no trim networks, an ideal current into VGP setting the density) reproduces the
+  conversion at ss_hot: rise +0.226, fall -0.112, a run loses 0.114 steps (with CHOP held: the same,
+  +0.114); the same reduced bridge held by ideal sources gives +0.059 / -0.063. Waveforms read at
+  ss_hot: after each BS edge the closing switches close in ~15 ns and the opening ones stay fully on
+  for ~200 ns while their slow line ramps from the rail to the switch's threshold (GN0 1.61 -> 1.27 V,
+  GP0 0 -> 0.24 V). For that time DA and DB each connect VGP to VGN through two switches (~3 kohm
+  each), a shunt of ~1/3 kohm across the integrator's input, of the order of the integrator's own
+  input transconductance (its input error is ~3.8 mV while it ramps at ~1.3 uA: ~340 uS). The DAC's
+  differential current is zero while both switches are on, but the arms' and trim's is (i0 + i1)/2,
+  which the integrator must still take in; about half of it goes through the shunt instead for
+  ~200 ns, at the rise and at the fall alike: the two losses add instead of cancelling, and they
+  grow with |mu - 1/2| (ss_hot, ff_cold) and with the time a slow line needs from its rail to the
+  switch's threshold (longest where the thresholds are low: hot, and ff).
+- **Attempt 1 (not kept): a tail resistor between each switch and its node end.** Each Rd made of
+  9 pieces and a half piece, then a half piece (db_bridge_ph, ~124 kohm) after each of its two
+  switches to VGP and VGN, so that Rd is still 10 pieces in the current's path but the overlap's
+  shunt passes two tails (~250 kohm): loop scratch at ss_hot, run loss 0.114 -> 0.015 steps
+  (whole pieces as tails: 0.009), held nodes still mirror images (-0.003). But the integrator's
+  input swing in the 450 ns after an edge rose from 4.9 to 11.4 mV in the same scratch (either
+  tail size): DA and DB, no longer tied to a held node by a closed switch, take the switches' gate
+  kick at the fast edges (DA 0.857 -> 0.767 V in 6 ns) and return it through the tails, one into VGP
+  and the other into VGN, so a common-mode kick becomes a differential one. The 8 mV swing row
+  would fail; not carried into the schematic or the layout.
+- **Attempt 2 (not kept): smaller switches.** The same loop scratch with the four gates at W 12/24
+  and 6/12: run loss 0.072 and 0.045 steps (swing 5.2 and 5.5 mV after the edges); not enough, and
+  a W 6/12 gate is ~0.5 % of Rd in series, with its MOS temperature drift, in the steady state.
+- **Fix (attempt 3): a weak steering gate and a strong bypass gate on each path.** The four gates
+  on the slow lines become steering gates of W 1/2, so that the overlap's path from VGP through DA
+  (or DB) to VGN is ~2 x 60 kohm; a W 24/48 bypass gate beside each carries the steady state. Each
+  bypass opens within a few ns of the BS edge that starts a transition and closes once the old
+  path's slow NMOS line has fallen through a NOR's threshold (BN1 = NOR(BSB, GN0), BN0 = NOR(BS,
+  GN1), BP = NOT BN): after the old steering gate is off, so the current moves over on the
+  steering gates alone. Loop scratch, ss_hot: run loss 0.114 -> 0.019 steps, the swing after the
+  edges 5.0 -> 5.4 mV; ss_cold (density 0.567): run loss -0.002 -> -0.001. With a fast bypass
+  close the ss_cold scratch read 23 mV at the integrator's input when the bypass closed (the weak
+  steering gate leaves DA ~0.1 V above its node at ss_cold, and the bypass dumped it at once):
+  the NOR's PMOS (W 0.42 L 8, in series) and the BP inverter's NMOS (W 0.42 L 8) close it on a
+  ramp: 6.8 mV there, 14.4 mV after the edges against 11.6 mV before (scratch swing figures read
+  high against the conversion's: 7.5 mV in the scratch at ss_hot, 4.45 mV in the conversion).
+  The steering gates carry no steady-state current and the bypass is the former gate, so Rd's
+  series resistance is as before. 20 MOS more (450), area 0.938 -> 0.986 mm2 (the bypass lines'
+  NOR gates and inverters drawn in the last MOS row so that the first row keeps its width),
+  `signoff run signoff/db_bridge.toml`: DRC and LVS pass.
+- **Directions not tried:** a kick of each opening line towards its switch's threshold (the
+  distance runs from ~0.06 V at ss_cold to ~0.5 V at ff_hot, so a fixed kick overshoots at
+  ss_cold); the return-to-zero timing of the architecture with a balanced dummy path.
+
+## The fractional count (built, met in the synthetic tests)
+
+- bitstream.fractional (moved from measure/post_rdac_cap.py, which now calls it) and
+  bitstream.transition_charge: the rise and fall terms of the integrator's steps fitted with the
+  step fixed by the same die's forced ratio. A strictly periodic 1010 stream leaves them
+  undetermined; post_typical then says so in words and prints no such figure (no row reads them).
+- First attempt at the transition fit took the interval before the first decision as following
+  its own value; the synthetic stream starting with a 1 then read -0.11 for a planted -0.12. Fix:
+  the transition fit starts at the second interval (its predecessor known).
