@@ -394,10 +394,11 @@ XRDB6 db6 db7 VSS db_bridge_piece
 XRDB7 db7 db8 VSS db_bridge_piece
 XRDB8 db8 db9 VSS db_bridge_piece
 XRDB9 db9 VSS VSS db_bridge_piece
-* Steering gates: weak (W 1/2, ~24 times the bypass's resistance), so that while both paths of DA
-* (and of DB) conduct in the make-before-break overlap, the path they open from VGP through DA to
-* VGN (~2 x 60 kohm per side at ss_hot) stays far above the integrator's input resistance (~3 kohm,
-* its ~3.8 mV input error for ~1.3 uA at ss_hot). With the strong gates alone in the overlap
+* Steering gates: weak (W 1/2: 15 kohm at ss_hot, 10 at tt, 2.3 to 3.6 at ff, 379 at ss_cold, each
+* ~30 to 80 times the bypass gate's, by an operating point at VDD_BR/2), so that while both paths
+* of DA (and of DB) conduct in the make-before-break overlap, the path they open from VGP through
+* DA to VGN (2 x 15 kohm per side at ss_hot) stays well above the integrator's input resistance
+* (~3 kohm, its ~3.8 mV input error for ~1.3 uA at ss_hot). With the strong gates alone in the overlap
 * (~200 ns, while an opening line ramps from its rail to the switch's threshold) that path took
 * about half of the arms' and trim's current from the integrator at the rise and at the fall
 * alike: each run of ones lost ~0.11 of a decision's step at ss_hot (doc/failures.md, The DAC's
@@ -407,8 +408,8 @@ XSAP DA VGP GN0 GP0 VDD_BR VSS db_bridge_tg wnm=1 wpm=2
 XSAN DA VGN GN1 GP1 VDD_BR VSS db_bridge_tg wnm=1 wpm=2
 XSBP DB VGP GN1 GP1 VDD_BR VSS db_bridge_tg wnm=1 wpm=2
 XSBN DB VGN GN0 GP0 VDD_BR VSS db_bridge_tg wnm=1 wpm=2
-* Bypass gates: the steady-state path (W 24/48, a few kohm, ~0.1 % of Rd, as the RDAC's gates were
-* before). Each opens on the edge that starts a transition (NOR of the new BS level) and closes
+* Bypass gates: the steady-state path (W 24/48, as the RDAC's gates were before: 0.09 to 0.5 kohm,
+* 4.8 kohm at ss_cold, at most 0.2 % of Rd). Each opens on the edge that starts a transition (NOR of the new BS level) and closes
 * when the old path's slow NMOS line has fallen through the NOR's threshold (~0.6 V, ~0.5 us at
 * 2 mV/ns), after the old steering gate is off (its NMOS at ~1.3 V, its PMOS line past ~0.3 V
 * within ~0.2 us): the current has moved over on the steering gates by then. Each transition's

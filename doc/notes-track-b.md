@@ -3,7 +3,7 @@
 For the lead to fold into doc/failures.md. Runs and decks named; scratch decks were outside CI, in
 /tmp/track-b (not committed), on the kit's corner files as signoff's header includes them.
 
-## The trimmed conversion's density depends on the bit pattern (G5)
+## The DAC's charge and the bit pattern (design review G5; suggested title in doc/failures.md)
 
 - **Symptom, measured.** Trimmed conversion at ss_hot on this tree before any change (run
   build/before_ss_hot, `signoff sim signoff/dense-bridge.toml trimmed --corner ss_hot`, code 53/47,
@@ -53,8 +53,9 @@ For the lead to fold into doc/failures.md. Runs and decks named; scratch decks w
   and 6/12: run loss 0.072 and 0.045 steps (swing 5.2 and 5.5 mV after the edges); not enough, and
   a W 6/12 gate is ~0.5 % of Rd in series, with its MOS temperature drift, in the steady state.
 - **Fix (attempt 3): a weak steering gate and a strong bypass gate on each path.** The four gates
-  on the slow lines become steering gates of W 1/2, so that the overlap's path from VGP through DA
-  (or DB) to VGN is ~2 x 60 kohm; a W 24/48 bypass gate beside each carries the steady state. Each
+  on the slow lines become steering gates of W 1/2 (15 kohm at ss_hot, 10 at tt, 2.3 to 3.6 at ff,
+  379 at ss_cold, by an operating point at VDD_BR/2; the W 24/48 gate: 0.09 to 0.5, 4.8 at ss_cold),
+  so that the overlap's path from VGP through DA (or DB) to VGN is 30 times higher; a W 24/48 bypass gate beside each carries the steady state. Each
   bypass opens within a few ns of the BS edge that starts a transition and closes once the old
   path's slow NMOS line has fallen through a NOR's threshold (BN1 = NOR(BSB, GN0), BN0 = NOR(BS,
   GN1), BP = NOT BN): after the old steering gate is off, so the current moves over on the
