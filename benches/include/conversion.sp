@@ -24,9 +24,10 @@
 * nodes' mean common mode over the counted decisions less VDD_BR/2; vin_mean_mv, the mean of
 * V(VGP) - V(VGN) there (~0.65 mV moves the count by ~1 through the nodes' ~57 kohm); ideal_count_cm
 * and count_error_cm, the ideal count and the error with the ideal ratio taken at that common mode.
-* The bit-stream is written to
-* stream.txt for the measurement code (measure/post_typical.py), which counts it independently and
-* fails on any disagreement.
+* The bit-stream and the integrator's output V(OUTP) - V(OUTN) are written to
+* stream.txt, the ideal count to ideal_count.txt, for the measurement code (measure/post_typical.py),
+* which counts the stream independently (failing on any disagreement) and gives the fractional count
+* and its error against the ideal count (design review G5).
 .include ctrl.sp
 * trim pins from the code: bit k of n is floor(n/2^k) - 2 floor(n/2^(k+1))
 Vt0 t0 0 {vdd*(floor(tf/1) - 2*floor(tf/2))}
