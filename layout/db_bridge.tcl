@@ -567,19 +567,9 @@ set PH_GN       9
 set RD_N        10     ;# XRDA0.., XRDB0..: pieces of each Rd
 set RTC_N       20     ;# XRTC, XRTC2 (db_bridge_rtc): half pieces of each Rt_c
 set RTF_N       13     ;# XRTF, XRTFC (db_bridge_rtf): half pieces of Rt_f and of Rt_fc
-set TG_WN       24     ;# RDAC bypass gates XBAP, XBAN, XBBP, XBBN (db_bridge_tg wnm wpm lsw)
+set TG_WN       24     ;# RDAC transmission gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
 set TG_WP       48
 set TG_L        0.15
-set TS_WN       1      ;# RDAC steering gates XSAP, XSAN, XSBP, XSBN (db_bridge_tg wnm wpm lsw)
-set TS_WP       2
-set NR_WP       0.42   ;# the bypass lines' NOR gates XNB1, XNB0 (db_bridge_nor2: pfet XP1 XP2 ...
-set NR_LP       8
-set NR_WN       0.42   ;#   ... nfet XN1 XN2)
-set NR_LN       0.5
-set BI_WN       0.42   ;# the bypass lines' inverters XIB1, XIB0 (db_bridge_gdrv: weak nfet ...
-set BI_LN       8
-set BI_WP       2      ;#   ... strong pfet)
-set BI_LP       0.15
 set GDN_WN      0.42   ;# the switches' NMOS gate-line drivers XDN1, XDN0 (db_bridge_gdrv: weak nfet ...
 set GDN_LN      16
 set GDN_WP      4      ;#   ... strong pfet)
@@ -591,7 +581,7 @@ set GDP_LP      16
 set GC_W        20     ;# the NMOS gate lines' capacitors XCN1, XCN0 (nfet W L)
 set GC_L        10
 set GCP_W       5      ;# the PMOS gate lines' capacitors XCP1, XCP0 (pfet W L)
-set GCP_L       6
+set GCP_L       5
 set INV_WN      1      ;# trim-bit inverters XI0..XI11 (db_bridge_inv XN, XP)
 set INV_WP      2
 set INV_L       0.15
@@ -642,9 +632,6 @@ proc main {} {
   set fpc(PH) [piece db_phalf $hp $PH_HN $PH_HC $phu $PH_GN 1 $phx]
   set pcell(P) db_piece; set pcell(PH) db_phalf
   set mtg_n [mos nfet $TG_WN $TG_L]; set mtg_p [mos pfet $TG_WP $TG_L]
-  set mts_n [mos nfet $TS_WN $TG_L]; set mts_p [mos pfet $TS_WP $TG_L]
-  set mnr_n [mos nfet $NR_WN $NR_LN]; set mnr_p [mos pfet $NR_WP $NR_LP]
-  set mbi_n [mos nfet $BI_WN $BI_LN]; set mbi_p [mos pfet $BI_WP $BI_LP]
   set minv_n [mos nfet $INV_WN $INV_L]; set minv_p [mos pfet $INV_WP $INV_L]
   set mgdn_n [mos nfet $GDN_WN $GDN_LN]; set mgdn_p [mos pfet $GDN_WP $GDN_LP]
   set mgdp_n [mos nfet $GDP_WN $GDP_LN]; set mgdp_p [mos pfet $GDP_WP $GDP_LP]
@@ -761,17 +748,10 @@ proc main {} {
   # ---- the switch column: MOS rows right of the riser column, each over its channel
   set xr [expr {$xmax + 4.0}]
   set devs {}
-  # steering gates on the slow lines, then the bypass gates on the bypass lines
   foreach {g gb} {GN0 GP0 GN1 GP1} a {DA DA} b {VGP VGN} {
-    lappend devs [list $mts_n $a $g $b VSS] [list $mts_p $a $gb $b VDD_BR]
-  }
-  foreach {g gb} {GN1 GP1 GN0 GP0} a {DB DB} b {VGP VGN} {
-    lappend devs [list $mts_n $a $g $b VSS] [list $mts_p $a $gb $b VDD_BR]
-  }
-  foreach {g gb} {BN0 BP0 BN1 BP1} a {DA DA} b {VGP VGN} {
     lappend devs [list $mtg_n $a $g $b VSS] [list $mtg_p $a $gb $b VDD_BR]
   }
-  foreach {g gb} {BN1 BP1 BN0 BP0} a {DB DB} b {VGP VGN} {
+  foreach {g gb} {GN1 GP1 GN0 GP0} a {DB DB} b {VGP VGN} {
     lappend devs [list $mtg_n $a $g $b VSS] [list $mtg_p $a $gb $b VDD_BR]
   }
   # their gate lines' drivers (inverters: output, input) and the lines' capacitors
@@ -801,15 +781,6 @@ proc main {} {
   lappend devs [list $mhss_n MH2 T11 VSS VSS] [list $mhs_p MH2 T11 VTC2 VDD_BR] [list $mhs_p VCH2 T11 MH2 VDD_BR]
   set devs [concat $devs [tree $mtc_p 1 [lrange $ctaps 32 63] $cb2 VCH2 VDD_BR dh]]
   set devs [concat $devs [tree $mtf_n 0 $ftaps $fb VTF VSS fl]]
-  # the bypass lines: BN1 = NOR(BSB, GN0), BN0 = NOR(BS, GN1) (series PMOS through NB1M, NB0M),
-  # BP = NOT BN; in the last row, which has room, so that the first stays as wide as it was
-  foreach {y a b m} {BN1 BSB GN0 NB1M BN0 BS GN1 NB0M} {
-    lappend devs [list $mnr_p $m $a VDD_BR VDD_BR] [list $mnr_p $y $b $m VDD_BR]
-    lappend devs [list $mnr_n $y $a VSS VSS] [list $mnr_n $y $b VSS VSS]
-  }
-  foreach {y a} {BP1 BN1 BP0 BN0} {
-    lappend devs [list $mbi_n $y $a VSS VSS] [list $mbi_p $y $a VDD_BR VDD_BR]
-  }
   set ::NMOS [llength $devs]
   # count the risers first (nets met in more than one channel), to place the column
   array set chs {}

@@ -22,14 +22,11 @@
 *            Rn (x2): 120 res_high_po units W 1 L 2, in series               (db_bridge_rn)
 *   piece    P = 120 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {2424}     (db_bridge_piece)
 *   Rd       2 x 10 pieces P: RdA from VDD_BR to node DA, RdB from node DB to VSS
-*   RDAC     8 transmission gates (16 MOS) at the virtual ground: DA->VGP, DB->VGN when BS = 0;
-*            DA->VGN, DB->VGP when BS = 1 (design review F7: Rd's currents never change), each
-*            path a weak steering gate and a strong bypass gate in parallel;
-*            the steering gates on four lines GN1 GN0 GP1 GP0, each from an inverter on VDD_BR with
-*            one weak long device (8 MOS), each line with a MOS capacitor (4 MOS): the current
-*            moves make-before-break on a slow ramp (design review F5); the bypass gates on four
-*            lines BN1 BN0 BP1 BP0 from two NOR gates and two inverters (12 MOS): open at each edge,
-*            closed once the old path's slow line is down (design review G5)
+*   RDAC     4 transmission gates (8 MOS) at the virtual ground: DA->VGP, DB->VGN when BS = 0;
+*            DA->VGN, DB->VGP when BS = 1 (design review F7: Rd's currents never change);
+*            their gates on four lines GN1 GN0 GP1 GP0, each from an inverter on VDD_BR with one
+*            weak long device (8 MOS), each line with a MOS capacitor (4 MOS): the
+*            current moves make-before-break on a slow ramp (design review F5)
 *   coarse   string of 64 units CU = 7 res_high_po W 1 L 2 + 1 res_generic_po W 1 L {141.4},
 *            VSS (C0) to VDD_BR (C64); code k (T11..T6) selects C(k+1): C1..C32 through a
 *            5-level NMOS tree (62 NMOS), C33..C64 through a 5-level PMOS tree (62 PMOS), then
@@ -47,7 +44,7 @@
 *   Rt_fc    {13} half pieces PH, from VDD_BR to VGP (cancels Rt_f's standing current VDD_BR/2/Rt_f)
 *   logic    12 inverters on VDD_BR for T0B..T11B (24 MOS)
 *   counts   res_high_po: 240 (arms) + 20 x 120 (Rd) + 66 x 60 (Rt) + 448 (coarse) + 63 (fine)
-*            = 7111; res_generic_po: 48 (arms) + 20 + 66 + 64 + 63 = 261; MOS: 16 + 24 + 260 + 126 + 24 = 450
+*            = 7111; res_generic_po: 48 (arms) + 20 + 66 + 64 + 63 = 261; MOS: 8 + 12 + 260 + 126 + 24 = 430
 * Values in braces above are values (tuned), not topology.
 
 * ---- resistor building blocks ------------------------------------------------------------
@@ -328,20 +325,6 @@ XN Y A VN VN sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP Y A VP VP sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends db_bridge_inv
 
-.subckt db_bridge_nor2 A B Y VP VN
-* NOR gate on VDD_BR driving an RDAC bypass line: it falls fast (nfet W 0.42 L 0.5, tens of uA into
-* ~0.1 pF: the bypass opens within a few ns of the BS edge) and rises on a ramp (two pfet W 0.42 L 8
-* in series, ~1 uA: ~10 mV/ns into the bypass NMOS gates), so that the bypass closes over the
-* steering gate gradually: at ss_cold the steering gate leaves DA ~0.1 V above its node, and a fast
-* close dumped that at once (23 mV at the integrator's input in a loop scratch against 6 mV with
-* the ramp). One input is a slow gate line: the long PMOS also keep the through current at its
-* crossing to ~1 uA.
-XP1 m A VP VP sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 Y B m VP sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 Y A VN VN sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 Y B VN VN sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends db_bridge_nor2
-
 .subckt db_bridge_gdrv A Y VP VN nw=0.42 nl=0.15 pw=0.42 pl=0.15
 * inverter driving one gate line of the RDAC switches: one device strong, the other weak (long L), so
 * that the line moves fast one way and ramps slowly the other (see the RDAC's gate drive in db_bridge)
@@ -394,39 +377,10 @@ XRDB6 db6 db7 VSS db_bridge_piece
 XRDB7 db7 db8 VSS db_bridge_piece
 XRDB8 db8 db9 VSS db_bridge_piece
 XRDB9 db9 VSS VSS db_bridge_piece
-* Steering gates: weak (W 1/2: 15 kohm at ss_hot, 10 at tt, 2.3 to 3.6 at ff, 379 at ss_cold, each
-* ~30 to 80 times the bypass gate's, by an operating point at VDD_BR/2), so that while both paths
-* of DA (and of DB) conduct in the make-before-break overlap, the path they open from VGP through
-* DA to VGN (2 x 15 kohm per side at ss_hot) stays well above the integrator's input resistance
-* (~3 kohm, its ~3.8 mV input error for ~1.3 uA at ss_hot). With the strong gates alone in the overlap
-* (~200 ns, while an opening line ramps from its rail to the switch's threshold) that path took
-* about half of the arms' and trim's current from the integrator at the rise and at the fall
-* alike: each run of ones lost ~0.11 of a decision's step at ss_hot (doc/failures.md, The DAC's
-* charge and the bit pattern). Their resistance is not in the steady-state path: the bypass closes
-* over it.
-XSAP DA VGP GN0 GP0 VDD_BR VSS db_bridge_tg wnm=1 wpm=2
-XSAN DA VGN GN1 GP1 VDD_BR VSS db_bridge_tg wnm=1 wpm=2
-XSBP DB VGP GN1 GP1 VDD_BR VSS db_bridge_tg wnm=1 wpm=2
-XSBN DB VGN GN0 GP0 VDD_BR VSS db_bridge_tg wnm=1 wpm=2
-* Bypass gates: the steady-state path (W 24/48, as the RDAC's gates were before: 0.09 to 0.5 kohm,
-* 4.8 kohm at ss_cold, at most 0.2 % of Rd). Each opens on the edge that starts a transition (NOR of the new BS level) and closes
-* when the old path's slow NMOS line has fallen through the NOR's threshold (~0.6 V, ~0.5 us at
-* 2 mV/ns), after the old steering gate is off (its NMOS at ~1.3 V, its PMOS line past ~0.3 V
-* within ~0.2 us): the current has moved over on the steering gates by then. Each transition's
-* window in which Rd sees the steering gate's resistance (~2 % of its current) is the same both
-* ways, so it takes nothing from a run of ones.
-XBAP DA VGP BN0 BP0 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
-XBAN DA VGN BN1 BP1 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
-XBBP DB VGP BN1 BP1 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
-XBBN DB VGN BN0 BP0 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
-* BN1 = NOR(BSB, GN0): the DA->VGN, DB->VGP bypass closes when BS = 1 and GN0 is down; BN0 = NOR(BS,
-* GN1) the other way (db_bridge_nor2: fast open, ramped close). BP = NOT BN through an inverter with
-* the same shape: strong pfet W 2 L 0.15 (the PMOS bypass opens at once), weak nfet W 0.42 L 8 (it
-* closes on a ramp).
-XNB1 BSB GN0 BN1 VDD_BR VSS db_bridge_nor2
-XNB0 BS GN1 BN0 VDD_BR VSS db_bridge_nor2
-XIB1 BN1 BP1 VDD_BR VSS db_bridge_gdrv nw=0.42 nl=8 pw=2 pl=0.15
-XIB0 BN0 BP0 VDD_BR VSS db_bridge_gdrv nw=0.42 nl=8 pw=2 pl=0.15
+XSAP DA VGP GN0 GP0 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSAN DA VGN GN1 GP1 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSBP DB VGP GN1 GP1 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
+XSBN DB VGN GN0 GP0 VDD_BR VSS db_bridge_tg wnm=24 wpm=48
 * The switches' gate drive (design review F5): the DAC current must move from one node to the other
 * slowly against the integrator's loop (~10 ns), or the input pair sees the step: flipped in one edge
 * straight from the comparator's latch it read 24 mV at tt against the 8 mV budget, 15.5 mV of it the
@@ -434,26 +388,23 @@ XIB0 BN0 BP0 VDD_BR VSS db_bridge_gdrv nw=0.42 nl=8 pw=2 pl=0.15
 * turns on in a fast edge and off on a slow ramp, so the current always has a path (a floating DA or
 * DB stores Rd's current and dumps it at once) and moves over as the closing switch's resistance
 * rises through its subthreshold range. So the NMOS gate lines GN1 (= BS), GN0 (= BSB) rise fast
-* (pfet W 4 L 0.15) and fall at ~2 mV/ns (nfet W 0.42 L 16, ~3.6 uA at tt, into ~1.7 pF: an
-* nfet_01v8 W 20 L 10 capacitor, inverted over the line's upper half where the NMOS turn off); the
-* PMOS gate lines GP1 (= BSB), GP0 (= BS) fall fast (nfet W 2 L 0.15) and rise at ~2 mV/ns (pfet
-* W 0.42 L 16, ~0.7 uA at tt, into a pfet_01v8 W 5 L 6 capacitor to VDD_BR, ~0.25 pF inverted over
-* the line's lower part, where the PMOS turn off: L 6, not 5, takes the place of the overlap charge
-* that the W 48 switches had put there). With the steering gates at W 1/2 the lines no longer carry
-* the switches' channel charge between the rail and the threshold, so the overlap there is shorter
-* than it was; the crossing keeps its slope. The ramps are ~2x faster at
+* (pfet W 4 L 0.15) and fall at ~2 mV/ns (nfet W 0.42 L 16, ~3.6 uA at tt, into ~1.8 pF: the
+* switches' ~0.09 pF and an nfet_01v8 W 20 L 10 capacitor, inverted over the line's upper half where
+* the NMOS turn off); the PMOS gate lines GP1 (= BSB), GP0 (= BS) fall fast (nfet W 2 L 0.15) and
+* rise at ~2 mV/ns (pfet W 0.42 L 16, ~0.7 uA at tt, into the PMOS gates' ~0.18 pF and a pfet_01v8
+* W 5 L 5 capacitor to VDD_BR, inverted over the line's lower part). The ramps are ~2x faster at
 * ff_cold, where 4 mV/ns at tt left 9.5 mV at the input 70 ns after an edge (doc/failures.md, The RDAC edge). Both
 * transitions are mirror images (GN1/GP1 and GN0/GP0 swap roles), so the current moves with the same
-* delay (~0.1 to 0.2 us) each way. The lines' drivers and a NOR input load BS and BSB with ~0.1 pF,
-* less than the switches' gates did.
+* delay (~0.1 to 0.2 us) each way and no charge is lost per transition. The lines' drivers load BS and
+* BSB with ~0.1 pF, less than the switches' gates did.
 XDN1 BSB GN1 VDD_BR VSS db_bridge_gdrv nw=0.42 nl=16 pw=4 pl=0.15
 XDN0 BS GN0 VDD_BR VSS db_bridge_gdrv nw=0.42 nl=16 pw=4 pl=0.15
 XDP1 BS GP1 VDD_BR VSS db_bridge_gdrv nw=2 nl=0.15 pw=0.42 pl=16
 XDP0 BSB GP0 VDD_BR VSS db_bridge_gdrv nw=2 nl=0.15 pw=0.42 pl=16
 XCN1 VSS GN1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCN0 VSS GN0 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCP1 VDD_BR GP1 VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=5 L=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCP0 VDD_BR GP0 VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=5 L=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCP1 VDD_BR GP1 VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCP0 VDD_BR GP0 VDD_BR VDD_BR sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * trim-bit complements
 XI0 T0 T0B VDD_BR VSS db_bridge_inv

@@ -84,19 +84,6 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
   breaks and the DAC current moves over ~0.1 us instead of in one edge (design review F5: the
   integrator's input swing 20.9 to 28.4 mV -> 4.8 to 7.7 mV; doc/failures.md, The RDAC edge). The
   lines carry no DC current: bridge_dc's figures are unchanged.
-- **Steering and bypass gates (design review G5).** While both gates of DA (and of DB) conduct in
-  that overlap, ~0.2 us at ss_hot, they join VGP to VGN through a few kohm, of the order of the
-  integrator's own input resistance (its input error over the current it integrates), so about half
-  of the arms' and trim's current returned through that path instead of charging Cint, at the rise
-  and at the fall alike: each run of ones lost ~0.11 of a decision's
-  step at ss_hot (the trimmed conversion's fractional count 1.03 counts above the die's ideal). So
-  the gates on the slow lines are now weak steering gates (W 1/2, 15 kohm at ss_hot against the bypass's 0.5)
-  and a W 24/48 bypass gate beside each carries the steady state: it opens within a few ns of the
-  BS edge that starts a transition and closes on a ramp once the old path's slow NMOS line has
-  fallen through a NOR's threshold (db_bridge_nor2, BN1 = NOR(BSB, GN0), BN0 = NOR(BS, GN1), BP = NOT
-  BN), after the current has moved over. Rd's steady-state series resistance is the former gates'.
-  Scratch figures and the trimmed conversions before and after: doc/failures.md, The DAC's charge
-  and the bit pattern.
 
 ## The trim target and tt's curve
 

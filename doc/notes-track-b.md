@@ -52,24 +52,45 @@ For the lead to fold into doc/failures.md. Runs and decks named; scratch decks w
 - **Attempt 2 (not kept): smaller switches.** The same loop scratch with the four gates at W 12/24
   and 6/12: run loss 0.072 and 0.045 steps (swing 5.2 and 5.5 mV after the edges); not enough, and
   a W 6/12 gate is ~0.5 % of Rd in series, with its MOS temperature drift, in the steady state.
-- **Fix (attempt 3): a weak steering gate and a strong bypass gate on each path.** The four gates
-  on the slow lines become steering gates of W 1/2 (15 kohm at ss_hot, 10 at tt, 2.3 to 3.6 at ff,
-  379 at ss_cold, by an operating point at VDD_BR/2; the W 24/48 gate: 0.09 to 0.5, 4.8 at ss_cold),
-  so that the overlap's path from VGP through DA (or DB) to VGN is 30 times higher; a W 24/48 bypass gate beside each carries the steady state. Each
-  bypass opens within a few ns of the BS edge that starts a transition and closes once the old
-  path's slow NMOS line has fallen through a NOR's threshold (BN1 = NOR(BSB, GN0), BN0 = NOR(BS,
-  GN1), BP = NOT BN): after the old steering gate is off, so the current moves over on the
-  steering gates alone. Loop scratch, ss_hot: run loss 0.114 -> 0.019 steps, the swing after the
-  edges 5.0 -> 5.4 mV; ss_cold (density 0.567): run loss -0.002 -> -0.001. With a fast bypass
-  close the ss_cold scratch read 23 mV at the integrator's input when the bypass closed (the weak
-  steering gate leaves DA ~0.1 V above its node at ss_cold, and the bypass dumped it at once):
-  the NOR's PMOS (W 0.42 L 8, in series) and the BP inverter's NMOS (W 0.42 L 8) close it on a
-  ramp: 6.8 mV there, 14.4 mV after the edges against 11.6 mV before (scratch swing figures read
-  high against the conversion's: 7.5 mV in the scratch at ss_hot, 4.45 mV in the conversion).
-  The steering gates carry no steady-state current and the bypass is the former gate, so Rd's
-  series resistance is as before. 20 MOS more (450), area 0.938 -> 0.986 mm2 (the bypass lines'
-  NOR gates and inverters drawn in the last MOS row so that the first row keeps its width),
-  `signoff run signoff/db_bridge.toml`: DRC and LVS pass.
+- **Attempt 3 (reverted): a weak steering gate and a strong bypass gate on each path.** The four
+  gates on the slow lines became steering gates of W 1/2 (15 kohm at ss_hot, 10 at tt, 2.3 to 3.6
+  at ff, 379 at ss_cold, by an operating point at VDD_BR/2; the W 24/48 gate: 0.09 to 0.5, 4.8 at
+  ss_cold), so that the overlap's path from VGP through DA (or DB) to VGN is ~30 times higher; a
+  W 24/48 bypass gate beside each carried the steady state, opened by a NOR of the new BS level
+  (BN1 = NOR(BSB, GN0), BN0 = NOR(BS, GN1), BP = NOT BN; NOR pfet W 0.42 L 8 in series, nfet
+  W 0.42 L 0.5; BP inverter nfet W 0.42 L 8, pfet W 2) and closed once the old path's slow NMOS
+  line had fallen through the NOR's threshold. 20 MOS more (450), area 0.938 -> 0.986 mm2 (the NOR
+  gates and inverters in the last MOS row), `signoff run signoff/db_bridge.toml` SIGNOFF PASS (DRC,
+  LVS). Loop scratch at ss_hot: run loss 0.114 -> 0.019 steps, swing after the edges 5.0 -> 5.4
+  mV. Trimmed conversions on its extraction (runs build/after_ss_hot, build/after_ff_cold,
+  2026-12-21 15:32 to 15:58, against build/before_ss_hot and build/before_ff_cold on this tree):
+
+  | corner | figure | before | steering and bypass |
+  |---|---|---|---|
+  | ss_hot (53/47) | count_error | 1.457 | 0.542 |
+  | | frac_count_error | 1.033 | 0.075 |
+  | | dac_step_ratio | 0.892 | 0.991 |
+  | | dac_rise / fall / run charge (steps) | -0.248 / +0.132 / -0.115 | -0.157 / +0.142 / -0.016 |
+  | | swing_mv | 4.45 | **8.20** |
+  | ff_cold (8/29) | count_error | 0.658 | 0.657 |
+  | | frac_count_error | 0.345 | 0.383 |
+  | | dac_run_charge | +0.042 | +0.046 |
+  | | swing_mv | 7.28 | **9.58** |
+
+  The pattern error at ss_hot went, but the swing rows (8 mV) failed at both corners, and ff_cold's
+  run charge did not move (its cause there was not measured). Read afterwards in the scratch: the
+  NOR's threshold with the long PMOS sits near 0.45 V, so at ss_hot the bypass began to close only
+  at the end of the cycle (GN0 at 0.39 V after 1 us), and where it closes it closes in ~10 to 30 ns
+  onto a DA held only by the steering gate, so its gate kick lands in one node (at ss_cold, with
+  DA ~0.16 V above its node, the scratch read 25 mV at that moment); the 8.2 and 9.6 mV themselves
+  were not located (the conversion's deck keeps no waveform of the nodes, and the scratch, with its
+  reduced bridge, read 5.4 mV). Reverted to keep the swing rows; kept in the branch's history
+  (commits 911d929 and ead7cb8) for the next attempt.
+- **Next attempt, if this direction is kept:** trigger the bypass close from a NOR with a high
+  threshold (strong series PMOS, weak NMOS: ~0.9 V, ~0.35 us at ss_hot) and close it on a ~2 mV/ns
+  ramp of its own (weak pull device and a MOS capacitor on BN and on BP, as on GN and GP), so that
+  the close finishes inside the cycle and its kick spreads over ~0.1 us; measure ff_cold's run
+  charge in the loop scratch first (its cause is not the one found at ss_hot).
 - **Directions not tried:** a kick of each opening line towards its switch's threshold (the
   distance runs from ~0.06 V at ss_cold to ~0.5 V at ff_hot, so a fixed kick overshoots at
   ss_cold); the return-to-zero timing of the architecture with a balanced dummy path.
