@@ -14,6 +14,9 @@ For the lead to fold into doc/failures.md. Runs and decks named; scratch decks w
   The stream is one isolated 1 every 13 cycles; read per interval, the 1's own interval moves the
   integrator by -156.6 mV, the 0 after it by -15.0 mV against +15.25 mV for a plain 0, against the
   -213 mV a decision should give (forced currents: a / mu = 228.6 mV a step).
+  At ff_cold on the same tree (run build/before_ff_cold, code 8/29, 2026-12-21 15:08 to 15:31):
+  count 119 against 119.66 (count_error 0.658), fractional count 119.31, frac_count_error 0.345
+  (met), dac_run_charge +0.042 (its runs of zeros, isolated there, lose the charge), swing 7.28 mV.
 - **Not the gate lines' shape.** The bridge alone with its nodes held at VDD_BR/2 by ideal sources
   (as benches/include/bridge_fixture.sp), BS and BSB from db_comparator with its inputs set per cycle,
   the nodes' differential current integrated per cycle, code 31/31: the charge moves late by the
