@@ -5,6 +5,11 @@ For the lead to fold into doc/failures.md. Runs and decks named; scratch decks w
 
 ## The DAC's charge and the bit pattern (design review G5; suggested title in doc/failures.md)
 
+Status: the branch's circuit is this tree's (the RDAC unchanged); the fractional count, its row and
+the DAC's charge per transition are built. trimmed_frac_count_error is unmet at ss_hot (1.033
+counts against 0.4; met at ff_cold, 0.345) after the four attempts below, the best of which (3)
+read 0.075 but failed the swing rows.
+
 - **Symptom, measured.** Trimmed conversion at ss_hot on this tree before any change (run
   build/before_ss_hot, `signoff sim signoff/dense-bridge.toml trimmed --corner ss_hot`, code 53/47,
   2026-12-21 14:33 to 14:56): count 10 against the die's ideal 8.543 (count_error 1.457), fractional
@@ -41,7 +46,10 @@ For the lead to fold into doc/failures.md. Runs and decks named; scratch decks w
   which the integrator must still take in; about half of it goes through the shunt instead for
   ~200 ns, at the rise and at the fall alike: the two losses add instead of cancelling, and they
   grow with |mu - 1/2| (ss_hot, ff_cold) and with the time a slow line needs from its rail to the
-  switch's threshold (longest where the thresholds are low: hot, and ff).
+  switch's threshold (longest where the thresholds are low: hot, and ff). Attempt 3 below, which
+  raised that path ~30 times, took the conversion's run loss at ss_hot from 0.115 to 0.016 steps:
+  the cause holds on the extracted bridge too. At ff_cold it did not move the run charge
+  (+0.042 -> +0.046): the cause there was not found.
 - **Attempt 1 (not kept): a tail resistor between each switch and its node end.** Each Rd made of
   9 pieces and a half piece, then a half piece (db_bridge_ph, ~124 kohm) after each of its two
   switches to VGP and VGN, so that Rd is still 10 pieces in the current's path but the overlap's
@@ -89,11 +97,28 @@ For the lead to fold into doc/failures.md. Runs and decks named; scratch decks w
   were not located (the conversion's deck keeps no waveform of the nodes, and the scratch, with its
   reduced bridge, read 5.4 mV). Reverted to keep the swing rows; kept in the branch's history
   (commits 911d929 and ead7cb8) for the next attempt.
-- **Next attempt, if this direction is kept:** trigger the bypass close from a NOR with a high
-  threshold (strong series PMOS, weak NMOS: ~0.9 V, ~0.35 us at ss_hot) and close it on a ~2 mV/ns
-  ramp of its own (weak pull device and a MOS capacitor on BN and on BP, as on GN and GP), so that
-  the close finishes inside the cycle and its kick spreads over ~0.1 us; measure ff_cold's run
-  charge in the loop scratch first (its cause is not the one found at ss_hot).
+- **Attempt 4 (reverted, not in the branch): the same steering gates, the bypass closed from the
+  PMOS line on a ramp.** The
+  close is started by a NAND of the new BS level and the old path's PMOS line (db_bridge_nand2,
+  strong series nfet W 1, weak pfet W 0.42 L 8: threshold on the line near 0.5 V, after the old
+  steering gate's PMOS is off at ~VDD_BR/2 - |Vtp|), and BN and BP are driven through line drivers
+  with one weak W 0.42 L 16 device and a MOS capacitor (~8 mV/ns), so the bypass opens within
+  ~30 ns of an edge and closes over ~0.1 us around 0.45 to 0.65 us into the cycle at ss_hot
+  (0.45 to 0.7 us at ss_cold). 32 MOS more than this tree (462), area 0.938 -> 0.987 mm2,
+  `signoff run signoff/db_bridge.toml` SIGNOFF PASS (DRC, LVS). Loop scratch: ss_hot run loss
+  0.024 steps, swing 6.0 mV after the edges and 7.8 mV at the chop edge (7.5 mV on this tree's
+  gates in the same scratch); ss_cold run loss -0.002, swing 11.3 / 5.9 mV (11.6 / 6.1 on this
+  tree's gates). Trimmed conversion at ss_hot on its extraction (run build/after4_ss_hot,
+  2026-12-21 16:05 to 16:29): count 9 against 8.543, frac_count_error **1.738** (before: 1.033),
+  dac_step_ratio 0.831, dac_rise / fall / run charge -0.344 / +0.171 / -0.173 steps, swing
+  **9.18 mV**: worse than this tree on both figures, while the loop scratch had read it better.
+  The scratch (reduced bridge: lumped Rd pieces, no trim networks, an ideal current setting the
+  density, schematic wiring) read attempt 3's pattern error as the conversion did (0.019 against
+  0.016 steps a run) but neither its swing nor attempt 4's pattern error, so it cannot judge the
+  bypass's timing: the next attempt needs a faster bench on
+  the extracted bridge (the conversion's deck stopped after ~20 decisions, with the nodes, DA, DB
+  and the gate lines written out) before any layout. ff_cold's run (build/after4_ff_cold) had not
+  finished when the design was reverted.
 - **Directions not tried:** a kick of each opening line towards its switch's threshold (the
   distance runs from ~0.06 V at ss_cold to ~0.5 V at ff_hot, so a fixed kick overshoots at
   ss_cold); the return-to-zero timing of the architecture with a balanced dummy path.
