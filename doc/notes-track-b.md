@@ -26,8 +26,11 @@ read 0.075 but failed the swing rows.
   (as benches/include/bridge_fixture.sp), BS and BSB from db_comparator with its inputs set per cycle,
   the nodes' differential current integrated per cycle, code 31/31: the charge moves late by the
   same amount both ways, and a run of ones delivers its count to within a few thousandths of a step.
-  Schematic bridge: ss_hot rise +0.062 / fall -0.063 steps late-early (sum over 9 transitions of a
-  54-cycle pattern -0.002 to +0.010 a run), ff_cold +0.021 / -0.021, tt sum -0.007 over 4 runs.
+  Schematic bridge, the charge a transition's own interval misses (+) and the next one gains (-),
+  in decision steps, and the sum over the pattern's runs of ones: ss_hot +0.062 / -0.063 (54-cycle
+  pattern, 9 runs: -0.002 to +0.010 a run); on a 21-cycle pattern with 4 runs, tt +0.034 / -0.034
+  to -0.037 (sum -0.007), ss_cold +0.031 / -0.031 to -0.033 (-0.003), ff_hot +0.048 / -0.048 to
+  -0.049 (-0.003), ff_cold +0.021 / -0.020 to -0.021 (+0.007).
   Extracted bridge (this tree's extraction) at ss_hot: rise +0.066 to +0.071, fall -0.070 to -0.071,
   -0.011 over 4 runs. The four lines are mirror images by construction (XDN1 = XDN0, XDP1 = XDP0,
   XCN1 = XCN0, XCP1 = XCP0, each line drives one switch of DA and one of DB) and measure so.
