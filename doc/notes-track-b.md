@@ -7,8 +7,9 @@ For the lead to fold into doc/failures.md. Runs and decks named; scratch decks w
 
 Status: the branch's circuit is this tree's (the RDAC unchanged); the fractional count, its row and
 the DAC's charge per transition are built. trimmed_frac_count_error is unmet at ss_hot (1.033
-counts against 0.4; met at ff_cold, 0.345) after the four attempts below, the best of which (3)
-read 0.075 but failed the swing rows.
+counts against 0.4; met at ff_cold, 0.345) and typical_frac_count_error at tt (1.414) after the
+four attempts below, the best of which (3) read 0.075 at ss_hot but failed the swing rows (tt not
+run on it).
 
 - **Symptom, measured.** Trimmed conversion at ss_hot on this tree before any change (run
   build/before_ss_hot, `signoff sim signoff/dense-bridge.toml trimmed --corner ss_hot`, code 53/47,
@@ -22,6 +23,11 @@ read 0.075 but failed the swing rows.
   At ff_cold on the same tree (run build/before_ff_cold, code 8/29, 2026-12-21 15:08 to 15:31):
   count 119 against 119.66 (count_error 0.658), fractional count 119.31, frac_count_error 0.345
   (met), dac_run_charge +0.042 (its runs of zeros, isolated there, lose the charge), swing 7.28 mV.
+  Typical conversion at tt on this tree (`signoff sim signoff/long.toml typical --corner tt`, run
+  build/typical_tt, code 31/31, 2026-12-21 16:38 to 17:05): count 93 against 93.847 (count_error
+  0.847), fractional count 92.433, frac_count_error **1.414** against the new 0.4 row (unmet),
+  dac_step_ratio 1.015, dac_rise / fall / run charge -0.083 / +0.122 / +0.039 steps: ~36 runs of
+  a density 0.73 stream at +0.039 each make the 1.4 counts; swing 4.31 mV.
 - **Not the gate lines' shape.** The bridge alone with its nodes held at VDD_BR/2 by ideal sources
   (as benches/include/bridge_fixture.sp), BS and BSB from db_comparator with its inputs set per cycle,
   the nodes' differential current integrated per cycle, code 31/31: the charge moves late by the
