@@ -24,9 +24,10 @@
 * nodes' mean common mode over the counted decisions less VDD_BR/2; vin_mean_mv, the mean of
 * V(VGP) - V(VGN) there (~0.65 mV moves the count by ~1 through the nodes' ~57 kohm); ideal_count_cm
 * and count_error_cm, the ideal count and the error with the ideal ratio taken at that common mode.
-* The bit-stream is written to
-* stream.txt for the measurement code (measure/post_typical.py), which counts it independently and
-* fails on any disagreement.
+* The bit-stream and the integrator's output V(OUTP) - V(OUTN) are written to
+* stream.txt, the ideal count to ideal_count.txt, for the measurement code (measure/post_typical.py),
+* which counts the stream independently (failing on any disagreement) and gives the fractional count
+* and its error against the ideal count (design review G5).
 .include ctrl.sp
 * the die (trim pins, XA, the forcing's switches and sensors), the same file as the trim search's
 * session (benches/include/macro.sp says why)
@@ -47,7 +48,7 @@ Bbsh bsh 0 V = {vdd} - v(bsl)
 .option trtol=1
 .control
 set num_threads=1
-save v(cmp_clk) v(bs) v(clk) v(ready) v(count) i(vfxp) i(vfxn) v(vgp) v(vgn) v(xa.vdd_br)
+save v(cmp_clk) v(bs) v(clk) v(ready) v(count) i(vfxp) i(vfxn) v(vgp) v(vgn) v(xa.vdd_br) v(outp) v(outn)
 tran 50n 165u
 meas tran count_end find v(count) at=140.9u
 meas tran ready_s when v(ready)=0.5 rise=1
@@ -102,6 +103,8 @@ echo "cm_offset_mv = $&cm_offset_mv"
 echo "vin_mean_mv = $&vin_mean_mv"
 echo "ideal_count_cm = $&ideal_count_cm"
 echo "count_error_cm = $&count_error_cm"
-wrdata stream.txt v(cmp_clk) v(bs) v(clk)
+let vod = v(outp) - v(outn)
+wrdata stream.txt v(cmp_clk) v(bs) v(clk) vod
 echo "$&count" > ctrl_count.txt
+echo "$&ideal_count" > ideal_count.txt
 .endc
