@@ -2,7 +2,8 @@
 
 Every finding of the reviews, each with the test or run that answers it in this project and its
 status today: the design review of the architecture (R1 to R12), the second review of the plan
-(its cases 1 and 2), the review of the first cut (F1 to F9) and the issue "Crossed corners".
+(its cases 1 and 2), the review of the first cut (F1 to F9), the review of the corner closure (G1
+to G6) and the issue "Crossed corners".
 Figures name the run that made them: runs C, K, M and X are the README's (2026-12-21, the
 extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --corner CORNER` of
 2026-12-20; doc/bridge.md, doc/chop.md and doc/layout.md hold the blocks' own runs.
@@ -44,6 +45,22 @@ extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml 
 | F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | met: rdac_count_shift 0.022 counts against 0.2 (`make rdac`'s run on this tree with the RDAC's gate lines, 2026-12-21; outside CI) |
 | F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.22 C, run b3); at 125 C met at ss_cold (-0.273 C since the narrow trees, -0.61 before) and missed at ff_hot (+0.778 C, run b3; the crossed corners with low passives +0.80 and +0.77 C, run x2): the res-low corner's head/body split, after four attempts (doc/failures.md); on signoff/pending |
 | F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half, twice (the mirror selection into VGN), narrow at minimum length; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.558 to 1.559 coarse steps (met, run b2); the coarse terms drift 0.124 C at tt, 0.126 C at ss_cold and 0.191 C at ff_hot (run b2; 0.337, 0.417, 0.278 before) against 0.05, the fine ones 0.02 to 0.03 C, after four attempts; what is left is the trees' junction leakage into the string at 125 C against their path resistance at -40 C; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
+
+## Review of the corner closure
+
+Runs of 2026-12-21, third session (issue 13), on the binary rheostats' bridge unless said: the
+bridge benches (`signoff sim signoff/dense-bridge.toml BENCH --corner ...` and
+signoff/crossed.toml's corners; doc/bridge.md, Results of the binary rheostats), the trimmed
+bench's runs c1 to c5 (doc/failures.md, One die trimmed and converted) and the README's runs.
+
+| id | finding (short) | test or run that answers it | status today |
+|---|---|---|---|
+| G1 | the coarse range was sized on the locked corners only; ff with nominal resistors lay outside it | signoff/crossed.toml holds the four combinations of the kit's transistor and resistor corners that no locked corner holds (x_ss_rnom, x_ff_rnom, x_tt_rhigh, x_tt_rlow) beside x_ss_rlow and x_ff_rhigh; the arms recentred on the middle of all nine (lu 99.45) and the coarse range ~+-0.60 in mu (each path's Rt_c 7 half pieces); rows bridge_trim_margin_lo/hi at the locked corners in CI and at the six crossings by `make crossed`, and over 30 samples at tt (bridge_mm, CI) | met at all nine: least 9.9 coarse steps at the low end (ff, nominal resistors) and 10.7 at the high end (ss, high or low resistors) against 5.4; over 30 samples at tt 24.9 (low) and 35.1 (high) |
+| G2 | the coarse selection had a dead band at mid-rail | the full-rail string and its NMOS and PMOS trees replaced by four binary rheostats at the rails (segments of 1 to 32 equal units, each bypassed by one switch, NMOS next to VSS and PMOS next to VDD_BR, each on switch with VGS or VSG >= ~1.1 V at 1.58 V), VGP drawing I(k) and taking I(63-k), VGN the mirror, so that no code moves the nodes' common mode; the bridge benches' fixture feeds VDD_BR through db_pdsw; `bridge_codes` over every fourth coarse code, 63/31, 28/31, 34/31, 31/0 and 31/63 at -40, 25 and 125 C against 25 C, 1.8 V, at the locked corners in CI and at tt with high and low resistors by `make crossed` | the mid-rail band is gone (28/31 and 34/31 drift like their neighbours: 0.036 and 0.120 C at ss_cold against 2.36 C before); the row bridge_trim_term_drift still missed: 0.140 C (ss_cold, 32/31), 0.088 (tt, 48/31), 0.062 (ff_hot), 0.098 and 0.077 (tt with high and low resistors) against 0.05, after seven attempts (signoff/pending); fine range 1.285 to 1.295 coarse steps (met) |
+| G3 | the trimmed error at 125 C under low resistors is the resistor pair's TC spread | the row bridge_trim_err_hot keeps printing its figure, with out_of_reach records (doc/attempts: three simulated attempts and the analysis); the error budget carries up to +1.0 C at 125 C for low resistors | out of reach, printed as unmet: +0.583 C at ff_hot (+0.778 before), +0.671 and +0.924 C at tt and ss with low resistors (make crossed's corners), met at every other combination |
+| G4 | the trimmed bench trimmed one die and converted another | both sessions instantiate the same die (benches/include/macro.sp); the bench prints the bridge's ratio at the conversion's code and temperature from both and exits non-zero when they differ by more than 1e-4; tests/faults/other_die.patch plants a second die (applied by hand: it changes nothing without mismatch, and CI runs no sample of this bench) | met where run: 0.9 ppm (ss_hot) and 0 (ff_cold) on the nominal die, 3 and 5 ppm on samples 1 and 2 (runs c1, c5, c2; the planted case fails by 2.85e-2, run c3); `make mismatch`'s 30 samples not run on this bridge (signoff/pending, mismatch_runs) |
+| G5 | the DAC's charge per decision depends on the bit pattern | the conversions print the fractional count, its error against the same die's ideal ratio, and the DAC's charge per 0-to-1 and 1-to-0 transition (measure/post_typical.py, tested on synthetic streams); rows trimmed_frac_count_error (ss_hot, ff_cold in CI) and typical_frac_count_error (make typical) | cause measured (the RDAC's make-before-break overlap shunts the integrator's input for ~200 ns after each edge); unmet: 1.033 counts at ss_hot, 1.414 at tt, 0.345 at ff_cold (met) against 0.4 on the corner closure's RDAC (unchanged), after four attempts (signoff/pending; doc/failures.md, The DAC's charge and the bit pattern) |
+| G6 | the long runs' figures were of earlier bridges | each long run again on this bridge, named in the README | in part: see the README (Results, Outside CI) for what was run on this bridge and what was not |
 
 ## Crossed corners
 
