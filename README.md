@@ -5,13 +5,16 @@ of a many-core processor, on SKY130 at transistor level. A Wheatstone bridge of 
 against segmented res_high_po is read directly by a first-order continuous-time delta-sigma
 modulator: a two-stage Miller OTA integrator, a StrongARM comparator with an SR latch, and a
 resistive DAC switched into the bridge arms close the loop, and the bit-stream density is a ratio
-of resistors that gives temperature. A tapped-string trim ladder sets the one-point trim, a
+of resistors that gives temperature. A trim of binary rheostats sets the one-point trim, a
 beta-multiplier biases the OTA, a header powers the bridge down, and a SystemVerilog controller
 wakes the core, counts the bit-stream as a sinc1 decimator and sleeps it again. Its specification
 asks 0.5 C per 512-cycle conversion, 2.5 C from -40 to 125 C after one trim, 50 uA active and a
-fast wake-up. This tree is the corner closure: the integrator chopped, the RDAC steered at the
-virtual ground, every bridge resistor of one width and one mix, the one-point trim found at 25 C
-and the trimmed conversion run at the extreme corners, 30-sample rows on the bridge and the
+fast wake-up. This tree is the corner closure with its review's faults answered in part (design
+review, G1 to G6): the integrator chopped, the RDAC steered at the virtual ground, every bridge
+resistor of one width and one mix, a coarse trim whose every switch sits at a rail (four binary
+rheostats, no common mode at the nodes) over a range that holds all nine combinations of the kit's
+transistor and resistor corners, the one-point trim found at 25 C and the trimmed conversion run on
+the same die at the extreme corners with its fractional count, 30-sample rows on the bridge and the
 chopped residual, and the bridge core drawn (DRC, LVS) with its extraction simulated by every
 bench. The real-number model, the production trim, the controller's flow and the datasheet are not
 built yet; signoff/pending lists all that is open, with the rows still missed.
@@ -29,7 +32,7 @@ built yet; signoff/pending lists all that is open, with the rows still missed.
 
 | block | file | what it is |
 |---|---|---|
-| db_bridge | spice/db_bridge.sp | bridge arms (Rp of 24 res_generic_po units, Rn of 120 res_high_po segments), RDAC steered at the virtual ground (two Rd of ten pieces, four transmission gates on make-before-break gate lines that open on a slow ramp), coarse trim string with two selections (code k into VGP, its mirror 63 - k into VGN, so the trim moves no common mode), each of an NMOS and a PMOS tree, fine rheostat next to VSS, every resistor W 1 um; drawn: layout/db_bridge.tcl |
+| db_bridge | spice/db_bridge.sp | bridge arms (Rp of 24 res_generic_po units, Rn of 120 res_high_po segments), RDAC steered at the virtual ground (two Rd of ten pieces, four transmission gates on make-before-break gate lines that open on a slow ramp), coarse trim of four binary rheostats of 63 equal units at the rails (segments of 1 to 32 units, each bypassed by one NMOS next to VSS or PMOS next to VDD_BR), each into its own Rt_c: VGP draws I(k) and takes I(63 - k), VGN the mirror, so the trim moves no common mode; fine rheostat next to VSS; every resistor W 1 um; drawn: layout/db_bridge.tcl |
 | db_integrator | spice/db_integrator.sp | fully differential two-stage Miller OTA, lvt input pair, choppers at the OTA input and at the first stage's output (CHOP), resistive CMFB, Cint 3.9 pF MIM a side, reset switches |
 | db_comparator | spice/db_comparator.sp | input RC filter (~20 ns, keeps the clock's kickback off the integrator), StrongARM latch, buffers, NOR SR latch holding the decision |
 | db_bias | spice/db_bias.sp | beta multiplier with start-up detector and power-down pull-offs |
@@ -46,7 +49,7 @@ built yet; signoff/pending lists all that is open, with the rows still missed.
 | RST_N | in | asynchronous reset, low active (hold low over two CLK rising edges at power-up) |
 | EN | in | rising edge starts a conversion (wake, convert, sleep); falling edge clears READY or aborts |
 | OSR[1:0] | in | conversion length, latched when EN rises: 00 = 128, 01 = 512 (product), 10 = 1024, 11 = 4096 |
-| TRIM[11:0] | in | trim code: [11:6] coarse, [5:0] fine; 31/31 is the middle of the corners' spread at 25 C; the one-point trim at 25 C finds the code (19/39 at tt) |
+| TRIM[11:0] | in | trim code: [11:6] coarse, [5:0] fine; 31/31 is about the middle of the nine corner combinations' spread at 25 C; the one-point trim at 25 C finds the code (26/41 at tt) |
 | COUNT[12:0] | out | ones among the conversion's decisions (sinc1) |
 | READY | out | COUNT is valid; the macro has put itself to sleep |
 
