@@ -58,76 +58,70 @@ raising it again; a shorter low pulse may be missed, and READY would stay high o
 
 ## Results
 
-From the runs of 2026-12-21 on this tree, on the extracted bridge (capacitance only) and the other
-leaves' schematics:
-- **run D**, a clean clone's `.ci/run` of e9fb4f4 (pytest 32 passed; `signoff run
-  signoff/db_bridge.toml`: SIGNOFF PASS, DRC 0 errors in Magic's rules and the kit's KLayout deck, LVS
-  matched, area 0.938 mm2; `signoff run signoff/dense-bridge.toml`: SIGNOFF OPEN, 33 of 42 rows
-  passed, every failure on signoff/pending, both planted faults caught; 161.0 CPU-minutes as `make
-  test` counts them, over the budget of 150 (seven other simulations shared the machine in its last ~9 minutes; run E below); 34.1 min wall on this 8-core machine);
-- **run E**, a clean clone's `.ci/run` of 7d4f8d1 (docs, the pending list and one pytest file after
-  run D) on a quiet machine: exit 0, pytest 34 passed, the same verdicts and rows, 140.8 CPU-minutes,
-  within the budget of 150 (run D's 161.0 shared the machine), 28.7 min wall;
-- **run tr2**, `make corners`' command (`signoff sim signoff/dense-bridge.toml trimmed --corner
-  ss_hot,ff_cold,tt,ss_cold,ff_hot`) on 4a5323c (the same circuit as run D; tt stopped at the
-  bench's former 30-minute limit, with five runs sharing the machine with others) and tt again
-  with 60 minutes (run tr4);
-- **runs b2, b3, x2**: bridge_codes and bridge_dc at tt, ss_cold, ff_hot and bridge_dc at the four
-  crossed corners on the same bridge (doc/bridge.md; doc/failures.md, Crossed corners);
-- **run M** and **run IM2**, `signoff sim signoff/mismatch.toml BENCH --corner tt --samples 30` for
-  bias, ota_loop, comparator (run M) and integrator (run IM2), on the bridge before the coarse
-  trim's mirror selection (Mismatch, below);
-- **run X**, `signoff sim signoff/crossed.toml BENCH --corner ...` at the four crossed corners
-  (doc/failures.md, Crossed corners), the leaves' benches on the bridge before the mirror selection.
+From the runs of 2026-12-21 on this tree (the binary rheostats' bridge; the circuit of d03b675), on
+the extracted bridge (capacitance only) and the other leaves' schematics:
+- **run F**, a clean clone's `.ci/run` of d03b675 in a folder with capitals: exit 0; pytest 49
+  passed; `signoff run signoff/db_bridge.toml`: SIGNOFF PASS (DRC, LVS, extraction, its row; the core
+  893.2 x 1117.0 um, 0.998 mm2, 0.938 before);
+  `signoff run signoff/dense-bridge.toml`: SIGNOFF OPEN, 33 of 43 rows passed, every failure on
+  signoff/pending, both planted faults caught; 37.1 min wall on this 8-core machine; 161.2
+  CPU-minutes as `make test` counts them, over the budget of 150, on a shared machine: three
+  trimmed conversions of `make corners` (run T3) ran beside it for ~32 of its 37 minutes (run E's
+  140.8 on a quiet machine was measured on the former bridge; no quiet run of this tree was made);
+- **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
+  signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
+- **runs A1**, the bridge benches at the corners and crossings (`signoff sim
+  signoff/dense-bridge.toml` and `signoff/crossed.toml` bridge_dc, bridge_codes, bridge_mm) on the
+  extraction of 8cc6c36, whose circuit this tree keeps (later commits changed comments and removed
+  unused subcircuits; LVS matched): doc/bridge.md, Results of the binary rheostats;
+- **runs c1 to c5**, the trimmed bench's one-die check (doc/failures.md, One die trimmed and
+  converted), on the bridge before the binary rheostats (the same bench, conversion and RDAC).
 
 | Row | Limit | Worst | Unit | Where | Status (run) |
 |---|---|---|---|---|---|
-| Wake-up from power-down to the first valid decision | at most 20 | 11.203 | us | every corner | met (D) |
-| Active supply current, whole macro converting | at most 50 | 32.02 | uA | tt | met (D) |
-| Power-down current of the analog blocks | at most 500 | 2.57 | nA | ff_hot | met (D) |
-| Integrator OTA phase margin with its loads (the lower chop state) | at least 55 | 58.9 | deg | ff_hot | met (D; 58.9 to 62.9) |
+| Wake-up from power-down to the first valid decision | at most 20 | 11.203 | us | every corner | met (F) |
+| Active supply current, whole macro converting | at most 50 | 32.37 | uA | tt | met (F) |
+| Power-down current of the analog blocks | at most 500 | 2.57 | nA | ff_hot | met (F) |
+| Integrator OTA phase margin with its loads (the lower chop state) | at least 55 | 61.1 | deg | ff_hot | met (F; 61.1 to 65.0) |
 | Quantization step, trim error and step, inaccuracy, model agreement, untrimmed offset (model) | | | | | not built (signoff/pending) |
-| Thermal noise of a 512-cycle conversion, chopped .noise estimate (reported) | no limit | 7.13 | mC | ss_hot | 2.84 to 7.13 mC at five corners (D) |
-| Trimmed 128-cycle conversion against the same die's ideal ratio | at most 2 | 1.46 | counts | ss_hot | met (D; 0.66 at ff_cold) |
-| Integrator input swing on the real RDAC edges, trimmed conversion | at most 8 | 7.28 | mV | ff_cold | met (D; 4.45 at ss_hot) |
-| Bridge DC trimmed at 25 C, error at -40 C against tt's curve | within 0.5 | -0.216 | C | ff_hot | met (D; tt, ss_cold, ff_hot cover the five corners) |
-| Bridge DC trimmed at 25 C, error at 125 C against tt's curve | within 0.5 | +0.778 | C | ff_hot | missed (D; -0.273 at ss_cold, met; signoff/pending after four attempts) |
-| Density after the trim at -40 C / at 125 C | at most 0.97 / at least 0.03 | 0.935 / 0.062 | | ff_hot | met (D) |
-| Trim target's margin to the range's ends (coarse steps) | at least 5.4 | 9.58 (low), 11.34 (high) | steps | ff_hot, ss_cold | met (D) |
-| The same margins over 30 mismatch samples | at least 5.4 | 18.3 (low), 41.9 (high) | steps | tt | met (D) |
-| Non-mid codes' trim terms from -40 to 125 C against 25 C, 1.8 V | at most 0.05 | 0.189 | C | ff_hot | missed (D: 0.123 to 0.189, codes 50/31 and 12/31; signoff/pending after four attempts) |
-| Fine range in coarse steps | at least 1.25 | 1.558 | steps | ss_cold | met (D; 1.558 to 1.559) |
-| Bridge supply current at 25 C | at most 18 | 17.63 | uA | tt | met (D) |
-| Bridge density slope at 125 C (stretch) | at least 3906 | 4641 | ppm/C | tt | met (D) |
-| Chopped residual's change after a one-point trim, 30 samples | at most 0.05 | 0.0345 | C | tt, sample 20 | met (D; constants from `make chopk` on this bridge) |
-| Chopped residual untrimmed, 3 sigma / mean (reported) | | -0.216 / -0.015 | C | tt | (D) |
-| Offset without chopping, 3 sigma / mean (reported) | | -6.8 mV, -15.5 C / 0.98 C | | tt | (D) |
-| Integrator bench: swing at the largest ramp, current, A0, GBW, CM margin, power-down | 8 mV, 18 uA, 70 dB, 5 MHz, 45 deg, 100 nA | 5.91, 17.04, 71.87, 11.0, 57.8, 2.13 | | every corner | met (D) |
-| Bias: current, settling, power-down | 3 uA, 5 us, 50 nA | 2.20, 1.53, 0.28 | | every corner | met (D) |
-| Comparator: 1 mV decision, delay spread, current, power-down, every decision right | 50 ns, 2 ns, 1 uA, 50 nA, 1 | 7.42, 0.34, 0.148, 0.28, 1 | | every corner | met (D) |
-| Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (D; 34 cases) |
-| Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.915 | | ff_hot | met (D; 0.231 to 0.915) |
-| Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | | | | both caught (D) |
+| Thermal noise of a 512-cycle conversion, chopped .noise estimate (reported) | no limit | 7.45 | mC | ss_hot | 2.99 to 7.45 mC at five corners (F) |
+| Trimmed 128-cycle conversion against the same die's ideal ratio | at most 2 | 1.68 | counts | ff_hot | met at all five (F: 1.28 ss_hot, 0.46 ff_cold; T3: 0.33 tt, 0.24 ss_cold, 1.68 ff_hot) |
+| Its fractional count against the same die's ideal ratio (design review G5) | at most 0.4 | 1.164 | counts | ss_hot | missed (F: 1.164 ss_hot, 0.327 ff_cold; T3: 0.917 tt, 0.221 ss_cold, 1.038 ff_hot; signoff/pending after four attempts) |
+| The DAC's charge per run of ones, in decision steps (reported) | | -0.121 | | ss_hot | (F; T3: +0.015 tt, +0.024 ss_cold, -0.118 ff_hot) |
+| Integrator input swing on the real RDAC edges, trimmed conversion | at most 8 | 7.40 | mV | ss_cold | met at all five (F: 4.39 ss_hot, 6.92 ff_cold; T3: 3.35 tt, 7.40 ss_cold, 5.17 ff_hot) |
+| The trim search's and the conversion's ratio at the conversion's code and temperature (one die, G4) | 1e-4 | 10.9e-6 | | ss_hot | within it at all five (F, T3) |
+| Bridge DC trimmed at 25 C, error at -40 C against tt's curve | within 0.5 | -0.287 | C | ff_hot | met (F) |
+| Bridge DC trimmed at 25 C, error at 125 C against tt's curve | within 0.5 | +0.583 | C | ff_hot | missed, out of reach (F; -0.090 at ss_cold; +0.778 on the former bridge; design review G3, signoff/pending) |
+| Density after the trim at -40 C / at 125 C | at most 0.97 / at least 0.03 | 0.933 / 0.065 | | ff_hot | met (F) |
+| Trim target's margin to the range's ends (coarse steps) | at least 5.4 | 18.6 (low), 10.7 (high) | steps | ff_hot, ss_cold | met (F) |
+| The same at the six crossings of transistor and resistor corners | at least 5.4 | 9.9 (low, ff with nominal resistors), 10.7 (high) | steps | | met (A1, make crossed's corners) |
+| The same margins over 30 mismatch samples | at least 5.4 | 24.9 (low), 35.1 (high) | steps | tt | met (F) |
+| Trim terms from -40 to 125 C against 25 C, 1.8 V, every fourth coarse code and the mid-rail codes | at most 0.05 | 0.140 | C | ss_cold (32/31) | missed (F: 0.088 tt, 0.062 ff_hot; A1: 0.098 and 0.077 at tt with high and low resistors; signoff/pending after seven attempts) |
+| Fine range in coarse steps | at least 1.25 | 1.285 | steps | ff_hot | met (F; 1.285 to 1.295) |
+| Bridge supply current at 25 C | at most 18 | 17.05 | uA | tt | met (F) |
+| Bridge density slope at 125 C (stretch) | at least 3906 | 4656 | ppm/C | tt | met (F) |
+| Chopped residual's change after a one-point trim, 30 samples | at most 0.05 | 0.0372 | C | tt, sample 20 | met (F; constants from `make chopk` on this bridge) |
+| Chopped residual untrimmed, 3 sigma / mean (reported) | | -0.232 / -0.016 | C | tt | (F) |
+| Offset without chopping, 3 sigma / mean (reported) | | -6.8 mV, -16.7 C / 1.05 C | | tt | (F) |
+| Integrator bench: swing at the largest ramp, current, A0, GBW, CM margin, power-down | 8 mV, 18 uA, 70 dB, 5 MHz, 45 deg, 100 nA | 5.91, 17.04, 71.87, 11.0, 57.8, 2.13 | | every corner | met (F) |
+| Bias: current, settling, power-down | 3 uA, 5 us, 50 nA | 2.20, 1.53, 0.28 | | every corner | met (F) |
+| Comparator: 1 mV decision, delay spread, current, power-down, every decision right | 50 ns, 2 ns, 1 uA, 50 nA, 1 | 7.42, 0.34, 0.148, 0.28, 1 | | every corner | met (F) |
+| Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (F; 34 cases) |
+| Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.142 | | ss_cold | met (F; 0.142 to 0.823) |
+| Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | | | | both caught (F) |
 
-Outside CI:
-- `make corners` (run tr2, tt in run tr4; trim code at 25 C, then 128 cycles): count error 0.35
-  (tt, 19/39), 1.46 (ss_hot, 53/47), 0.66 (ff_cold, 8/29), 0.47 (ss_cold, 53/47), 1.08 (ff_hot,
-  8/29) counts, all met; the nodes' common mode 0.6 to 0.8 mV from VDD_BR/2 (up to 15 mV before the
-  mirror selection, when the count missed by 2.35 to 3.97); swing 3.46 to 7.28 mV.
-- `make typical` (tt, code 31/31, 2026-12-21, on the bridge before the mirror selection): count
-  error 0.84 counts, swing 5.07 mV; not run again.
-- `make rdac` (the steered RDAC's test with the capacitance the kit leaves out; `signoff sim
-  signoff/long.toml rdac_cap --corner tt`, 2026-12-21, on the bridge before the mirror selection,
-  whose RDAC is unchanged): the fractional count moves by 0.022 counts between BS held at 0 and at 1
-  through the wake, against 0.2 (met); not run again.
-- `make chopk` (2026-12-21, this bridge): the chopped residual's constants rewritten (3.1 % off in
-  the mid code's slope at 125 C, which the former trees' leakage had lowered).
-- `make crossed` (run X; the bridge DC again in run x2 on this bridge): nothing stopped working
-  after two mends (the comparator's input filter, the power-down deck's solver); the bridge's
-  trimmed error at 125 C misses at the two low-passive crossings (+0.804, +0.769 C) as at ff_hot,
-  and is met at the other two (-0.273, -0.006 C).
+Outside CI, on this tree:
+- `make corners`: run F's two corners and run T3's three (above); all five met on the count and
+  the swing, the fractional count missed at ss_hot, tt and ff_hot.
+- `make chopk` (2026-12-21, this bridge): the chopped residual's constants rewritten (7.2 % off on
+  the former constants); a second run on the new constants read 0.002 % (row chop_factor_const).
+- make crossed, make typical, make rdac: see below (not all were run on this bridge).
+- `make mismatch`: not run on this bridge (signoff/pending, mismatch_runs); the one-die check was
+  run on two samples before the rheostats (runs c2, c4).
 
 ### Mismatch (runs M and IM2, 30 samples at tt, on the bridge before the mirror selection)
+
+These figures are of earlier bridges; `make mismatch` has not been run on this one.
 
 | Row | Limit | Worst over 30 samples | Status |
 |---|---|---|---|
@@ -136,14 +130,15 @@ Outside CI:
 | Comparator: every +-300 mV decision right, held, glitch-free | 1 | 1 in all 30 | met |
 | Comparator: every decision right from 1 mV (reported) | | 0 in all 30: each sample's offset exceeds 1 mV, which the first-order loop absorbs | reported |
 | Bias supply current | at most 3 uA | 1.72 uA (1.18 to 1.72) | met |
-| Trimmed 128-cycle conversion, count error and swing | 2 counts, 8 mV | 1.95 counts (0.14 to 1.95), 7.28 mV (3.36 to 7.28) over samples 1 to 6 only (run mm7, on this bridge: `signoff sim signoff/mismatch.toml trimmed --corner tt --samples 7`, stopped for time after six; 0.35 counts and 3.46 mV on the nominal die) | met in the six run; 24 of 30 not run (~25 CPU-minutes a sample; signoff/pending, mismatch_runs). Each sample's trim search and conversion run in two ngspice sessions, whose mismatch draws differ: the ideal counts spread 66.0 to 73.4 where a die trimmed on itself reads ~71, so the code is not that die's (the count is still judged against the conversion's own die) |
+| Trimmed 128-cycle conversion, one die (samples 1 and 2, runs c2 on the extracted bridge and c4 on the schematic, before the rheostats) | 2 counts, 8 mV, 1e-4 | 0.35 and 1.30 counts, 3.52 and 7.20 mV, 3 and 5 ppm (c2); 1.34 and 0.67 counts, 6.71 and 5.14 mV, 0 ppm (c4) | met in those; 28 samples not run (signoff/pending, mismatch_runs) |
 
 The integrator bench's input-pair swing (no row under mismatch; the row is judged at the corners)
 reads 0.53 to 9.75 mV over the 30 samples of run IM2, above 8 mV in six: the bench holds CHOP at 0,
 so the figure carries each sample's offset (up to 5.5 mV); in the conversion the integrator chops,
-and its swing there is the trimmed conversion's row, not run over mismatch (above).
+and its swing there is the trimmed conversion's row.
 
-`python3 measure/mismatch_table.py OUT` prints each sample's figures from a `make mismatch` run.
+`python3 measure/mismatch_table.py OUT [OUT ...]` prints each sample's figures from a `make
+mismatch` run, with the trimmed bench's one-die check from each sample's log.
 
 ## Commands
 
