@@ -33,8 +33,8 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "measure"))
+import bitstream  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 # the two sessions' ratios at the conversion's code and temperature may differ by this much at most
 # (the issue's limit: 1e-4 in mu is 0.0128 counts at 128 cycles)
 CHECK_LIMIT = 1e-4
@@ -77,12 +77,7 @@ def ngspice(deck_text, run, name):
         f.write(deck_text)
     with open(log, "w") as f:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=run, stdout=f, stderr=subprocess.STDOUT)
-    figures = {}
-    with open(log) as f:
-        for line in f:
-            m = FIGURE.match(line)
-            if m:
-                figures[m.group(1)] = float(m.group(2))
+    figures = bitstream.read_figures(log)
     if rc != 0:
         raise RuntimeError(f"ngspice exited {rc} on {name}.sp (see {log})")
     return figures

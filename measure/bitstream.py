@@ -13,11 +13,26 @@ or a count that disagrees with the controller's COUNT raises StreamError.
 """
 import argparse
 import math
+import re
 import sys
 
 
 class StreamError(Exception):
     """The stream cannot be measured as it is."""
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def read_figures(path):
+    """The figures that a log prints as "name = number", a later line overriding an earlier one."""
+    figures = {}
+    with open(path) as f:
+        for line in f:
+            m = FIGURE.match(line)
+            if m:
+                figures[m.group(1)] = float(m.group(2))
+    return figures
 
 
 def read_wrdata(path, names):

@@ -24,9 +24,11 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bitstream  # noqa: E402
+
 CONFIG = "signoff/mismatch.toml"
 CHECK_LIMIT = 1e-4  # benches/trimmed.py's
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def rows_with_samples(path):
@@ -58,12 +60,7 @@ def checks(outs):
             m = re.search(r"sample_(\d+)$", os.path.dirname(log))
             if not m:
                 continue
-            figs = {}
-            with open(log) as f:
-                for line in f:
-                    g = FIGURE.match(line)
-                    if g:
-                        figs[g.group(1)] = float(g.group(2))
+            figs = bitstream.read_figures(log)
             pair = (figs.get("trim_check_mu"), figs.get("mu_ideal"))
             found[int(m.group(1))] = None if None in pair else pair
     return found
