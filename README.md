@@ -145,15 +145,18 @@ mismatch` run, with the trimmed bench's one-die check from each sample's log.
     make test       # pytest; the layout, its extraction and the drawn bridge's sign-off (DRC, LVS);
                     # the whole sign-off; prints signoff/pending, each bench's wall time and the
                     # runs' CPU-minutes
-    make typical    # one 128-cycle conversion at tt, code 31/31: the count beside the same die's ideal count
-    make corners    # the trimmed conversion (trim at 25 C, then 128 cycles) at the five corners
+    make typical    # one 128-cycle conversion at tt, code 31/31: the count and the fractional count
+                    # beside the same die's ideal count
+    make corners    # the trimmed conversion (trim at 25 C, then 128 cycles, on one die) at the five
+                    # corners
 
 Other targets: `make layout` (build/layout/db_bridge.gds, its area, layout/db_bridge.png), `make
 extract` (the extracted bridge that the benches simulate), `make rdac` (the steered RDAC's test,
 design review F7), `make chopk` (the chopped residual's conversion constants against the bridge),
-`make crossed` (each leaf's shortest bench at the crossed corners), `make
-mismatch` (the short benches and the trimmed conversion over 30 samples, with a table of each
-sample's figures), `make tables` (gm/ID tables), `make ctrl` (the controller's bench), `make
+`make crossed` (each leaf's shortest bench at the four crossed corners, then the bridge's DC
+benches at the four combinations of transistor and resistor corners that complete the nine), `make
+mismatch` (the short benches over 30 samples, and the trimmed conversion over 30 samples on the
+bridge's schematic, with a table of each sample's figures and its one-die check), `make tables` (gm/ID tables), `make ctrl` (the controller's bench), `make
 cosim` (the controller compiled for d_cosim). `make model`, `trim` and `datasheet` are not built
 yet and say so. Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
 signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration and add their rows).
@@ -172,10 +175,12 @@ signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration a
 ## Tree
 
 `spice/` leaves and the analog top, `rtl/` the controller, `benches/` ngspice decks (one a row;
-`benches/include/` holds what they share: the co-simulated controller, the conversion, the bridge
-fixture, the trim search and tt's committed bridge curve), `measure/` the measurement and
+`benches/include/` holds what they share: the co-simulated controller, the die that the conversion
+and its trim search both instantiate, the conversion, the bridge fixture, the trim search and tt's
+committed bridge curve), `measure/` the measurement and
 generator scripts, `layout/` the bridge core's drawing script and picture, `tables/` gm/ID tables,
 tt's bridge curve and their generators, `signoff/` the sign-off configurations and the pending
 list, `tests/` pytest, the controller's bench and planted faults, `doc/` the review table
-(doc/review.md), the design failures (doc/failures.md) and the blocks' design notes
+(doc/review.md), the design failures (doc/failures.md) with the out-of-reach records (doc/attempts/)
+and the blocks' design notes
 (doc/bridge.md, doc/chop.md, doc/layout.md).
