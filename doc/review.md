@@ -4,8 +4,8 @@ Every finding of the reviews, each with the test or run that answers it in this 
 status today: the design review of the architecture (R1 to R12), the second review of the plan
 (its cases 1 and 2), the review of the first cut (F1 to F9), the review of the corner closure (G1
 to G6) and the issue "Crossed corners".
-Figures name the run that made them: runs C, K, M and X are the README's (2026-12-21, the
-extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --corner CORNER` of
+Figures name the run that made them: runs C, K, M and X are the README's of the corner closure's
+earlier trees, run F this tree's (2026-12-21, the extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --corner CORNER` of
 2026-12-20; doc/bridge.md, doc/chop.md and doc/layout.md hold the blocks' own runs.
 
 ## Design review of the architecture
@@ -37,14 +37,14 @@ extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml 
 | id | finding (short) | test or run that answers it | status today |
 |---|---|---|---|
 | F1 | the OTA's offset is not a ratio; its flicker dominates the noise | choppers at the OTA input and at the first stage's output ahead of the Miller node, CHOP from db_ctrl at f_clk/2 on CLK's falling edges; `chop_mismatch` (30 samples: resid_trim_change_c <= 0.05 C, the untrimmed residual and the unchopped offset reported); ota_loop in both chop states; fault tests/faults/chop_stuck.patch (CHOP stuck at 0) must fail ctrl_failures; noise reported as a labelled chopped estimate | met: resid_trim_change_c at most 0.0345 C over 30 samples with the constants measured on this bridge (chop_factor, `make chopk`, and chop_mismatch, 2026-12-21; 0.033 C with the first cut's, which were 6.2 % off); untrimmed residual 3 sigma 0.215 C, unchopped offset 3 sigma 6.8 mV (15.5 C); the faulty copy fails ctrl_failures (31 failing cases, run C's fault run); the switching term is measured at 25 C, 1.8 V only (doc/chop.md) |
-| F2 | the resistor corners move the ratio three times as far as planned | the split confirmed on the bridge's own bench (doc/bridge.md: res high -0.166, res low -0.168, ss -0.343, ff +0.343, supply 3e-4 in mu at 25 C); arms recentred so that 31/31 sits at the centre of the corners' spread; coarse range +-0.49 in mu; rows bridge_trim_margin_lo/hi (three corners) and their 30-sample rows | met: margins 9.4 (low, ff_hot) and 11.4 (high, ss_cold) coarse steps at the corners (run C), 17.0 and 41.6 at worst over 30 samples (run C), against 5.4 |
+| F2 | the resistor corners move the ratio three times as far as planned | the split confirmed on the bridge's own bench (doc/bridge.md: res high -0.166, res low -0.168, ss -0.343, ff +0.343, supply 3e-4 in mu at 25 C); arms recentred so that 31/31 sits at the centre of the corners' spread; coarse range +-0.49 in mu; rows bridge_trim_margin_lo/hi (three corners) and their 30-sample rows | met on the locked corners and, since the review of the corner closure, on all nine combinations: see G1 (margins 18.6 low at ff_hot and 10.7 high at ss_cold in run F; 9.9 at ff with nominal resistors; 24.9 and 35.1 over 30 samples) |
 | F3 | no conversion at a corner is trimmed | `trimmed` (command bench): the trim search at 25 C on the bridge at the corner's process and supply, then 128 cycles at the corner's temperature; row trimmed_count_error at ss_hot and ff_cold in CI, all five by `make corners` | met since the coarse trim flows into both nodes (a mirror selection; doc/failures.md, The trimmed conversion's common mode): run tr2 (`make corners`' command, 2026-12-21, second session) 1.46 counts at ss_hot, 0.66 at ff_cold, 0.47 at ss_cold, 1.08 at ff_hot; tt and the CI run: README (Results); before (run C) 2.35 at ff_cold and 3.97 at ff_hot, the trim having moved the nodes' common mode by up to 15 mV (now 0.6 to 0.8 mV) |
 | F4 | a noise analysis that could not run printed -1 | the noise deck prints no figure when its operating point or resistor check fails; the ss_cold operating point mended (ota_loop's DC servo in place of 1 TH, gmin stepping from the start) | met: 2.83 to 7.34 mC at five corners (run N4, `signoff sim ... noise` at five corners, 2026-12-21), ~36 s a corner |
 | F5 | the input swing at each DAC edge was measured only on an ideal edge | swing_mv in the conversions, on the real RDAC edges (rows trimmed_swing, typical_swing); the RDAC switches on make-before-break gate lines that open on a slow ramp; an RC in front of the comparator's pair against its kickback | met: 4.85 mV (ss_hot) and 7.65 mV (ff_cold), 5.64 (tt) and 6.27 (ff_hot) in run K; 5.07 mV in make typical (tt, 2026-12-21) against 8 (before: 20.9 to 28.4) |
 | F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | met: 140.8 CPU-minutes as `make test` counts them (run E, a quiet machine), against 150; 217.9 on the mirror selection's bridge before noopiter (run D0), 161.0 with other runs sharing the machine (run D) (doc/failures.md, Simulating the extracted bridge) |
 | F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | met: rdac_count_shift 0.022 counts against 0.2 (`make rdac`'s run on this tree with the RDAC's gate lines, 2026-12-21; outside CI) |
-| F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.22 C, run b3); at 125 C met at ss_cold (-0.273 C since the narrow trees, -0.61 before) and missed at ff_hot (+0.778 C, run b3; the crossed corners with low passives +0.80 and +0.77 C, run x2): the res-low corner's head/body split, after four attempts (doc/failures.md); on signoff/pending |
-| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half, twice (the mirror selection into VGN), narrow at minimum length; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | fine range 1.558 to 1.559 coarse steps (met, run b2); the coarse terms drift 0.124 C at tt, 0.126 C at ss_cold and 0.191 C at ff_hot (run b2; 0.337, 0.417, 0.278 before) against 0.05, the fine ones 0.02 to 0.03 C, after four attempts; what is left is the trees' junction leakage into the string at 125 C against their path resistance at -40 C; on signoff/pending with the architecture's other option (a follower between each tree and its Rt) as the next step |
+| F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.287 C at ff_hot, run F); at 125 C met at ss_cold (-0.090 C) and missed at ff_hot (+0.583 C, run F; +0.778 on the former bridge) and at tt and ss with low resistors (+0.671, +0.924 C): the res-low corner's head/body split, out of reach (G3), on signoff/pending |
+| F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half, twice (the mirror selection into VGN), narrow at minimum length; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | the fine rheostat as before (fine range 1.285 to 1.295 coarse steps, run F: met); the coarse trees replaced by four binary rheostats at the rails (G2): the mid-rail band gone, the trim-term drift row still missed (0.140 C at ss_cold, run F) after seven attempts, on signoff/pending |
 
 ## Review of the corner closure
 
