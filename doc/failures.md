@@ -174,6 +174,18 @@ Runs of 2026-12-21 on the corner closure's extracted bridge (`signoff sim signof
   deck. Fix: the power-down deck runs on the sparse solver: 0.15 nA (x_ss_rlow) and 2.57 nA
   (x_ff_rhigh), and ff_hot's figure is unchanged (2.56 nA); with KLU the other two crossings gave
   0.17 and 2.51 nA.
+- **On the binary rheostats' bridge (issue 13; run XF, 2026-12-21, `signoff sim signoff/crossed.toml
+  bias comparator integrator ota_loop bridge_dc powerdown wakeup --corner
+  x_ss_cold_hv,x_ff_hot_lv,x_ss_rlow,x_ff_rhigh -j 5`, the circuit of d03b675):** nothing stopped
+  working. Met at all four: wake-up 11.203 us, power-down 0.17 to 2.57 nA, ota_loop 59.3 to 66.8 deg,
+  every integrator, bias and comparator row (integrator CM margin 54.7 deg at ss with low passives,
+  the least), the bridge's -40 C error (-0.384 to +0.138 C), its densities after the trim and its
+  margins (18.5 low, 10.7 high). Missed: the trimmed error at 125 C at the two low-passive crossings
+  (+0.592 C at ff, 1.62 V; +0.924 C at ss), as at ff_hot and at tt with low resistors (+0.671 C):
+  the resistors' head/body split, out of reach (db_bridge: the corner closure, below). The bridge's
+  current 16.3 to 17.8 uA (its row binds at tt). The four combinations that complete the nine
+  (x_ss_rnom, x_ff_rnom, x_tt_rhigh, x_tt_rlow): bridge_dc and bridge_codes, db_bridge: the coarse
+  trim on all nine combinations, below; doc/bridge.md.
 
 ## db_bridge: the corner closure (design review F2, F7, F8, F9)
 
