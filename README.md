@@ -115,7 +115,15 @@ Outside CI, on this tree:
   the swing, the fractional count missed at ss_hot, tt and ff_hot.
 - `make chopk` (2026-12-21, this bridge): the chopped residual's constants rewritten (7.2 % off on
   the former constants); a second run on the new constants read 0.002 % (row chop_factor_const).
-- make crossed, make typical, make rdac: see below (not all were run on this bridge).
+- `make typical` (run TY, `signoff sim signoff/long.toml typical --corner tt`, code 31/31): count
+  82 against the same die's 82.23 (count error 0.23, met), fractional count 81.08 (error 1.149
+  counts against 0.4: missed, signoff/pending), the DAC's charge per run of ones +0.025 steps
+  (about 47 runs), swing 3.73 mV (met).
+- `make crossed`' leaf benches at the four crossed corners (run XF: the command of its first line,
+  `-j 5`): nothing stopped working; every row met but the bridge's trimmed error at 125 C at the
+  two low-passive crossings (+0.592 and +0.924 C, out of reach as at ff_hot); its bridge lines at
+  the four combinations that complete the nine: runs A1 (doc/bridge.md).
+- `make rdac`: see below.
 - `make mismatch`: not run on this bridge (signoff/pending, mismatch_runs); the one-die check was
   run on two samples before the rheostats (runs c2, c4).
 
