@@ -60,10 +60,10 @@ bench's runs c1 to c5 (doc/failures.md, One die trimmed and converted) and the R
 | G3 | the trimmed error at 125 C under low resistors is the resistor pair's TC spread | the row bridge_trim_err_hot keeps printing its figure, with out_of_reach records (doc/attempts: three simulated attempts and the analysis); the error budget carries up to +1.0 C at 125 C for low resistors | out of reach, printed as unmet: +0.583 C at ff_hot (+0.778 before), +0.671 and +0.924 C at tt and ss with low resistors (make crossed's corners), met at every other combination |
 | G4 | the trimmed bench trimmed one die and converted another | both sessions instantiate the same die (benches/include/macro.sp); the bench prints the bridge's ratio at the conversion's code and temperature from both and exits non-zero when they differ by more than 1e-4; tests/faults/other_die.patch plants a second die (applied by hand: it changes nothing without mismatch, and CI runs no sample of this bench) | met where run: 0.9 ppm (ss_hot) and 0 (ff_cold) on the nominal die, 3 and 5 ppm on samples 1 and 2 (runs c1, c5, c2; the planted case fails by 2.85e-2, run c3); `make mismatch`'s 30 samples not run on this bridge (signoff/pending, mismatch_runs) |
 | G5 | the DAC's charge per decision depends on the bit pattern | the conversions print the fractional count, its error against the same die's ideal ratio, and the DAC's charge per 0-to-1 and 1-to-0 transition (measure/post_typical.py, tested on synthetic streams); rows trimmed_frac_count_error (ss_hot, ff_cold in CI) and typical_frac_count_error (make typical) | cause measured (the RDAC's make-before-break overlap shunts the integrator's input for ~200 ns after each edge); unmet: 1.033 counts at ss_hot, 1.414 at tt, 0.345 at ff_cold (met) against 0.4 on the corner closure's RDAC (unchanged), after four attempts (signoff/pending; doc/failures.md, The DAC's charge and the bit pattern) |
-| G6 | the long runs' figures were of earlier bridges | each long run again on this bridge, named in the README | in part: see the README (Results, Outside CI) for what was run on this bridge and what was not |
+| G6 | the long runs' figures were of earlier bridges | each long run again on this bridge, named in the README | in part: on this bridge `make corners` (runs F and T3: count error 0.24 to 1.68, swing 3.35 to 7.40 mV, met at all five), `make typical` (run TY), `make crossed`' leaf benches (run XF) and its bridge benches (runs A1), `make chopk`; `make rdac` as the README says; `make mismatch` (the short benches' and the trimmed conversion's 30 samples) not run on this bridge (signoff/pending, mismatch_runs) |
 
 ## Crossed corners
 
 | case | test or run that answers it | status today |
 |---|---|---|
-| ss at -40 C and 1.98 V; ff at 125 C and 1.62 V; ss transistors with low passives; ff transistors with high passives | `make crossed` (signoff/crossed.toml: the locked corners untouched, four crossings added): each leaf's shortest bench once, outside CI | run on the first cut's leaves, then on the corner closure's tree (doc/failures.md, Crossed corners, runs of 2026-12-21): bias, integrator, ota_loop (57.6 to 66.8 deg), wake-up (11.203 us) met at all four; the comparator's first input filter lost a 1 mV decision at ff with high passives (mended: half the resistance; met at all four since); the power-down deck stopped at two crossings under KLU (mended: sparse solver); the bridge's trimmed error at 125 C misses at the two low-passive crossings (+0.573, +0.768 C), as at ff_hot (pending, bridge_trim_err_hot), and its current reads 18.2 and 18.5 uA against its 18 uA share (a tt row); on the mirror selection's bridge (run x2, bridge_dc at the four crossings, 2026-12-21, second session): -40 C errors -0.37 to +0.18 C (met), 125 C errors -0.273, -0.006 C (met) and +0.804, +0.769 C at the two low-passive crossings (missed, as at ff_hot), margins 9.5 to 11.2 coarse steps at least, current 16.8 to 18.5 uA |
+| ss at -40 C and 1.98 V; ff at 125 C and 1.62 V; ss transistors with low passives; ff transistors with high passives | `make crossed` (signoff/crossed.toml: the locked corners untouched, four crossings added): each leaf's shortest bench once, outside CI | run on the first cut's leaves, then on the corner closure's tree (doc/failures.md, Crossed corners, runs of 2026-12-21): bias, integrator, ota_loop (57.6 to 66.8 deg), wake-up (11.203 us) met at all four; the comparator's first input filter lost a 1 mV decision at ff with high passives (mended: half the resistance; met at all four since); the power-down deck stopped at two crossings under KLU (mended: sparse solver); the bridge's trimmed error at 125 C misses at the two low-passive crossings (+0.573, +0.768 C), as at ff_hot (pending, bridge_trim_err_hot), and its current reads 18.2 and 18.5 uA against its 18 uA share (a tt row); on the mirror selection's bridge (run x2, bridge_dc at the four crossings, 2026-12-21, second session): -40 C errors -0.37 to +0.18 C (met), 125 C errors -0.273, -0.006 C (met) and +0.804, +0.769 C at the two low-passive crossings (missed, as at ff_hot), margins 9.5 to 11.2 coarse steps at least, current 16.8 to 18.5 uA; on the binary rheostats' bridge (run XF, 2026-12-21, third session): nothing stopped working; every row met at the four crossings but the bridge's trimmed error at 125 C at the two low-passive ones (+0.592, +0.924 C), out of reach as at ff_hot (G3); the four combinations that complete the nine: G1, G2 |
