@@ -195,7 +195,7 @@ X5 n4 B VSS db_bridge_ph
 * that every rheostat node sits 0.13 to 0.26 V from its rail: each off switch then has its gate
 * that far beyond its source (VGS or VSG <= -0.13 V), which cuts its subthreshold leakage across
 * its segment ~20x at 125 C; at the foot at the rail, L 0.15 switches of W 12 leaked enough at
-* 125 C to move the code-0 and code-63 terms by 0.9 and 1.3 C (tt; doc/notes-track-a.md)
+* 125 C to move the code-0 and code-63 terms by 0.9 and 1.3 C (tt; doc/failures.md, db_bridge: the coarse trim on all nine combinations)
 X1 A n1 VSS db_bridge_ph
 X2 n1 B VSS db_bridge_ph
 .ends db_bridge_rt0
@@ -408,7 +408,7 @@ XP A GB B VP sky130_fd_pr__pfet_01v8 W={wpm} L={lsw} ad={0.29*wpm} as={0.29*wpm}
 * Principle). Bridge current 2 x VDD_BR/(2 R_arm) ~ 14.7 uA at 1.8 V. lu puts tt's mid code at
 * the middle of the nine combinations of the kit's transistor and resistor corners at 25 C
 * (design review G1: mu(31/31) -0.515 (ss, low or high resistors) to +0.341 (ff, nominal) about
-* tt), i.e. at the target 0.568 + 0.087 (doc/notes-track-a.md)
+* tt), i.e. at the target 0.568 + 0.087 (doc/failures.md, db_bridge: the coarse trim on all nine combinations)
 XRPA VDD_BR VGP db_bridge_rp lu=99.45
 XRNA VGP VSS VSS db_bridge_rn
 XRNB VDD_BR VGN VSS db_bridge_rn
@@ -495,8 +495,8 @@ XI11 T11 T11B VDD_BR VSS db_bridge_inv
 * ~1.1 V at 1.58 V, every code, corner and temperature; design review G2), and six switches'
 * junctions on a path's nodes. The first cut of this trim, two shared rheostats tapped through four 64:1
 * trees (504 MOS), had the same overdrive, but the trees' junctions on the taps leaked at 125 C
-* into the floating string ends and shrank every coarse term by 5.4 % (6.8 C at code 0; doc/
-* notes-track-a.md). Supply: the two PMOS paths, ~2 x 0.75 uA at the mid code (block 17.05 uA at
+* into the floating string ends and shrank every coarse term by 5.4 % (6.8 C at code 0;
+* doc/failures.md, db_bridge: the coarse trim on all nine combinations). Supply: the two PMOS paths, ~2 x 0.75 uA at the mid code (block 17.05 uA at
 * tt, bridge_dc on the extracted bridge).
 * Rt_c's rail part (2 of its 7 half pieces, db_bridge_rt0) sits between the rail and each
 * rheostat's foot: every switch node lies 0.13 V or more from its rail, so an off switch has its
@@ -517,7 +517,7 @@ XI11 T11 T11B VDD_BR VSS db_bridge_inv
 * off and 32 u with one, the reverse of code 32's): 0.087 C at tt with W 8/24, 0.122 C with W
 * 12/36 (bridge_codes, 48/31), so there the junctions' leakage, not the resistance, rules; at
 * ss, -40 C, 1.62 V the resistance's share grows as W falls. W 8/24 at L 0.15
-* (doc/notes-track-a.md).
+* (doc/failures.md, db_bridge: the coarse trim on all nine combinations).
 XR0A VSS KA0 VSS db_bridge_rt0
 XR0B VSS KB0 VSS db_bridge_rt0
 XR0C VDD_BR KC0 VSS db_bridge_rt0
@@ -541,7 +541,7 @@ XRTD VD VGN VSS db_bridge_rtc
 * fine terms by ~0.01 C. Rt_f's rail part (2 half pieces, from VSS to F0) lifts every tap 0.14 to 0.2 V above
 * VSS: the NMOS tree keeps full overdrive (design review F9) and each off device has its gate
 * that far below its source, which cuts its subthreshold leakage at 125 C, as in the coarse
-* rheostats (with F0 = VSS, 31/0 moved 0.057 C at ff, 125 C; doc/notes-track-a.md).
+* rheostats (with F0 = VSS, 31/0 moved 0.057 C at ff, 125 C; doc/failures.md, db_bridge: the coarse trim on all nine combinations).
 XRF0 VSS F0 VSS db_bridge_rt0
 XSF0 F0 F1 F2 F3 F4 F5 F6 F7 F8 VSS db_bridge_fstr8
 XSF1 F8 F9 F10 F11 F12 F13 F14 F15 F16 VSS db_bridge_fstr8

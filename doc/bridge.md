@@ -64,7 +64,7 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
   and a ratio of like resistors. Two of Rt_f's half pieces sit between VSS and F0, as in the coarse
   paths. The tree is W 1 (W 4 before): its junctions on the string's taps leak at 125 C into the
   path (31/0 moved 0.063 C at ff, low resistors, 1.98 V with W 4, 0.039 C with W 1; schematic
-  scratch runs, doc/notes-track-a.md).
+  scratch runs, doc/failures.md, db_bridge: the coarse trim on all nine combinations).
 - **Coarse trim: four binary rheostats at the rails, into both nodes (design review G1, G2).**
   Each node has two paths, each its own rheostat of 63 units at a rail and its own Rt_c (7 half
   pieces, ~0.86 Mohm): VGP draws I(k) through a rheostat of k units next to VSS (XKA) and takes
@@ -80,7 +80,7 @@ Mismatch (10 samples at tt, 25 C, bridge_mm, scratch run): mu(31/31) 0.7125 to 0
   at least 0.13 V beyond its source, which cuts its subthreshold leakage across its segment.
   What replaced: the full-rail string tapped through NMOS and PMOS trees and T-switches, whose
   mid-rail codes (about 26 to 37) had no overdrive at ss, -40 C, 1.62 V (28/31 and 34/31 drifted
-  2.36 C at ss_cold, run b2). Tried on the way (doc/notes-track-a.md): two shared rheostats
+  2.36 C at ss_cold, run b2). Tried on the way (doc/failures.md, db_bridge: the coarse trim on all nine combinations): two shared rheostats
   tapped through four 64:1 trees (the trees' junctions leaked into the floating string ends at
   125 C: every coarse term -5.4 %, 6.8 C at code 0), and the binary rheostats with their feet at
   the rails (subthreshold leakage of the off switches: 0.9 and 1.3 C at codes 0 and 63, 125 C).
@@ -114,12 +114,12 @@ largest coarse step over tt, ss_cold, ff_hot and tt with high resistors (bridge_
 largest step ~0.0005 in mu (~0.09 C at tt's 25 C slope). With 12 half pieces it was 1.51, but
 its largest step ~0.106 C, past the specification's trim_step (0.1 C, judged by the model).
 
-## Results of the binary rheostats (issue 13, track A, 2026-12-21)
+## Results of the binary rheostats (issue 13, 2026-12-21)
 
 On the extracted bridge of commit 8cc6c36 (coarse switches W 8/24, Rt_f 13 half pieces, arms at
 lu 99.45, tt's curve regenerated: code 1705, mu 0.93164 at -40 C to 0.06770 at 125 C), VDD_BR
 through db_pdsw; `signoff sim signoff/dense-bridge.toml BENCH --corner C -j 1` and `signoff sim
-signoff/crossed.toml bridge_dc --corner ... -j 1` (this track's runs r_dc_tt, r_dc_corners,
+signoff/crossed.toml bridge_dc --corner ... -j 1` (runs r_dc_tt, r_dc_corners,
 r_dc_crossed, r_codes_tt, r_codes_corners):
 
 | corner (transistors, resistors) | mu(31/31), 25 C | trim code | margin lo / hi (steps) | trimmed error -40 / 125 C | supply (uA) |
@@ -161,7 +161,7 @@ The mid-rail codes that drifted 0.25 C (tt) and 2.36 C (ss_cold) in run b2 now m
 has full overdrive. The row (0.05 C) is still missed: at 125 C the codes above the middle move
 together against the mid code (the binary rheostats' MSB transition: the switches' junction
 leakage and resistance, which pull opposite ways with W), and at ss, -40 C every coarse term
-grows ~0.1 % as a gain (the RDAC step's; doc/notes-track-a.md).
+grows ~0.1 % as a gain (the RDAC step's; doc/failures.md, db_bridge: the coarse trim on all nine combinations).
 
 ## Results since the mirror selection (2026-12-21, second session)
 

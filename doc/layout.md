@@ -52,7 +52,7 @@ the sign-off run's figures are in the README.
 
 ## Status
 
-Since the coarse trim's binary rheostats (issue 13, track A, 2026-12-21): `make layout` draws the
+Since the coarse trim's binary rheostats (issue 13, 2026-12-21): `make layout` draws the
 four coarse rheostats (4 x 63 units of 5 res_high_po and res_generic_po L 101, 7 junctions of
 each wired), the four Rt_c of 7 half pieces (2 at the rail, 5 at the node) interleaved A B C D D
 C B A, Rt_f (2 + 11) and Rt_fc (13) interleaved, and 194 MOS (the 24 bypass switches NMOS W 8,
@@ -61,7 +61,7 @@ PMOS W 24 in place of the 260 of the trees and T-switches; the fine tree at W 1)
 signoff/db_bridge.toml --only lvs`: lvs passed (matched) in 40 s; `--only drc`: drc passed (0
 errors, Magic's rules and the kit's KLayout deck) in 64 s; `make extract`: 35,175 capacitors,
 26,079 between static nets moved to ground. `signoff run signoff/db_bridge.toml` on commit 62a0bc0
-(this track, machine shared): SIGNOFF PASS, lvs 45 s, pex 46 s, drc 60 s, spec 72 s (drawn_mu_25
+(issue 13, machine shared): SIGNOFF PASS, lvs 45 s, pex 46 s, drc 60 s, spec 72 s (drawn_mu_25
 0.6532 at tt, 0.1421 at ss_cold, 0.8233 at ff_hot). Open: the five strings stand one
 over the other at tier 1's right end, which makes that tier ~170 um taller than its arms and
 pieces (see the picture); two columns of strings would take most of it back (not drawn).
