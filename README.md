@@ -123,7 +123,9 @@ Outside CI, on this tree:
   `-j 5`): nothing stopped working; every row met but the bridge's trimmed error at 125 C at the
   two low-passive crossings (+0.592 and +0.924 C, out of reach as at ff_hot); its bridge lines at
   the four combinations that complete the nine: runs A1 (doc/bridge.md).
-- `make rdac`: see below.
+- `make rdac` (run RD, `signoff sim signoff/long.toml rdac_cap --corner tt`, the binary rheostats'
+  bridge with 0.25 pF more at every Rd piece end): the fractional count moves by 0.053 counts
+  between BS held at 0 and at 1 through the wake (82.018, 82.072), against 0.2 (met).
 - `make mismatch`: not run on this bridge (signoff/pending, mismatch_runs); the one-die check was
   run on two samples before the rheostats (runs c2, c4).
 

@@ -42,7 +42,7 @@ earlier trees, run F this tree's (2026-12-21, the extracted bridge); "sim BENCH 
 | F4 | a noise analysis that could not run printed -1 | the noise deck prints no figure when its operating point or resistor check fails; the ss_cold operating point mended (ota_loop's DC servo in place of 1 TH, gmin stepping from the start) | met: 2.83 to 7.34 mC at five corners (run N4, `signoff sim ... noise` at five corners, 2026-12-21), ~36 s a corner |
 | F5 | the input swing at each DAC edge was measured only on an ideal edge | swing_mv in the conversions, on the real RDAC edges (rows trimmed_swing, typical_swing); the RDAC switches on make-before-break gate lines that open on a slow ramp; an RC in front of the comparator's pair against its kickback | met: 4.85 mV (ss_hot) and 7.65 mV (ff_cold), 5.64 (tt) and 6.27 (ff_hot) in run K; 5.07 mV in make typical (tt, 2026-12-21) against 8 (before: 20.9 to 28.4) |
 | F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | met: 140.8 CPU-minutes as `make test` counts them (run E, a quiet machine), against 150; 217.9 on the mirror selection's bridge before noopiter (run D0), 161.0 with other runs sharing the machine (run D) (doc/failures.md, Simulating the extracted bridge) |
-| F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | met: rdac_count_shift 0.022 counts against 0.2 (`make rdac`'s run on this tree with the RDAC's gate lines, 2026-12-21; outside CI) |
+| F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | met: rdac_count_shift 0.053 counts against 0.2 (`make rdac`, run RD, on the binary rheostats' bridge, 2026-12-21, third session; 0.022 on the corner closure's first tree) |
 | F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.287 C at ff_hot, run F); at 125 C met at ss_cold (-0.090 C) and missed at ff_hot (+0.583 C, run F; +0.778 on the former bridge) and at tt and ss with low resistors (+0.671, +0.924 C): the res-low corner's head/body split, out of reach (G3), on signoff/pending |
 | F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half, twice (the mirror selection into VGN), narrow at minimum length; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | the fine rheostat as before (fine range 1.285 to 1.295 coarse steps, run F: met); the coarse trees replaced by four binary rheostats at the rails (G2): the mid-rail band gone, the trim-term drift row still missed (0.140 C at ss_cold, run F) after seven attempts, on signoff/pending |
 
@@ -60,7 +60,7 @@ bench's runs c1 to c5 (doc/failures.md, One die trimmed and converted) and the R
 | G3 | the trimmed error at 125 C under low resistors is the resistor pair's TC spread | the row bridge_trim_err_hot keeps printing its figure, with out_of_reach records (doc/attempts: three simulated attempts and the analysis); the error budget carries up to +1.0 C at 125 C for low resistors | out of reach, printed as unmet: +0.583 C at ff_hot (+0.778 before), +0.671 and +0.924 C at tt and ss with low resistors (make crossed's corners), met at every other combination |
 | G4 | the trimmed bench trimmed one die and converted another | both sessions instantiate the same die (benches/include/macro.sp); the bench prints the bridge's ratio at the conversion's code and temperature from both and exits non-zero when they differ by more than 1e-4; tests/faults/other_die.patch plants a second die (applied by hand: it changes nothing without mismatch, and CI runs no sample of this bench) | met where run: 0.9 ppm (ss_hot) and 0 (ff_cold) on the nominal die, 3 and 5 ppm on samples 1 and 2 (runs c1, c5, c2; the planted case fails by 2.85e-2, run c3); `make mismatch`'s 30 samples not run on this bridge (signoff/pending, mismatch_runs) |
 | G5 | the DAC's charge per decision depends on the bit pattern | the conversions print the fractional count, its error against the same die's ideal ratio, and the DAC's charge per 0-to-1 and 1-to-0 transition (measure/post_typical.py, tested on synthetic streams); rows trimmed_frac_count_error (ss_hot, ff_cold in CI) and typical_frac_count_error (make typical) | cause measured (the RDAC's make-before-break overlap shunts the integrator's input for ~200 ns after each edge); unmet: 1.033 counts at ss_hot, 1.414 at tt, 0.345 at ff_cold (met) against 0.4 on the corner closure's RDAC (unchanged), after four attempts (signoff/pending; doc/failures.md, The DAC's charge and the bit pattern) |
-| G6 | the long runs' figures were of earlier bridges | each long run again on this bridge, named in the README | in part: on this bridge `make corners` (runs F and T3: count error 0.24 to 1.68, swing 3.35 to 7.40 mV, met at all five), `make typical` (run TY), `make crossed`' leaf benches (run XF) and its bridge benches (runs A1), `make chopk`; `make rdac` as the README says; `make mismatch` (the short benches' and the trimmed conversion's 30 samples) not run on this bridge (signoff/pending, mismatch_runs) |
+| G6 | the long runs' figures were of earlier bridges | each long run again on this bridge, named in the README | in part: on this bridge `make corners` (runs F and T3: count error 0.24 to 1.68, swing 3.35 to 7.40 mV, met at all five), `make typical` (run TY), `make crossed`' leaf benches (run XF) and its bridge benches (runs A1), `make chopk`, `make rdac` (run RD: 0.053 counts, met); `make mismatch` (the short benches' and the trimmed conversion's 30 samples) not run on this bridge (signoff/pending, mismatch_runs) |
 
 ## Crossed corners
 
