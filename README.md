@@ -66,8 +66,14 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
   `signoff run signoff/dense-bridge.toml`: SIGNOFF OPEN, 33 of 43 rows passed, every failure on
   signoff/pending, both planted faults caught; 37.1 min wall on this 8-core machine; 161.2
   CPU-minutes as `make test` counts them, over the budget of 150, on a shared machine: three
-  trimmed conversions of `make corners` (run T3) ran beside it for ~32 of its 37 minutes (run E's
-  140.8 on a quiet machine was measured on the former bridge; no quiet run of this tree was made);
+  trimmed conversions of `make corners` (run T3) ran beside it for ~32 of its 37 minutes;
+- **run G**, a clean clone's `.ci/run` of e0d5b7d (d03b675 with docs, a row's words and the
+  reader of the benches' logs moved into measure/bitstream.py) on a quiet machine (one `make rdac`
+  run shared its first ~9 minutes): exit 0, pytest 49 passed, SIGNOFF PASS for the drawn bridge,
+  SIGNOFF OPEN for the macro with the same 33 of 43 rows and the same figures as run F, row for
+  row; 33.6 min wall; 160.8 CPU-minutes, over the budget of 150 (140.8 on the former bridge, run
+  E): the bridge_codes bench's 23 codes take 34.4 minutes at its three corners and the trimmed
+  conversions 41.3 (signoff/pending, ci_cpu_budget);
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim
