@@ -132,7 +132,6 @@ def ideal_count(i0, i1, length):
     return mu, mu * length
 
 
-
 def _solve(m, y):
     """Least squares: the coefficients x minimising |M x - y| (normal equations, Gauss-Jordan with
     partial pivoting); StreamError when the columns of M are dependent."""
@@ -204,6 +203,7 @@ def transition_charge(bits, volts, mu):
         raise StreamError("the fitted integrator slope over a 0 is zero")
     b = a / mu
     return -e / b, -g / b, b_fit / (a_fit / mu)
+
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])

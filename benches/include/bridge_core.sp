@@ -22,10 +22,11 @@ VT9 T9 0 {vdd}
 VT10 T10 0 {vdd}
 VT11 T11 0 0
 XB VDD_BR 0 BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN db_bridge
-* each trim code changes the trees' states. On the bridge with the mirror selection's narrow trees,
-* direct Newton fails within 1,000 iterations at most operating points (every one under mismatch,
-* 18 of 31 in bridge_dc at tt) and ngspice goes on to gmin stepping: noopiter goes there at once.
-* The same printed figures as without it, to the last digit in bridge_dc (tt) and bridge_mm
-* (samples 2 and 6), to 2e-4 of a figure in bridge_codes (tt); 2 to 2.4 times faster (2026-12-21,
-* second session; doc/failures.md, Simulating the extracted bridge). itl1 still bounds each step.
+* each trim code changes the switches' states. On the former bridge (the mirror selection's narrow
+* trees) direct Newton failed within 1,000 iterations at most operating points (every one under
+* mismatch, 18 of 31 in bridge_dc at tt) and ngspice went on to gmin stepping: noopiter goes there at
+* once, with the same printed figures, to the last digit in bridge_dc (tt) and bridge_mm (samples 2
+* and 6), to 2e-4 of a figure in bridge_codes (tt), 2 to 2.4 times faster (2026-12-21, second
+* session; doc/failures.md, Simulating the extracted bridge). Kept for the binary rheostats' bridge,
+* where it was not measured again. itl1 still bounds each step.
 .option itl1=1000 noopiter
