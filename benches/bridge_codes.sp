@@ -20,12 +20,19 @@ dense-bridge: the trim is a resistor ratio at every code (design review F9, G2)
 * here and ngspice goes on to gmin stepping, which starts afresh: there the first try is cut to
 * ngspice's least (100). Since bridge_fixture's noopiter no first try is made at all; these
 * limits stay.
+* Only the nodes' currents are kept (save): each operating point's plot otherwise holds the
+* extracted bridge's ~11,000 node vectors, and setting a code (set_code's lets and alters) slowed
+* with each plot kept: 0.46 s after one, 1.74 s after eleven, against 0.01 s with save. The
+* operating points are the same. A DC sweep over the codes was tried and does not pay here: with
+* noopiter every sweep point goes to gmin stepping afresh, as an op does (doc/failures.md,
+* Simulating the extracted bridge).
 .include include/bridge_fixture.sp
 * KLU: the same printed figures as Sparse 1.3 at tt, ss_cold and ff_hot, the deck ~20 to 30 %
 * faster on the extracted bridge's ~11,000 nodes (doc/failures.md, Simulating the extracted bridge; no .noise here)
 .option klu
 .control
 set num_threads=1
+save i(vxp) i(vxn)
 .include include/bridge_tt_curve.sp
 * the corner's supply: the source's own value (no operating point needed)
 let v = @vdd[dc]

@@ -21,12 +21,17 @@ dense-bridge: bridge DC transfer and the one-point trim on it (design review R1,
 * not converge within 1,000 iterations here and ngspice goes on to gmin stepping, which starts
 * afresh: there the first try is cut to ngspice's least (100 iterations). Since bridge_fixture's
 * noopiter no first try is made at all; these limits stay, the figures unchanged.
+* Only the vectors read are kept (save): each operating point's plot otherwise holds the extracted
+* bridge's ~11,000 node vectors, and setting a trim code (set_code's lets and alters) slows with
+* every plot kept (doc/failures.md, Simulating the extracted bridge). The operating points are the
+* same.
 .include include/bridge_fixture.sp
 * KLU: the same printed figures as Sparse 1.3 at tt, ss_cold and ff_hot, the deck ~20 to 30 %
 * faster on the extracted bridge's ~11,000 nodes (doc/failures.md, Simulating the extracted bridge; no .noise here)
 .option klu
 .control
 set num_threads=1
+save i(vdd) v(vdd) i(vxp) i(vxn)
 .include include/bridge_tt_curve.sp
 * 25 C, mid code, BS = 0 then 1: the supply current, the logic level, i0 and the RDAC step
 set temp = 25

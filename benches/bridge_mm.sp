@@ -3,12 +3,16 @@ dense-bridge: the trim range against the mismatch spread (design review F2; 30 s
 * 0/0 and 63/63 (the ends of the trim range) and at 0/31 and 63/31 (the coarse step), and the
 * target's margin to each end in coarse steps, as bridge_dc prints them (margin_lo_steps,
 * margin_hi_steps), with mu at the mid code (mu_mid_25). Six operating points, no search.
+* Only the vectors read are kept (save): each operating point's plot otherwise holds the extracted
+* bridge's ~11,000 node vectors, and setting a code (set_code's lets and alters) slows with every
+* plot kept (doc/failures.md, Simulating the extracted bridge). The operating points are the same.
 .include include/bridge_fixture.sp
 * KLU: the same printed figures as Sparse 1.3 on the samples compared (2 and 6 of 30, the rows'
 * worst; doc/failures.md, Simulating the extracted bridge; no .noise here)
 .option klu
 .control
 set num_threads=1
+save v(vdd) i(vxp) i(vxn)
 .include include/bridge_tt_curve.sp
 set temp = 25
 op
