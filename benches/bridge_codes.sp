@@ -14,25 +14,30 @@ dense-bridge: the trim is a resistor ratio at every code (design review F9, G2)
 *     mu(31/0) in the largest coarse step (of 0/31 -> 1/31, 31/31 -> 32/31, 62/31 -> 63/31;
 *     the rheostats' steps are largest at the range's ends);
 *   mu_mid_ref, and term_0_31_ref, term_63_31_ref: the ends' terms at the reference.
-* Operating points: 24 a condition (the mid code's twice, BS = 1 for the RDAC's step); where the
-* corner's supply is 1.8 V (tt) condition 2 is condition 0 (same temperature, supply and codes)
-* and is not simulated again. Below 0 C direct Newton does not converge within 1,000 iterations
-* here and ngspice goes on to gmin stepping, which starts afresh: there the first try is cut to
-* ngspice's least (100). Since bridge_fixture's noopiter no first try is made at all; these
-* limits stay.
-* Only the nodes' currents are kept (save): each operating point's plot otherwise holds the
-* extracted bridge's ~11,000 node vectors, and setting a code (set_code's lets and alters) slowed
-* with each plot kept: 0.46 s after one, 1.74 s after eleven, against 0.01 s with save. The
-* operating points are the same. A DC sweep over the codes was tried and does not pay here: with
-* noopiter every sweep point goes to gmin stepping afresh, as an op does (doc/failures.md,
-* Simulating the extracted bridge).
-.include include/bridge_fixture.sp
+* Operating points: 24 a condition (the mid code's twice, BS = 1 for the RDAC's step), as one DC
+* sweep of the index source VIDX (0 .. 23, below), which sets the code and BS through B sources;
+* where the corner's supply is 1.8 V (tt) condition 2 is condition 0 (same temperature, supply and
+* codes) and is not simulated again. The sweep saves what each op spent on its own start (~0.7 of
+* ~1.4 s an operating point in a scratch run at tt): with noopiter each point still goes to gmin
+* stepping from the junctions' initial state, as an op does, so each point is the operating point
+* that an op would give. Below 0 C direct Newton does not converge within 1,000 iterations here
+* and ngspice goes on to gmin stepping: there itl1 is cut to ngspice's least (100), as before
+* noopiter; these limits stay. Only the vectors read are kept (save): each point's plot would
+* otherwise hold the extracted bridge's ~11,000 node vectors (doc/failures.md, Simulating the
+* extracted bridge).
+.include include/bridge_swept.sp
+* the sweep's index i: 0 = the mid code with BS = 0; 1 = the mid code with BS = 1 (the RDAC's
+* step); 2 .. 23 = the codes 2 .. 23 of the .control part's list (which checks this table against
+* it), BS = 0
+VIDX IDX 0 0
+BCODE CODE 0 V = pwl(V(IDX), 0,2015, 1,2015, 2,31, 3,287, 4,543, 5,799, 6,1055, 7,1311, 8,1567, 9,1823, 10,2079, 11,2335, 12,2591, 13,2847, 14,3103, 15,3359, 16,3615, 17,3871, 18,4063, 19,2207, 20,1984, 21,2047, 22,95, 23,3999)
+BBSX BSX 0 V = V(IDX) > 0.5 && V(IDX) < 1.5 ? 1 : 0
 * KLU: the same printed figures as Sparse 1.3 at tt, ss_cold and ff_hot, the deck ~20 to 30 %
 * faster on the extracted bridge's ~11,000 nodes (doc/failures.md, Simulating the extracted bridge; no .noise here)
 .option klu
 .control
 set num_threads=1
-save i(vxp) i(vxn)
+save i(vxp) i(vxn) v(code)
 .include include/bridge_tt_curve.sp
 * the corner's supply: the source's own value (no operating point needed)
 let v = @vdd[dc]
@@ -76,29 +81,29 @@ foreach cond 25 -40 25 125
     end
   else
     alter vdd dc = $vdv
-    * the RDAC step at the mid code
-    set cc = 2015
-    set sc_code = $cc
-.include include/set_code.sp
-    alter vbs dc = 0
-    alter vbsb dc = $vdv
-    op
-    let v = i(vxp) - i(vxn)
+    * the 24 operating points of this condition: index 0 = the mid code with BS = 0 (i0), 1 = BS = 1
+    dc vidx 0 23 1
+    let ix = i(vxp) - i(vxn)
+    let cv = v(code)
+    * the netlist's code table against the list (index k holds the list's code k, k >= 2; 0 and 1
+    * the mid code's)
+    set k = 0
+    foreach cc 2015 $codes
+      if abs(cv[$k] - $cc) > 0.01
+        echo "bridge_codes: the sweep's code at index $k is not the list's $cc"
+        quit 1
+      end
+      let v = $k + 1
+      set k = $&v
+    end
+    let v = ix[0]
     set i0v = $&v
-    alter vbs dc = $vdv
-    alter vbsb dc = 0
-    op
-    let v = $i0v - (i(vxp) - i(vxn))
+    let v = $i0v - ix[1]
     set d = $&v
-    alter vbs dc = 0
-    alter vbsb dc = $vdv
     set k = 1
     foreach cc $codes
       if $k > 1
-        set sc_code = $cc
-.include include/set_code.sp
-        op
-        let v = (i(vxp) - i(vxn)) / $d
+        let v = ix[$k] / $d
       else
         let v = $i0v / $d
       end
