@@ -17,12 +17,14 @@ dense-bridge: the trim is a resistor ratio at every code (design review F9, G2)
 * Operating points: 24 a condition (the mid code's twice, BS = 1 for the RDAC's step), as one DC
 * sweep of the index source VIDX (0 .. 23, below), which sets the code and BS through B sources;
 * where the corner's supply is 1.8 V (tt) condition 2 is condition 0 (same temperature, supply and
-* codes) and is not simulated again. The sweep saves what each op spent on its own start (~0.7 of
-* ~1.4 s an operating point in a scratch run at tt): with noopiter each point still goes to gmin
-* stepping from the junctions' initial state, as an op does, so each point is the operating point
-* that an op would give. Below 0 C direct Newton does not converge within 1,000 iterations here
-* and ngspice goes on to gmin stepping: there itl1 is cut to ngspice's least (100), as before
-* noopiter; these limits stay. Only the vectors read are kept (save): each point's plot would
+* codes) and is not simulated again. In the sweep each point after the first starts its Newton
+* iteration from the point before, where a separate op started afresh (with noopiter, gmin
+* stepping from the junctions' initial state); the network has one operating point a code, and the
+* printed lines are those of the separate operating points, line for line, at tt, ss_cold and
+* ff_hot (2026-12-21, fourth session: 149, 117 and 197 s of CPU against 611, 682 and 770 s before
+* on the same machine). The first point's op keeps the limits of before: below 0 C direct Newton
+* does not converge within 1,000 iterations here and ngspice goes on to gmin stepping; there itl1
+* is cut to ngspice's least (100). Only the vectors read are kept (save): each point's plot would
 * otherwise hold the extracted bridge's ~11,000 node vectors (doc/failures.md, Simulating the
 * extracted bridge).
 .include include/bridge_swept.sp

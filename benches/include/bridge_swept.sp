@@ -5,8 +5,8 @@
 * of bridge_core.sp's sources vbs, vbsb and vt0 .. vt11 (which set_code alters one operating point
 * at a time): CODE, the trim code as a voltage (1 V a code, 0 .. 4095: T11..T6 coarse, T5..T0
 * fine), and BSX (BS = 1 where V(BSX) > 0.5 V). The levels are VDD's, as there. Included by
-* benches/bridge_codes.sp and benches/bridge_mm.sp, whose decks sweep an index source that sets CODE
-* and BSX through tables; mu = i0 / (i0 - i1) as there.
+* benches/bridge_codes.sp, whose deck sweeps an index source that sets CODE and BSX through tables;
+* mu = i0 / (i0 - i1) as there.
 VDD VDD 0 {vdd}
 XPD VDD 0 VDD VDD_BR db_pdsw
 EHP HP 0 VDD_BR 0 0.5

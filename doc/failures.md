@@ -455,6 +455,17 @@ variant, one operating point each) outside CI.
   successive approximation (162 targets on a mock bridge, and the corners' codes 1151, 54/49, 7/30
   on the extracted one) in 5 to 9 operating points instead of 22 to 29. bridge_dc at tt 576 -> 154 s,
   the trim session of the trimmed conversion 153 -> 61 s (ss_hot); every printed figure the same.
+- **bridge_codes took 34 minutes of CI at its three corners (fixed).** Symptom: after the
+  binary rheostats (23 codes, 72 to 96 operating points a corner) the bench took 509 to 827 s a
+  corner (run G), over half of CI's budget overshoot. Cause: each operating point's plot kept the
+  extracted bridge's ~11,000 node vectors, and setting a code (set_code's lets and alters) slowed
+  with every plot kept; each op also started afresh. Fix: the bridge's DC decks save only the
+  vectors they read; bridge_codes runs each condition's 24 points as one DC sweep of an index
+  source that sets the code and BS through B sources (benches/include/bridge_swept.sp), each
+  point starting from the one before. Every printed line the same at tt, ss_cold and ff_hot
+  (2026-12-21, fourth session, on a machine shared with niced mismatch runs): 611 -> 149, 682 ->
+  117, 770 -> 197 s of CPU; bridge_dc at ss_cold 225 -> 187 s and bridge_mm on three samples
+  218 -> 199 s, their lines the same.
 - **Transient decks: the time points follow the logic edges.** 73 % of a conversion's time points
   lie within 30 ns after a CLK edge (the 1 ns ramps of the clock and of the controller's outputs
   through the digital-to-analog bridges); ngspice forces trtol to 1 with XSPICE devices, and gear,
