@@ -456,7 +456,7 @@ variant, one operating point each) outside CI.
   on the extracted one) in 5 to 9 operating points instead of 22 to 29. bridge_dc at tt 576 -> 154 s,
   the trim session of the trimmed conversion 153 -> 61 s (ss_hot); every printed figure the same.
 - **bridge_codes took 34 minutes of CI at its three corners (fixed).** Symptom: after the
-  binary rheostats (23 codes, 72 to 96 operating points a corner) the bench took 509 to 827 s a
+  binary rheostats (23 codes, 72 to 96 operating points a corner) the bench took 508 to 827 s a
   corner (run G), over half of CI's budget overshoot. Cause: each operating point's plot kept the
   extracted bridge's ~11,000 node vectors, and setting a code (set_code's lets and alters) slowed
   with every plot kept; each op also started afresh. Fix: the bridge's DC decks save only the
