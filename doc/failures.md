@@ -694,6 +694,28 @@ committed curve (made on the bridge alone) stays the search's aim.
   folder. Figures from hand runs without it are not used here (the CPU comparison above was run
   with it).
 
+### Run MM: the 30 samples on this bridge (2026-12-21, fourth session)
+
+`make mismatch`'s two commands on 0306ccf (the circuit of d03b675), trimmed conversion on the
+bridge's schematic; each sample's figures in doc/mismatch.md. One die in every sample (the check
+at most 2.0e-5, 0 in 15 samples); count error 0.32 to 1.36 counts (met); every sample trimmed to
+0.5571 to 0.5575. Two own rows missed:
+- **The swing over 8 mV in 6 of 30 samples (up to 12.21 mV, sample 22; the nominal die 4.10).**
+  Cause inferred, not measured: the figure is the largest |V(VGP) - V(VGN)|, and with the input
+  chopper the integrator's offset stands at the bridge nodes as a square wave of its own size (up
+  to ~5.5 mV over the integrator bench's 30 samples), on top of the DAC edges' swing; the input
+  pair itself sits at its offset's balance, so the figure overstates what the pair sees. Not
+  fixed: a bench that reads the swing about each chop phase's mean, and the samples run again
+  (~17 CPU-hours), come next; the row stays pending with this figure.
+- **The fractional count over 0.4 counts in 13 of 30 (up to 0.80, sample 30; the nominal die
+  0.23 on the schematic, 0.917 extracted at tt).** The G5 error (the RDAC's make-before-break
+  overlap, pending after four attempts, The DAC's charge and the bit pattern), which mismatch
+  spreads; the two largest errors fall on samples with large swings (22: 12.21 mV, 0.80; 30: 8.94
+  mV, 0.80), but over the 30 samples the two correlate weakly (r = 0.34, from doc/mismatch.md's
+  columns). Pending with the G5 row.
+Time: ~36 to 40 minutes of wall time a sample on 8 shared cores (31 runs in four waves, 20:08 to
+21:46 UTC), the short benches ~10 minutes after.
+
 ## db_bridge: the coarse trim on all nine combinations (design review G1, G2)
 
 Issue 13, 2026-12-21 (third session of the corner closure). Figures are from scratch runs on the

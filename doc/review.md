@@ -58,9 +58,9 @@ bench's runs c1 to c5 (doc/failures.md, One die trimmed and converted) and the R
 | G1 | the coarse range was sized on the locked corners only; ff with nominal resistors lay outside it | signoff/crossed.toml holds the four combinations of the kit's transistor and resistor corners that no locked corner holds (x_ss_rnom, x_ff_rnom, x_tt_rhigh, x_tt_rlow) beside x_ss_rlow and x_ff_rhigh; the arms recentred on the middle of all nine (lu 99.45) and the coarse range ~+-0.60 in mu (each path's Rt_c 7 half pieces); rows bridge_trim_margin_lo/hi at the locked corners in CI and at the six crossings by `make crossed`, and over 30 samples at tt (bridge_mm, CI) | met at all nine: least 9.9 coarse steps at the low end (ff, nominal resistors) and 10.7 at the high end (ss, high or low resistors) against 5.4; over 30 samples at tt 24.9 (low) and 35.1 (high) |
 | G2 | the coarse selection had a dead band at mid-rail | the full-rail string and its NMOS and PMOS trees replaced by four binary rheostats at the rails (segments of 1 to 32 equal units, each bypassed by one switch, NMOS next to VSS and PMOS next to VDD_BR, each on switch with VGS or VSG >= ~1.1 V at 1.58 V), VGP drawing I(k) and taking I(63-k), VGN the mirror, so that no code moves the nodes' common mode; the bridge benches' fixture feeds VDD_BR through db_pdsw; `bridge_codes` over every fourth coarse code, 63/31, 28/31, 34/31, 31/0 and 31/63 at -40, 25 and 125 C against 25 C, 1.8 V, at the locked corners in CI and at tt with high and low resistors by `make crossed` | the mid-rail band is gone (28/31 and 34/31 drift like their neighbours: 0.036 and 0.120 C at ss_cold against 2.36 C before); the row bridge_trim_term_drift still missed: 0.140 C (ss_cold, 32/31), 0.088 (tt, 48/31), 0.062 (ff_hot), 0.098 and 0.077 (tt with high and low resistors) against 0.05, after seven attempts (signoff/pending); fine range 1.285 to 1.295 coarse steps (met) |
 | G3 | the trimmed error at 125 C under low resistors is the resistor pair's TC spread | the row bridge_trim_err_hot keeps printing its figure, with out_of_reach records (doc/attempts: three simulated attempts and the analysis); the error budget carries up to +1.0 C at 125 C for low resistors | out of reach, printed as unmet: +0.583 C at ff_hot (+0.778 before), +0.671 and +0.924 C at tt and ss with low resistors (make crossed's corners), met at every other combination |
-| G4 | the trimmed bench trimmed one die and converted another | both sessions instantiate the same die (benches/include/macro.sp); the bench prints the bridge's ratio at the conversion's code and temperature from both and exits non-zero when they differ by more than 1e-4; tests/faults/other_die.patch plants a second die (applied by hand: it changes nothing without mismatch, and CI runs no sample of this bench) | met where run: 0.9 ppm (ss_hot) and 0 (ff_cold) on the nominal die, 3 and 5 ppm on samples 1 and 2 (runs c1, c5, c2; the planted case fails by 2.85e-2, run c3); `make mismatch`'s 30 samples not run on this bridge (signoff/pending, mismatch_runs) |
+| G4 | the trimmed bench trimmed one die and converted another | both sessions instantiate the same die (benches/include/macro.sp); the bench prints the bridge's ratio at the conversion's code and temperature from both and exits non-zero when they differ by more than 1e-4; tests/faults/other_die.patch plants a second die (applied by hand: it changes nothing without mismatch, and CI runs no sample of this bench) | met where run: 0.9 ppm (ss_hot) and 0 (ff_cold) on the nominal die, 3 and 5 ppm on samples 1 and 2 (runs c1, c5, c2; the planted case fails by 2.85e-2, run c3); over `make mismatch`'s 30 samples on this bridge (run MM, schematic bridge): at most 2.0e-5, every sample within it, count error 0.32 to 1.36 counts (met); the swing (6 of 30 over 8 mV, worst 12.21) and the fractional count (13 of 30 over 0.4, worst 0.80) missed (signoff/pending; doc/mismatch.md) |
 | G5 | the DAC's charge per decision depends on the bit pattern | the conversions print the fractional count, its error against the same die's ideal ratio, and the DAC's charge per 0-to-1 and 1-to-0 transition (measure/post_typical.py, tested on synthetic streams); rows trimmed_frac_count_error (ss_hot, ff_cold in CI) and typical_frac_count_error (make typical) | cause measured (the RDAC's make-before-break overlap shunts the integrator's input for ~200 ns after each edge); unmet on this bridge (the corner closure's RDAC, unchanged): 1.164 counts at ss_hot, 0.327 at ff_cold (met) (run F), 0.917 tt, 0.221 ss_cold (met), 1.038 ff_hot (run T3, make corners), 1.149 at tt in make typical (run TY), against 0.4; 1.033, 0.345 and 1.414 before the binary rheostats; four attempts (signoff/pending; doc/failures.md, The DAC's charge and the bit pattern) |
-| G6 | the long runs' figures were of earlier bridges | each long run again on this bridge, named in the README | in part: on this bridge `make corners` (runs F and T3: count error 0.24 to 1.68, swing 3.35 to 7.40 mV, met at all five), `make typical` (run TY), `make crossed`' leaf benches (run XF) and its bridge benches (runs A1), `make chopk`, `make rdac` (run RD: 0.053 counts, met); `make mismatch` (the short benches' and the trimmed conversion's 30 samples) not run on this bridge (signoff/pending, mismatch_runs) |
+| G6 | the long runs' figures were of earlier bridges | each long run again on this bridge, named in the README | done: on this bridge `make corners` (runs F and T3: count error 0.24 to 1.68, swing 3.35 to 7.40 mV, met at all five), `make typical` (run TY), `make crossed`' leaf benches (run XF) and its bridge benches (runs A1), `make chopk`, `make rdac` (run RD: 0.053 counts, met), `make mismatch` (run MM: the short benches' and the trimmed conversion's 30 samples, doc/mismatch.md); each named in the README with its run and commit |
 
 ## Crossed corners
 
