@@ -73,7 +73,14 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
   SIGNOFF OPEN for the macro with the same 33 of 43 rows and the same figures as run F, row for
   row; 33.6 min wall; 160.8 CPU-minutes, over the budget of 150 (140.8 on the former bridge, run
   E): the bridge_codes bench's 23 codes take 34.4 minutes at its three corners and the trimmed
-  conversions 41.3 (signoff/pending, ci_cpu_budget);
+  conversions 41.3 (met since, run H);
+- **run H**, a clean clone's `.ci/run` of 806d639 (d03b675's circuit; bridge_codes as one DC sweep
+  a condition and the bridge's DC decks saving only what they read: doc/failures.md, Simulating the
+  extracted bridge): exit 0, pytest 49 passed, SIGNOFF PASS for the drawn bridge, SIGNOFF OPEN for
+  the macro with the same 33 of 43 rows and the same figures as runs F and G, row for row; 23.3 min
+  wall; **107.1 CPU-minutes, within the budget of 150**, on a machine shared with low-priority
+  (nice 19) work: one or two ngspice runs of the model's development and, for part of the run, one
+  `make flow`;
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim

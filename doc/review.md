@@ -21,7 +21,7 @@ earlier trees, run F this tree's (2026-12-21, the extracted bridge); "sim BENCH 
 | R7 | model from one temperature, silent OP failures | extraction per corner on a temperature grid; fault of 5 nA into VGP above 100 C | not built (model); on signoff/pending |
 | R8 | power-down budget broken by header and logic | `powerdown` bench at ff_hot printing each block's share | met: 2.56 nA at ff_hot with the extracted bridge (run C) |
 | R9 | first trim conversion can saturate; trim tool takes bad input | the mid code 31/31 at the centre of the corners' spread at 25 C (doc/bridge.md); the trim search (benches/include/trim_search.sp: the coarse bits, then the fine bits, with a carry); `make trim` input checks | the centring and the search are built; the margins to the range's ends are rows at three corners and over 30 samples; `make trim` is the next issue's |
-| R10 | CI too slow on 2 cores | the 128-cycle conversions in CI only at ss_hot and ff_cold (trimmed); typical and the RDAC test outside CI (signoff/long.toml); `make test` prints each bench's wall time and the runs' CPU-minutes | met: 140.8 CPU-minutes as `make test` counts them (run E, a quiet machine), against 150; 217.9 on the mirror selection's bridge before noopiter (run D0), 161.0 with other runs sharing the machine (run D) (doc/failures.md, Simulating the extracted bridge) |
+| R10 | CI too slow on 2 cores | the 128-cycle conversions in CI only at ss_hot and ff_cold (trimmed); typical and the RDAC test outside CI (signoff/long.toml); `make test` prints each bench's wall time and the runs' CPU-minutes | met: 107.1 CPU-minutes as `make test` counts them on the binary rheostats' bridge (run H, 2026-12-21, a machine shared with nice-19 work), against 150 (160.8 before bridge_codes ran as DC sweeps, run G); 140.8 (run E, a quiet machine) on the former bridge; 217.9 on the mirror selection's bridge before noopiter (run D0), 161.0 with other runs sharing the machine (run D) (doc/failures.md, Simulating the extracted bridge) |
 | R11 | controller mode changes | `ctrl` bench (Icarus): counts for every OSR, OSR changed mid-run, aborts during wake and conversion, restart at the handshake limit, reset mid-run, CHOP's rate, phase, rest and aborts | 34 cases, 0 failures (ctrl_failures, run C) |
 | R12 | Rd's distributed RC invisible | Rd as ten series pieces; the F7 test adds the capacitance that the kit and Magic's extraction leave out of res_generic_po | built; F7 below |
 
@@ -41,7 +41,7 @@ earlier trees, run F this tree's (2026-12-21, the extracted bridge); "sim BENCH 
 | F3 | no conversion at a corner is trimmed | `trimmed` (command bench): the trim search at 25 C on the bridge at the corner's process and supply, then 128 cycles at the corner's temperature; row trimmed_count_error at ss_hot and ff_cold in CI, all five by `make corners` | met since the coarse trim flows into both nodes (a mirror selection; doc/failures.md, The trimmed conversion's common mode): run tr2 (`make corners`' command, 2026-12-21, second session) 1.46 counts at ss_hot, 0.66 at ff_cold, 0.47 at ss_cold, 1.08 at ff_hot; tt and the CI run: README (Results); before (run C) 2.35 at ff_cold and 3.97 at ff_hot, the trim having moved the nodes' common mode by up to 15 mV (now 0.6 to 0.8 mV) |
 | F4 | a noise analysis that could not run printed -1 | the noise deck prints no figure when its operating point or resistor check fails; the ss_cold operating point mended (ota_loop's DC servo in place of 1 TH, gmin stepping from the start) | met: 2.83 to 7.34 mC at five corners (run N4, `signoff sim ... noise` at five corners, 2026-12-21), ~36 s a corner |
 | F5 | the input swing at each DAC edge was measured only on an ideal edge | swing_mv in the conversions, on the real RDAC edges (rows trimmed_swing, typical_swing); the RDAC switches on make-before-break gate lines that open on a slow ramp; an RC in front of the comparator's pair against its kickback | met: 4.85 mV (ss_hot) and 7.65 mV (ff_cold), 5.64 (tt) and 6.27 (ff_hot) in run K; 5.07 mV in make typical (tt, 2026-12-21) against 8 (before: 20.9 to 28.4) |
-| F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | met: 140.8 CPU-minutes as `make test` counts them (run E, a quiet machine), against 150; 217.9 on the mirror selection's bridge before noopiter (run D0), 161.0 with other runs sharing the machine (run D) (doc/failures.md, Simulating the extracted bridge) |
+| F6 | CI outgrows a 2-core machine | one deck for wake-up and active current; CI keeps the locked rows, the bridge DC rows, the trimmed conversion at two corners and the 30-sample bridge and residual rows; `make test` prints the CPU-minutes | met: 107.1 CPU-minutes as `make test` counts them on the binary rheostats' bridge (run H, 2026-12-21, a machine shared with nice-19 work), against 150 (160.8 before bridge_codes ran as DC sweeps, run G); 140.8 (run E, a quiet machine) on the former bridge; 217.9 on the mirror selection's bridge before noopiter (run D0), 161.0 with other runs sharing the machine (run D) (doc/failures.md, Simulating the extracted bridge) |
 | F7 | Rd driven at its rail end recharges its distributed capacitance | Rd steered at its node end: RdA from VDD_BR, RdB to VSS, four transmission gates at the virtual ground swap their far ends; `rdac_cap` (a copy of the bridge with 0.25 pF per 2,424 um^2 at both ends of every res_generic_po piece): the fractional count with BS held at 0, then at 1, through the wake | met: rdac_count_shift 0.053 counts against 0.2 (`make rdac`, run RD, on the binary rheostats' bridge, 2026-12-21, third session; 0.022 on the corner closure's first tree) |
 | F8 | the transistor corner moves the poly resistors and the bridge's gain | every resistor of the bridge W 1 um, one mix; rows bridge_trim_err_cold/hot: trimmed at 25 C, error at -40 and 125 C against tt's committed curve (tables/bridge_tt.csv) | met at -40 C (at worst -0.287 C at ff_hot, run F); at 125 C met at ss_cold (-0.090 C) and missed at ff_hot (+0.583 C, run F; +0.778 on the former bridge) and at tt and ss with low resistors (+0.671, +0.924 C): the res-low corner's head/body split, out of reach (G3), on signoff/pending |
 | F9 | the trim's switch trees at mid-rail stop the trim being a ratio | the fine rheostat next to VSS through NMOS at full overdrive; the coarse taps through an NMOS tree (lower half) and a PMOS tree (upper half) with T-switches choosing the half, twice (the mirror selection into VGN), narrow at minimum length; `bridge_codes`: each non-mid code's trim term at -40, 25, 125 C against 25 C, 1.8 V (bridge_trim_term_drift) and the fine range (bridge_fine_range) | the fine rheostat as before (fine range 1.285 to 1.295 coarse steps, run F: met); the coarse trees replaced by four binary rheostats at the rails (G2): the mid-rail band gone, the trim-term drift row still missed (0.140 C at ss_cold, run F) after seven attempts, on signoff/pending |
