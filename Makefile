@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= /usr/local/bin/iverilog
 export TMPDIR ?= /tmp
 
-.PHONY: tables cosim typical rdac chopk corners crossed mismatch layout extract model trim datasheet test pytest signoff ctrl clean
+.PHONY: tables cosim typical rdac chopk corners crossed mismatch layout extract model fit trimsteps trim datasheet test pytest signoff ctrl clean
 
 ## gm/ID tables of the kit's MOS devices (tables/gmid.csv, tables/gmid.png)
 tables:
@@ -76,9 +76,26 @@ layout:
 	test -s build/layout/db_bridge.gds
 	$(PYTHON_EXE) layout/finish.py build/layout/db_bridge.gds layout/db_bridge.png
 
-model trim datasheet:
+model datasheet:
 	@echo "make $@: not built yet (dense-bridge's first cut has no $@ target; see signoff/pending)" >&2
 	@exit 1
+
+## the fixed second-order fit T = c0 + c1 mu + c2 mu^2 (model/fit.json) from tt's committed curve
+## (tables/bridge_tt.csv): minimax over -40 to 125 C, zero error at 25 C; prints its worst residual
+fit:
+	$(PYTHON) model/fit.py
+
+## the trim's nominal transfer at tt (trim/steps_tt.json) from bridge_codes' 25 C, 1.8 V lines: one
+## ngspice run at tt on the schematic, ~2.2 CPU-minutes
+trimsteps:
+	$(PYTHON) trim/steps.py
+
+## the production trim at one insertion: make trim TEMP=25.0 COUNTS=run.csv [OUT=build/trim/trim.txt]
+## writes the next conversion to run, or the final trim code, to OUT (trim/db_trim.py's docstring)
+OUT := build/trim/trim.txt
+trim:
+	@test -n "$(TEMP)" -a -n "$(COUNTS)" || { echo "make trim: give TEMP=<C> and COUNTS=<csv>" >&2; exit 1; }
+	$(PYTHON) trim/db_trim.py --temp "$(TEMP)" --counts "$(COUNTS)" --out "$(OUT)"
 
 ## the extracted bridge that the benches simulate: Magic's capacitance-only extraction (signoff
 ## extract), with the coupling between nets that stay static during a conversion moved to ground
