@@ -16,8 +16,9 @@ rheostats, no common mode at the nodes) over a range that holds all nine combina
 transistor and resistor corners, the one-point trim found at 25 C and the trimmed conversion run on
 the same die at the extreme corners with its fractional count, 30-sample rows on the bridge and the
 chopped residual, and the bridge core drawn (DRC, LVS) with its extraction simulated by every
-bench. The real-number model, the production trim, the controller's flow and the datasheet are not
-built yet; signoff/pending lists all that is open, with the rows still missed.
+bench. The fixed second-order fit and the production trim (`make trim`) are built, tested on
+synthetic dice; the real-number model, the controller's flow and the datasheet are not built yet;
+signoff/pending lists all that is open, with the rows still missed.
 
 ## Block diagram
 
@@ -165,6 +166,26 @@ mismatch` run, with the trimmed bench's one-die check from each sample's log.
                     # beside the same die's ideal count
     make corners    # the trimmed conversion (trim at 25 C, then 128 cycles, on one die) at the five
                     # corners
+    make trim TEMP=25.0 COUNTS=run.csv [OUT=build/trim/trim.txt]
+                    # the production trim at one insertion at TEMP (C): reads every conversion done
+                    # so far and writes the next one to run, or the final trim code, to OUT
+
+`make trim`, step by step (trim/db_trim.py's docstring has the whole procedure and every refusal).
+COUNTS is a CSV file: the header `code,count,cycles`, then a row for each conversion run so far, in
+order (code 0..4095 = coarse x 64 + fine, the count of ones, the cycles). Start with the header
+alone; call `make trim`; read OUT, `name = value` lines beginning `done`, `code`, `cycles`,
+`step`: with `done = 0` run a conversion of `cycles` cycles at `code`, append its row to COUNTS
+and call again; with `done = 1`, `code` is the trim-pin code (with the check conversion's count,
+error and bound on the lines after). Six 128-cycle conversions (successive approximation of
+TRIM[11:6] at fine code 31), one 4096-cycle conversion (the fine code, with a carry into the
+coarse code when needed), and a 4096-cycle check at the final code unless that is the previous
+conversion's code: 7 or 8 conversions. The target is the fixed fit's density at TEMP
+(model/fit.json); the steps assumed are the design's nominal trim transfer at tt
+(trim/steps_tt.json). On any bad input (a saturated count, a count above its cycles, a code
+outside 0..4095, a repeated, missing, garbled or unexpected row, TEMP outside -40 to 125 C, a
+target beyond the trim range, a check outside its bound) it exits 1 with a message and writes
+nothing (an old OUT is removed). `make fit` regenerates model/fit.json from tt's curve; `make
+trimsteps` regenerates trim/steps_tt.json (one bridge_codes run at tt).
 
 Other targets: `make layout` (build/layout/db_bridge.gds, its area, layout/db_bridge.png), `make
 extract` (the extracted bridge that the benches simulate), `make rdac` (the steered RDAC's test,
@@ -173,8 +194,8 @@ design review F7), `make chopk` (the chopped residual's conversion constants aga
 benches at the four combinations of transistor and resistor corners that complete the nine), `make
 mismatch` (the short benches over 30 samples, and the trimmed conversion over 30 samples on the
 bridge's schematic, with a table of each sample's figures and its one-die check), `make tables` (gm/ID tables), `make ctrl` (the controller's bench), `make
-cosim` (the controller compiled for d_cosim). `make model`, `trim` and `datasheet` are not built
-yet and say so. Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
+cosim` (the controller compiled for d_cosim), `make fit` and `make trimsteps` (above). `make
+model` and `datasheet` are not built yet and say so. Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
 signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration and add their rows).
 
 ## Tools the project needs
@@ -195,7 +216,8 @@ signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration a
 and its trim search both instantiate, the conversion, the bridge fixture, the trim search and tt's
 committed bridge curve), `measure/` the measurement and
 generator scripts, `layout/` the bridge core's drawing script and picture, `tables/` gm/ID tables,
-tt's bridge curve and their generators, `signoff/` the sign-off configurations and the pending
+tt's bridge curve and their generators, `model/` the fixed fit and its generator, `trim/` the
+production trim with its nominal steps and their generator, `signoff/` the sign-off configurations and the pending
 list, `tests/` pytest, the controller's bench and planted faults, `doc/` the review table
 (doc/review.md), the design failures (doc/failures.md) with the out-of-reach records (doc/attempts/)
 and the blocks' design notes

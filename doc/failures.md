@@ -976,3 +976,37 @@ run on it).
 - First attempt at the transition fit took the interval before the first decision as following
   its own value; the synthetic stream starting with a 1 then read -0.11 for a planted -0.12. Fix:
   the transition fit starts at the second interval (its predecessor known).
+
+## The production trim and the fixed fit (issue 8)
+
+- **The carry with the mean coarse step.** Symptom (by arithmetic on bridge_codes' lines at tt,
+  run TS1): the coarse step is 0.0221 in mu at the range's ends and 0.0180 to 0.0188 about the
+  mid code against a mean of 0.01939, and the fine steps fall ~8 % from fine code 0 to 63; a
+  fine code computed from the two mean steps misses by up to ~14 % of a coarse step after a carry
+  (~0.0027 in mu, ~0.5 C at 25 C) and by ~1.2 fine steps at the fine range's ends without one.
+  Cause: the rheostats' current V / (R + k u) is not linear in k (doc/bridge.md, Coarse steps and
+  fine range). Fix: trim/steps_tt.json holds the nominal transfer at the 23 codes bridge_codes
+  prints (coarse codes at fine 31, linear between them; fine codes 0, 31, 63, a parabola), and the
+  successive approximation compares each count with the target plus half the nominal coarse step
+  below the code tried, so that it ends at the nearest coarse code and the fine code moves at
+  most about half a coarse step.
+- **The first conversion saturates for dice at the range's ends at 25 C (not fixed).** Symptom:
+  in tests/test_trim.py a die whose 25 C trim code is 2/31, 8/46 or 62/31 is refused: the first
+  128-cycle conversion, at 32/31, reads 128 of 128 (or 0). Cause: from 32/31 to a code below
+  coarse ~10 (or above ~61) the trim moves mu by more than the target's distance to 1 (to 0):
+  0.568 + 0.45 > 1 for 8/46, the trim code of the kit's ff transistors with nominal resistors
+  (doc/bridge.md, x_ff_rnom); the issue asks the script to refuse any saturated count. The
+  range's ends are reached at other insertion temperatures (coarse 0 and 1 at 110 and 125 C,
+  62 and 63 at -40 and -30 C, tested). Not tried: a first conversion nearer the middle of the
+  nine combinations' codes, or taking a saturated 128-cycle count as a direction only (which the
+  issue's rule forbids); listed on signoff/pending (trim_range_at_25).
+- **One fine step.** Symptom: of 4800 synthetic dice at 25 C (1 % step errors, seeds 100 to 114),
+  74 end 1.01 to 1.04 fine steps from the target. Cause: half a fine step of rounding plus the
+  4096-cycle fine conversion's quantization (one count, 0.54 fine step). Not fixed (the
+  procedure has one fine conversion); two such dice stay in the tests as listed misses. ~0.09 C.
+- **Carries are rare.** The first carry cases were guessed and did not carry; a scan found 71
+  carries (+1) in the 4800 dice and none down; a scan at -40 C (2520 dice, coarse 50 to 58) found
+  the fine conversion at most 0.012 in mu above the target, inside the fine range's reach below
+  fine code 31 (0.0149): with the half-step comparison an ideal modulator's count (within one
+  count of N mu) does not leave the approximation that far above. The carry down is tested on
+  counts written to need it.
