@@ -41,8 +41,10 @@ between them, and at the fine codes 0, 31, 63, a parabola through them).
            B = 4096 (s_f / 2 + 0.05 |move|) + q  counts of 4096 mu_t,
        s_f the larger nominal fine step beside the final fine code (rounding to the nearest
        code), move the nominal change of mu from step 7's code to the final code (5 % of it for
-       the die's trim transfer against the nominal one: the corners move the bridge's gain by
-       -1.0 to +1.5 %, design review F8, and the rest is left for the trim units' mismatch), and
+       the die's trim transfer against the nominal one, an allowance: the trim is a ratio of like
+       resistors, whose span from 0/0 to 63/63 at 25 C is 1.2503 in mu at ss_cold (bridge_dc's
+       ends, a run of 2026-12-21) and at tt (run TS1's coarse ends and fine range), while the trim
+       units' mismatch has not been measured), and
        q the quantization of the conversions that the result rests on (a first-order modulator
        from reset reads N mu within one count): 2 counts, or 1 when step 7 is the check.
        For tt's die (26/31 -> 26/41) B is 3.8 counts (0.17 C at 25 C); with a carry at the
