@@ -47,8 +47,8 @@ between them, and at the fine codes 0, 31, 63, a parabola through them).
        units' mismatch has not been measured), and
        q the quantization of the conversions that the result rests on (a first-order modulator
        from reset reads N mu within one count): 2 counts, or 1 when step 7 is the check.
-       For tt's die (26/31 -> 26/41) B is 3.8 counts (0.17 C at 25 C); with a carry at the
-       range's ends up to ~7.5 counts.
+       For tt's die (26/31 -> 26/41) B is 3.8 counts (0.17 C at 25 C); for a move of one whole
+       coarse step (0.019 to 0.022 in mu, a carry) 6.9 to 7.5 counts.
 
 Exits 1 with a message, writing nothing (and removing an old OUT, so that no stale answer is
 read), on: TEMP outside -40 to 125 C or not a number; COUNTS missing, without its header, or
