@@ -181,7 +181,7 @@ def test_carry(tmp_path, coarse, fine, seed):
     assert d["carry"] == 1, d
 
 
-# the same scan's dice that end more than one fine step from the target (74 of 4800, 1.01 to 1.04
+# the same scan's dice that end more than one fine step from the target (25 of 4800, 1.002 to 1.042
 # steps): the rounding to the nearest fine code (half a step) and the fine conversion's quantization
 # (one count of 4096, 0.54 of a step) add to more than one step; listed misses
 @pytest.mark.xfail(strict=True, reason="half a fine step of rounding plus one count of the 4096-cycle "

@@ -1001,12 +1001,12 @@ run on it).
   nine combinations' codes, or taking a saturated 128-cycle count as a direction only (which the
   issue's rule forbids); listed on signoff/pending (trim_range_at_25).
 - **One fine step.** Symptom: of 4800 synthetic dice at 25 C (1 % step errors, seeds 100 to 114),
-  74 end 1.01 to 1.04 fine steps from the target. Cause: half a fine step of rounding plus the
+  25 end 1.002 to 1.042 fine steps from the target. Cause: half a fine step of rounding plus the
   4096-cycle fine conversion's quantization (one count, 0.54 fine step). Not fixed (the
   procedure has one fine conversion); two such dice stay in the tests as listed misses. ~0.09 C.
 - **Carries are rare.** The first carry cases were guessed and did not carry; a scan found 71
   carries (+1) in the 4800 dice and none down; a scan at -40 C (2520 dice, coarse 50 to 58) found
-  the fine conversion at most 0.012 in mu above the target, inside the fine range's reach below
+  the fine conversion at most about 0.012 in mu above the target, inside the fine range's reach below
   fine code 31 (0.0149): with the half-step comparison an ideal modulator's count (within one
   count of N mu) does not leave the approximation that far above. The carry down is tested on
   counts written to need it.
