@@ -32,6 +32,17 @@ between them, and at the fine codes 0, 31, 63, a parabola through them).
        bit 5 down, the bit is set, the code c/31 converted, and the bit kept when the count is
        at most 128 (mu_t + half the nominal coarse step below c). This ends at the coarse code
        nearest the target, so that the fine code moves least from 31.
+       A saturated count is taken here as a direction: 128 of 128 reads "above the target" (the
+       bit is cleared), 0 of 128 "below" (the bit is kept). A successive approximation needs
+       only the sign of each comparison, and a saturated count gives it without doubt: 128 of
+       128 means mu above 127/128, 0 means mu below 1/128, while the target's count at 128
+       cycles lies between 8.5 (125 C) and 119.4 (-40 C) and the threshold (with the half coarse
+       step) between 9.7 and 120.8; a saturated count against a threshold within 2 counts of
+       0 or 128 is refused (it cannot happen with the committed fit). This is needed: a die
+       whose 25 C trim code is below coarse ~10 or above ~61 (8/46, the kit's ff transistors
+       with nominal resistors, among them) saturates the first conversion at 32/31; no first
+       code avoids this, since the dice's mid-code density spans the target +-0.6 and the
+       density is bounded to 0..1.
   7.   A 4096-cycle conversion at c/31: mu = count / 4096. The fine code f is the one whose
        nominal transfer moves mu nearest mu_t. When the target lies beyond the fine range at c
        (more than half a fine step past fine code 0 or 63), the coarse code carries: c + 1 (or
@@ -53,12 +64,14 @@ between them, and at the fine codes 0, 31, 63, a parabola through them).
 Exits 1 with a message, writing nothing (and removing an old OUT, so that no stale answer is
 read), on: TEMP outside -40 to 125 C or not a number; COUNTS missing, without its header, or
 with a garbled row; a code outside 0 to 4095; cycles other than 128 or 4096; a count above its
-cycles; a count at 0 or at its cycles (saturated: the density is outside the modulator's range,
-and the count says nothing of how far; design review R9); a conversion repeated (the same code
-and cycles twice); a row whose code or cycles is not the one the procedure asks for at that step
-(a missing, extra or reordered row); rows after the check; a target beyond the trim range (the
-carry would take the coarse code outside 0..63, so the proposal would need clamping); a check
-conversion outside B."""
+cycles; a count at 0 or at 4096 in a 4096-cycle conversion, the fine one or the check, whose
+count value is used (saturated: the density is outside the modulator's range, and the count says
+nothing of how far, so the error it gives is unknown; design review R9; a saturated 128-cycle
+count of the coarse search is a direction, above, unless its threshold lies within 2 counts of
+0 or 128, when it is refused); a conversion repeated (the same code and cycles twice); a row
+whose code or cycles is not the one the procedure asks for at that step (a missing, extra or
+reordered row); rows after the check; a target beyond the trim range (the carry would take the
+coarse code outside 0..63, so the proposal would need clamping); a check conversion outside B."""
 import argparse
 import json
 import math
@@ -72,6 +85,8 @@ import fit as fixed_fit  # noqa: E402
 
 SAR_CYCLES = 128
 FINE_CYCLES = 4096
+SAR_MARGIN = 2  # counts: a saturated 128-cycle count is a direction only when the threshold
+#                 lies at least this far from 0 and from 128
 FINE_MID = 31
 STEP_TOL = 0.05
 T_MIN, T_MAX = -40.0, 125.0
@@ -158,9 +173,12 @@ def read_counts(path):
                             f"{SAR_CYCLES} or {FINE_CYCLES}")
         if count > cycles:
             raise TrimError(f"COUNTS line {n}: count {count} is above its {cycles} cycles")
-        if count == 0 or count == cycles:
+        # a saturated count is refused where its value is used (the fine conversion and the
+        # check, 4096 cycles); in the coarse search (128 cycles) it is a direction (replay)
+        if cycles == FINE_CYCLES and (count == 0 or count == cycles):
             raise TrimError(f"COUNTS line {n}: count {count} of {cycles} is saturated (the "
-                            "density is outside the modulator's range)")
+                            "density is outside the modulator's range, and the fine code or "
+                            "the check would rest on an unknown error)")
         rows.append((n, code, count, cycles))
     if not header:
         raise TrimError(f"COUNTS {path}: no header 'code,count,cycles'")
@@ -207,7 +225,19 @@ def replay(rows, mu_t, nom):
         t = c | (1 << b)
         count = take(64 * t + FINE_MID, SAR_CYCLES, f"coarse bit {b}")
         theta = mu_t + (nom.coarse(t) - nom.coarse(t - 1)) / 2
-        if count <= SAR_CYCLES * theta:
+        sure = SAR_MARGIN <= SAR_CYCLES * theta <= SAR_CYCLES - SAR_MARGIN
+        if count in (0, SAR_CYCLES) and not sure:
+            raise TrimError(f"the coarse conversion at {cf(64 * t + FINE_MID)} reads {count} of "
+                            f"{SAR_CYCLES}, saturated, and its threshold "
+                            f"{SAR_CYCLES * theta:.2f} counts lies within {SAR_MARGIN} counts "
+                            "of an end: the count gives no sure direction")
+        if count == SAR_CYCLES:
+            above = True  # saturated high: mu above 127/128, above the target without doubt
+        elif count == 0:
+            above = False  # saturated low: mu below 1/128, below the target
+        else:
+            above = count > SAR_CYCLES * theta
+        if not above:
             c = t
     # 7: the fine conversion at c/31, the fine code with carry
     code7 = 64 * c + FINE_MID
