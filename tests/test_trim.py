@@ -112,7 +112,9 @@ def trim(tmp_path, die, temp):
     raise AssertionError("the procedure did not end within 12 conversions")
 
 
-def check_found(tmp_path, die, temp, carry=None):
+def check_found(tmp_path, die, temp, carry=None, saturated=False):
+    """The whole procedure on die finds a code within one fine step of the target (and, with
+    saturated, rests on at least one saturated 128-cycle count of the coarse search)."""
     d, rows = trim(tmp_path, die, temp)
     assert d is not None, rows
     mu_t = fit.inverse(FIT, temp)
@@ -125,6 +127,8 @@ def check_found(tmp_path, die, temp, carry=None):
     assert [r[2] for r in rows[:6]] == [128] * 6 and all(r[2] == 4096 for r in rows[6:])
     if carry is not None:
         assert d["carry"] == carry
+    if saturated:
+        assert any(n in (0, 128) for _c, n, k in rows if k == 128), rows
     return d
 
 
@@ -160,15 +164,14 @@ def test_dice_at_the_range_ends(tmp_path, coarse, fine, temp, seed):
     check_found(tmp_path, die_for_code(coarse, fine, temp, seed=seed), temp)
 
 
-# the same ends at 25 C: the die's mu at the first conversion's code 32/31 is above 1 (or below 0),
-# its count saturates, and the script refuses it (design review R9's rule); listed misses
-@pytest.mark.xfail(strict=True, reason="at 25 C a die whose trim code is below coarse ~10 or "
-                   "above ~61 saturates the first 128-cycle conversion (32/31), which the script "
-                   "must refuse: the ends of the trim range are out of the procedure's reach at "
-                   "25 C (the kit's ff with nominal resistors, 8/46, among them)")
+# the same ends at 25 C: the die's mu at the first conversion's code 32/31 is above 1 (or below 0)
+# and its 128-cycle count saturates. These three cases (the same dice) were listed misses while the
+# script refused every saturated count; they were not swapped for others: the coarse search now
+# reads a saturated 128-cycle count as a direction (trim/db_trim.py, steps 1-6), and they must pass.
+# 8/46 is the trim code of the kit's ff transistors with nominal resistors.
 @pytest.mark.parametrize("coarse,fine,seed", [(2, 31, 31), (8, 46, 32), (62, 31, 33)])
 def test_dice_at_the_range_ends_at_25(tmp_path, coarse, fine, seed):
-    check_found(tmp_path, die_for_code(coarse, fine, 25.0, seed=seed), 25.0)
+    check_found(tmp_path, die_for_code(coarse, fine, 25.0, seed=seed), 25.0, saturated=True)
 
 
 # carries: dice whose target lies about a quarter of a coarse step below c/31, where the 128-cycle
@@ -246,13 +249,48 @@ def refused(tmp_path, temp, rows, words, stale=False):
     return err
 
 
-def test_saturated_counts(tmp_path):
-    refused(tmp_path, 25.0, [(2079, 0, 128)], ["saturated"])
-    refused(tmp_path, 25.0, [(2079, 128, 128)], ["saturated"])
+def test_saturated_count_at_the_fine_conversion(tmp_path):
+    """The fine code rests on the fine conversion's count value: a count at 0 or 4096 is refused."""
     rows = valid_rows(upto=6)
     c7 = valid_rows()[6][0]
-    refused(tmp_path, 25.0, rows + [(c7, 4096, 4096)], ["saturated"])
-    refused(tmp_path, 25.0, rows + [(c7, 0, 4096)], ["saturated"], stale=True)
+    refused(tmp_path, 25.0, rows + [(c7, 4096, 4096)], ["saturated", "4096 of 4096"])
+    refused(tmp_path, 25.0, rows + [(c7, 0, 4096)], ["saturated", "0 of 4096"], stale=True)
+
+
+def test_saturated_count_at_the_check(tmp_path):
+    """The check's count value is compared with the target: a count at 0 or 4096 is refused."""
+    rows = valid_rows()
+    if len(rows) == 7:
+        pytest.fail("tt's die needed no check conversion; pick another seed")
+    code = rows[7][0]
+    refused(tmp_path, 25.0, rows[:7] + [(code, 4096, 4096)], ["saturated", "line 9"])
+    refused(tmp_path, 25.0, rows[:7] + [(code, 0, 4096)], ["saturated", "line 9"], stale=True)
+
+
+@pytest.mark.parametrize("count,next_coarse", [(128, 16), (0, 48)])
+def test_saturated_coarse_count_is_a_direction(tmp_path, count, next_coarse):
+    """In the coarse search 128 of 128 reads above the target (bit 5 cleared, 16/31 next) and 0
+    of 128 below (bit 5 kept, 48/31 next)."""
+    rc, _o, err, out = call(tmp_path, 25.0, [(2079, count, 128)])
+    assert rc == 0, err
+    d = read_out(out)
+    assert (d["done"], d["code"], d["cycles"]) == (0, 64 * next_coarse + 31, 128), d
+
+
+@pytest.mark.parametrize("count,mu_t", [(128, 0.99), (0, 0.002)])
+def test_saturated_coarse_count_near_the_threshold(tmp_path, count, mu_t):
+    """A fit whose target at 25 C puts the coarse threshold within 2 counts of 128 (or of 0):
+    a saturated 128-cycle count there gives no sure direction and is refused."""
+    f = dict(FIT)
+    f["c0"] = 25.0 - f["c1"] * mu_t - f["c2"] * mu_t * mu_t
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(f))
+    out = tmp_path / "trim.txt"
+    rc, stdout, err, out = call(tmp_path, 25.0, [(2079, count, 128)], out=out,
+                                extra=("--fit", str(path)))
+    assert rc == 1, stdout
+    assert "no sure direction" in err, err
+    assert not out.exists()
 
 
 def test_count_above_cycles(tmp_path):
