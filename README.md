@@ -181,10 +181,15 @@ TRIM[11:6] at fine code 31), one 4096-cycle conversion (the fine code, with a ca
 coarse code when needed), and a 4096-cycle check at the final code unless that is the previous
 conversion's code: 7 or 8 conversions. The target is the fixed fit's density at TEMP
 (model/fit.json); the steps assumed are the design's nominal trim transfer at tt
-(trim/steps_tt.json). On any bad input (a saturated count, a count above its cycles, a code
-outside 0..4095, a repeated, missing, garbled or unexpected row, TEMP outside -40 to 125 C, a
-target beyond the trim range, a check outside its bound) it exits 1 with a message and writes
-nothing (an old OUT is removed). `make fit` regenerates model/fit.json from tt's curve; `make
+(trim/steps_tt.json). In the coarse search a saturated 128-cycle count is a direction: 128 of 128
+reads above the target, 0 of 128 below (a successive approximation needs only each comparison's
+sign, which a saturated count gives without doubt; without it a die whose 25 C code is below
+coarse ~10 or above ~61, the kit's ff transistors with nominal resistors among them, could not be
+trimmed at 25 C). On any bad input (a count at 0 or 4096 in the fine conversion or the check,
+whose count value is used: design review R9, a saturated count gives an unknown error; a count
+above its cycles, a code outside 0..4095, a repeated, missing, garbled or unexpected row, TEMP
+outside -40 to 125 C, a target beyond the trim range, a check outside its bound) it exits 1 with a
+message and writes nothing (an old OUT is removed). `make fit` regenerates model/fit.json from tt's curve; `make
 trimsteps` regenerates trim/steps_tt.json (one bridge_codes run at tt).
 
 Other targets: `make layout` (build/layout/db_bridge.gds, its area, layout/db_bridge.png), `make

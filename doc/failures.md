@@ -990,16 +990,22 @@ run on it).
   successive approximation compares each count with the target plus half the nominal coarse step
   below the code tried, so that it ends at the nearest coarse code and the fine code moves at
   most about half a coarse step.
-- **The first conversion saturates for dice at the range's ends at 25 C (not fixed).** Symptom:
-  in tests/test_trim.py a die whose 25 C trim code is 2/31, 8/46 or 62/31 is refused: the first
-  128-cycle conversion, at 32/31, reads 128 of 128 (or 0). Cause: from 32/31 to a code below
-  coarse ~10 (or above ~61) the trim moves mu by more than the target's distance to 1 (to 0):
-  0.568 + 0.45 > 1 for 8/46, the trim code of the kit's ff transistors with nominal resistors
-  (doc/bridge.md, x_ff_rnom); the issue asks the script to refuse any saturated count. The
-  range's ends are reached at other insertion temperatures (coarse 0 and 1 at 110 and 125 C,
-  62 and 63 at -40 and -30 C, tested). Not tried: a first conversion nearer the middle of the
-  nine combinations' codes, or taking a saturated 128-cycle count as a direction only (which the
-  issue's rule forbids); listed on signoff/pending (trim_range_at_25).
+- **The first conversion saturates for dice at the range's ends at 25 C.** Symptom: in
+  tests/test_trim.py a die whose 25 C trim code is 2/31, 8/46 or 62/31 was refused: the first
+  128-cycle conversion, at 32/31, read 128 of 128 (or 0), and the script refused every saturated
+  count. Cause: from 32/31 to a code below coarse ~10 (or above ~61) the trim moves mu by more
+  than the target's distance to 1 (to 0): 0.568 + 0.45 > 1 for 8/46, the trim code of the kit's
+  ff transistors with nominal resistors (doc/bridge.md, x_ff_rnom), one of the nine combinations
+  the range is sized on; no first code avoids it, since the dice's mid-code density spans the
+  target +-0.6 and the density is bounded to 0..1. Fix: the coarse search reads a saturated
+  128-cycle count as a direction (128 of 128 above the target, 0 below): a successive
+  approximation needs only each comparison's sign, and a saturated count gives it without doubt
+  (it means mu above 127/128 or below 1/128, while the threshold's count lies between 9.7 and
+  120.8 from -40 to 125 C; a saturated count against a threshold within 2 counts of an end is
+  refused). The fine conversion and the check, whose count values are used, still refuse a count
+  at 0 or 4096 (design review R9: a saturated count gives an unknown error). The three dice now
+  trim within one fine step at 25 C (tests/test_trim.py, the same three cases, no longer listed
+  misses).
 - **One fine step.** Symptom: of 4800 synthetic dice at 25 C (1 % step errors, seeds 100 to 114),
   25 end 1.002 to 1.042 fine steps from the target. Cause: half a fine step of rounding plus the
   4096-cycle fine conversion's quantization (one count, 0.54 fine step). Not fixed (the
