@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= /usr/local/bin/iverilog
 export TMPDIR ?= /tmp
 
-.PHONY: tables cosim typical rdac chopk corners crossed mismatch layout extract model trim datasheet test pytest signoff ctrl clean
+.PHONY: tables cosim typical rdac chopk corners crossed mismatch layout extract model trim datasheet test pytest signoff ctrl flow clean
 
 ## gm/ID tables of the kit's MOS devices (tables/gmid.csv, tables/gmid.png)
 tables:
@@ -63,6 +63,12 @@ mismatch: cosim extract
 ## the controller's own bench (Icarus)
 ctrl:
 	$(PYTHON) tests/ctrl/run_tb.py build/ctrl
+
+## the controller through OpenROAD-flow-scripts on sky130hd ($FLOW_HOME, DESIGN_CONFIG flow/config.mk,
+## its work in build/flow/orfs), then its slack at the flow's two corners, DRC after routing, area,
+## and the controller's bench on the synthesised and the routed netlists (flow/run.py; one thread)
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 ## the drawn bridge core: build/layout/db_bridge.gds (Magic, the kit's device generators), its
 ## area, and layout/db_bridge.png (KLayout)

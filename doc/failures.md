@@ -976,3 +976,40 @@ run on it).
 - First attempt at the transition fit took the interval before the first decision as following
   its own value; the synthetic stream starting with a 1 then read -0.11 for a planted -0.12. Fix:
   the transition fit starts at the second interval (its predecessor known).
+
+## The controller's flow (db_ctrl through OpenROAD-flow-scripts, sky130hd)
+
+### The clock-gate latch's reset seen as a clock enable
+
+- **Symptom:** the first flow (flow/config.mk, flow/db_ctrl.sdc without the exception) stopped in
+  clock tree synthesis's timing repair with RSZ-0060 (max buffer count) after 168 hold buffers:
+  one endpoint, the clock-gating check at the B pin of a NAND2, hold slack -499.8 ns.
+- **Cause:** `always_latch if (!rst_n_i) cg_q = 0; else if (!CLK) cg_q = cg_en;` has no latch
+  with a reset in ORFS's latch map, so synthesis builds it as a plain latch with
+  GATE = !(CLK & rst_n_i) and D = cg_en & rst_n_i. OpenSTA infers a clock-gating check on that
+  NAND; rst_n_i, the output of the flop rst_q[1], rises just after a CLK rise, while CLK is high,
+  so the check fails by half a period, and no buffer can mend it. It is no clock enable: while
+  rst_n_i is 0 the latch's D is 0, and when it rises the latch closes holding 0 (cg_en is cleared
+  by the same reset and still 0 after that edge).
+- **Fix:** the SDC disables the NAND's arc from rst_n_i to the latch's GATE (set_disable_timing),
+  finding the NAND from the latch (net cg_q) and its reset pin as the input that no clock reaches,
+  and stops if the netlist has another shape. OpenSTA has no set_disable_clock_gating_check; the
+  flow's write_sdc drops set_disable_inferred_clock_gating, so the next stage saw the check again
+  (global routing's repair then stopped the same way); a false path to the NAND's inputs served
+  but OpenSTA warned (STA-1551, not a valid endpoint). The gating check of CMP_CLK's AND gate
+  (CLK & cg_q) stays. After it the repairs after the tree and after global routing found no setup
+  or hold violation; hold slack 0.266 ns slow, 0.110 ns fast.
+
+### The gate-level bench: an unknown output at the first reset (unmet, signoff/pending)
+
+- **Symptom:** tests/ctrl/tb_db_ctrl.sv on the synthesised and on the routed netlist (zero delay,
+  the kit's FUNCTIONAL models): 33 of 34 cases pass; outputs_registered fails with "change at 1 ns
+  (PD_N 0 INT_RST 1 READY 0 COUNT xxxxxxxxxxxxx, RST_N 0)" (READY x too on the routed netlist).
+- **Cause:** at 1 ns RST_N first falls (from x). In the RTL every output is updated by one
+  nonblocking assignment; in the netlist each flop's reset reaches its output in its own delta
+  step, and the monitor, woken by PD_N's change, reads COUNT while its flops are still x. All are
+  0 within the same time step: a probe of the routed netlist reads every output 0 at 1.001 ns,
+  and reset_idle passes.
+- **Fix:** none here. The bench is the RTL's too and is not changed for the netlist; a monitor
+  that judges unknown values at the end of the time step would tell this apart from an output
+  that stays unknown. The case stays in as a listed miss (signoff/pending).
