@@ -37,8 +37,15 @@ set loaded 0
 foreach line [split $ann "\n"] {
   if {![string match " *" $line]} { continue }
   incr listed
-  set pin [get_pins [string trim $line]]
-  if {[llength $pin] != 1} { error "sta.tcl: cannot find the unannotated driver [string trim $line]" }
+  set name [string trim $line]
+  set pin [get_pins -quiet $name]
+  if {[llength $pin] == 0 && [llength [get_ports -quiet $name]] == 1} {
+    # an input port: counted as loaded
+    incr loaded
+    puts "unannotated with a load: $name"
+    continue
+  }
+  if {[llength $pin] != 1} { error "sta.tcl: cannot find the unannotated driver $name" }
   set net [get_nets -quiet -of_objects $pin]
   set sinks 0
   if {$net ne "NULL"} {
@@ -46,7 +53,7 @@ foreach line [split $ann "\n"] {
     set sinks [llength [get_pins -of_objects $net -filter "direction == input"]]
     incr sinks [llength [get_ports -quiet -of_objects $net]]
   }
-  if {$sinks > 0} { incr loaded; puts "unannotated with a load: [get_full_name $pin]" }
+  if {$sinks > 0} { incr loaded; puts "unannotated with a load: $name" }
 }
 if {$listed != $n_unann} { error "sta.tcl: $n_unann unannotated drivers reported, $listed listed" }
 puts "unannotated_loaded_drivers = $loaded"
