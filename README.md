@@ -16,8 +16,9 @@ rheostats, no common mode at the nodes) over a range that holds all nine combina
 transistor and resistor corners, the one-point trim found at 25 C and the trimmed conversion run on
 the same die at the extreme corners with its fractional count, 30-sample rows on the bridge and the
 chopped residual, and the bridge core drawn (DRC, LVS) with its extraction simulated by every
-bench. The real-number model, the production trim, the controller's flow and the datasheet are not
-built yet; signoff/pending lists all that is open, with the rows still missed.
+bench. The controller is taken through OpenROAD's flow on sky130hd (flow/, make flow). The
+real-number model, the production trim and the datasheet are not built yet; signoff/pending lists
+all that is open, with the rows still missed.
 
 ## Block diagram
 
@@ -38,7 +39,7 @@ built yet; signoff/pending lists all that is open, with the rows still missed.
 | db_bias | spice/db_bias.sp | beta multiplier with start-up detector and power-down pull-offs |
 | db_pdsw | spice/db_pdsw.sp | hvt header feeding VDD_BR, with its gate driver |
 | db_analog | spice/db_analog.sp | joins the five leaves (included by the benches, not a cell) |
-| db_ctrl | rtl/db_ctrl.sv | conversion controller, with CHOP at f_clk/2 on CLK's falling edges while the decisions run; rtl/db_ctrl_cosim.sv runs it in ngspice through d_cosim |
+| db_ctrl | rtl/db_ctrl.sv | conversion controller, with CHOP at f_clk/2 on CLK's falling edges while the decisions run; rtl/db_ctrl_cosim.sv runs it in ngspice through d_cosim; flow/ takes it through OpenROAD-flow-scripts on sky130hd to a routed block (75 x 75 um) |
 
 ## Pins and use
 
@@ -74,6 +75,11 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
   row; 33.6 min wall; 160.8 CPU-minutes, over the budget of 150 (140.8 on the former bridge, run
   E): the bridge_codes bench's 23 codes take 34.4 minutes at its three corners and the trimmed
   conversions 41.3 (signoff/pending, ci_cpu_budget);
+- **run FL**, `make flow` on 21a76e7 (flow/run.py: the controller's flow, its timing at the
+  flow's two corners, DRC, area and its bench at gate level): 234.5 CPU-seconds, one thread, 6.0 min
+  wall; the same figures, row for row, under `signoff sim signoff/dense-bridge.toml flow` on
+  4a23333 (run FL2: 249 CPU-seconds), which differs from 21a76e7 only in flow/sta.tcl's handling of
+  an unannotated input port;
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim
@@ -113,6 +119,10 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 | Bias: current, settling, power-down | 3 uA, 5 us, 50 nA | 2.20, 1.53, 0.28 | | every corner | met (F) |
 | Comparator: 1 mV decision, delay spread, current, power-down, every decision right | 50 ns, 2 ns, 1 uA, 50 nA, 1 | 7.42, 0.34, 0.148, 0.28, 1 | | every corner | met (F) |
 | Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (F; 34 cases) |
+| Controller's routed block: worst setup / hold slack at 1 MHz (data, recovery and removal, clock gating, ports), with the flow's parasitics | at least 0 | 297.363 / 0.110 | ns | slow / fast | met (FL: slow ss 1.60 V 100 C 297.363 / 0.266, fast ff 1.95 V -40 C 298.900 / 0.110; tt, no row, 298.472 / 0.162) |
+| Its DRC after routing: the detailed router's, the kit's KLayout deck on the GDS | 0 | 0, 0 | | | met (FL) |
+| Its standard-cell area (fill excluded) / core area (reported) | | 2537.4 / 4174.0 | um2 | | (FL; die 75 x 75 um, 60.8 % of the core used) |
+| The controller's bench on the synthesised / routed netlist (gate level, zero delay): failing cases | 0 | 1 / 1 | | | missed (FL: outputs_registered sees COUNT unknown between delta steps of the first reset, all 0 within that time step; 33 of 34 pass; signoff/pending) |
 | Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.142 | | ss_cold | met (F; 0.142 to 0.823) |
 | Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | | | | both caught (F) |
 
@@ -165,6 +175,9 @@ mismatch` run, with the trimmed bench's one-die check from each sample's log.
                     # beside the same die's ideal count
     make corners    # the trimmed conversion (trim at 25 C, then 128 cycles, on one die) at the five
                     # corners
+    make flow       # the controller through OpenROAD-flow-scripts on sky130hd, then its slack at the
+                    # flow's slow and fast corners, DRC after routing, area, and its bench on the
+                    # synthesised and the routed netlists (build/flow; ~4 CPU-minutes, one thread)
 
 Other targets: `make layout` (build/layout/db_bridge.gds, its area, layout/db_bridge.png), `make
 extract` (the extracted bridge that the benches simulate), `make rdac` (the steered RDAC's test,
@@ -187,10 +200,15 @@ signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration a
 - ngspice 45 with d_cosim and KLU, Icarus Verilog 13 (the co-simulated controller), Magic, netgen
   and KLayout's Python module ($PYTHON_EXE), the SKY130 kit under $PDK_ROOT, Python 3 with numpy,
   matplotlib and pytest. `.ci/run` installs the Python packages and runs `make test`.
+- For the controller's flow: OpenROAD-flow-scripts under $FLOW_HOME (platform sky130hd, run where
+  they lie; the flow's `make lvs` fails as installed and is not used), OpenROAD, Yosys (its built-in
+  read_slang reads the SystemVerilog), KLayout (the kit's DRC deck), and the kit's sky130_fd_sc_hd
+  Verilog models for the gate-level bench.
 
 ## Tree
 
-`spice/` leaves and the analog top, `rtl/` the controller, `benches/` ngspice decks (one a row;
+`spice/` leaves and the analog top, `rtl/` the controller, `flow/` the controller's OpenROAD flow
+(config, SDC, its timing script and bench), `benches/` ngspice decks (one a row;
 `benches/include/` holds what they share: the co-simulated controller, the die that the conversion
 and its trim search both instantiate, the conversion, the bridge fixture, the trim search and tt's
 committed bridge curve), `measure/` the measurement and
