@@ -25,9 +25,11 @@ export DB_CTRL_SDC            = $(SDC_FILE)
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 
-# floorplan: ~150 cells (~1900 um2 of cells after synthesis); a fixed die keeps the area a known
-# figure. The core is held large enough for one met4 and one met5 strap of the platform's grid
-# (pitch 27.1 um) and the 20 pins on its edges.
+# floorplan: synthesis gives 190 cells, 2132 um2 (40 flops and a latch); routed with the taps, the
+# clock tree and the port buffers, 2537 um2 (run FL). A fixed die, 75 x 75 um, keeps the area a known
+# figure; its core, 63.9 x 65.3 um on the site grid, is then 61 % used and holds the met4 and met5
+# straps of the platform's grid (pitch 27.1 um) and the 24 pins on its edges. Placement density just
+# above the use, so the cells are spread evenly over the core.
 export DIE_AREA   = 0 0 75 75
 export CORE_AREA  = 5.52 5.44 69.46 70.72
 export PLACE_DENSITY = 0.65
