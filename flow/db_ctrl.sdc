@@ -24,19 +24,20 @@ set_input_delay -max 100 -clock clk [get_ports BS]
 set_input_delay -min 0   -clock clk [get_ports BS]
 
 # EN, OSR[1:0] and RST_N come from the power manager, asynchronous to CLK: EN passes two flops, RST_N
-# asserts at once and is released through two flops, and OSR is latched only when the synchronised
-# EN rises, two edges after EN (the handshake holds it with EN). No phase of theirs is wrong, so
-# they carry no hold check; the max delay of 200 ns (a fifth of the period) bounds the wire from the
-# pin to the first flop.
+# asserts at once and is released through two flops, and OSR is latched on the third CLK rise after
+# EN rises (the handshake holds it with EN). No phase of theirs is wrong, so they carry no hold
+# check; an input delay of 200 ns (a fifth of the period) bounds the wire from the pin to the first
+# flop.
 set async_in [get_ports {EN RST_N OSR[*]}]
 set_input_delay -max 200 -clock clk $async_in
 set_false_path -hold -from $async_in
 
 # Outputs. PD_N, INT_RST, CHOP and CMP_CLK drive the analog blocks (the header's driver, the bias,
 # the integrator's reset switches and choppers, the StrongARM's clock buffer); COUNT and READY go to
-# the power manager, which reads COUNT once READY is 1. Each must settle within 200 ns of its edge
-# (CHOP, from a falling edge, then stands 300 ns before the next decision); none may move before its
-# edge (min 0). Load: a few minimum gates and ~100 um of wire, 20 fF.
+# the power manager, which reads COUNT once READY is 1. Each must be settled 200 ns before the CLK
+# rise after its edge: within 800 ns of a rising edge, and CHOP within 300 ns of its falling edge,
+# 200 ns before the next decision (CMP_CLK: the path from the clock-gate latch through its AND
+# gate). None may move before its edge (min 0). Load: a few minimum gates and ~100 um of wire, 20 fF.
 set_output_delay -max 200 -clock clk [all_outputs]
 set_output_delay -min 0   -clock clk [all_outputs]
 set_load 0.020 [all_outputs]
