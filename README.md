@@ -75,11 +75,12 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
   row; 33.6 min wall; 160.8 CPU-minutes, over the budget of 150 (140.8 on the former bridge, run
   E): the bridge_codes bench's 23 codes take 34.4 minutes at its three corners and the trimmed
   conversions 41.3 (signoff/pending, ci_cpu_budget);
-- **run FL**, `make flow` on 21a76e7 (flow/run.py: the controller's flow, its timing at the
-  flow's two corners, DRC, area and its bench at gate level): 234.5 CPU-seconds, one thread, 6.0 min
-  wall; the same figures, row for row, under `signoff sim signoff/dense-bridge.toml flow` on
-  4a23333 (run FL2: 249 CPU-seconds), which differs from 21a76e7 only in flow/sta.tcl's handling of
-  an unannotated input port;
+- **run FL**, `make flow` on 615ccbd (flow/run.py: the controller's flow, its timing at the
+  flow's two corners, DRC, area and its bench at gate level): 212.0 CPU-seconds, one thread, 13.0
+  min wall at nice 19 beside the mismatch run; the same figures, row for row, from `make flow` on
+  21a76e7 (234.5 CPU-seconds) and under `signoff sim signoff/dense-bridge.toml flow` on 4a23333
+  (run FL2: 249 CPU-seconds; 4a23333 differs only in flow/sta.tcl's handling of an unannotated
+  input port and in comments);
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim
