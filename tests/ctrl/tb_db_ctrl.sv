@@ -18,8 +18,9 @@
 // CLK: 1 MHz, rising at 500 + k*1000 ns, falling at k*1000 ns. Monitors run for the whole bench:
 // every CMP_CLK edge (rises only on a CLK rising edge, falls only on the next CLK falling edge,
 // so every pulse is a whole CLK high phase: no glitch), the clock-gate latch (changes only while
-// CLK is low), and the registered outputs (change only on CLK rising edges); changes caused by
-// RST_N are counted apart.
+// CLK is low), and the registered outputs (change only on CLK rising edges, and are never unknown
+// 1 ps after a change, so that the bench also runs on the zero-delay gate-level netlists of make
+// flow); changes caused by RST_N are counted apart.
 //
 // CHOP (design review F1; the controller's header, Chopping): a monitor checks every CHOP edge
 // (a toggle only on a CLK falling edge, a whole period after the previous toggle: f_clk/2; a fall
@@ -223,16 +224,26 @@ module tb_db_ctrl;
     if (dut.cg_q !== 1'b0 && dut.cg_q !== 1'b1) latch_bad++;
   end
 
-  // registered outputs: change only on CLK rising edges (or under reset), never unknown
+  // registered outputs: change only on CLK rising edges (or under reset), never unknown. The
+  // unknown check reads the outputs 1 ps after each change, once the time step's zero-delay
+  // events have settled: a gate-level netlist without delays resolves a register's bits one
+  // event at a time (RST_N's first fall takes COUNT from x to 0 bit by bit), where the RTL sets
+  // them in one event; an output still unknown 1 ps on is a failure.
   int out_changes = 0, out_bad = 0;
   string out_first_bad = "";
+  task automatic out_flag(string what);
+    out_bad++;
+    if (out_first_bad == "") out_first_bad = $sformatf("%s at %0t (PD_N %b INT_RST %b READY %b COUNT %b, RST_N %b)", what, $realtime, PD_N, INT_RST, READY, COUNT, RST_N);
+  endtask
   always @(PD_N or INT_RST or READY or COUNT) if ($time > 0) begin
     out_changes++;
-    if ((^{PD_N, INT_RST, READY, COUNT} === 1'bx) ||
-        (RST_N === 1'b1 && dut.rst_n_i === 1'b1 && $time % T != T/2)) begin
-      out_bad++;
-      if (out_first_bad == "") out_first_bad = $sformatf("change at %0d ns (PD_N %b INT_RST %b READY %b COUNT %b, RST_N %b)", $time, PD_N, INT_RST, READY, COUNT, RST_N);
-    end
+    if (RST_N === 1'b1 && dut.rst_n_i === 1'b1 && $time % T != T/2) out_flag("change off a CLK edge");
+    fork
+      begin
+        #0.001;
+        if (^{PD_N, INT_RST, READY, COUNT} === 1'bx) out_flag("unknown 1 ps after a change");
+      end
+    join_none
   end
 
   // ---------------------------------------------------------------- case bookkeeping
@@ -583,7 +594,7 @@ module tb_db_ctrl;
     if (latch_changes == 0) fail("the gate latch never changed");
     if (latch_bad != 0) fail($sformatf("%0d gate-latch changes while CLK was high", latch_bad));
     report("cmp_clk_glitch_free");
-    if (out_bad != 0) fail($sformatf("%0d output changes off a CLK rising edge, first: %s", out_bad,
+    if (out_bad != 0) fail($sformatf("%0d bad output changes (off a CLK rising edge, or unknown 1 ps on), first: %s", out_bad,
                                      out_first_bad));
     report("outputs_registered");
     $display("note chop monitors: %0d CHOP edges, %0d falls under RST_N, %0d falls on an abort edge",
