@@ -82,6 +82,9 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
   21a76e7 (234.5 CPU-seconds) and under `signoff sim signoff/dense-bridge.toml flow` on 4a23333
   (run FL2: 249 CPU-seconds; 4a23333 differs only in flow/sta.tcl's handling of an unannotated
   input port and in comments);
+- **run FL3**, `make flow` on the merge of the trim and the flow with the controller's bench reading
+  its outputs for unknown values 1 ps after each change: 0 failing cases of 34 on both netlists,
+  every other figure as run FL, 225.4 CPU-seconds;
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim
@@ -124,7 +127,7 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 | Controller's routed block: worst setup / hold slack at 1 MHz (data, recovery and removal, clock gating, ports), with the flow's parasitics | at least 0 | 297.363 / 0.110 | ns | slow / fast | met (FL: slow ss 1.60 V 100 C 297.363 / 0.266, fast ff 1.95 V -40 C 298.900 / 0.110; tt, no row, 298.472 / 0.162) |
 | Its DRC after routing: the detailed router's, the kit's KLayout deck on the GDS | 0 | 0, 0 | | | met (FL) |
 | Its standard-cell area (fill excluded) / core area (reported) | | 2537.4 / 4174.0 | um2 | | (FL; die 75 x 75 um, 60.8 % of the core used) |
-| The controller's bench on the synthesised / routed netlist (gate level, zero delay): failing cases | 0 | 1 / 1 | | | missed (FL: outputs_registered sees COUNT unknown between delta steps of the first reset, all 0 within that time step; 33 of 34 pass; signoff/pending) |
+| The controller's bench on the synthesised / routed netlist (gate level, zero delay): failing cases | 0 | 0 / 0 | | | met (FL3: 34 cases each; FL read 1 / 1, a monitor that read the outputs between the first reset's delta steps: doc/failures.md, The controller's flow) |
 | Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.142 | | ss_cold | met (F; 0.142 to 0.823) |
 | Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | | | | both caught (F) |
 

@@ -1062,7 +1062,7 @@ run on it).
   (CLK & cg_q) stays. After it the repairs after the tree and after global routing found no setup
   or hold violation; hold slack 0.266 ns slow, 0.110 ns fast.
 
-### The gate-level bench: an unknown output at the first reset (unmet, signoff/pending)
+### The gate-level bench: an unknown output at the first reset (fixed)
 
 - **Symptom:** tests/ctrl/tb_db_ctrl.sv on the synthesised and on the routed netlist (zero delay,
   the kit's FUNCTIONAL models): 33 of 34 cases pass; outputs_registered fails with "change at 1 ns
@@ -1072,6 +1072,8 @@ run on it).
   step, and the monitor, woken by PD_N's change, reads COUNT while its flops are still x. All are
   0 within the same time step: a probe of the routed netlist reads every output 0 at 1.001 ns,
   and reset_idle passes.
-- **Fix:** none here. The bench is the RTL's too and is not changed for the netlist; a monitor
-  that judges unknown values at the end of the time step would tell this apart from an output
-  that stays unknown. The case stays in as a listed miss (signoff/pending).
+- **Fix:** the monitor reads the outputs for unknown values 1 ps after each change, once the time
+  step's zero-delay events have settled (an output still unknown then fails, as before); the
+  off-edge check stays at the change itself. RTL: 34 cases, 0 failures (make ctrl); `make flow` on
+  the merge of the trim and the flow with this bench (run FL3, 2026-12-21): 0 failures of 34 on
+  the synthesised and on the routed netlist, the other figures as run FL, 225.4 CPU-seconds.
