@@ -16,8 +16,10 @@ rheostats, no common mode at the nodes) over a range that holds all nine combina
 transistor and resistor corners, the one-point trim found at 25 C and the trimmed conversion run on
 the same die at the extreme corners with its fractional count, 30-sample rows on the bridge and the
 chopped residual, and the bridge core drawn (DRC, LVS) with its extraction simulated by every
-bench. The real-number model, the production trim, the controller's flow and the datasheet are not
-built yet; signoff/pending lists all that is open, with the rows still missed.
+bench. The fixed second-order fit and the production trim (`make trim`) are built, tested on
+synthetic dice; the controller is taken through OpenROAD's flow on sky130hd (flow/, make flow). The
+real-number model and the datasheet are not built yet; signoff/pending lists all that is open,
+with the rows still missed.
 
 ## Block diagram
 
@@ -38,7 +40,7 @@ built yet; signoff/pending lists all that is open, with the rows still missed.
 | db_bias | spice/db_bias.sp | beta multiplier with start-up detector and power-down pull-offs |
 | db_pdsw | spice/db_pdsw.sp | hvt header feeding VDD_BR, with its gate driver |
 | db_analog | spice/db_analog.sp | joins the five leaves (included by the benches, not a cell) |
-| db_ctrl | rtl/db_ctrl.sv | conversion controller, with CHOP at f_clk/2 on CLK's falling edges while the decisions run; rtl/db_ctrl_cosim.sv runs it in ngspice through d_cosim |
+| db_ctrl | rtl/db_ctrl.sv | conversion controller, with CHOP at f_clk/2 on CLK's falling edges while the decisions run; rtl/db_ctrl_cosim.sv runs it in ngspice through d_cosim; flow/ takes it through OpenROAD-flow-scripts on sky130hd to a routed block (75 x 75 um) |
 
 ## Pins and use
 
@@ -81,6 +83,15 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
   wall; **107.1 CPU-minutes, within the budget of 150**, on a machine shared with low-priority
   (nice 19) work: one or two ngspice runs of the model's development and, for part of the run, one
   `make flow`;
+- **run FL**, `make flow` on 615ccbd (flow/run.py: the controller's flow, its timing at the
+  flow's two corners, DRC, area and its bench at gate level): 212.0 CPU-seconds, one thread, 13.0
+  min wall at nice 19 beside the mismatch run; the same figures, row for row, from `make flow` on
+  21a76e7 (234.5 CPU-seconds) and under `signoff sim signoff/dense-bridge.toml flow` on 4a23333
+  (run FL2: 249 CPU-seconds; 4a23333 differs only in flow/sta.tcl's handling of an unannotated
+  input port and in comments);
+- **run FL3**, `make flow` on the merge of the trim and the flow with the controller's bench reading
+  its outputs for unknown values 1 ps after each change: 0 failing cases of 34 on both netlists,
+  every other figure as run FL, 225.4 CPU-seconds;
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim
@@ -120,6 +131,10 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 | Bias: current, settling, power-down | 3 uA, 5 us, 50 nA | 2.20, 1.53, 0.28 | | every corner | met (F) |
 | Comparator: 1 mV decision, delay spread, current, power-down, every decision right | 50 ns, 2 ns, 1 uA, 50 nA, 1 | 7.42, 0.34, 0.148, 0.28, 1 | | every corner | met (F) |
 | Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (F; 34 cases) |
+| Controller's routed block: worst setup / hold slack at 1 MHz (data, recovery and removal, clock gating, ports), with the flow's parasitics | at least 0 | 297.363 / 0.110 | ns | slow / fast | met (FL: slow ss 1.60 V 100 C 297.363 / 0.266, fast ff 1.95 V -40 C 298.900 / 0.110; tt, no row, 298.472 / 0.162) |
+| Its DRC after routing: the detailed router's, the kit's KLayout deck on the GDS | 0 | 0, 0 | | | met (FL) |
+| Its standard-cell area (fill excluded) / core area (reported) | | 2537.4 / 4174.0 | um2 | | (FL; die 75 x 75 um, 60.8 % of the core used) |
+| The controller's bench on the synthesised / routed netlist (gate level, zero delay): failing cases | 0 | 0 / 0 | | | met (FL3: 34 cases each; FL read 1 / 1, a monitor that read the outputs between the first reset's delta steps: doc/failures.md, The controller's flow) |
 | Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.142 | | ss_cold | met (F; 0.142 to 0.823) |
 | Planted faults: no Miller compensation; CHOP stuck at 0 | must fail ota_phase_margin; ctrl_failures | | | | both caught (F) |
 
@@ -187,6 +202,34 @@ mismatch` run, with the trimmed bench's one-die check from each sample's log.
                     # beside the same die's ideal count
     make corners    # the trimmed conversion (trim at 25 C, then 128 cycles, on one die) at the five
                     # corners
+    make trim TEMP=25.0 COUNTS=run.csv [OUT=build/trim/trim.txt]
+                    # the production trim at one insertion at TEMP (C): reads every conversion done
+                    # so far and writes the next one to run, or the final trim code, to OUT
+    make flow       # the controller through OpenROAD-flow-scripts on sky130hd, then its slack at the
+                    # flow's slow and fast corners, DRC after routing, area, and its bench on the
+                    # synthesised and the routed netlists (build/flow; ~4 CPU-minutes, one thread)
+
+`make trim`, step by step (trim/db_trim.py's docstring has the whole procedure and every refusal).
+COUNTS is a CSV file: the header `code,count,cycles`, then a row for each conversion run so far, in
+order (code 0..4095 = coarse x 64 + fine, the count of ones, the cycles). Start with the header
+alone; call `make trim`; read OUT, `name = value` lines beginning `done`, `code`, `cycles`,
+`step`: with `done = 0` run a conversion of `cycles` cycles at `code`, append its row to COUNTS
+and call again; with `done = 1`, `code` is the trim-pin code (with the check conversion's count,
+error and bound on the lines after). Six 128-cycle conversions (successive approximation of
+TRIM[11:6] at fine code 31), one 4096-cycle conversion (the fine code, with a carry into the
+coarse code when needed), and a 4096-cycle check at the final code unless that is the previous
+conversion's code: 7 or 8 conversions. The target is the fixed fit's density at TEMP
+(model/fit.json); the steps assumed are the design's nominal trim transfer at tt
+(trim/steps_tt.json). In the coarse search a saturated 128-cycle count is a direction: 128 of 128
+reads above the target, 0 of 128 below (a successive approximation needs only each comparison's
+sign, which a saturated count gives without doubt; without it a die whose 25 C code is below
+coarse ~10 or above ~61, the kit's ff transistors with nominal resistors among them, could not be
+trimmed at 25 C). On any bad input (a count at 0 or 4096 in the fine conversion or the check,
+whose count value is used: design review R9, a saturated count gives an unknown error; a count
+above its cycles, a code outside 0..4095, a repeated, missing, garbled or unexpected row, TEMP
+outside -40 to 125 C, a target beyond the trim range, a check outside its bound) it exits 1 with a
+message and writes nothing (an old OUT is removed). `make fit` regenerates model/fit.json from tt's curve; `make
+trimsteps` regenerates trim/steps_tt.json (one bridge_codes run at tt).
 
 Other targets: `make layout` (build/layout/db_bridge.gds, its area, layout/db_bridge.png), `make
 extract` (the extracted bridge that the benches simulate), `make rdac` (the steered RDAC's test,
@@ -195,8 +238,8 @@ design review F7), `make chopk` (the chopped residual's conversion constants aga
 benches at the four combinations of transistor and resistor corners that complete the nine), `make
 mismatch` (the short benches over 30 samples, and the trimmed conversion over 30 samples on the
 bridge's schematic, with a table of each sample's figures and its one-die check), `make tables` (gm/ID tables), `make ctrl` (the controller's bench), `make
-cosim` (the controller compiled for d_cosim). `make model`, `trim` and `datasheet` are not built
-yet and say so. Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
+cosim` (the controller compiled for d_cosim), `make fit` and `make trimsteps` (above). `make
+model` and `datasheet` are not built yet and say so. Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
 signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration and add their rows).
 
 ## Tools the project needs
@@ -209,15 +252,21 @@ signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration a
 - ngspice 45 with d_cosim and KLU, Icarus Verilog 13 (the co-simulated controller), Magic, netgen
   and KLayout's Python module ($PYTHON_EXE), the SKY130 kit under $PDK_ROOT, Python 3 with numpy,
   matplotlib and pytest. `.ci/run` installs the Python packages and runs `make test`.
+- For the controller's flow: OpenROAD-flow-scripts under $FLOW_HOME (platform sky130hd, run where
+  they lie; the flow's `make lvs` fails as installed and is not used), OpenROAD, Yosys (its built-in
+  read_slang reads the SystemVerilog), KLayout (the kit's DRC deck), and the kit's sky130_fd_sc_hd
+  Verilog models for the gate-level bench.
 
 ## Tree
 
-`spice/` leaves and the analog top, `rtl/` the controller, `benches/` ngspice decks (one a row;
+`spice/` leaves and the analog top, `rtl/` the controller, `flow/` the controller's OpenROAD flow
+(config, SDC, its timing script and bench), `benches/` ngspice decks (one a row;
 `benches/include/` holds what they share: the co-simulated controller, the die that the conversion
 and its trim search both instantiate, the conversion, the bridge fixture, the trim search and tt's
 committed bridge curve), `measure/` the measurement and
 generator scripts, `layout/` the bridge core's drawing script and picture, `tables/` gm/ID tables,
-tt's bridge curve and their generators, `signoff/` the sign-off configurations and the pending
+tt's bridge curve and their generators, `model/` the fixed fit and its generator, `trim/` the
+production trim with its nominal steps and their generator, `signoff/` the sign-off configurations and the pending
 list, `tests/` pytest, the controller's bench and planted faults, `doc/` the review table
 (doc/review.md), the design failures (doc/failures.md) with the out-of-reach records (doc/attempts/)
 and the blocks' design notes

@@ -998,3 +998,82 @@ run on it).
 - First attempt at the transition fit took the interval before the first decision as following
   its own value; the synthetic stream starting with a 1 then read -0.11 for a planted -0.12. Fix:
   the transition fit starts at the second interval (its predecessor known).
+
+## The production trim and the fixed fit (issue 8)
+
+- **The carry with the mean coarse step.** Symptom (by arithmetic on bridge_codes' lines at tt,
+  run TS1): the coarse step is 0.0221 in mu at the range's ends and 0.0180 to 0.0188 about the
+  mid code against a mean of 0.01939, and the fine steps fall ~8 % from fine code 0 to 63; a
+  fine code computed from the two mean steps misses by up to ~14 % of a coarse step after a carry
+  (~0.0027 in mu, ~0.5 C at 25 C) and by ~1.2 fine steps at the fine range's ends without one.
+  Cause: the rheostats' current V / (R + k u) is not linear in k (doc/bridge.md, Coarse steps and
+  fine range). Fix: trim/steps_tt.json holds the nominal transfer at the 23 codes bridge_codes
+  prints (coarse codes at fine 31, linear between them; fine codes 0, 31, 63, a parabola), and the
+  successive approximation compares each count with the target plus half the nominal coarse step
+  below the code tried, so that it ends at the nearest coarse code and the fine code moves at
+  most about half a coarse step.
+- **The first conversion saturates for dice at the range's ends at 25 C.** Symptom: in
+  tests/test_trim.py a die whose 25 C trim code is 2/31, 8/46 or 62/31 was refused: the first
+  128-cycle conversion, at 32/31, read 128 of 128 (or 0), and the script refused every saturated
+  count. Cause: from 32/31 to a code below coarse ~10 (or above ~61) the trim moves mu by more
+  than the target's distance to 1 (to 0): 0.568 + 0.45 > 1 for 8/46, the trim code of the kit's
+  ff transistors with nominal resistors (doc/bridge.md, x_ff_rnom), one of the nine combinations
+  the range is sized on; no first code avoids it, since the dice's mid-code density spans the
+  target +-0.6 and the density is bounded to 0..1. Fix: the coarse search reads a saturated
+  128-cycle count as a direction (128 of 128 above the target, 0 below): a successive
+  approximation needs only each comparison's sign, and a saturated count gives it without doubt
+  (it means mu above 127/128 or below 1/128, while the threshold's count lies between 9.7 and
+  120.8 from -40 to 125 C; a saturated count against a threshold within 2 counts of an end is
+  refused). The fine conversion and the check, whose count values are used, still refuse a count
+  at 0 or 4096 (design review R9: a saturated count gives an unknown error). The three dice now
+  trim within one fine step at 25 C (tests/test_trim.py, the same three cases, no longer listed
+  misses).
+- **One fine step.** Symptom: of 4800 synthetic dice at 25 C (1 % step errors, seeds 100 to 114),
+  25 end 1.002 to 1.042 fine steps from the target. Cause: half a fine step of rounding plus the
+  4096-cycle fine conversion's quantization (one count, 0.54 fine step). Not fixed (the
+  procedure has one fine conversion); two such dice stay in the tests as listed misses. ~0.09 C.
+- **Carries are rare.** The first carry cases were guessed and did not carry; a scan found 71
+  carries (+1) in the 4800 dice and none down; a scan at -40 C (2520 dice, coarse 50 to 58) found
+  the fine conversion at most about 0.012 in mu above the target, inside the fine range's reach below
+  fine code 31 (0.0149): with the half-step comparison an ideal modulator's count (within one
+  count of N mu) does not leave the approximation that far above. The carry down is tested on
+  counts written to need it.
+
+## The controller's flow (db_ctrl through OpenROAD-flow-scripts, sky130hd)
+
+### The clock-gate latch's reset seen as a clock enable
+
+- **Symptom:** the first flow (flow/config.mk, flow/db_ctrl.sdc without the exception) stopped in
+  clock tree synthesis's timing repair with RSZ-0060 (max buffer count) after 168 hold buffers:
+  one endpoint, the clock-gating check at the B pin of a NAND2, hold slack -499.8 ns.
+- **Cause:** `always_latch if (!rst_n_i) cg_q = 0; else if (!CLK) cg_q = cg_en;` has no latch
+  with a reset in ORFS's latch map, so synthesis builds it as a plain latch with
+  GATE = !(CLK & rst_n_i) and D = cg_en & rst_n_i. OpenSTA infers a clock-gating check on that
+  NAND; rst_n_i, the output of the flop rst_q[1], rises just after a CLK rise, while CLK is high,
+  so the check fails by half a period, and no buffer can mend it. It is no clock enable: while
+  rst_n_i is 0 the latch's D is 0, and when it rises the latch closes holding 0 (cg_en is cleared
+  by the same reset and still 0 after that edge).
+- **Fix:** the SDC disables the NAND's arc from rst_n_i to the latch's GATE (set_disable_timing),
+  finding the NAND from the latch (net cg_q) and its reset pin as the input that no clock reaches,
+  and stops if the netlist has another shape. OpenSTA has no set_disable_clock_gating_check; the
+  flow's write_sdc drops set_disable_inferred_clock_gating, so the next stage saw the check again
+  (global routing's repair then stopped the same way); a false path to the NAND's inputs served
+  but OpenSTA warned (STA-1551, not a valid endpoint). The gating check of CMP_CLK's AND gate
+  (CLK & cg_q) stays. After it the repairs after the tree and after global routing found no setup
+  or hold violation; hold slack 0.266 ns slow, 0.110 ns fast.
+
+### The gate-level bench: an unknown output at the first reset (fixed)
+
+- **Symptom:** tests/ctrl/tb_db_ctrl.sv on the synthesised and on the routed netlist (zero delay,
+  the kit's FUNCTIONAL models): 33 of 34 cases pass; outputs_registered fails with "change at 1 ns
+  (PD_N 0 INT_RST 1 READY 0 COUNT xxxxxxxxxxxxx, RST_N 0)" (READY x too on the routed netlist).
+- **Cause:** at 1 ns RST_N first falls (from x). In the RTL every output is updated by one
+  nonblocking assignment; in the netlist each flop's reset reaches its output in its own delta
+  step, and the monitor, woken by PD_N's change, reads COUNT while its flops are still x. All are
+  0 within the same time step: a probe of the routed netlist reads every output 0 at 1.001 ns,
+  and reset_idle passes.
+- **Fix:** the monitor reads the outputs for unknown values 1 ps after each change, once the time
+  step's zero-delay events have settled (an output still unknown then fails, as before); the
+  off-edge check stays at the change itself. RTL: 34 cases, 0 failures (make ctrl); `make flow` on
+  the merge of the trim and the flow with this bench (run FL3, 2026-12-21): 0 failures of 34 on
+  the synthesised and on the routed netlist, the other figures as run FL, 225.4 CPU-seconds.
