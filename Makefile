@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= /usr/local/bin/iverilog
 export TMPDIR ?= /tmp
 
-.PHONY: tables cosim typical rdac chopk corners crossed mismatch layout extract model fit trimsteps trim datasheet test pytest signoff ctrl flow clean
+.PHONY: tables cosim typical rdac chopk corners crossed mismatch layout extract model fit trimsteps trim datasheet test pytest signoff ctrl flow lvsfault clean
 
 ## gm/ID tables of the kit's MOS devices (tables/gmid.csv, tables/gmid.png)
 tables:
@@ -65,10 +65,16 @@ ctrl:
 	$(PYTHON) tests/ctrl/run_tb.py build/ctrl
 
 ## the controller through OpenROAD-flow-scripts on sky130hd ($FLOW_HOME, DESIGN_CONFIG flow/config.mk,
-## its work in build/flow/orfs), then its slack at the flow's two corners, DRC after routing, area,
+## its work in build/flow/orfs), then its slack at the flow's two corners, DRC after routing, the LVS of
+## its GDS (flow/lvs.py), area,
 ## and the controller's bench on the synthesised and the routed netlists (flow/run.py; one thread)
 flow:
 	$(PYTHON) flow/run.py build/flow
+
+## the LVS of the controller's routed block against a planted difference (tests/faults/lvs_swap_nets.patch
+## applied to a copy of flow/lvs.py), on the finished flow in build/flow (make flow first); outside CI
+lvsfault:
+	$(PYTHON) tests/lvs_fault.py build/flow
 
 ## the drawn bridge core: build/layout/db_bridge.gds (Magic, the kit's device generators), its
 ## area, and layout/db_bridge.png (KLayout)

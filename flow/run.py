@@ -12,6 +12,10 @@ is emptied first, so every run synthesises, places and routes afresh. Steps:
    loaded a session, the flow's SPEF) and at the platform's typical library (printed, no row);
 3. the detailed router's DRC count after routing, and the kit's KLayout deck (sky130A_mr.drc, FEOL,
    BEOL and off-grid rules, one thread) on the finished GDS;
+3a. the LVS of the finished GDS against 6_final.v (flow/lvs.py: Magic's extraction on the kit's
+   sky130A tech, every standard cell from its drawn transistors, netgen with the kit's setup; ORFS's
+   own make lvs fails as installed and is not used): lvs_mismatches is 0 only when netgen's one
+   verdict is a unique match with no unmatched net, device, pin or property;
 4. the cell area (every standard cell but fill, as ORFS counts it), core and die areas;
 5. the controller's own bench (tests/ctrl/tb_db_ctrl.sv) under Icarus on the synthesised netlist and
    on the routed one, with the kit's sky130_fd_sc_hd Verilog models (FUNCTIONAL, zero delay: the bench
@@ -21,14 +25,15 @@ is emptied first, so every run synthesises, places and routes afresh. Steps:
    latch's output, and dut.rst_n_i, the output of the reset flop rst_q[1]).
 
 Prints "name = number" lines: setup_slack_slow_ns, hold_slack_slow_ns (and _fast, _tt),
-route_drc_violations, klayout_drc_violations, cell_area_um2, core_area_um2, die_area_um2,
+route_drc_violations, klayout_drc_violations, lvs_mismatches, lvs_instances, cell_area_um2, core_area_um2, die_area_um2,
 utilization, gl_synth_cases, gl_synth_failures, gl_routed_cases, gl_routed_failures, and last
 cpu_seconds (this command's children together).
 
 Exit status: non-zero, with no figure of the failing step printed, when a tool is missing, fails or
 times out, when a report, line or key it reads is missing, repeated or unparsable, when a routed net
 with a load has no parasitics, when check_setup finds an unconstrained path, or when a bench's
-output is garbled. A failing gate-level case is a figure (the row judges it), not an exit.
+output is garbled, or when the LVS cannot give its verdict (flow/lvs.py). A failing gate-level case or
+an LVS mismatch is a figure (the row judges it), not an exit.
 """
 
 import json
@@ -51,6 +56,8 @@ DESIGN = "db_ctrl"
 
 sys.path.insert(0, str(ROOT / "tests/ctrl"))
 from run_tb import CASE, FAILURES  # noqa: E402  (the controller bench's own line formats)
+sys.path.insert(0, str(ROOT / "flow"))
+from lvs import LvsError, lvs  # noqa: E402  (the routed block's LVS)
 
 TIME_OUT_FLOW_S = 1800
 TIME_OUT_S = 600
@@ -231,7 +238,7 @@ def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow")
     out = (out if out.is_absolute() else Path.cwd() / out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    for tool in ("make", "openroad", "yosys", "klayout", "iverilog", "vvp"):
+    for tool in ("make", "openroad", "yosys", "klayout", "iverilog", "vvp", "magic", "netgen"):
         if not shutil.which(tool):
             die(f"{tool} not found")
     for var in ("FLOW_HOME", "PDK_ROOT"):
@@ -275,6 +282,10 @@ def main():
     if int(counts[-1]) != route_json:
         die(f"router's DRC count: the log's last iteration says {counts[-1]}, 5_2_route.json {route_json}")
     klayout_count = klayout_drc(results / "6_final.gds", out, pdk_root)
+    try:
+        lvs_count, lvs_instances = lvs(results, out / "lvs", pdk_root)
+    except LvsError as error:
+        die(f"LVS: {error}")
 
     report = logs / "6_report.json"
     cell_area = json_figure(report, "finish__design__instance__area__stdcell")
@@ -290,6 +301,8 @@ def main():
         print(f"hold_slack_{corner}_ns = {slack[corner][1]:.3f}")
     print(f"route_drc_violations = {route_json}")
     print(f"klayout_drc_violations = {klayout_count}")
+    print(f"lvs_mismatches = {lvs_count}")
+    print(f"lvs_instances = {lvs_instances}")
     print(f"cell_area_um2 = {cell_area:.1f}")
     print(f"core_area_um2 = {core_area:.1f}")
     print(f"die_area_um2 = {die_area:.1f}")
