@@ -17,7 +17,8 @@ transistor and resistor corners, the one-point trim found at 25 C and the trimme
 the same die at the extreme corners with its fractional count, 30-sample rows on the bridge and the
 chopped residual, and the bridge core drawn (DRC, LVS) with its extraction simulated by every
 bench. The fixed second-order fit and the production trim (`make trim`) are built, tested on
-synthetic dice; the controller is taken through OpenROAD's flow on sky130hd (flow/, make flow). The
+synthetic dice; the controller is taken through OpenROAD's flow on sky130hd (flow/, make flow), with
+an LVS of its GDS against its netlist. The
 real-number model and the datasheet are not built yet; signoff/pending lists all that is open,
 with the rows still missed.
 
@@ -92,6 +93,13 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 - **run FL3**, `make flow` on the merge of the trim and the flow with the controller's bench reading
   its outputs for unknown values 1 ps after each change: 0 failing cases of 34 on both netlists,
   every other figure as run FL, 225.4 CPU-seconds;
+- **run FL4**, `signoff sim signoff/dense-bridge.toml flow -j 1` on 023cd34 (the flow with its LVS,
+  flow/lvs.py): LVS matched (netgen: "Circuits match uniquely", 223 instances of 6_final.v, every
+  standard cell's transistors compared with the kit's SPICE), every other figure as run FL; 185.5
+  CPU-seconds for the whole command, of which the LVS alone takes ~3 CPU-seconds (`python3
+  flow/lvs.py` on the same results: 3.0); then `python3 tests/lvs_fault.py` on its results (what
+  `make lvsfault` runs): the planted swapped pair of connections read lvs_mismatches = 10 (netgen:
+  "Netlists do not match"), the clean netlist 0, 6.2 CPU-seconds;
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim
@@ -133,6 +141,7 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 | Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (F; 34 cases) |
 | Controller's routed block: worst setup / hold slack at 1 MHz (data, recovery and removal, clock gating, ports), with the flow's parasitics | at least 0 | 297.363 / 0.110 | ns | slow / fast | met (FL: slow ss 1.60 V 100 C 297.363 / 0.266, fast ff 1.95 V -40 C 298.900 / 0.110; tt, no row, 298.472 / 0.162) |
 | Its DRC after routing: the detailed router's, the kit's KLayout deck on the GDS | 0 | 0, 0 | | | met (FL) |
+| Its LVS: the GDS extracted by Magic (the kit's sky130A tech) against 6_final.v, netgen with the kit's setup: mismatches | 0 | 0 | | | met (FL4: a unique match, 223 instances; a planted swapped pair read 10) |
 | Its standard-cell area (fill excluded) / core area (reported) | | 2537.4 / 4174.0 | um2 | | (FL; die 75 x 75 um, 60.8 % of the core used) |
 | The controller's bench on the synthesised / routed netlist (gate level, zero delay): failing cases | 0 | 0 / 0 | | | met (FL3: 34 cases each; FL read 1 / 1, a monitor that read the outputs between the first reset's delta steps: doc/failures.md, The controller's flow) |
 | Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.142 | | ss_cold | met (F; 0.142 to 0.823) |
@@ -206,8 +215,12 @@ mismatch` run, with the trimmed bench's one-die check from each sample's log.
                     # the production trim at one insertion at TEMP (C): reads every conversion done
                     # so far and writes the next one to run, or the final trim code, to OUT
     make flow       # the controller through OpenROAD-flow-scripts on sky130hd, then its slack at the
-                    # flow's slow and fast corners, DRC after routing, area, and its bench on the
-                    # synthesised and the routed netlists (build/flow; ~4 CPU-minutes, one thread)
+                    # flow's slow and fast corners, DRC after routing, the LVS of its GDS against
+                    # 6_final.v (flow/lvs.py), area, and its bench on the synthesised and the routed
+                    # netlists (build/flow; ~4 CPU-minutes, one thread)
+    make lvsfault   # after make flow, outside CI: the LVS on build/flow as it is (must match) and
+                    # with a planted swapped pair of connections (tests/faults/lvs_swap_nets.patch on
+                    # a copy of flow/lvs.py; must mismatch); a few CPU-seconds
 
 `make trim`, step by step (trim/db_trim.py's docstring has the whole procedure and every refusal).
 COUNTS is a CSV file: the header `code,count,cycles`, then a row for each conversion run so far, in
@@ -254,8 +267,9 @@ signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration a
   matplotlib and pytest. `.ci/run` installs the Python packages and runs `make test`.
 - For the controller's flow: OpenROAD-flow-scripts under $FLOW_HOME (platform sky130hd, run where
   they lie; the flow's `make lvs` fails as installed and is not used), OpenROAD, Yosys (its built-in
-  read_slang reads the SystemVerilog), KLayout (the kit's DRC deck), and the kit's sky130_fd_sc_hd
-  Verilog models for the gate-level bench.
+  read_slang reads the SystemVerilog), KLayout (the kit's DRC deck), Magic and netgen (the LVS, with
+  the kit's sky130A tech and netgen setup and the SPICE of sky130_fd_sc_hd), and the kit's
+  sky130_fd_sc_hd Verilog models for the gate-level bench.
 
 ## Tree
 
