@@ -50,7 +50,10 @@ VERDICT_MATCH = "Circuits match uniquely."
 VERDICTS_OTHER = (r"Circuits match uniquely with port errors\.", r"Circuits match with \d+ symmetr(y|ies)\.",
                   r"Netlists do not match\.", r"Subcell\(s\) failed matching\.",
                   r"Top level cell failed pin matching\.")
-PROPERTY_ERRORS = "Property errors were found."
+# what netgen writes after a unique match when devices differ in size or a subcell was black-boxed:
+# each is a mismatch
+AFTER_MATCH = ("Property errors were found.", "The following cells had property errors:",
+               "The following subcells failed to match:")
 
 
 class LvsError(Exception):
@@ -168,8 +171,10 @@ def powered(netlist, pins):
 
 def verdict(report):
     """True when netgen's report ends in the one verdict of a unique match, exactly: "Final result:
-    Circuits match uniquely." and the line "." that follows it. False for a known other verdict, or
-    for that match followed by "Property errors were found."; anything else stops the check."""
+    Circuits match uniquely." and the line "." that follows it, and nothing after. False for a known
+    other verdict, or for that match followed by a list of cells with property errors (a device's W
+    or L differs: netgen still calls the wiring a unique match) or of subcells that failed to match;
+    anything else stops the check."""
     text = report.read_text()
     found = re.findall(r"^Final result:", text, re.M)
     if len(found) != 1:
@@ -182,7 +187,7 @@ def verdict(report):
         return True
     if any(re.fullmatch(pattern, lines[0]) for pattern in VERDICTS_OTHER):
         return False
-    if lines[0] == VERDICT_MATCH and len(lines) > 1 and lines[1] == PROPERTY_ERRORS:
+    if lines[0] == VERDICT_MATCH and any(line in AFTER_MATCH for line in lines[1:]):
         return False
     raise LvsError(f"{report}: unknown verdict: {' / '.join(lines[:4])!r}")
 

@@ -68,6 +68,10 @@ def test_verdict(tmp_path):
     assert lvs.verdict(write(tmp_path, "d", "Final result: Circuits match uniquely.\n"
                                              "Property errors were found.\n.\n")) is False
     assert lvs.verdict(write(tmp_path, "e", "Final result: Subcell(s) failed matching.\n")) is False
+    # a transistor's width changed in the cells' SPICE (by hand on run FL4's extraction): netgen still
+    # writes a unique match, then lists the cell
+    assert lvs.verdict(write(tmp_path, "g", "Final result: Circuits match uniquely.\n.\n\nThe following "
+                                             "cells had property errors:\n sky130_fd_sc_hd__dfrtp_1\n")) is False
     for text in ("", "Circuits match uniquely.\n",                        # no verdict line
                  match + match,                                            # two
                  "Final result: Circuits match well.\n",                  # unknown

@@ -1077,3 +1077,20 @@ run on it).
   off-edge check stays at the change itself. RTL: 34 cases, 0 failures (make ctrl); `make flow` on
   the merge of the trim and the flow with this bench (run FL3, 2026-12-21): 0 failures of 34 on
   the synthesised and on the routed netlist, the other figures as run FL, 225.4 CPU-seconds.
+
+## The controller's LVS (flow/lvs.py)
+
+### A transistor's size difference read as an unknown verdict (fixed)
+
+- **Symptom:** by hand, on run FL4's extraction, netgen compared against a copy of the kit's SPICE of
+  sky130_fd_sc_hd with one PMOS of sky130_fd_sc_hd__dfrtp_1 widened from 0.42 to 2.5 um: the
+  first reader of the verdict stopped the check with "unknown verdict" (exit 1: a failure, not a
+  pass, but no figure).
+- **Cause:** netgen still writes "Final result: Circuits match uniquely." for a wiring that matches
+  when device properties differ; the property errors follow that line ("The following cells had
+  property errors:" and the cell's name), and the first reader knew only "Property errors were
+  found." after the verdict.
+- **Fix:** a unique match followed by a list of cells with property errors, or of subcells that
+  failed to match, is a mismatch (the JSON's property entries counted: lvs_mismatches = 1 on that
+  copy); anything else after the verdict still stops the check. tests/test_lvs_parse.py holds the
+  report's form.
