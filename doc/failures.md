@@ -1084,8 +1084,8 @@ run on it).
 
 - **Symptom:** by hand, on run FL4's extraction, netgen compared against a copy of the kit's SPICE of
   sky130_fd_sc_hd with one PMOS of sky130_fd_sc_hd__dfrtp_1 widened from 0.42 to 2.5 um: the
-  first reader of the verdict stopped the check with "unknown verdict" (exit 1: a failure, not a
-  pass, but no figure).
+  first reader of the verdict (flow/lvs.py's verdict() of 1cc8cc6, run on that report) raised
+  "unknown verdict", which stops the check with exit 1: a failure, not a pass, but no figure.
 - **Cause:** netgen still writes "Final result: Circuits match uniquely." for a wiring that matches
   when device properties differ; the property errors follow that line ("The following cells had
   property errors:" and the cell's name), and the first reader knew only "Property errors were
