@@ -21,7 +21,7 @@ Steps:
 4. the verdict, read strictly from netgen's report and its JSON (below).
 
 lvs() returns (mismatches, instances). mismatches is 0 only when the report's one "Final result:"
-line says "Circuits match uniquely.", its JSON has no unmatched net, device, pin or property in any
+line says "Circuits match uniquely." with nothing after it but netgen's closing ".", its JSON has no unmatched net, device, pin or property in any
 cell compared, and the top cell's device count on both sides equals the instances of 6_final.v.
 Otherwise it is the JSON's unmatched nets, devices and pins and property errors summed over every
 cell compared, and at least 1. A missing tool, file, report or JSON, a crash, a time-out, a
@@ -94,7 +94,7 @@ def statements(text):
 
 NAME = r"(?:\\\S+\s|[A-Za-z_][\w$]*)"
 INSTANCE = re.compile(rf"^\s*({LIBRARY}__\w+)\s+({NAME})\s*\((.*)\)\s*$", re.S)
-PIN = re.compile(rf"\.(\w+)\s*\(\s*({NAME}?)\s*\)", re.S)
+PIN = re.compile(rf"\.(\w+)\s*\(\s*((?:{NAME}(?:\[\d+\])?)?)\s*\)", re.S)
 PORT_DECL = re.compile(rf"^\s*(input|output|inout)\s+(\[\d+:\d+\]\s+)?({NAME})\s*$")
 WIRE = re.compile(rf"^\s*wire\s+(\[\d+:\d+\]\s+)?({NAME})\s*$")
 HEADER = re.compile(rf"^\s*module\s+{DESIGN}\s*\((.*)\)\s*$", re.S)
@@ -147,6 +147,8 @@ def powered(netlist, pins):
         if master not in pins:
             raise LvsError(f"{netlist}: {master} is not in the kit's SPICE of {LIBRARY}")
         connected = PIN.findall(body)
+        if PIN.sub("", body).strip(" \t\n,"):
+            raise LvsError(f"{netlist}: instance {m[2].strip()}: a connection of another shape: {body.strip()[:80]!r}")
         pin_names = [p for p, _ in connected]
         if len(pin_names) != len(set(pin_names)):
             raise LvsError(f"{netlist}: instance {m[2].strip()} connects a pin twice")
