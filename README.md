@@ -94,12 +94,15 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
   its outputs for unknown values 1 ps after each change: 0 failing cases of 34 on both netlists,
   every other figure as run FL, 225.4 CPU-seconds;
 - **run FL4**, `signoff sim signoff/dense-bridge.toml flow -j 1` on 023cd34 (the flow with its LVS,
-  flow/lvs.py): LVS matched (netgen: "Circuits match uniquely", 223 instances of 6_final.v, every
-  standard cell's transistors compared with the kit's SPICE), every other figure as run FL; 185.5
-  CPU-seconds for the whole command, of which the LVS alone takes ~3 CPU-seconds (`python3
-  flow/lvs.py` on the same results: 3.0); then `python3 tests/lvs_fault.py` on its results (what
-  `make lvsfault` runs): the planted swapped pair of connections read lvs_mismatches = 10 (netgen:
-  "Netlists do not match"), the clean netlist 0, 6.2 CPU-seconds;
+  flow/lvs.py): LVS matched (netgen: "Circuits match uniquely", 223 instances of 6_final.v, the
+  45 kinds of standard cell each compared transistor for transistor with the kit's SPICE), every
+  other figure as run FL; 185.5 CPU-seconds for the whole command, of which the LVS alone takes ~3
+  (`python3 flow/lvs.py` on the same results: 3.0); **run FL5**, the same command on b566a13 (the
+  verdict's reader mended: doc/failures.md, The controller's LVS): the same figures, 196.8
+  CPU-seconds; then, on feca2df (the reader's parse made stricter, the same netlist written),
+  `python3 tests/lvs_fault.py` on FL5's results (what `make lvsfault` runs): the clean netlist 0,
+  the planted swapped pair of connections lvs_mismatches = 10 (netgen: "Netlists do not match"),
+  6.4 CPU-seconds;
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim
@@ -141,7 +144,7 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 | Controller bench failures; co-simulated count and CHOP | 0 | 0, 0, 0 | | tt | met (F; 34 cases) |
 | Controller's routed block: worst setup / hold slack at 1 MHz (data, recovery and removal, clock gating, ports), with the flow's parasitics | at least 0 | 297.363 / 0.110 | ns | slow / fast | met (FL: slow ss 1.60 V 100 C 297.363 / 0.266, fast ff 1.95 V -40 C 298.900 / 0.110; tt, no row, 298.472 / 0.162) |
 | Its DRC after routing: the detailed router's, the kit's KLayout deck on the GDS | 0 | 0, 0 | | | met (FL) |
-| Its LVS: the GDS extracted by Magic (the kit's sky130A tech) against 6_final.v, netgen with the kit's setup: mismatches | 0 | 0 | | | met (FL4: a unique match, 223 instances; a planted swapped pair read 10) |
+| Its LVS: the GDS extracted by Magic (the kit's sky130A tech) against 6_final.v, netgen with the kit's setup: mismatches | 0 | 0 | | | met (FL4, FL5: a unique match, 223 instances; a planted swapped pair read 10) |
 | Its standard-cell area (fill excluded) / core area (reported) | | 2537.4 / 4174.0 | um2 | | (FL; die 75 x 75 um, 60.8 % of the core used) |
 | The controller's bench on the synthesised / routed netlist (gate level, zero delay): failing cases | 0 | 0 / 0 | | | met (FL3: 34 cases each; FL read 1 / 1, a monitor that read the outputs between the first reset's delta steps: doc/failures.md, The controller's flow) |
 | Drawn bridge's density at 25 C, mid code (signoff/db_bridge.toml) | 0.03 to 0.97 | 0.142 | | ss_cold | met (F; 0.142 to 0.823) |
