@@ -14,6 +14,8 @@ dense-bridge: wake-up from power-down to the first valid decision, and the activ
 * 30 us (the first decision is near 12.5 us); printed only if the macro was converting then. The
 * controller's standard cells are not in it (co-simulated logic here).
 * Figures: t_wake_us, i_active_ua, and the checks d_vbn_mv, d_vbp_mv, d_cm_mv, rst_at_dec, latch_v.
+* It also writes wake_vectors.txt (EN, PD_N, INT_RST, CMP_CLK, VBN, VBP, OUTP, OUTN and the supply
+* current against time) into its run folder for the datasheet's wake-up plot; no figure reads it.
 .include include/ctrl.sp
 XA vdd 0 pd_n int_rst cmp_clk chop thi thi thi thi thi tlo thi thi thi thi thi tlo bs bsb vgp vgn outp outn db_analog
 Ven en 0 PWL(0 0 1.3u 0 1.301u {vdd})
@@ -25,7 +27,7 @@ Vosr0 osr0 0 0
 .option trtol=1
 .control
 set num_threads=1
-save v(cmp_clk) v(int_rst) v(bs) v(bsb) v(xa.vbn) v(xa.vbp) v(outp) v(outn) v(vdd) i(vdd)
+save v(cmp_clk) v(int_rst) v(bs) v(bsb) v(xa.vbn) v(xa.vbp) v(outp) v(outn) v(vdd) i(vdd) v(en) v(pd_n)
 * maximum step 200 ns (the default would be 50 ns, the print step): the time points follow the
 * logic edges (~20 an edge, under 1 ns apart near each); between edges the longer step took 7 % of
 * the points away, kept t_wake and the active current (to 1e-5) and moved the checks by under
@@ -45,6 +47,11 @@ meas tran i_avg avg i(vdd) from=20u to=30u
 let t_res = t_dec + 0.45u
 meas tran bs_res find v(bs) at=t_res
 meas tran bsb_res find v(bsb) at=t_res
+* the wake-up transient's waveforms for the datasheet's plot (doc/datasheet.py), into the run folder:
+* one time column, then each vector (a few hundred kB; build output, never committed)
+set wr_singlescale
+set wr_vecnames
+wrdata wake_vectors.txt v(en) v(pd_n) v(int_rst) v(cmp_clk) v(xa.vbn) v(xa.vbp) v(outp) v(outn) i(vdd)
 let vd = v(vdd)[0]
 let d_vbn_mv = 1000*abs(vbn_dec - vbn_end)
 let d_vbp_mv = 1000*abs(vbp_dec - vbp_end)
