@@ -82,9 +82,16 @@ layout:
 	test -s build/layout/db_bridge.gds
 	$(PYTHON_EXE) layout/finish.py build/layout/db_bridge.gds layout/db_bridge.png
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (dense-bridge's first cut has no $@ target; see signoff/pending)" >&2
 	@exit 1
+
+## the datasheet, doc/datasheet.md with its plots doc/datasheet_*.png, from a sign-off run folder
+## (default the one make test leaves): make datasheet [RUN=folder] [WAKE=folder] [NOTE="text"]
+## (doc/datasheet.py's docstring: what it reads, and every refusal; it writes nothing on one)
+RUN := build/signoff/dense-bridge
+datasheet:
+	$(PYTHON) doc/datasheet.py "$(RUN)" $(if $(WAKE),--wake "$(WAKE)") $(if $(NOTE),--note "$(NOTE)")
 
 ## the fixed second-order fit T = c0 + c1 mu + c2 mu^2 (model/fit.json) from tt's committed curve
 ## (tables/bridge_tt.csv): minimax over -40 to 125 C, zero error at 25 C; prints its worst residual
