@@ -117,13 +117,17 @@ extract: layout
 	$(PYTHON) layout/ground_static_coupling.py build/extracted/db_bridge.spice build/extracted/db_bridge.static.spice
 
 ## pytest, then the drawn bridge's sign-off (DRC, LVS) and the whole macro's; prints signoff/pending,
-## each bench's wall time and the two runs' CPU-minutes
+## each bench's wall time and the two runs' CPU-minutes; then the datasheet from that run into
+## build/datasheet (a check that the generator reads the run; doc/datasheet.md is committed from a
+## named run by make datasheet)
 test: cosim extract
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
 	signoff run signoff/db_bridge.toml; s1=$$?; signoff run $(CONFIG); s2=$$?; times > build/signoff-times.txt; \
 	$(PYTHON) measure/bench_times.py --times build/signoff-times.txt build/signoff/db_bridge build/signoff/dense-bridge || s2=1; \
-	test $$s1 -eq 0 && test $$s2 -eq 0
+	git rev-parse HEAD > build/signoff/dense-bridge.commit 2>/dev/null || rm -f build/signoff/dense-bridge.commit; \
+	$(PYTHON) doc/datasheet.py build/signoff/dense-bridge --out build/datasheet/datasheet.md --plots build/datasheet || s3=1; \
+	test $$s1 -eq 0 && test $$s2 -eq 0 && test "$$s3" != 1
 
 clean:
 	rm -rf build
