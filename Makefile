@@ -88,9 +88,16 @@ layout:
 	test -s build/layout/db_bridge.gds
 	$(PYTHON_EXE) layout/finish.py build/layout/db_bridge.gds layout/db_bridge.png
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (dense-bridge's first cut has no $@ target; see signoff/pending)" >&2
 	@exit 1
+
+## the datasheet, doc/datasheet.md with its plots doc/datasheet_*.png, from a sign-off run folder
+## (default the one make test leaves): make datasheet [RUN=folder] [WAKE=folder] [NOTE="text"]
+## (doc/datasheet.py's docstring: what it reads, and every refusal; it writes nothing on one)
+RUN := build/signoff/dense-bridge
+datasheet:
+	$(PYTHON) doc/datasheet.py "$(RUN)" $(if $(WAKE),--wake "$(WAKE)") $(if $(NOTE),--note "$(NOTE)")
 
 ## the fixed second-order fit T = c0 + c1 mu + c2 mu^2 (model/fit.json) from tt's committed curve
 ## (tables/bridge_tt.csv): minimax over -40 to 125 C, zero error at 25 C; prints its worst residual
@@ -116,13 +123,17 @@ extract: layout
 	$(PYTHON) layout/ground_static_coupling.py build/extracted/db_bridge.spice build/extracted/db_bridge.static.spice
 
 ## pytest, then the drawn bridge's sign-off (DRC, LVS) and the whole macro's; prints signoff/pending,
-## each bench's wall time and the two runs' CPU-minutes
+## each bench's wall time and the two runs' CPU-minutes; then the datasheet from that run into
+## build/datasheet (a check that the generator reads the run; doc/datasheet.md is committed from a
+## named run by make datasheet)
 test: cosim extract
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
 	signoff run signoff/db_bridge.toml; s1=$$?; signoff run $(CONFIG); s2=$$?; times > build/signoff-times.txt; \
 	$(PYTHON) measure/bench_times.py --times build/signoff-times.txt build/signoff/db_bridge build/signoff/dense-bridge || s2=1; \
-	test $$s1 -eq 0 && test $$s2 -eq 0
+	git rev-parse HEAD > build/signoff/dense-bridge.commit 2>/dev/null || rm -f build/signoff/dense-bridge.commit; \
+	$(PYTHON) doc/datasheet.py build/signoff/dense-bridge --out build/datasheet/datasheet.md --plots build/datasheet || s3=1; \
+	test $$s1 -eq 0 && test $$s2 -eq 0 && test "$$s3" != 1
 
 clean:
 	rm -rf build
