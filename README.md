@@ -103,6 +103,13 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
   `python3 tests/lvs_fault.py` on FL5's results (what `make lvsfault` runs): the clean netlist 0,
   the planted swapped pair of connections lvs_mismatches = 10 (netgen: "Netlists do not match"),
   6.4 CPU-seconds;
+- **run I**, a clean clone's `.ci/run` of 170a8dc (run H's tree with the fixed fit, the production
+  trim, the controller's flow with its LVS and gate-level bench, and the datasheet merged): exit 0,
+  pytest 150 passed and 2 listed misses (tests/test_trim.py), SIGNOFF PASS for the drawn bridge,
+  SIGNOFF OPEN for the macro, 42 of 52 rows passed (the flow's 11 rows met or reported; the other
+  rows and figures as run H), both planted faults caught, the datasheet written into
+  build/datasheet; 23.0 min wall; 103.1 CPU-minutes, within the budget of 150, on a machine shared
+  with one helper's nice-19 ngspice runs;
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim
