@@ -106,7 +106,7 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 - **run I**, a clean clone's `.ci/run` of 170a8dc (run H's tree with the fixed fit, the production
   trim, the controller's flow with its LVS and gate-level bench, and the datasheet merged): exit 0,
   pytest 150 passed and 2 listed misses (tests/test_trim.py), SIGNOFF PASS for the drawn bridge,
-  SIGNOFF OPEN for the macro, 42 of 52 rows passed (the flow's 11 rows met or reported; the other
+  SIGNOFF OPEN for the macro, 42 of 52 rows passed (the flow's 9 gated rows met, its 2 area rows reported; the other
   rows and figures as run H), both planted faults caught, the datasheet written into
   build/datasheet; 23.0 min wall; 103.1 CPU-minutes, within the budget of 150, on a machine shared
   with one helper's nice-19 ngspice runs;
