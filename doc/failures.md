@@ -976,3 +976,41 @@ run on it).
 - First attempt at the transition fit took the interval before the first decision as following
   its own value; the synthetic stream starting with a 1 then read -0.11 for a planted -0.12. Fix:
   the transition fit starts at the second interval (its predecessor known).
+
+## The model's extraction (issue 8, parts 1 and 2)
+
+### Every DC sweep point goes to gmin stepping under signoff's ngspice settings
+
+- **Symptom:** the extraction session's DC sweep (one index source, each point a trim code or a
+  servo state) spent ~0.6 to 1 s of CPU a point at 25 C and 2 to 4 s below 0 C on the extracted
+  bridge; the log holds one "Starting dynamic gmin stepping" per point. The same deck run by hand
+  (no `.spiceinit`) solved nine points in 3.2 s with one gmin stepping (the first point's).
+- **Cause:** signoff's `.spiceinit` sets `ngbehavior=hsa`; with it ngspice leaves each sweep point's
+  direct Newton iteration (from the point before) and goes to gmin stepping, 6.8 s for the same nine
+  points (measured by hand with signoff's `.spiceinit`, SPICE_USERINIT_DIR). benches/bridge_codes.sp
+  shows the same (72 gmin steppings for its 72 points at tt). Without `noopiter` each point first
+  spends its direct-Newton iterations and then steps anyway (slower).
+- **Fix:** none in the deck (signoff's settings stand); the point count is cut instead: every
+  temperature but 25 C takes 13 points (the mid code with BS = 0 and 1 and the nodes 1 mV apart,
+  five coarse and two fine codes, three servo points), 25 C all 128 selections; the AC point runs
+  at -40, 25 and 125 C only.
+
+### A trim code read one fine step low
+
+- **Symptom:** in the first session the mixed codes disagreed with the sum of their coarse and fine
+  terms by about one fine step (4.2 to 4.8e-4 in mu, ~0.09 C), with signs that no circuit effect
+  explains; 0/0 agreed to 1.5e-7.
+- **Cause:** the code comes from a `pwl()` of the index; at some points its value falls short of
+  the integer by a rounding error (printed as 4063.0000000000), and `floor()` in the bit sources
+  then clears the low bits: 63/31 was simulated as 63/30, 0/63 as 0/62.
+- **Fix:** the bit sources read `floor(v(code) + 0.5)`. The mixed codes then agree to 1e-6 in mu.
+  benches/include/bridge_swept.sp takes its bits the same way without the rounding (not changed
+  here: bridge_codes' lines were checked against separate operating points at three corners).
+
+### The comparator's offset by transient (not kept)
+
+- **Symptom:** a 23 us transient of the whole die (the nodes held, the integrator's outputs forced
+  to a ramp, CMP_CLK at 1 MHz) had not finished after ~8 minutes of wall time on a loaded machine.
+- **Cause:** every time step solves the extracted bridge's ~11,000 nodes.
+- **Fix:** the comparator's offset is not extracted; the model runs with 0 (a first-order loop
+  absorbs it: tests/test_model.py shows the density unmoved by 5 mV).
