@@ -977,6 +977,46 @@ run on it).
   its own value; the synthetic stream starting with a 1 then read -0.11 for a planted -0.12. Fix:
   the transition fit starts at the second interval (its predecessor known).
 
+## The production trim and the fixed fit (issue 8)
+
+- **The carry with the mean coarse step.** Symptom (by arithmetic on bridge_codes' lines at tt,
+  run TS1): the coarse step is 0.0221 in mu at the range's ends and 0.0180 to 0.0188 about the
+  mid code against a mean of 0.01939, and the fine steps fall ~8 % from fine code 0 to 63; a
+  fine code computed from the two mean steps misses by up to ~14 % of a coarse step after a carry
+  (~0.0027 in mu, ~0.5 C at 25 C) and by ~1.2 fine steps at the fine range's ends without one.
+  Cause: the rheostats' current V / (R + k u) is not linear in k (doc/bridge.md, Coarse steps and
+  fine range). Fix: trim/steps_tt.json holds the nominal transfer at the 23 codes bridge_codes
+  prints (coarse codes at fine 31, linear between them; fine codes 0, 31, 63, a parabola), and the
+  successive approximation compares each count with the target plus half the nominal coarse step
+  below the code tried, so that it ends at the nearest coarse code and the fine code moves at
+  most about half a coarse step.
+- **The first conversion saturates for dice at the range's ends at 25 C.** Symptom: in
+  tests/test_trim.py a die whose 25 C trim code is 2/31, 8/46 or 62/31 was refused: the first
+  128-cycle conversion, at 32/31, read 128 of 128 (or 0), and the script refused every saturated
+  count. Cause: from 32/31 to a code below coarse ~10 (or above ~61) the trim moves mu by more
+  than the target's distance to 1 (to 0): 0.568 + 0.45 > 1 for 8/46, the trim code of the kit's
+  ff transistors with nominal resistors (doc/bridge.md, x_ff_rnom), one of the nine combinations
+  the range is sized on; no first code avoids it, since the dice's mid-code density spans the
+  target +-0.6 and the density is bounded to 0..1. Fix: the coarse search reads a saturated
+  128-cycle count as a direction (128 of 128 above the target, 0 below): a successive
+  approximation needs only each comparison's sign, and a saturated count gives it without doubt
+  (it means mu above 127/128 or below 1/128, while the threshold's count lies between 9.7 and
+  120.8 from -40 to 125 C; a saturated count against a threshold within 2 counts of an end is
+  refused). The fine conversion and the check, whose count values are used, still refuse a count
+  at 0 or 4096 (design review R9: a saturated count gives an unknown error). The three dice now
+  trim within one fine step at 25 C (tests/test_trim.py, the same three cases, no longer listed
+  misses).
+- **One fine step.** Symptom: of 4800 synthetic dice at 25 C (1 % step errors, seeds 100 to 114),
+  25 end 1.002 to 1.042 fine steps from the target. Cause: half a fine step of rounding plus the
+  4096-cycle fine conversion's quantization (one count, 0.54 fine step). Not fixed (the
+  procedure has one fine conversion); two such dice stay in the tests as listed misses. ~0.09 C.
+- **Carries are rare.** The first carry cases were guessed and did not carry; a scan found 71
+  carries (+1) in the 4800 dice and none down; a scan at -40 C (2520 dice, coarse 50 to 58) found
+  the fine conversion at most about 0.012 in mu above the target, inside the fine range's reach below
+  fine code 31 (0.0149): with the half-step comparison an ideal modulator's count (within one
+  count of N mu) does not leave the approximation that far above. The carry down is tested on
+  counts written to need it.
+
 ## The model's extraction (issue 8, parts 1 and 2)
 
 ### Every DC sweep point goes to gmin stepping under signoff's ngspice settings
