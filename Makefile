@@ -84,7 +84,7 @@ model: extract
 	signoff sim $(CONFIG) model --corner tt --samples 30 -j $(MODEL_J) --out build/model/mismatch; s2=$$?; \
 	test $$s1 -eq 0 && test $$s2 -eq 0
 
-## the model against 128-cycle transistor conversions of the same die at the mid code, tt: at tt's
+## the model against 128-cycle transistor conversions of the same die at code 26/41, tt: at tt's
 ## temperature (the specification's model_agreement) and at -40 and 125 C (design review R6; outside
 ## CI, signoff/long.toml)
 agreement: cosim extract

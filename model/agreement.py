@@ -3,11 +3,13 @@
 against a 128-cycle transistor conversion of the same die (the specification's model_agreement;
 design review R6's own rows at -40 and 125 C).
 
-1. The model's extraction session on this die (model/extract.py, as the model bench runs it).
+1. The model's extraction session on this die (model/extract.py), at the conversion's temperature
+   alone: the points that the model bench takes at every temperature, and the AC point.
 2. The transistor conversion: benches/include/conversion.sp (the typical deck's conversion, the
-   whole macro waking from power-down with the co-simulated controller, 128 cycles) at the mid code
-   31/31 and the corner's temperature, run as benches/trimmed.py runs its conversion session (its
-   functions are reused), and its stream counted again by measure/post_typical.py.
+   whole macro waking from power-down with the co-simulated controller, 128 cycles) at the code
+   26/41 (CODE: tt's trim code) and the corner's temperature, run as benches/trimmed.py runs its
+   conversion session (its functions are reused), and its stream counted again by
+   measure/post_typical.py.
 3. The model (model/db_model.sv) converts 128 cycles at the same code and temperature with the
    die's parameters.
 Prints count (the transistor conversion's, the controller's), count_model, count_diff (|count -
@@ -29,7 +31,10 @@ import post_typical  # noqa: E402
 import bitstream  # noqa: E402
 
 N = 128
-CODE = extract.MID
+# tt's trim code (the model's production trim at tt finds 26/41, as the README's trimmed bench
+# does): at the mid code 31/31 the density at -40 C is above 1 (1.017 at tt) and the modulator
+# saturates; at 26/41 it is ~0.93 at -40 C, ~0.56 at 27 C and ~0.07 at 125 C
+CODE = 64 * 26 + 41
 
 
 def conversion(run, header, netlist, code):
@@ -70,9 +75,15 @@ def main():
     vdd = float(vdd)
     try:
         temp = trimmed.header_temp(header)
-        pts, nc, nx, n25, temps = extract.run_session(run, header, netlist, ROOT)
+        # the die's parameters at the conversion's temperature alone (the mid code needs no trim
+        # terms): the session's points of every temperature and its AC point, there
+        t_run = int(round(temp))
+        if abs(t_run - temp) > 1e-9:
+            raise RuntimeError(f"the corner's temperature {temp} C is not a whole degree")
+        pts, nc, nx, n25, temps, ac_temps = extract.run_session(run, header, netlist, ROOT,
+                                                                temps=[t_run], extra_codes=[CODE])
         cpu_x = model_run.cpu_children()
-        par = extract.parse(run, pts, nc, nx, n25, vdd, temps)
+        par = extract.parse(run, pts, nc, nx, n25, vdd, temps, ac_temps)
         die = model_run.Die(par)
         model = model_run.Model(run)
         (count_m, frac_m), = model.convert([(N, die.at(temp, CODE))])

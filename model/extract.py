@@ -68,8 +68,9 @@ class ExtractionError(Exception):
     pass
 
 
-def points():
-    """The sweep's points: dicts with code, bs, dv, hold, chop, tgt; and the indices."""
+def points(extra_codes=()):
+    """The sweep's points: dicts with code, bs, dv, hold, chop, tgt; and the indices. extra_codes
+    are taken at every temperature (the agreement bench's code)."""
     pts = []
 
     def hold(code, bs=0, dv=0.0):
@@ -82,6 +83,8 @@ def points():
         hold(64 * c + MID_F)
     for f in FINE_X:
         hold(64 * MID_C + f)
+    for code in extra_codes:
+        hold(code)
     n_common = len(pts)
     for chop, tgt in SERVO_TARGETS:
         pts.append(dict(code=MID, bs=0, dv=0.0, hold=0, chop=chop, tgt=tgt))
@@ -98,7 +101,7 @@ def points():
     return pts, n_common, nx, len(pts) - 1
 
 
-def tables(pts, n_common, nx, n25, temps):
+def tables(pts, n_common, nx, n25, temps, ac_temps):
     def pwl(node, key):
         pairs = ", ".join(f"{i},{p[key]:g}" for i, p in enumerate(pts))
         return f"B{node.upper()} {node} 0 V = pwl(v(idx), {pairs})\n"
@@ -109,7 +112,7 @@ def tables(pts, n_common, nx, n25, temps):
     text += ".control\n"
     text += "set temps = ( " + " ".join(str(t) for t in temps) + " )\n"
     text += "set nlasts = ( " + " ".join(str(nlast(t, nx, n25)) for t in temps) + " )\n"
-    text += "set actemps = ( " + " ".join(str(t) for t in AC_TEMPS) + " )\n"
+    text += "set actemps = ( " + " ".join(str(t) for t in ac_temps) + " )\n"
     text += f"set nx = {nx}\nset n25 = {n25}\nset nsrv = {n_common}\nset f_ac = {F_AC:g}\n"
     text += ".endc\n"
     return text
@@ -147,13 +150,18 @@ def check(name, value, where):
         raise ExtractionError(f"{name} = {value:.6g} at {where} is outside its range [{lo:g}, {hi:g}]")
 
 
-def run_session(run, header, netlist, root, sample=False):
-    """Write the deck, run ngspice on the full grid (a corner) or the sample's (a mismatch sample),
-    return the table's points."""
-    pts, n_common, nx, n25 = points()
-    temps = SAMPLE_TEMPS if sample else SESSION_ORDER
+def run_session(run, header, netlist, root, sample=False, temps=None, extra_codes=()):
+    """Write the deck, run ngspice on the full grid (a corner), the sample's (a mismatch sample) or
+    the given temperatures (each with the points of every temperature and the AC point), return the
+    table's points and the temperatures run."""
+    pts, n_common, nx, n25 = points(extra_codes)
+    ac_temps = AC_TEMPS
+    if temps is None:
+        temps = SAMPLE_TEMPS if sample else SESSION_ORDER
+    else:
+        ac_temps = list(temps)
     with open(os.path.join(run, "tables.sp"), "w") as f:
-        f.write(tables(pts, n_common, nx, n25, temps))
+        f.write(tables(pts, n_common, nx, n25, temps, ac_temps))
     deck = os.path.join(run, "extract.sp")
     with open(os.path.join(root, "model", "extract.sp")) as f:
         body = f.read()
@@ -174,10 +182,10 @@ def run_session(run, header, netlist, root, sample=False):
     if bad:
         raise ExtractionError(f"the session's log has {len(bad)} failure line(s), the first: "
                               f"{bad[0].strip()!r} (see {log})")
-    return pts, n_common, nx, n25, sorted(temps)
+    return pts, n_common, nx, n25, sorted(temps), ac_temps
 
 
-def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS):
+def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
     """The die's parameters per temperature (SI units) and the printed checks."""
     cols = ["idx", "code", "bsx", "hold", "chopx", "tgt", "dv", "ih", "vin", "vod", "vcm",
             "tprobe", "ibias", "ileakp", "ileakn", "isrv", "vdd_br", "ncm"]
@@ -217,7 +225,7 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS):
             check("gnode", g1, where)
         check("leak", data[0]["ileakp"], where)
         check("leak", data[0]["ileakn"], where)
-        coarse, fine = {}, {}
+        coarse, fine, codes = {}, {}, {}
         for i, p in enumerate(pts[:n + 1]):
             if p["hold"] != 1 or p["bs"] != 0 or p["dv"] != 0:
                 continue
@@ -226,6 +234,7 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS):
                 coarse[c] = data[i]["ih"]
             if c == MID_C:
                 fine[f] = data[i]["ih"]
+            codes[p["code"]] = data[i]["ih"]
         mixed = {}
         if t == 25:
             for c, f in SUPER:
@@ -253,7 +262,7 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS):
         # i0 less the conductance's share (a check of the two ways of reading one die)
         isrv = srv[(0, 0.0)]["isrv"]
         ac = {}
-        if t in AC_TEMPS:
+        if t in ac_temps:
             acn, acr = read_table(os.path.join(run, f"ac_{t}.txt"), 4)
             ac = {"again_fac": acr[0][1], "gbw": acr[0][2], "cint": acr[0][3]}
             check("gbw", ac["gbw"], where)
@@ -263,6 +272,7 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS):
             "node_cm": data[0]["ncm"], "i0": i0, "i1": i1, "g_node_bs0": g0, **({"g_node_bs1": g1} if g1 is not None else {}),
             "coarse": {str(c): v for c, v in sorted(coarse.items())},
             "fine": {str(f): v for f, v in sorted(fine.items())},
+            "codes": {str(k): v for k, v in sorted(codes.items())},
             "mixed": mixed,
             "leak_vgp": data[0]["ileakp"], "leak_vgn": data[0]["ileakn"],
             "vos_chop0": vos0, "vos_chop1": vos1, "vos_resid": (vos0 + vos1) / 2,

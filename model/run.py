@@ -45,6 +45,7 @@ import sys
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import extract  # noqa: E402
+import fit as fixed_fit  # noqa: E402
 
 IVERILOG = os.environ.get("IVERILOG", "/usr/local/bin/iverilog")
 T_CLK = 1e-6
@@ -92,6 +93,14 @@ class Die:
         self.grid = sorted(par["temps"])
         bt = {float(k): v for k, v in par["by_temp"].items()}
         self.bt = [bt[t] for t in self.grid]
+        self.term_temps = []
+        self.full = False
+        if 25.0 not in bt:
+            # the agreement's session: the conversion's temperature alone, at the codes it took
+            p = self.bt[0]
+            self.g_ratio = 1.0
+            self.dac25 = p["i1"] - p["i0"]
+            return
         p25 = bt[25.0]
         self.dac25 = p25["i1"] - p25["i0"]
         self.gc25 = {int(c): v - p25["i0"] for c, v in p25["coarse"].items()}
@@ -100,8 +109,6 @@ class Die:
             raise ModelError("the 25 C extraction lacks coarse or fine selections")
         self.g_ratio = p25["g_node_bs1"] / p25["g_node_bs0"]
         # the drift of the trim terms at the other temperatures, at the codes measured there
-        self.term_temps = []
-        self.dc, self.df = [], []
         for t, p in zip(self.grid, self.bt):
             if "coarse" not in p:
                 continue
@@ -135,6 +142,12 @@ class Die:
     def term(self, code, t):
         """The trim term of code (its current against the mid code's) at temperature t: the 25 C
         term scaled with the RDAC's step, plus the drift measured at the codes taken there."""
+        if not self.term_temps:
+            # the agreement's session: one temperature, the codes it took
+            p = self.bt[0]
+            if str(code) not in p["codes"]:
+                raise ModelError(f"this session took no trim term at code {code}")
+            return p["codes"][str(code)] - p["i0"]
         c, f = divmod(code, 64)
         base = self.gc25[c] + self.gf25[f]
         if len(self.term_temps) == 1:
@@ -217,12 +230,6 @@ class Model:
         return [res[k] for k in range(len(jobs))]
 
 
-def read_fit():
-    with open(os.path.join(ROOT, "model", "fit.json")) as f:
-        fit = json.load(f)
-    return fit["c0"], fit["c1"], fit["c2"]
-
-
 def trim(die, model, run):
     """The production trim at 25 C: trim/db_trim.py on the model's counts, step by step."""
     counts = os.path.join(run, "trim_counts.csv")
@@ -285,8 +292,8 @@ def model_rows(par, run, out):
     """The model's conversions on the die of par, and the specification's model rows."""
     p25 = par["by_temp"]["25"]
     die = Die(par)
-    c0, c1, c2 = read_fit()
-    fit = lambda mu: c0 + c1 * mu + c2 * mu * mu
+    fitd = fixed_fit.load()   # model/fit.json, as trim/db_trim.py reads it
+    fit = lambda mu: fixed_fit.temperature(fitd, mu)
     # the die's slope at 25 C and the mid code, for the superposition check in C
     slope25_mid = die.mu_dc(25.5, extract.MID) - die.mu_dc(24.5, extract.MID)
     dac25 = -die.dac25
@@ -363,16 +370,17 @@ def main():
     try:
         # a mismatch sample (signoff sets its seed) runs the trim temperature's session
         sample = bool(os.environ.get("SIGNOFF_SEED"))
-        pts, nc, nx, n25, temps = extract.run_session(run, header, netlist, ROOT, sample)
+        pts, nc, nx, n25, temps, ac_temps = extract.run_session(run, header, netlist, ROOT, sample)
         cpu_x = cpu_children()
-        par = extract.parse(run, pts, nc, nx, n25, vdd, temps)
+        par = extract.parse(run, pts, nc, nx, n25, vdd, temps, ac_temps)
         with open(os.path.join(run, "model_params.json"), "w") as f:
             json.dump(par, f, indent=1)
         extraction_figures(par, out)
         model_rows(par, run, out)
         out("extract_cpu_s", cpu_x)
         out("model_cpu_s", cpu_children() - cpu_x)
-    except (extract.ExtractionError, ModelError, OSError, ValueError, KeyError) as e:
+    except (extract.ExtractionError, ModelError, fixed_fit.FitError, OSError, ValueError,
+            KeyError) as e:
         print(f"model: error: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
     with open(os.path.join(run, "model_figures.json"), "w") as f:

@@ -1025,11 +1025,13 @@ run on it).
   servo state) spent ~0.6 to 1 s of CPU a point at 25 C and 2 to 4 s below 0 C on the extracted
   bridge; the log holds one "Starting dynamic gmin stepping" per point. The same deck run by hand
   (no `.spiceinit`) solved nine points in 3.2 s with one gmin stepping (the first point's).
-- **Cause:** signoff's `.spiceinit` sets `ngbehavior=hsa`; with it ngspice leaves each sweep point's
-  direct Newton iteration (from the point before) and goes to gmin stepping, 6.8 s for the same nine
-  points (measured by hand with signoff's `.spiceinit`, SPICE_USERINIT_DIR). benches/bridge_codes.sp
-  shows the same (72 gmin steppings for its 72 points at tt). Without `noopiter` each point first
-  spends its direct-Newton iterations and then steps anyway (slower).
+- **Cause:** signoff's `.spiceinit` sets `ngbehavior=hsa`; with it every sweep point goes to gmin
+  stepping, 6.8 s for the same nine points (measured by hand with signoff's `.spiceinit`,
+  SPICE_USERINIT_DIR). A note on ngspice's source found by the reference search says why: in
+  HSPICE compatibility its DC sweep runs the whole operating-point procedure at every point, not a
+  Newton iteration from the point before (dctrcurv.c; the note was read, the source was not).
+  benches/bridge_codes.sp shows the same (72 gmin steppings for its 72 points at tt). Without
+  `noopiter` each point first spends its direct-Newton iterations and then steps anyway (slower).
 - **Fix:** none in the deck (signoff's settings stand); the point count is cut instead: every
   temperature but 25 C takes 13 points (the mid code with BS = 0 and 1 and the nodes 1 mV apart,
   five coarse and two fine codes, three servo points), 25 C all 128 selections; the AC point runs
