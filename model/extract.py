@@ -16,7 +16,7 @@ are). At every temperature:
 At 25 C only, after them: the mid code with BS = 1 and dv = 1 mV, every other coarse code at fine
 31 and every other fine code at coarse 31 (the 4096-code transfer is built from these 64 + 64
 selections, coarse and fine adding), and the codes of SUPER, on which that addition is checked.
-The AC point (gain, GBW, Cint) runs at the temperatures of AC_TEMPS.
+The AC point (gain, GBW, Cint) runs at the temperatures of AC_TEMPS (25 C).
 """
 import json
 import os
@@ -38,7 +38,10 @@ COARSE_X = [0, 16, 32, 48, 63]
 FINE_X = [0, 63]
 # mixed codes on which superposition is checked at 25 C (coarse, fine)
 SUPER = [(0, 63), (63, 0), (10, 50), (50, 10)]
-AC_TEMPS = [-40, 25, 125]
+# the AC point at 25 C alone: at -40 C its operating point from scratch cost ~90 s of wall time at tt
+# (gmin stepping), and the gain at 100 kHz moved 1.1 % from -40 to 125 C (15.06, 15.23, 15.11 MHz
+# at -40, 25, 125 C in the first session at tt)
+AC_TEMPS = [25]
 F_AC = 100e3
 SERVO_TARGETS = [(0, 0.0), (1, 0.0), (0, 0.4)]
 

@@ -7,8 +7,8 @@ one die, then the real-number model of the modulator on that die's parameters.
    and writes the die's block parameters to $SIGNOFF_DIR/model_params.json (SI units, every
    temperature).
 2. model/db_model.sv (Icarus, compiled once into the run folder) converts with those parameters,
-   interpolated in temperature (a cubic through the four nearest grid points; the AC figures, taken
-   at -40, 25 and 125 C, by a parabola through the three). The trim terms at the temperatures other
+   interpolated in temperature (a cubic through the four nearest grid points; the AC figures,
+   taken at 25 C, held). The trim terms at the temperatures other
    than 25 C: each code's 25 C term scaled with the RDAC's step, plus the drift measured at the
    coarse codes of extract.COARSE_X and the fine codes of extract.FINE_X, linear between them.
 3. The production trim at 25 C is trim/db_trim.py itself, run step by step on the model's counts

@@ -4,7 +4,7 @@ The architecture, Model, and the design review R2, R6, R7 describe what it is fo
 
 | file | what it is |
 |---|---|
-| `extract.sp` | the extraction session's circuit and analyses: the five leaves once (one die), the bridge's nodes held together by a differential current (their common mode their own) or freed to a DC servo, one DC sweep of an index source a temperature, an AC point at -40, 25 and 125 C |
+| `extract.sp` | the extraction session's circuit and analyses: the five leaves once (one die), the bridge's nodes held together by a differential current (their common mode their own) or freed to a DC servo, one DC sweep of an index source a temperature, an AC point at 25 C |
 | `extract.py` | writes the session's tables and deck, runs ngspice once, checks its log (transient-op fallback, gmin or source stepping failures, timestep, singular matrix: each stops the run) and every extracted value against a stated range (`RANGES`), and returns the die's parameters |
 | `db_model.sv` | the modulator, cycle-based and real-valued: charge balance at the bridge's nodes each decision interval, the integrator with its leak (A0 and the nodes' conductance) and its input's swing, the comparator, the sinc1 count (its header gives the equations) |
 | `run.py` | the model bench (`[[bench]] model` in signoff/dense-bridge.toml): the session, `model_params.json` in the run folder, then the model's conversions on that die: the production trim (trim/db_trim.py itself, step by step on the model's counts) and every model row |
@@ -26,7 +26,8 @@ probe resistor and printed):
   coarse and fine terms are checked to add (`superposition_c`, in C at 25 C);
 - the integrator: its input with the outputs servoed together, CHOP held at 0 and at 1 (the
   chopped residual is their mean), and with the outputs 0.4 V apart (A0);
-- at -40, 25 and 125 C, one AC point at 100 kHz: the OTA's gain there (GBW) and Cint.
+- at 25 C, one AC point at 100 kHz: the OTA's gain there (GBW) and Cint (at tt they moved 1.1 %
+  from -40 to 125 C in a first session that took them at -40, 25 and 125 C).
 The bias block's current and the OTA's output levels are printed and checked.
 
 A mismatch sample's session (signoff sets its seed) takes the 25 C part alone, and the mid code's
