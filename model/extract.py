@@ -12,7 +12,7 @@ are). At every temperature:
   1  mid code, BS = 1                (i1: the RDAC's step is i1 - i0)
   2  mid code, BS = 0, dv = 1 mV     (the nodes' differential conductance, BS = 0)
   then the coarse codes of COARSE_X at fine 31 and the fine codes of FINE_X at coarse 31 (BS = 0),
-  then three servo points: CHOP 0 and 1 at target 0, CHOP 0 at target +0.4 V.
+  then three servo points: CHOP 1 and 0 at target 0, CHOP 0 at target A0_TARGET (+0.1 V).
 At 25 C only, after them: the mid code with BS = 1 and dv = 1 mV, every other coarse code at fine
 31 and every other fine code at coarse 31 (the 4096-code transfer is built from these 64 + 64
 selections, coarse and fine adding), and the codes of SUPER, on which that addition is checked.
@@ -43,7 +43,11 @@ SUPER = [(0, 63), (63, 0), (10, 50), (50, 10)]
 # at -40, 25, 125 C in the first session at tt)
 AC_TEMPS = [25]
 F_AC = 100e3
-SERVO_TARGETS = [(0, 0.0), (1, 0.0), (0, 0.4)]
+# the servo's points: (CHOP, target V(OUTP) - V(OUTN)). The gain's point at +0.1 V: at +0.4 V the
+# operating point at ff, -10 C failed (gmin and source stepping, then the transient op; the
+# session stopped: doc/failures.md, The model's extraction)
+A0_TARGET = 0.1
+SERVO_TARGETS = [(1, 0.0), (0, 0.0), (0, A0_TARGET)]
 
 # stated ranges (design review R7): a value outside stops the run
 RANGES = {
@@ -116,7 +120,7 @@ def tables(pts, n_common, nx, n25, temps, ac_temps):
     text += "set temps = ( " + " ".join(str(t) for t in temps) + " )\n"
     text += "set nlasts = ( " + " ".join(str(nlast(t, nx, n25)) for t in temps) + " )\n"
     text += "set actemps = ( " + " ".join(str(t) for t in ac_temps) + " )\n"
-    text += f"set nx = {nx}\nset n25 = {n25}\nset nsrv = {n_common}\nset f_ac = {F_AC:g}\n"
+    text += f"set nx = {nx}\nset n25 = {n25}\nset nsrv = {n_common + SERVO_TARGETS.index((0, 0.0))}\nset f_ac = {F_AC:g}\n"
     text += ".endc\n"
     return text
 
@@ -251,8 +255,8 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
             srv[(chop, tgt)] = d
         # the gain from the servo's two targets, the offsets with what the outputs' residue needs
         # taken off (vin = vos + vod / A0)
-        dvin = srv[(0, 0.4)]["vin"] - srv[(0, 0.0)]["vin"]
-        dvod = srv[(0, 0.4)]["vod"] - srv[(0, 0.0)]["vod"]
+        dvin = srv[(0, A0_TARGET)]["vin"] - srv[(0, 0.0)]["vin"]
+        dvod = srv[(0, A0_TARGET)]["vod"] - srv[(0, 0.0)]["vod"]
         a0 = dvod / dvin if dvin != 0 else float("inf")
         check("a0", a0, where)
         vos0 = srv[(0, 0.0)]["vin"] - srv[(0, 0.0)]["vod"] / a0

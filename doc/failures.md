@@ -1056,3 +1056,16 @@ run on it).
 - **Cause:** every time step solves the extracted bridge's ~11,000 nodes.
 - **Fix:** the comparator's offset is not extracted; the model runs with 0 (a first-order loop
   absorbs it: tests/test_model.py shows the density unmoved by 5 mV).
+
+### The gain's servo point at ff, -10 C
+
+- **Symptom:** `make model`'s first run at ff_hot and ff_cold (2026-12-21, /tmp/model-c1) stopped:
+  at -10 C the sweep's last point (the servo at V(OUTP) - V(OUTN) = +0.4 V, CHOP 0) failed dynamic
+  and true gmin stepping and source stepping, ngspice went to the transient op, which failed
+  ("timestep too small", trouble at xbr.f5), and the DC sweep was aborted. The bench exited 1 on the
+  log's failure lines, printing no figure (the check of design review R7 did its work). tt and ss
+  had passed the same point at every temperature.
+- **Cause:** not found; the servo's loop gain had been raised from 1e3 to 1e4 (for a smaller
+  output residue) before this run, and +0.4 V is the largest swing the servo asks.
+- **Fix (first cut):** the gain's point at +0.1 V and the servo's gain back to 1e3 (the figures use
+  the outputs' actual difference, so the residue does not enter A0 or the offsets).
