@@ -65,6 +65,7 @@ RANGES = {
     "leak": (-5e-9, 5e-9),            # A, into each integrator input (hold points)
     "gnode": (1e-6, 1e-4),            # S, the nodes' differential conductance
     "node_cm": (-0.05, 0.05),         # V, the nodes' common mode against VDD_BR/2 (hold points)
+    "hold_err": (-1e-5, 1e-5),        # V, V(VGP) - V(VGN) at a hold point against its dv
 }
 
 FAILURE_LINES = re.compile(r"transient op|gmin stepping failed|source stepping failed|"
@@ -195,7 +196,7 @@ def run_session(run, header, netlist, root, sample=False, temps=None, extra_code
 def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
     """The die's parameters per temperature (SI units) and the printed checks."""
     cols = ["idx", "code", "bsx", "hold", "chopx", "tgt", "dv", "ih", "vin", "vod", "vcm",
-            "tprobe", "ibias", "ileakp", "ileakn", "isrv", "vdd_br", "ncm"]
+            "tprobe", "ibias", "ileakp", "ileakn", "isrv", "vdd_br", "ncm", "vd"]
     par = {"temps": list(temps), "mid_code": MID, "dv": DV, "f_ac": F_AC, "by_temp": {}}
     for t in temps:
         path = os.path.join(run, f"dc_{t}.txt")
@@ -214,6 +215,13 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
         where = f"{t} C"
         check("tprobe_err", data[0]["tprobe"] - t, where)
         check("vdd_br_drop", vdd - data[0]["vdd_br"], where)
+        # the hold leaves the nodes ~1 uV from dv (1 A/V against ~1 uA): each hold point's current
+        # is taken to V(VGP) - V(VGN) = dv through the nodes' conductance g0 (from points 0 and 2)
+        g_raw = (data[0]["ih"] - data[2]["ih"]) / (data[2]["vd"] - data[0]["vd"])
+        for d in data:
+            if d["hold"] > 0.5:
+                check("hold_err", d["vd"] - d["dv"], where)
+                d["ih"] = d["ih"] + g_raw * (d["vd"] - d["dv"])
         i0, i1 = data[0]["ih"], data[1]["ih"]
         check("rdac_step", i1 - i0, where)
         check("mu_mid", i0 / (i0 - i1), where)
@@ -228,7 +236,7 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
         g1 = None
         if t == 25:
             i = pts.index(dict(code=MID, bs=1, dv=DV, hold=1, chop=0, tgt=0.0))
-            g1 = (i1 - data[i]["ih"]) / DV
+            g1 = (i1 - data[i]["ih"]) / DV   # both taken to their dv above
             check("gnode", g1, where)
         check("leak", data[0]["ileakp"], where)
         check("leak", data[0]["ileakn"], where)

@@ -71,16 +71,19 @@ XCMP vdd 0 cmpclk outp outn q qb db_comparator
 Cq q 0 30f
 Cqb qb 0 30f
 
-* ---- hold: V(VGP) - V(VGN) = dv through a differential current of 1e3 A/V (equal and opposite
-* into the two nodes), so the nodes' common mode is the bridge's own, as in the modulator (holding
-* each node at VDD_BR/2 read the mid code's current 5e-4 of the RDAC's step away from what the nodes
-* take at their own common mode: doc/failures.md, The model's extraction); the outputs at VDD/2
+* ---- hold: V(VGP) - V(VGN) = dv through a differential current of 1 A/V (equal and opposite into
+* the two nodes), so the nodes' common mode is the bridge's own, as in the modulator (holding each
+* node at VDD_BR/2 read the mid code's current 5e-4 of the RDAC's step away from what the nodes take
+* at their own common mode); the outputs at VDD/2 through 1 S. At 1e3 A/V the solution was
+* inaccurate (V(INN) 4 mV from V(VGN) across the 0 V source Vln: doc/failures.md, The model's
+* extraction); at 1 A/V the nodes sit ~1 uV from dv, which model/extract.py reads (vd) and takes
+* off through the nodes' conductance
 Vmp vgp mp 0
 Vmn vgn mn 0
-Bhp mp 0 I = v(hold) * 0.5e3 * (v(mp) - v(mn) - v(dv))
-Bhn mn 0 I = -v(hold) * 0.5e3 * (v(mp) - v(mn) - v(dv))
-Bfop outp 0 I = v(hold) * 1e3 * (v(outp) - v(vdd) / 2)
-Bfon outn 0 I = v(hold) * 1e3 * (v(outn) - v(vdd) / 2)
+Bhp mp 0 I = v(hold) * 0.5 * (v(mp) - v(mn) - v(dv))
+Bhn mn 0 I = -v(hold) * 0.5 * (v(mp) - v(mn) - v(dv))
+Bfop outp 0 I = v(hold) * (v(outp) - v(vdd) / 2)
+Bfon outn 0 I = v(hold) * (v(outn) - v(vdd) / 2)
 
 * ---- servo: a differential current into the nodes until V(OUTP) - V(OUTN) = target
 Bes es 0 V = -1e3 * (v(outp) - v(outn) - v(tgt))
@@ -104,7 +107,7 @@ Itp 0 tp 1u
 
 .control
 set num_threads=1
-save v(idx) i(vmp) i(vmn) i(vlp) i(vln) i(vmb) v(inp) v(inn) v(outp) v(outn) v(vdd_br) v(tp) v(code) v(bsx) v(hold) v(chopx) v(tgt) v(dv) v(lps)
+save v(idx) v(vgp) v(vgn) i(vmp) i(vmn) i(vlp) i(vln) i(vmb) v(inp) v(inn) v(outp) v(outn) v(vdd_br) v(tp) v(code) v(bsx) v(hold) v(chopx) v(tgt) v(dv) v(lps)
 let fac = $f_ac
 set k = 1
 foreach t $temps
@@ -122,7 +125,8 @@ foreach t $temps
   let vin = v(inp) - v(inn)
   let vod = v(outp) - v(outn)
   let vcm = (v(outp) + v(outn)) / 2
-  let ncm = (v(inp) + v(inn)) / 2 - v(vdd_br) / 2
+  let ncm = (v(vgp) + v(vgn)) / 2 - v(vdd_br) / 2
+  let vd = v(vgp) - v(vgn)
   let tprobe = (v(tp) / 1m - 1) / 1e-3
   let ibias = i(vmb)
   let ileakp = i(vlp)
@@ -132,7 +136,7 @@ foreach t $temps
   set wr_vecnames
   echo "cpu after the sweep at $t C:"
   rusage time
-  wrdata dc_{$t}.txt v(idx) v(code) v(bsx) v(hold) v(chopx) v(tgt) v(dv) ih vin vod vcm tprobe ibias ileakp ileakn isrv v(vdd_br) ncm
+  wrdata dc_{$t}.txt v(idx) v(code) v(bsx) v(hold) v(chopx) v(tgt) v(dv) ih vin vod vcm tprobe ibias ileakp ileakn isrv v(vdd_br) ncm vd
   * the AC point (at the temperatures of $actemps): the servo's point with CHOP = 0 and target 0
   set doac = 0
   foreach ta $actemps
