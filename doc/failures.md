@@ -1069,3 +1069,19 @@ run on it).
   output residue) before this run, and +0.4 V is the largest swing the servo asks.
 - **Fix (first cut):** the gain's point at +0.1 V and the servo's gain back to 1e3 (the figures use
   the outputs' actual difference, so the residue does not enter A0 or the offsets).
+
+### The held nodes: common mode, and a conductance too large
+
+- **Symptom 1:** with each node held at VDD_BR/2 (1e3 S to a source), the mid code's current read
+  5e-4 of the RDAC's step (~0.1 C) away from what the DC servo's current gave with the nodes free
+  (servo_check_ppm 504 at tt, run t2): the nodes' own common mode sits ~2.8 mV above VDD_BR/2 at tt.
+  Fix: the hold became differential (equal and opposite currents), the common mode left to the
+  bridge; servo_check_ppm 0.13 (run t3).
+- **Symptom 2:** with that differential hold at 1e3 A/V, V(INN) read 4.3 mV away from V(VGN) at tt
+  across the 0 V source Vln between them (printed by hand from the session's deck, 2026-12-21), and
+  the ff sessions failed at the servo's points (gmin and source stepping, then the transient op;
+  runs c1 at -10 C and c2 at -40 C). Cause (inferred, not proven): a 1e3 S block that fixes only
+  the difference of two nodes whose common mode hangs on ~1e-5 S makes the matrix ill-conditioned,
+  and a Newton iteration that checks only its own step accepts an inexact linear solve. Fix: 1 A/V
+  for the hold and 1 S for the outputs' forcing; the nodes then sit ~1 uV from dv, which the
+  session reads (vd) and takes off through the nodes' conductance.
