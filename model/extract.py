@@ -12,7 +12,7 @@ are). At every temperature:
   1  mid code, BS = 1                (i1: the RDAC's step is i1 - i0)
   2  mid code, BS = 0, dv = 1 mV     (the nodes' differential conductance, BS = 0)
   then the coarse codes of COARSE_X at fine 31 and the fine codes of FINE_X at coarse 31 (BS = 0),
-  then three servo points: CHOP 1 and 0 at target 0, CHOP 0 at target A0_TARGET (+0.1 V).
+  then two servo points: CHOP 1 and 0 at target 0.
 At 25 C only, after them: the mid code with BS = 1 and dv = 1 mV, every other coarse code at fine
 31 and every other fine code at coarse 31 (the 4096-code transfer is built from these 64 + 64
 selections, coarse and fine adding), and the codes of SUPER, on which that addition is checked.
@@ -43,11 +43,10 @@ SUPER = [(0, 63), (63, 0), (10, 50), (50, 10)]
 # at -40, 25, 125 C in the first session at tt)
 AC_TEMPS = [25]
 F_AC = 100e3
-# the servo's points: (CHOP, target V(OUTP) - V(OUTN)). The gain's point at +0.1 V: at +0.4 V the
-# operating point at ff, -10 C failed (gmin and source stepping, then the transient op; the
-# session stopped: doc/failures.md, The model's extraction)
-A0_TARGET = 0.1
-SERVO_TARGETS = [(1, 0.0), (0, 0.0), (0, A0_TARGET)]
+# the servo's points: (CHOP, target V(OUTP) - V(OUTN)). A point for the gain at a target of +0.4 V
+# failed at ff, -10 C, and at +0.1 V at tt, -10 C (gmin and source stepping, then the transient op:
+# doc/failures.md, The model's extraction): A0 comes from the AC point's 1 Hz line at 25 C instead
+SERVO_TARGETS = [(1, 0.0), (0, 0.0)]
 
 # stated ranges (design review R7): a value outside stops the run
 RANGES = {
@@ -198,6 +197,16 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
     cols = ["idx", "code", "bsx", "hold", "chopx", "tgt", "dv", "ih", "vin", "vod", "vcm",
             "tprobe", "ibias", "ileakp", "ileakn", "isrv", "vdd_br", "ncm", "vd"]
     par = {"temps": list(temps), "mid_code": MID, "dv": DV, "f_ac": F_AC, "by_temp": {}}
+    # the AC point (25 C, or the session's one temperature): the gain at 1 Hz (A0) and at f_ac
+    t_ac = ac_temps[0]
+    acn, acr = read_table(os.path.join(run, f"ac_{t_ac}.txt"), 4)
+    if len(acr) != 2:
+        raise ExtractionError(f"ac_{t_ac}.txt: {len(acr)} frequencies, expected 2")
+    a0_25 = acr[0][1]
+    check("a0", a0_25, f"{t_ac} C")
+    ac = {"a0_ac": a0_25, "again_fac": acr[1][1], "gbw": acr[1][2], "cint": acr[1][3]}
+    check("gbw", ac["gbw"], f"{t_ac} C")
+    check("cint", ac["cint"], f"{t_ac} C")
     for t in temps:
         path = os.path.join(run, f"dc_{t}.txt")
         names, rows = read_table(path, 1 + len(cols))
@@ -261,12 +270,9 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
             check("vcm_err", d["vcm"] - vdd / 2, where)
             check("vod_err", d["vod"] - tgt, where)
             srv[(chop, tgt)] = d
-        # the gain from the servo's two targets, the offsets with what the outputs' residue needs
-        # taken off (vin = vos + vod / A0)
-        dvin = srv[(0, A0_TARGET)]["vin"] - srv[(0, 0.0)]["vin"]
-        dvod = srv[(0, A0_TARGET)]["vod"] - srv[(0, 0.0)]["vod"]
-        a0 = dvod / dvin if dvin != 0 else float("inf")
-        check("a0", a0, where)
+        # the offsets: the input with the outputs together, less what the outputs' residue needs
+        # (vin = vos + vod / A0, A0 from the AC point at 25 C; the residue is ~1 mV)
+        a0 = a0_25
         vos0 = srv[(0, 0.0)]["vin"] - srv[(0, 0.0)]["vod"] / a0
         vos1 = srv[(1, 0.0)]["vin"] - srv[(1, 0.0)]["vod"] / a0
         check("vos", vos0, where)
@@ -276,12 +282,7 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
         # the servo's current at CHOP = 0: the bridge's current at the offset, against the hold's
         # i0 less the conductance's share (a check of the two ways of reading one die)
         isrv = srv[(0, 0.0)]["isrv"]
-        ac = {}
-        if t in ac_temps:
-            acn, acr = read_table(os.path.join(run, f"ac_{t}.txt"), 4)
-            ac = {"again_fac": acr[0][1], "gbw": acr[0][2], "cint": acr[0][3]}
-            check("gbw", ac["gbw"], where)
-            check("cint", ac["cint"], where)
+        acx = ac if t == t_ac else {}
         par["by_temp"][str(t)] = {
             "temp_probe": data[0]["tprobe"], "vdd_br": data[0]["vdd_br"],
             "node_cm": data[0]["ncm"], "i0": i0, "i1": i1, "g_node_bs0": g0, **({"g_node_bs1": g1} if g1 is not None else {}),
@@ -291,7 +292,7 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
             "mixed": mixed,
             "leak_vgp": data[0]["ileakp"], "leak_vgn": data[0]["ileakn"],
             "vos_chop0": vos0, "vos_chop1": vos1, "vos_resid": (vos0 + vos1) / 2,
-            "a0": a0, **ac,
+            "a0": a0, **acx,
             "ibias": ibias, "out_cm": srv[(0, 0.0)]["vcm"],
             "out_p": srv[(0, 0.0)]["vcm"] + srv[(0, 0.0)]["vod"] / 2,
             "out_n": srv[(0, 0.0)]["vcm"] - srv[(0, 0.0)]["vod"] / 2,

@@ -16,12 +16,12 @@
 *   servo points (HOLD = 0): the nodes free, a DC servo (1e9 s time constant, open at AC) injects a
 *     differential current into VGP/VGN until V(OUTP) - V(OUTN) equals the table's target, CHOP held
 *     at the table's level. Cint passes no DC, so the integrator's input V(INP) - V(INN) there is its
-*     offset in that chop state (target 0) plus target/A0. The servo's loop gain (1e3 x 1 uA/V
+*     offset in that chop state plus vod/A0 (the servo's residue). The servo's loop gain (1e3 x 1 uA/V
 *     into the nodes' ~57 kohm, x A0) leaves the outputs ~0.1 mV from the target at 0.1 V: the
 *     figures use the outputs' actual difference.
-* At the temperatures of $actemps, after the sweep, one AC point at f_ac on the servo's point with
-* CHOP = 0, target 0: a differential current into the nodes; vod/vin is the OTA's gain there
-* (gbw = |A| f_ac), and i/(w vod) the integrator's capacitance.
+* At the temperatures of $actemps, after the sweep, an AC analysis at 1 Hz and f_ac on the servo's
+* point with CHOP = 0: a differential current into the nodes; vod/vin is the OTA's gain (A0 at 1 Hz,
+* gbw = |A| f_ac), and i/(w vod) the integrator's capacitance.
 * Under signoff's ngspice settings (ngbehavior=hsa) every point of a sweep goes to gmin stepping
 * (doc/failures.md, The model's extraction): ~0.6 to 1 s of CPU a point on the extracted bridge at
 * 25 C, ~2 to 4 s below 0 C. The comparator's offset is not extracted: a transient of this die takes
@@ -115,11 +115,6 @@ foreach t $temps
   set nlast = $nlasts[$k]
   let kk = $k + 1
   set k = $&kk
-  if $t < 0
-    option itl1=100
-  else
-    option itl1=1000
-  end
   dc vidx 0 $nlast 1
   let ih = i(vmp) - i(vmn)
   let vin = v(inp) - v(inn)
@@ -146,13 +141,13 @@ foreach t $temps
   end
   if $doac = 1
     alter vidx dc = $nsrv
-    ac lin 1 $f_ac $f_ac
+    ac lin 2 1 $f_ac
     let acvin = v(inp) - v(inn)
     let acvod = v(outp) - v(outn)
     let again = mag(acvod / acvin)
     let acz = mag(acvod)
-    let gbw = again * fac
-    let cint = 1 / (2 * pi * fac * acz)
+    let gbw = again * real(frequency)
+    let cint = 1 / (2 * pi * real(frequency) * acz)
     wrdata ac_{$t}.txt again gbw cint
     echo "cpu after the ac point at $t C:"
     rusage time
