@@ -17,7 +17,9 @@ transistor and resistor corners, the one-point trim found at 25 C and the trimme
 the same die at the extreme corners with its fractional count, 30-sample rows on the bridge and the
 chopped residual, and the bridge core drawn (DRC, LVS) with its extraction simulated by every
 bench. The fixed second-order fit and the production trim (`make trim`) are built, tested on
-synthetic dice; the real-number model, the controller's flow and the datasheet are not built yet;
+synthetic dice; the real-number model (`make model`: one extraction session a die, then
+model/db_model.sv under Icarus, with the production trim run on its counts) is built as a first cut
+(model/README.md; its runs below); the controller's flow and the datasheet are not built yet;
 signoff/pending lists all that is open, with the rows still missed.
 
 ## Block diagram
@@ -90,7 +92,7 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 | Active supply current, whole macro converting | at most 50 | 32.37 | uA | tt | met (F) |
 | Power-down current of the analog blocks | at most 500 | 2.57 | nA | ff_hot | met (F) |
 | Integrator OTA phase margin with its loads (the lower chop state) | at least 55 | 61.1 | deg | ff_hot | met (F; 61.1 to 65.0) |
-| Quantization step, trim error and step, inaccuracy, model agreement, untrimmed offset (model) | | | | | not built (signoff/pending) |
+| Quantization step, trim error and step, inaccuracy, model agreement, untrimmed offset (model) | | | | | first cut: see The model below (not yet in a CI run) |
 | Thermal noise of a 512-cycle conversion, chopped .noise estimate (reported) | no limit | 7.45 | mC | ss_hot | 2.99 to 7.45 mC at five corners (F) |
 | Trimmed 128-cycle conversion against the same die's ideal ratio | at most 2 | 1.68 | counts | ff_hot | met at all five (F: 1.28 ss_hot, 0.46 ff_cold; T3: 0.33 tt, 0.24 ss_cold, 1.68 ff_hot) |
 | Its fractional count against the same die's ideal ratio (design review G5) | at most 0.4 | 1.164 | counts | ss_hot | missed (F: 1.164 ss_hot, 0.327 ff_cold; T3: 0.917 tt, 0.221 ss_cold, 1.038 ff_hot; signoff/pending after four attempts) |
@@ -200,7 +202,8 @@ benches at the four combinations of transistor and resistor corners that complet
 mismatch` (the short benches over 30 samples, and the trimmed conversion over 30 samples on the
 bridge's schematic, with a table of each sample's figures and its one-die check), `make tables` (gm/ID tables), `make ctrl` (the controller's bench), `make
 cosim` (the controller compiled for d_cosim), `make fit` and `make trimsteps` (above). `make
-model` and `datasheet` are not built yet and say so. Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
+model` (the model bench at the five corners, then over 30 samples at tt) and `make agreement`
+(model/README.md); `make datasheet` is not built yet and says so. Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
 signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration and add their rows).
 
 ## Tools the project needs
@@ -221,7 +224,8 @@ signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration a
 and its trim search both instantiate, the conversion, the bridge fixture, the trim search and tt's
 committed bridge curve), `measure/` the measurement and
 generator scripts, `layout/` the bridge core's drawing script and picture, `tables/` gm/ID tables,
-tt's bridge curve and their generators, `model/` the fixed fit and its generator, `trim/` the
+tt's bridge curve and their generators, `model/` the real-number model, its extraction session,
+the agreement bench and the fixed fit with its generator, `trim/` the
 production trim with its nominal steps and their generator, `signoff/` the sign-off configurations and the pending
 list, `tests/` pytest, the controller's bench and planted faults, `doc/` the review table
 (doc/review.md), the design failures (doc/failures.md) with the out-of-reach records (doc/attempts/)

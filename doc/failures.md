@@ -1067,8 +1067,15 @@ run on it).
   had passed the same point at every temperature.
 - **Cause:** not found; the servo's loop gain had been raised from 1e3 to 1e4 (for a smaller
   output residue) before this run, and +0.4 V is the largest swing the servo asks.
-- **Fix (first cut):** the gain's point at +0.1 V and the servo's gain back to 1e3 (the figures use
-  the outputs' actual difference, so the residue does not enter A0 or the offsets).
+- **Fix, first try:** the gain's point at +0.1 V and the servo's gain back to 1e3 (the figures use
+  the outputs' actual difference). Run c2 (ff_hot) then failed at -40 C at the first servo point,
+  and run c3 (tt, with the hold at 1 A/V) at -10 C at the +0.1 V point, again through gmin and
+  source stepping to the transient op.
+- **Fix, second try (kept, run c4):** no servo point for the gain: A0 is the AC point's gain at 1 Hz
+  (the servo's 1e9 s loop is open there, the OTA's dominant pole ~3 kHz), at 25 C, held over
+  temperature (at tt it moved 4599 to 5037 from -40 to 125 C in run t3, which moves the leak term
+  by a few mC); itl1 1000 at every temperature (it was 100 below 0 C, as in the bridge decks, where
+  it bounded a direct Newton iteration that noopiter no longer makes).
 
 ### The held nodes: common mode, and a conductance too large
 
