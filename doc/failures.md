@@ -1073,7 +1073,7 @@ run on it).
   source stepping to the transient op.
 - **Fix, second try (kept, run c4):** no servo point for the gain: A0 is the AC point's gain at 1 Hz
   (the servo's 1e9 s loop is open there, the OTA's dominant pole ~3 kHz), at 25 C, held over
-  temperature (at tt it moved 4599 to 5037 from -40 to 125 C in run t3, which moves the leak term
+  temperature (at tt it moved 4599 to 5037 from -40 to 125 C in run t1, which moves the leak term
   by a few mC); itl1 1000 at every temperature (it was 100 below 0 C, as in the bridge decks, where
   it bounded a direct Newton iteration that noopiter no longer makes).
 
