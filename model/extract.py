@@ -200,11 +200,12 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
     # the AC point (25 C, or the session's one temperature): the gain at 1 Hz (A0) and at f_ac
     t_ac = ac_temps[0]
     acn, acr = read_table(os.path.join(run, f"ac_{t_ac}.txt"), 4)
-    if len(acr) != 2:
-        raise ExtractionError(f"ac_{t_ac}.txt: {len(acr)} frequencies, expected 2")
+    # a decade apart from 1 Hz to f_ac: the first line is 1 Hz, the last f_ac
+    if len(acr) < 2 or abs(acr[0][0] - 1.0) > 1e-6 or abs(acr[-1][0] - F_AC) > 1e-6 * F_AC:
+        raise ExtractionError(f"ac_{t_ac}.txt: its frequencies are not 1 Hz .. {F_AC:g} Hz")
     a0_25 = acr[0][1]
     check("a0", a0_25, f"{t_ac} C")
-    ac = {"a0_ac": a0_25, "again_fac": acr[1][1], "gbw": acr[1][2], "cint": acr[1][3]}
+    ac = {"a0_ac": a0_25, "again_fac": acr[-1][1], "gbw": acr[-1][2], "cint": acr[-1][3]}
     check("gbw", ac["gbw"], f"{t_ac} C")
     check("cint", ac["cint"], f"{t_ac} C")
     for t in temps:

@@ -19,7 +19,8 @@
 *     offset in that chop state plus vod/A0 (the servo's residue). The servo's loop gain (1e3 x 1 uA/V
 *     into the nodes' ~57 kohm, x A0) leaves the outputs ~0.1 mV from the target at 0.1 V: the
 *     figures use the outputs' actual difference.
-* At the temperatures of $actemps, after the sweep, an AC analysis at 1 Hz and f_ac on the servo's
+* At the temperatures of $actemps, after the sweep, an AC analysis from 1 Hz to f_ac (a line a
+* decade) on the servo's
 * point with CHOP = 0: a differential current into the nodes; vod/vin is the OTA's gain (A0 at 1 Hz,
 * gbw = |A| f_ac), and i/(w vod) the integrator's capacitance.
 * Under signoff's ngspice settings (ngbehavior=hsa) every point of a sweep goes to gmin stepping
@@ -141,7 +142,7 @@ foreach t $temps
   end
   if $doac = 1
     alter vidx dc = $nsrv
-    ac lin 2 1 $f_ac
+    ac dec 1 1 $f_ac
     let acvin = v(inp) - v(inn)
     let acvod = v(outp) - v(outn)
     let again = mag(acvod / acvin)
