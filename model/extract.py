@@ -93,9 +93,6 @@ def points(extra_codes=()):
     for code in extra_codes:
         hold(code)
     n_common = len(pts)
-    for chop, tgt in SERVO_TARGETS:
-        pts.append(dict(code=MID, bs=0, dv=0.0, hold=0, chop=chop, tgt=tgt))
-    nx = len(pts) - 1
     hold(MID, bs=1, dv=DV)
     for c in range(64):
         if c not in COARSE_X and c != MID_C:
@@ -105,7 +102,14 @@ def points(extra_codes=()):
             hold(64 * MID_C + f)
     for c, f in SUPER:
         hold(64 * c + f)
+    # the 25 C holds end here; the servo's points follow, in a sweep of their own at every
+    # temperature (in the holds' sweep the step from the held outputs to the servo failed at cold
+    # temperatures: doc/failures.md, The model's extraction)
+    nx = len(pts) - 1
+    for chop, tgt in SERVO_TARGETS:
+        pts.append(dict(code=MID, bs=0, dv=0.0, hold=0, chop=chop, tgt=tgt))
     return pts, n_common, nx, len(pts) - 1
+
 
 
 def tables(pts, n_common, nx, n25, temps, ac_temps):
@@ -118,20 +122,21 @@ def tables(pts, n_common, nx, n25, temps, ac_temps):
         text += pwl(node, key)
     text += ".control\n"
     text += "set temps = ( " + " ".join(str(t) for t in temps) + " )\n"
-    text += "set nlasts = ( " + " ".join(str(nlast(t, nx, n25)) for t in temps) + " )\n"
+    text += "set nlasts = ( " + " ".join(str(nlast(t, n_common, nx)) for t in temps) + " )\n"
+    text += "set dosrv = ( " + " ".join("0" if t == SLOPE_TEMP else "1" for t in temps) + " )\n"
     text += "set actemps = ( " + " ".join(str(t) for t in ac_temps) + " )\n"
-    text += f"set nx = {nx}\nset n25 = {n25}\nset nsrv = {n_common + SERVO_TARGETS.index((0, 0.0))}\nset f_ac = {F_AC:g}\n"
+    text += f"set nsrv0 = {nx + 1}\nset nsrv1 = {n25}\nset nsrv = {nx + 1 + SERVO_TARGETS.index((0, 0.0))}\nset f_ac = {F_AC:g}\n"
     text += ".endc\n"
     return text
 
 
-def nlast(t, nx, n25):
-    """The last index of the sweep at temperature t."""
+def nlast(t, n_common, nx):
+    """The last index of the holds' sweep at temperature t."""
     if t == 25:
-        return n25
+        return nx
     if t == SLOPE_TEMP:
         return 1
-    return nx
+    return n_common - 1
 
 
 def read_table(path, ncol):
@@ -211,24 +216,29 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
     for t in temps:
         path = os.path.join(run, f"dc_{t}.txt")
         names, rows = read_table(path, 1 + len(cols))
-        n = nlast(t, nx, n25)
-        if len(rows) != n + 1:
-            raise ExtractionError(f"{path}: {len(rows)} points, expected {n + 1}")
-        data = []
-        for i, r in enumerate(rows):
+        n = nlast(t, n_common, nx)
+        expect = list(range(n + 1))
+        if t != SLOPE_TEMP:
+            names2, rows2 = read_table(os.path.join(run, f"srv_{t}.txt"), 1 + len(cols))
+            rows = rows + rows2
+            expect += list(range(nx + 1, n25 + 1))
+        if len(rows) != len(expect):
+            raise ExtractionError(f"{path}: {len(rows)} points, expected {len(expect)}")
+        data = {}
+        for i, r in zip(expect, rows):
             d = {c: r[k + 1] for k, c in enumerate(cols)}
             p = pts[i]
             if abs(d["idx"] - i) > 1e-6 or abs(d["code"] - p["code"]) > 1e-3 or \
                abs(d["bsx"] - p["bs"]) > 1e-6 or abs(d["hold"] - p["hold"]) > 1e-6:
                 raise ExtractionError(f"{path}: point {i} is not the table's {p}")
-            data.append(d)
+            data[i] = d
         where = f"{t} C"
         check("tprobe_err", data[0]["tprobe"] - t, where)
         check("vdd_br_drop", vdd - data[0]["vdd_br"], where)
         # the hold leaves the nodes ~1 uV from dv (1 A/V against ~1 uA): each hold point's current
         # is taken to V(VGP) - V(VGN) = dv through the nodes' conductance g0 (from points 0 and 2)
         g_raw = (data[0]["ih"] - data[2]["ih"]) / (data[2]["vd"] - data[0]["vd"])
-        for d in data:
+        for d in data.values():
             if d["hold"] > 0.5:
                 check("hold_err", d["vd"] - d["dv"], where)
                 d["ih"] = d["ih"] + g_raw * (d["vd"] - d["dv"])
@@ -236,7 +246,7 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
         check("rdac_step", i1 - i0, where)
         check("mu_mid", i0 / (i0 - i1), where)
         check("node_cm", data[0]["ncm"], where)
-        if n == 1:
+        if t == SLOPE_TEMP:
             # the slope's pair: the mid code's two points
             par["by_temp"][str(t)] = {"temp_probe": data[0]["tprobe"], "vdd_br": data[0]["vdd_br"],
                                       "i0": i0, "i1": i1, "node_cm": data[0]["ncm"]}
@@ -251,7 +261,8 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
         check("leak", data[0]["ileakp"], where)
         check("leak", data[0]["ileakn"], where)
         coarse, fine, codes = {}, {}, {}
-        for i, p in enumerate(pts[:n + 1]):
+        for i in data:
+            p = pts[i]
             if p["hold"] != 1 or p["bs"] != 0 or p["dv"] != 0:
                 continue
             c, f = divmod(p["code"], 64)
@@ -267,7 +278,7 @@ def parse(run, pts, n_common, nx, n25, vdd, temps=TEMPS, ac_temps=AC_TEMPS):
                 mixed[f"{c}/{f}"] = data[i]["ih"]
         srv = {}
         for k, (chop, tgt) in enumerate(SERVO_TARGETS):
-            d = data[n_common + k]
+            d = data[nx + 1 + k]
             check("vcm_err", d["vcm"] - vdd / 2, where)
             check("vod_err", d["vod"] - tgt, where)
             srv[(chop, tgt)] = d

@@ -114,6 +114,7 @@ set k = 1
 foreach t $temps
   set temp = $t
   set nlast = $nlasts[$k]
+  set srv = $dosrv[$k]
   let kk = $k + 1
   set k = $&kk
   dc vidx 0 $nlast 1
@@ -133,6 +134,22 @@ foreach t $temps
   echo "cpu after the sweep at $t C:"
   rusage time
   wrdata dc_{$t}.txt v(idx) v(code) v(bsx) v(hold) v(chopx) v(tgt) v(dv) ih vin vod vcm tprobe ibias ileakp ileakn isrv v(vdd_br) ncm vd
+  * the servo's points, a sweep of their own
+  if $srv = 1
+    dc vidx $nsrv0 $nsrv1 1
+    let ih = i(vmp) - i(vmn)
+    let vin = v(inp) - v(inn)
+    let vod = v(outp) - v(outn)
+    let vcm = (v(outp) + v(outn)) / 2
+    let ncm = (v(vgp) + v(vgn)) / 2 - v(vdd_br) / 2
+    let vd = v(vgp) - v(vgn)
+    let tprobe = (v(tp) / 1m - 1) / 1e-3
+    let ibias = i(vmb)
+    let ileakp = i(vlp)
+    let ileakn = i(vln)
+    let isrv = 1e-6 * v(lps)
+    wrdata srv_{$t}.txt v(idx) v(code) v(bsx) v(hold) v(chopx) v(tgt) v(dv) ih vin vod vcm tprobe ibias ileakp ileakn isrv v(vdd_br) ncm vd
+  end
   * the AC point (at the temperatures of $actemps): the servo's point with CHOP = 0 and target 0
   set doac = 0
   foreach ta $actemps

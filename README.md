@@ -138,6 +138,35 @@ Outside CI, on this tree:
 - `make mismatch`: not run on this bridge (signoff/pending, mismatch_runs); the one-die check was
   run on two samples before the rheostats (runs c2, c4).
 
+### The model (issue 8, first cut; not yet in a CI run)
+
+`signoff sim signoff/dense-bridge.toml model --corner ...` on the branch's commits named below,
+2026-12-21, by a helper on a shared machine (the model bench: model/run.py; model/README.md). Its
+session sets its own temperatures, so ss_cold and ss_hot (and ff_hot and ff_cold) simulate one die.
+
+| Row | Limit | tt (run c5) | ss_cold = ss_hot (run c1) | ff_hot = ff_cold (run c5) |
+|---|---|---|---|---|
+| quantization_step (512 cycles, worst over -40 to 125 C) | at most 0.5 C | 0.421 (125 C) | 0.422 (125 C) | 0.419 |
+| trim_error (4096 cycles at 25 C after make trim's procedure) | within 0.25 C | 0.071 | -0.021 | 0.025 |
+| trim_step (largest gap of the 4096 codes' sorted values) | at most 0.1 C | 0.0881 | 0.0882 | 0.0876 |
+| inaccuracy (one-point trim, fixed fit, -40 to 125 C) | within 2.5 C (stretch 1.0) | 0.309 (-40 C) | 0.372 (125 C) | 0.477 (95 C) |
+| untrimmed_offset (mid code 31/31, 25 C) | reported | -15.64 | +84.23 | -46.02 |
+| trim code found | | 26/42 | 54/24 | 17/32 |
+
+Run c5: commit 3465652 (the session: the nodes held by a differential current of
+1 A/V, A0 from the AC point); run c1: commit 9389d3c (the hold at 1e3 A/V, A0 from a servo point),
+whose ff runs failed (doc/failures.md, The model's extraction). At tt both sessions read the same
+rows to 0.002 C (runs t3 and c5). The mismatch rows on samples 1 and 2 only (run s1, commit
+9389d3c): trim_error 0.025 and 0.071 C, trim_step 0.0914 and 0.0929 C, untrimmed offset -12.3 and
+-18.0 C; the 30-sample run was not made. The agreement bench (run a2, commit 9389d3c's session, code
+26/41): the model's 128-cycle count against the transistor conversion's, 71 against 71 at 27 C, 119
+against 118 at -40 C, 9 against 10 at 125 C (model_agreement 0 counts; the own rows of design
+review R6 1 and 1 count); the fractional counts differ by 0.82, 0.15 and 1.17 counts, the
+transistor conversion's pattern-dependent DAC charge (design review G5), which the model leaves
+out. CPU: the session 162 to 309 CPU-seconds a corner on a quiet machine (run c5), 107 and 120 a
+sample (run s1, loaded machine); the model's conversions ~1.5 s; the agreement's conversion 690 to
+820 CPU-seconds.
+
 ### Mismatch (runs M and IM2, 30 samples at tt, on the bridge before the mirror selection)
 
 These figures are of earlier bridges; `make mismatch` has not been run on this one.
