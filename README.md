@@ -155,8 +155,9 @@ session sets its own temperatures, so ss_cold and ss_hot (and ff_hot and ff_cold
 
 Run c5: commit 3465652 (the session: the nodes held by a differential current of
 1 A/V, A0 from the AC point); run c1: commit 9389d3c (the hold at 1e3 A/V, A0 from a servo point),
-whose ff runs failed (doc/failures.md, The model's extraction). At tt both sessions read the same
-rows to 0.002 C (runs t3 and c5). The mismatch rows on samples 1 and 2 only (run s1, commit
+whose ff runs failed (doc/failures.md, The model's extraction). The committed session (f30a467)
+read tt's rows as run c5 did (run c6) but still fails at ss, -40 C (the servo's first point finds no
+operating point): at ss_cold and ss_hot the model rows print nothing (signoff/pending). The mismatch rows on samples 1 and 2 only (run s1, commit
 9389d3c): trim_error 0.025 and 0.071 C, trim_step 0.0914 and 0.0929 C, untrimmed offset -12.3 and
 -18.0 C; the 30-sample run was not made. The agreement bench (run a2, commit 9389d3c's session, code
 26/41): the model's 128-cycle count against the transistor conversion's, 71 against 71 at 27 C, 119

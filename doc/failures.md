@@ -1092,3 +1092,17 @@ run on it).
   and a Newton iteration that checks only its own step accepts an inexact linear solve. Fix: 1 A/V
   for the hold and 1 S for the outputs' forcing; the nodes then sit ~1 uV from dv, which the
   session reads (vd) and takes off through the nodes' conductance.
+
+### The servo's point at ss, -40 C (still open)
+
+- **Symptom:** at ss_cold's process, resistors and 1.62 V the first servo point at -40 C (CHOP 1,
+  the outputs servoed together) fails: gmin and source stepping, then the transient op ("timestep
+  too small"), and the session stops (run c5 on commit 3465652; run c6 on f30a467, where the servo's
+  points have a sweep of their own and so start from ngspice's own initial state). tt and ff pass
+  it at every temperature in runs c5 and c6; run c1 (commit 9389d3c: the hold at 1e3 A/V, the
+  servo's gain 1e4) passed it at ss.
+- **Cause:** not found in the issue's time.
+- **Not tried:** a starting point for the servo (.nodeset of the outputs and the nodes from the
+  hold's solution), a weaker servo, the offset read without a servo (the integrator's output with
+  its inputs held at two differential levels, interpolated).
+
