@@ -16,9 +16,9 @@
 *   servo points (HOLD = 0): the nodes free, a DC servo (1e9 s time constant, open at AC) injects a
 *     differential current into VGP/VGN until V(OUTP) - V(OUTN) equals the table's target, CHOP held
 *     at the table's level. Cint passes no DC, so the integrator's input V(INP) - V(INN) there is its
-*     offset in that chop state plus vod/A0 (the servo's residue). The servo's loop gain (1e3 x 1 uA/V
-*     into the nodes' ~57 kohm, x A0) leaves the outputs ~0.1 mV from the target at 0.1 V: the
-*     figures use the outputs' actual difference.
+*     offset in that chop state plus vod/A0 (the servo's residue, ~0.1 mV at a loop gain of 1e4 x
+*     1 uA/V: the figures use the outputs' actual difference). At 1e3 the servo's first point at ss,
+*     -40 C found no operating point (doc/failures.md, The model's extraction).
 * At the temperatures of $actemps, after the sweep, an AC analysis from 1 Hz to f_ac (a line a
 * decade) on the servo's
 * point with CHOP = 0: a differential current into the nodes; vod/vin is the OTA's gain (A0 at 1 Hz,
@@ -87,7 +87,7 @@ Bfop outp 0 I = v(hold) * (v(outp) - v(vdd) / 2)
 Bfon outn 0 I = v(hold) * (v(outn) - v(vdd) / 2)
 
 * ---- servo: a differential current into the nodes until V(OUTP) - V(OUTN) = target
-Bes es 0 V = -1e3 * (v(outp) - v(outn) - v(tgt))
+Bes es 0 V = -1e4 * (v(outp) - v(outn) - v(tgt))
 Res es lps 1e9
 Cs lps 0 1
 Bsp 0 vgp I = (1 - v(hold)) * 0.5e-6 * v(lps)

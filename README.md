@@ -144,20 +144,20 @@ Outside CI, on this tree:
 2026-12-21, by a helper on a shared machine (the model bench: model/run.py; model/README.md). Its
 session sets its own temperatures, so ss_cold and ss_hot (and ff_hot and ff_cold) simulate one die.
 
-| Row | Limit | tt (run c5) | ss_cold = ss_hot (run c1) | ff_hot = ff_cold (run c5) |
+| Row | Limit | tt (run c6) | ss_cold = ss_hot (run c7) | ff_hot = ff_cold (run c7) |
 |---|---|---|---|---|
 | quantization_step (512 cycles, worst over -40 to 125 C) | at most 0.5 C | 0.421 (125 C) | 0.422 (125 C) | 0.419 |
 | trim_error (4096 cycles at 25 C after make trim's procedure) | within 0.25 C | 0.071 | -0.021 | 0.025 |
 | trim_step (largest gap of the 4096 codes' sorted values) | at most 0.1 C | 0.0881 | 0.0882 | 0.0876 |
-| inaccuracy (one-point trim, fixed fit, -40 to 125 C) | within 2.5 C (stretch 1.0) | 0.309 (-40 C) | 0.372 (125 C) | 0.477 (95 C) |
+| inaccuracy (one-point trim, fixed fit, -40 to 125 C) | within 2.5 C (stretch 1.0) | 0.309 (-40 C) | 0.376 (125 C) | 0.477 (95 C) |
 | untrimmed_offset (mid code 31/31, 25 C) | reported | -15.64 | +84.23 | -46.02 |
 | trim code found | | 26/42 | 54/24 | 17/32 |
 
-Run c5: commit 3465652 (the session: the nodes held by a differential current of
-1 A/V, A0 from the AC point); run c1: commit 9389d3c (the hold at 1e3 A/V, A0 from a servo point),
-whose ff runs failed (doc/failures.md, The model's extraction). The committed session (f30a467)
-read tt's rows as run c5 did (run c6) but still fails at ss, -40 C (the servo's first point finds no
-operating point): at ss_cold and ss_hot the model rows print nothing (signoff/pending). The mismatch rows on samples 1 and 2 only (run s1, commit
+Run c6: commit f30a467 (the nodes held by a differential current of 1 A/V, A0 from the AC point,
+the servo's points in a sweep of their own, the servo's gain 1e3); run c7: the commit after it (the
+servo's gain 1e4; at 1e3 ss_cold's servo point at -40 C found no operating point: doc/failures.md,
+The model's extraction); tt was not run again on c7's commit. Run c5 (commit 3465652) read tt and
+ff_hot as c6 and c7 did. The mismatch rows on samples 1 and 2 only (run s1, commit
 9389d3c): trim_error 0.025 and 0.071 C, trim_step 0.0914 and 0.0929 C, untrimmed offset -12.3 and
 -18.0 C; the 30-sample run was not made. The agreement bench (run a2, commit 9389d3c's session, code
 26/41): the model's 128-cycle count against the transistor conversion's, 71 against 71 at 27 C, 119

@@ -1093,7 +1093,7 @@ run on it).
   for the hold and 1 S for the outputs' forcing; the nodes then sit ~1 uV from dv, which the
   session reads (vd) and takes off through the nodes' conductance.
 
-### The servo's point at ss, -40 C (still open)
+### The servo's point at ss, -40 C
 
 - **Symptom:** at ss_cold's process, resistors and 1.62 V the first servo point at -40 C (CHOP 1,
   the outputs servoed together) fails: gmin and source stepping, then the transient op ("timestep
@@ -1101,8 +1101,9 @@ run on it).
   points have a sweep of their own and so start from ngspice's own initial state). tt and ff pass
   it at every temperature in runs c5 and c6; run c1 (commit 9389d3c: the hold at 1e3 A/V, the
   servo's gain 1e4) passed it at ss.
-- **Cause:** not found in the issue's time.
-- **Not tried:** a starting point for the servo (.nodeset of the outputs and the nodes from the
-  hold's solution), a weaker servo, the offset read without a servo (the integrator's output with
-  its inputs held at two differential levels, interpolated).
+- **Cause:** not proven; the servo's loop gain had been lowered from 1e4 to 1e3 (after the +0.4 V
+  gain point failed at ff).
+- **Fix:** the servo's gain back to 1e4, its points in their own sweep: ss_cold and ff_hot pass
+  every temperature (run c7, commit after f30a467; tt was not run again on that commit: run c6
+  read tt at 1e3, run t3 at 1e4 with the points in the holds' sweep).
 
