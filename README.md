@@ -154,9 +154,9 @@ session sets its own temperatures, so ss_cold and ss_hot (and ff_hot and ff_cold
 | trim code found | | 26/42 | 54/24 | 17/32 |
 
 Run c6: commit f30a467 (the nodes held by a differential current of 1 A/V, A0 from the AC point,
-the servo's points in a sweep of their own, the servo's gain 1e3); run c7: the commit after it (the
+the servo's points in a sweep of their own, the servo's gain 1e3); run c7: commit 93ce3a3's session (the
 servo's gain 1e4; at 1e3 ss_cold's servo point at -40 C found no operating point: doc/failures.md,
-The model's extraction); tt was not run again on c7's commit. Run c5 (commit 3465652) read tt and
+The model's extraction; run from the working tree before that commit, whose other changes are comments); tt was not run again on it. Run c5 (commit 3465652) read tt and
 ff_hot as c6 and c7 did. The mismatch rows on samples 1 and 2 only (run s1, commit
 9389d3c): trim_error 0.025 and 0.071 C, trim_step 0.0914 and 0.0929 C, untrimmed offset -12.3 and
 -18.0 C; the 30-sample run was not made. The agreement bench (run a2, commit 9389d3c's session, code

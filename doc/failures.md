@@ -1104,6 +1104,6 @@ run on it).
 - **Cause:** not proven; the servo's loop gain had been lowered from 1e4 to 1e3 (after the +0.4 V
   gain point failed at ff).
 - **Fix:** the servo's gain back to 1e4, its points in their own sweep: ss_cold and ff_hot pass
-  every temperature (run c7, commit after f30a467; tt was not run again on that commit: run c6
+  every temperature (run c7, commit 93ce3a3's session; tt was not run again on it: run c6
   read tt at 1e3, run t3 at 1e4 with the points in the holds' sweep).
 
