@@ -1094,3 +1094,94 @@ run on it).
   failed to match, is a mismatch (the JSON's property entries counted: lvs_mismatches = 1 on that
   copy); anything else after the verdict still stops the check. tests/test_lvs_parse.py holds the
   report's form.
+
+## The model's extraction (issue 8, parts 1 and 2)
+
+### Every DC sweep point goes to gmin stepping under signoff's ngspice settings
+
+- **Symptom:** the extraction session's DC sweep (one index source, each point a trim code or a
+  servo state) spent ~0.6 to 1 s of CPU a point at 25 C and 2 to 4 s below 0 C on the extracted
+  bridge; the log holds one "Starting dynamic gmin stepping" per point. The same deck run by hand
+  (no `.spiceinit`) solved nine points in 3.2 s with one gmin stepping (the first point's).
+- **Cause:** signoff's `.spiceinit` sets `ngbehavior=hsa`; with it every sweep point goes to gmin
+  stepping, 6.8 s for the same nine points (measured by hand with signoff's `.spiceinit`,
+  SPICE_USERINIT_DIR). A note on ngspice's source found by the reference search says why: in
+  HSPICE compatibility its DC sweep runs the whole operating-point procedure at every point, not a
+  Newton iteration from the point before (dctrcurv.c; the note was read, the source was not).
+  benches/bridge_codes.sp shows the same (72 gmin steppings for its 72 points at tt). Without
+  `noopiter` each point first spends its direct-Newton iterations and then steps anyway (slower).
+- **Fix:** none in the deck (signoff's settings stand); the point count is cut instead: every
+  temperature but 25 C takes 13 points (the mid code with BS = 0 and 1 and the nodes 1 mV apart,
+  five coarse and two fine codes, three servo points), 25 C all 128 selections; the AC point runs
+  at -40, 25 and 125 C only.
+
+### A trim code read one fine step low
+
+- **Symptom:** in the first session the mixed codes disagreed with the sum of their coarse and fine
+  terms by about one fine step (4.2 to 4.8e-4 in mu, ~0.09 C), with signs that no circuit effect
+  explains; 0/0 agreed to 1.5e-7.
+- **Cause:** the code comes from a `pwl()` of the index; at some points its value falls short of
+  the integer by a rounding error (printed as 4063.0000000000), and `floor()` in the bit sources
+  then clears the low bits: 63/31 was simulated as 63/30, 0/63 as 0/62.
+- **Fix:** the bit sources read `floor(v(code) + 0.5)`. The mixed codes then agree to 1e-6 in mu.
+  benches/include/bridge_swept.sp takes its bits the same way without the rounding (not changed
+  here: bridge_codes' lines were checked against separate operating points at three corners).
+
+### The comparator's offset by transient (not kept)
+
+- **Symptom:** a 23 us transient of the whole die (the nodes held, the integrator's outputs forced
+  to a ramp, CMP_CLK at 1 MHz) had not finished after ~8 minutes of wall time on a loaded machine.
+- **Cause:** every time step solves the extracted bridge's ~11,000 nodes.
+- **Fix:** the comparator's offset is not extracted; the model runs with 0 (a first-order loop
+  absorbs it: tests/test_model.py shows the density unmoved by 5 mV).
+
+### The gain's servo point at ff, -10 C
+
+- **Symptom:** `make model`'s first run at ff_hot and ff_cold (2026-12-21, /tmp/model-c1) stopped:
+  at -10 C the sweep's last point (the servo at V(OUTP) - V(OUTN) = +0.4 V, CHOP 0) failed dynamic
+  and true gmin stepping and source stepping, ngspice went to the transient op, which failed
+  ("timestep too small", trouble at xbr.f5), and the DC sweep was aborted. The bench exited 1 on the
+  log's failure lines, printing no figure (the check of design review R7 did its work). tt and ss
+  had passed the same point at every temperature.
+- **Cause:** not found; the servo's loop gain had been raised from 1e3 to 1e4 (for a smaller
+  output residue) before this run, and +0.4 V is the largest swing the servo asks.
+- **Fix, first try:** the gain's point at +0.1 V and the servo's gain back to 1e3 (the figures use
+  the outputs' actual difference). Run c2 (ff_hot) then failed at -40 C at the first servo point,
+  and run c3 (tt, with the hold at 1 A/V) at -10 C at the +0.1 V point, again through gmin and
+  source stepping to the transient op.
+- **Fix, second try (kept, run c4):** no servo point for the gain: A0 is the AC point's gain at 1 Hz
+  (the servo's 1e9 s loop is open there, the OTA's dominant pole ~3 kHz), at 25 C, held over
+  temperature (at tt it moved 4599 to 5037 from -40 to 125 C in run t1, which moves the leak term
+  by a few mC); itl1 1000 at every temperature (it was 100 below 0 C, as in the bridge decks, where
+  it bounded a direct Newton iteration that noopiter no longer makes).
+
+### The held nodes: common mode, and a conductance too large
+
+- **Symptom 1:** with each node held at VDD_BR/2 (1e3 S to a source), the mid code's current read
+  5e-4 of the RDAC's step (~0.1 C) away from what the DC servo's current gave with the nodes free
+  (servo_check_ppm 504 at tt, run t2): the nodes' own common mode sits ~2.8 mV above VDD_BR/2 at tt.
+  Fix: the hold became differential (equal and opposite currents), the common mode left to the
+  bridge; servo_check_ppm 0.13 (run t3).
+- **Symptom 2:** with that differential hold at 1e3 A/V, V(INN) read 4.3 mV away from V(VGN) at tt
+  across the 0 V source Vln between them (printed by hand from the session's deck, 2026-12-21), and
+  the ff sessions failed at the servo's points (gmin and source stepping, then the transient op;
+  runs c1 at -10 C and c2 at -40 C). Cause (inferred, not proven): a 1e3 S block that fixes only
+  the difference of two nodes whose common mode hangs on ~1e-5 S makes the matrix ill-conditioned,
+  and a Newton iteration that checks only its own step accepts an inexact linear solve. Fix: 1 A/V
+  for the hold and 1 S for the outputs' forcing; the nodes then sit ~1 uV from dv, which the
+  session reads (vd) and takes off through the nodes' conductance.
+
+### The servo's point at ss, -40 C
+
+- **Symptom:** at ss_cold's process, resistors and 1.62 V the first servo point at -40 C (CHOP 1,
+  the outputs servoed together) fails: gmin and source stepping, then the transient op ("timestep
+  too small"), and the session stops (run c5 on commit 3465652; run c6 on f30a467, where the servo's
+  points have a sweep of their own and so start from ngspice's own initial state). tt and ff pass
+  it at every temperature in runs c5 and c6; run c1 (commit 9389d3c: the hold at 1e3 A/V, the
+  servo's gain 1e4) passed it at ss.
+- **Cause:** not proven; the servo's loop gain had been lowered from 1e4 to 1e3 (after the +0.4 V
+  gain point failed at ff).
+- **Fix:** the servo's gain back to 1e4, its points in their own sweep: ss_cold and ff_hot pass
+  every temperature (run c7, commit 93ce3a3's session; tt was not run again on it: run c6
+  read tt at 1e3, run t3 at 1e4 with the points in the holds' sweep).
+
