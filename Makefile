@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= /usr/local/bin/iverilog
 export TMPDIR ?= /tmp
 
-.PHONY: tables cosim typical rdac chopk corners crossed mismatch layout extract model agreement fit trimsteps trim datasheet test pytest signoff ctrl flow lvsfault clean
+.PHONY: tables cosim typical rdac chopk corners crossed mismatch layout extract model fit trimsteps trim datasheet test pytest signoff ctrl flow lvsfault clean
 
 ## gm/ID tables of the kit's MOS devices (tables/gmid.csv, tables/gmid.png)
 tables:
@@ -88,19 +88,9 @@ layout:
 	test -s build/layout/db_bridge.gds
 	$(PYTHON_EXE) layout/finish.py build/layout/db_bridge.gds layout/db_bridge.png
 
-## the real-number model (model/run.py: one extraction session a die, then model/db_model.sv under
-## Icarus): every model row at the five locked corners, then over the 30 mismatch samples at tt
-MODEL_J ?= 5
-model: extract
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j $(MODEL_J) --out build/model/corners; s1=$$?; \
-	signoff sim $(CONFIG) model --corner tt --samples 30 -j $(MODEL_J) --out build/model/mismatch; s2=$$?; \
-	test $$s1 -eq 0 && test $$s2 -eq 0
-
-## the model against 128-cycle transistor conversions of the same die at code 26/41, tt: at tt's
-## temperature (the specification's model_agreement) and at -40 and 125 C (design review R6; outside
-## CI, signoff/long.toml)
-agreement: cosim extract
-	signoff sim signoff/long.toml agreement --corner tt --samples 0 -j 3 --out build/model/agreement
+model:
+	@echo "make $@: not built yet (dense-bridge's first cut has no $@ target; see signoff/pending)" >&2
+	@exit 1
 
 ## the datasheet, doc/datasheet.md with its plots doc/datasheet_*.png, from a sign-off run folder
 ## (default the one make test leaves): make datasheet [RUN=folder] [WAKE=folder] [NOTE="text"]

@@ -14,20 +14,19 @@ VXP VGP HP 0
 VXN VGN HP 0
 BBS BS 0 V = V(BSX) > 0.5 ? V(VDD) : 0
 BBSB BSB 0 V = V(BSX) > 0.5 ? 0 : V(VDD)
-* bit k of the code; the code read as V(CODE) + 0.5 so that a value a hair under its integer (a
-* sweep's or a table's rounding) still gives that integer's bits
-BT0 T0 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 1) - 2 * floor((V(CODE) + 0.5) / 2))
-BT1 T1 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 2) - 2 * floor((V(CODE) + 0.5) / 4))
-BT2 T2 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 4) - 2 * floor((V(CODE) + 0.5) / 8))
-BT3 T3 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 8) - 2 * floor((V(CODE) + 0.5) / 16))
-BT4 T4 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 16) - 2 * floor((V(CODE) + 0.5) / 32))
-BT5 T5 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 32) - 2 * floor((V(CODE) + 0.5) / 64))
-BT6 T6 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 64) - 2 * floor((V(CODE) + 0.5) / 128))
-BT7 T7 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 128) - 2 * floor((V(CODE) + 0.5) / 256))
-BT8 T8 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 256) - 2 * floor((V(CODE) + 0.5) / 512))
-BT9 T9 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 512) - 2 * floor((V(CODE) + 0.5) / 1024))
-BT10 T10 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 1024) - 2 * floor((V(CODE) + 0.5) / 2048))
-BT11 T11 0 V = V(VDD) * (floor((V(CODE) + 0.5) / 2048) - 2 * floor((V(CODE) + 0.5) / 4096))
+* bit k of the code
+BT0 T0 0 V = V(VDD) * (floor(V(CODE) / 1) - 2 * floor(V(CODE) / 2))
+BT1 T1 0 V = V(VDD) * (floor(V(CODE) / 2) - 2 * floor(V(CODE) / 4))
+BT2 T2 0 V = V(VDD) * (floor(V(CODE) / 4) - 2 * floor(V(CODE) / 8))
+BT3 T3 0 V = V(VDD) * (floor(V(CODE) / 8) - 2 * floor(V(CODE) / 16))
+BT4 T4 0 V = V(VDD) * (floor(V(CODE) / 16) - 2 * floor(V(CODE) / 32))
+BT5 T5 0 V = V(VDD) * (floor(V(CODE) / 32) - 2 * floor(V(CODE) / 64))
+BT6 T6 0 V = V(VDD) * (floor(V(CODE) / 64) - 2 * floor(V(CODE) / 128))
+BT7 T7 0 V = V(VDD) * (floor(V(CODE) / 128) - 2 * floor(V(CODE) / 256))
+BT8 T8 0 V = V(VDD) * (floor(V(CODE) / 256) - 2 * floor(V(CODE) / 512))
+BT9 T9 0 V = V(VDD) * (floor(V(CODE) / 512) - 2 * floor(V(CODE) / 1024))
+BT10 T10 0 V = V(VDD) * (floor(V(CODE) / 1024) - 2 * floor(V(CODE) / 2048))
+BT11 T11 0 V = V(VDD) * (floor(V(CODE) / 2048) - 2 * floor(V(CODE) / 4096))
 XB VDD_BR 0 BS BSB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 VGP VGN db_bridge
 * bridge_core.sp's options: gmin stepping from the start (its comment gives the reason)
 .option itl1=1000 noopiter

@@ -18,8 +18,7 @@ the same die at the extreme corners with its fractional count, 30-sample rows on
 chopped residual, and the bridge core drawn (DRC, LVS) with its extraction simulated by every
 bench. The fixed second-order fit and the production trim (`make trim`) are built, tested on
 synthetic dice; the controller is taken through OpenROAD's flow on sky130hd (flow/, make flow), with
-an LVS of its GDS against its netlist. The real-number model (`make model`: one extraction session a die, then model/db_model.sv under
-Icarus, with the production trim run on its counts) is built as a first cut (model/README.md); the datasheet (`make
+an LVS of its GDS against its netlist. The real-number model is not built yet; the datasheet (`make
 datasheet`, doc/datasheet.md) is generated from a sign-off run and lists the model's rows and curves
 as not made. signoff/pending lists all that is open, with the rows still missed.
 
@@ -126,7 +125,7 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 | Active supply current, whole macro converting | at most 50 | 32.37 | uA | tt | met (F) |
 | Power-down current of the analog blocks | at most 500 | 2.57 | nA | ff_hot | met (F) |
 | Integrator OTA phase margin with its loads (the lower chop state) | at least 55 | 61.1 | deg | ff_hot | met (F; 61.1 to 65.0) |
-| Quantization step, trim error and step, inaccuracy, model agreement, untrimmed offset (model) | | | | | first cut: see The model below (not yet in a CI run) |
+| Quantization step, trim error and step, inaccuracy, model agreement, untrimmed offset (model) | | | | | not built (signoff/pending) |
 | Thermal noise of a 512-cycle conversion, chopped .noise estimate (reported) | no limit | 7.45 | mC | ss_hot | 2.99 to 7.45 mC at five corners (F) |
 | Trimmed 128-cycle conversion against the same die's ideal ratio | at most 2 | 1.68 | counts | ff_hot | met at all five (F: 1.28 ss_hot, 0.46 ff_cold; T3: 0.33 tt, 0.24 ss_cold, 1.68 ff_hot) |
 | Its fractional count against the same die's ideal ratio (design review G5) | at most 0.4 | 1.164 | counts | ss_hot | missed (F: 1.164 ss_hot, 0.327 ff_cold; T3: 0.917 tt, 0.221 ss_cold, 1.038 ff_hot; signoff/pending after four attempts) |
@@ -175,38 +174,6 @@ Outside CI, on this tree:
   bridge with 0.25 pF more at every Rd piece end): the fractional count moves by 0.053 counts
   between BS held at 0 and at 1 through the wake (82.018, 82.072), against 0.2 (met).
 - `make mismatch` (run MM, below): the short benches and the trimmed conversion over 30 samples.
-
-### The model (issue 8, first cut; not yet in a CI run)
-
-`signoff sim signoff/dense-bridge.toml model --corner ...` on the branch's commits named below,
-2026-12-21, by a helper on a shared machine (the model bench: model/run.py; model/README.md). Its
-session sets its own temperatures, so ss_cold and ss_hot (and ff_hot and ff_cold) simulate one die.
-
-| Row | Limit | tt (run c6) | ss_cold = ss_hot (run c7) | ff_hot = ff_cold (run c7) |
-|---|---|---|---|---|
-| quantization_step (512 cycles, worst over -40 to 125 C) | at most 0.5 C | 0.421 (125 C) | 0.422 (125 C) | 0.419 |
-| trim_error (4096 cycles at 25 C after make trim's procedure) | within 0.25 C | 0.071 | -0.021 | 0.025 |
-| trim_step (largest gap of the 4096 codes' sorted values) | at most 0.1 C | 0.0881 | 0.0882 | 0.0876 |
-| inaccuracy (one-point trim, fixed fit, -40 to 125 C) | within 2.5 C (stretch 1.0) | 0.309 (-40 C) | 0.376 (125 C) | 0.477 (95 C) |
-| untrimmed_offset (mid code 31/31, 25 C) | reported | -15.64 | +84.23 | -46.02 |
-| trim code found | | 26/42 | 54/24 | 17/32 |
-
-Run c6: commit f30a467 (the nodes held by a differential current of 1 A/V, A0 from the AC point,
-the servo's points in a sweep of their own, the servo's gain 1e3); run c7: commit 93ce3a3's session (the
-servo's gain 1e4; at 1e3 ss_cold's servo point at -40 C found no operating point: doc/failures.md,
-The model's extraction; run from the working tree before that commit, whose other changes are comments); tt was not run again on it. Run c5 (commit 3465652) read tt and
-ff_hot as c6 and c7 did. The mismatch rows on samples 1 and 2 only (run s1, commit
-9389d3c): trim_error 0.025 and 0.071 C, trim_step 0.0914 and 0.0929 C, untrimmed offset -12.3 and
--18.0 C; the 30-sample run was not made. The agreement bench (run a2, commit 9389d3c's session, code
-26/41): the model's 128-cycle count against the transistor conversion's, 71 against 71 at 27 C, 119
-against 118 at -40 C, 9 against 10 at 125 C (model_agreement 0 counts; the own rows of design
-review R6 1 and 1 count); the fractional counts differ by 0.82, 0.15 and 1.17 counts, the
-transistor conversion's pattern-dependent DAC charge (design review G5), which the model leaves
-out. CPU: the session 162 to 309 CPU-seconds a corner on a quiet machine (run c5), 107 and 120 a
-sample (run s1, loaded machine); the model's conversions ~1.5 s; the agreement's conversion 690 to
-820 CPU-seconds.
-
-### Mismatch (runs M and IM2, 30 samples at tt, on the bridge before the mirror selection)
 
 ### Mismatch (run MM, 30 samples at tt, on this bridge)
 
@@ -300,8 +267,7 @@ benches at the four combinations of transistor and resistor corners that complet
 mismatch` (the short benches over 30 samples, and the trimmed conversion over 30 samples on the
 bridge's schematic, with a table of each sample's figures and its one-die check), `make tables` (gm/ID tables), `make ctrl` (the controller's bench), `make
 cosim` (the controller compiled for d_cosim), `make fit` and `make trimsteps` (above). `make
-model` (the model bench at the five corners, then over 30 samples at tt) and `make agreement`
-(model/README.md). Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
+model` is not built yet and says so. Outside CI: typical, rdac, chopk, corners, crossed and mismatch (signoff/long.toml,
 signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration and add their rows).
 
 ## Tools the project needs
@@ -328,8 +294,7 @@ signoff/crossed.toml, signoff/mismatch.toml include the sign-off configuration a
 and its trim search both instantiate, the conversion, the bridge fixture, the trim search and tt's
 committed bridge curve), `measure/` the measurement and
 generator scripts, `layout/` the bridge core's drawing script and picture, `tables/` gm/ID tables,
-tt's bridge curve and their generators, `model/` the real-number model, its extraction session,
-the agreement bench and the fixed fit with its generator, `trim/` the
+tt's bridge curve and their generators, `model/` the fixed fit and its generator, `trim/` the
 production trim with its nominal steps and their generator, `signoff/` the sign-off configurations and the pending
 list, `tests/` pytest, the controller's bench and planted faults, `doc/` the datasheet
 (doc/datasheet.md with its plots, generated by doc/datasheet.py), the review table (doc/review.md), the design failures (doc/failures.md) with the out-of-reach records (doc/attempts/)

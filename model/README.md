@@ -1,52 +1,10 @@
-# model: the real-number model of the modulator and its extraction
+# model: the real-number model of the modulator (not built yet)
 
-The architecture, Model, and the design review R2, R6, R7 describe what it is for. Files:
-
-| file | what it is |
-|---|---|
-| `extract.sp` | the extraction session's circuit and analyses: the five leaves once (one die), the bridge's nodes held together by a differential current (their common mode their own) or freed to a DC servo, one DC sweep of an index source a temperature, an AC point at 25 C |
-| `extract.py` | writes the session's tables and deck, runs ngspice once, checks its log (transient-op fallback, gmin or source stepping failures, timestep, singular matrix: each stops the run) and every extracted value against a stated range (`RANGES`), and returns the die's parameters |
-| `db_model.sv` | the modulator, cycle-based and real-valued: charge balance at the bridge's nodes each decision interval, the integrator with its leak (A0 and the nodes' conductance) and its input's swing, the comparator, the sinc1 count (its header gives the equations) |
-| `run.py` | the model bench (`[[bench]] model` in signoff/dense-bridge.toml): the session, `model_params.json` in the run folder, then the model's conversions on that die: the production trim (trim/db_trim.py itself, step by step on the model's counts) and every model row |
-| `agreement.py` | the agreement bench: the session at the conversion's temperature alone, a 128-cycle transistor conversion of the same die at tt's trim code 26/41 (benches/include/conversion.sp, as benches/trimmed.py runs it), and the model's 128 cycles beside it |
-| `fit.json`, `fit.py` | the fixed second-order fit (the trim's part of the issue: its generator says how it is made) |
-
-## What the session takes from the die
-
-At every temperature of the grid (-40, -10, 25, 60, 95, 125 C; the temperature read back from a
-probe resistor and printed):
-- the differential current into the nodes at the mid code 31/31 with BS = 0 and BS = 1 (the arms,
-  the mid code's trim and the RDAC as the netlist gives them; the RDAC's step is their difference),
-  with the nodes held together (V(VGP) = V(VGN)) by a differential current, their common mode left
-  to the bridge as in the modulator, and the integrator's outputs at VDD/2, so the integrator's
-  inputs draw what they draw in the modulator (their leakage is read apart on ammeters);
-- the nodes' differential conductance (the same with the nodes 1 mV apart);
-- the trim's currents at the coarse codes 0, 16, 32, 48, 63 (fine 31) and the fine codes 0, 63
-  (coarse 31); at 25 C all 64 coarse and 64 fine selections, and four mixed codes on which the
-  coarse and fine terms are checked to add (`superposition_c`, in C at 25 C);
-- the integrator: its input with the outputs servoed together, CHOP held at 0 and at 1 (the
-  chopped residual is their mean), and with the outputs 0.4 V apart (A0);
-- at 25 C, one AC point at 100 kHz: the OTA's gain there (GBW) and Cint (at tt they moved 1.1 %
-  from -40 to 125 C in a first session that took them at -40, 25 and 125 C).
-The bias block's current and the OTA's output levels are printed and checked.
-
-A mismatch sample's session (signoff sets its seed) takes the 25 C part alone, and the mid code's
-two points at 30 C for the die's slope: the specification's mismatch rows (trim_error_mismatch,
-trim_step_mismatch, untrimmed_offset_mismatch) are all at the trim temperature, and the whole grid
-costs ~2.5 times the CPU (see signoff/pending, ci_cpu_budget).
-
-## What it does not take (yet)
-
-- The comparator's offset: it needs a transient of the whole die (minutes per microsecond on the
-  extracted bridge); a first-order loop absorbs it (it moves the integrator's state, not the
-  density), and the model runs with 0. A test (`tests/test_model.py`) shows the density does not
-  move with it.
-- The input pair's nonlinearity (design review R6): the model takes the linear part of the input's
-  transfer, the swing per ampere of ramp 1/(2 pi GBW Cint); a linear swing scales both phases' net
-  currents alike and leaves the density, so only the nonlinearity would move it. The agreement
-  rows at -40 and 125 C (signoff/long.toml) are the check.
-- The DAC's charge per run of ones (design review G5): the model's RDAC is the static step, so the
-  pattern-dependent loss that the trimmed conversion's fractional count shows is not in the model.
+The architecture, Model, describes it: `model/db_model.sv`, real-valued and cycle-based, with
+parameters extracted per corner and mismatch sample from the whole netlist on its own temperature
+grid. It is the next issues' work; its rows (quantization_step, trim_error, trim_error_mismatch,
+trim_step, trim_step_mismatch, inaccuracy, inaccuracy_stretch, model_agreement, untrimmed_offset,
+untrimmed_offset_mismatch) are on signoff/pending as not built.
 
 Rules already fixed for it:
 - The extraction takes each mismatch sample's integrator OTA input offset (and its drift over the
