@@ -20,7 +20,10 @@ takes the wake-up files from another run folder of the same layout (a `signoff s
 layout picture layout/db_bridge.png, and the ports of spice/db_analog.sp and rtl/db_ctrl.sv (the
 pin table below must name every one). The run is named by its folder, and by its commit when a
 file RUN.commit beside the folder or RUN/commit.txt records one; otherwise the datasheet says it
-names the folder only. --note adds a line given on the command line, printed as such.
+names the folder only. --note adds a line given on the command line, printed as such. A row
+the run gives no figure for whose reason (the report's, else signoff/pending's) starts with
+"unmet" is failing elsewhere: it is listed among the missed rows, with no figure, not as not
+measured.
 
 Checks (exit 1 with a message, nothing written): a file above missing or unreadable; a table or
 values line that does not parse, a table row that is not a row of the configuration, a measured
@@ -257,12 +260,17 @@ def join_rows(cfg, table, values, report, pending, tpath):
             if not reason:
                 raise Bad(f"{name} is not measured and neither the run's report nor signoff/pending "
                           "gives a reason")
-        rows.append({"name": name, "spec": s, "run": r, "values": vals, "reason": reason})
+        # a row this run gives no figure for, which the pending list calls unmet (failing
+        # elsewhere, on a bench or run outside this configuration): listed as missed, not as not
+        # measured, with no figure
+        failing = "Worst_v" not in r and reason.startswith("unmet")
+        rows.append({"name": name, "spec": s, "run": r, "values": vals, "reason": reason,
+                     "failing": failing})
     for s in cfg["specs"]:
         if s["name"] not in seen:
             rows.append({"name": s["name"], "spec": s, "run": None, "values": [],
                          "reason": "not in this run: the configuration holds the row, the run's "
-                                   "table does not"})
+                                   "table does not", "failing": False})
     return rows
 
 
@@ -622,6 +630,10 @@ def row_line(r):
     if run is None:
         return (f"| {r['name']} | {md_escape(s['about'])} | {describe_limit(s)} | | {s.get('unit', '')} "
                 f"| | | not in this run |")
+    if r["failing"]:
+        lead = r["reason"].split(":", 1)[0]
+        return (f"| {r['name']} | {md_escape(run['Row'])} | {run['Limit']} | | {run['Unit']} | | | "
+                f"missed, no figure in this run: {md_escape(lead)} (signoff/pending) |")
     n = len(r["values"])
     span = "" if not n else (run["Least"] if run["Least"] == run["Greatest"]
                              else f"{run['Least']} to {run['Greatest']}") + f" ({n})"
@@ -714,7 +726,8 @@ def write_doc(a):
     p("")
     p(f"Every row of the configuration, with the run's worst value, where it was taken, the least "
       f"and greatest of its values (their number) and signoff's status, read from "
-      f"`{a['run_label']}/spec/table.md` and checked against `spec/values.csv`.")
+      f"`{a['run_label']}/spec/table.md` and checked against `spec/values.csv`; a row that the run "
+      f"gives no figure for and signoff/pending calls unmet is marked missed, with no figure.")
     for title, locked in (("Rows of the specification (the locked limits file)", True),
                           ("The project's own rows (signoff/dense-bridge.toml)", False)):
         p("")
@@ -729,7 +742,8 @@ def write_doc(a):
     count = {}
     for r in rows:
         st = r["run"]["Status"] if r["run"] else "not in this run"
-        key = ("not measured" if "not measured" in st else "missed" if "missed" in st else
+        key = ("missed" if r["failing"] or "missed" in st else
+               "not measured" if "not measured" in st else
                "not in this run" if st == "not in this run" else
                "reported (no limit)" if st.startswith("measured") else "met")
         count[key] = count.get(key, 0) + 1
@@ -768,8 +782,12 @@ def write_doc(a):
     p("| figure | kit only (the kit's TCs) | with a stated spread of Delta_alpha |")
     p("|---|---|---|")
     inacc = next(r for r in rows if r["name"] == "inaccuracy")
-    kit = (f"{inacc['run']['Worst']} C at {inacc['run']['Where']}" if inacc["run"] and
-           "Worst_v" in inacc["run"] else "not measured: " + (inacc["reason"] or ""))
+    if inacc["run"] and "Worst_v" in inacc["run"]:
+        kit = f"{inacc['run']['Worst']} C at {inacc['run']['Where']}"
+    elif inacc["failing"] and inacc["reason"].startswith("unmet on transistors"):
+        kit = "failing on the transistor conversion at 125 C (the model is not built)"
+    else:
+        kit = "not measured: " + (inacc["reason"] or "")
     p(f"| inaccuracy after a one-point trim at 25 C and the fixed fit (model) | {kit} | "
       "**PLACE FOR THE MODEL'S FIGURE**: not made, the real-number model is not built (the model "
       "is to rerun the inaccuracy with Delta_alpha spread by a stated amount) |")
@@ -782,19 +800,24 @@ def write_doc(a):
     p("")
     p("## Not measured, not made")
     p("")
-    p("Rows of this run with no figure, and rows of the configuration that the run does not hold, "
-      "each with its reason (the run's report, else signoff/pending as the tree holds it):")
+    p("Rows of this run with no figure (but those that signoff/pending calls unmet, listed as "
+      "missed below), and rows of the configuration that the run does not hold, each with its "
+      "reason (the run's report, else signoff/pending as the tree holds it):")
     p("")
     for r in rows:
-        if r["reason"] and not (r["run"] and "Worst_v" in r["run"]):
+        if r["reason"] and not (r["run"] and "Worst_v" in r["run"]) and not r["failing"]:
             p(f"- {r['name']}: {r['reason']}")
     p("")
-    p("Rows missed in this run, with the reason the run's report gives (else signoff/pending):")
+    p("Rows missed in this run, and rows the run gives no figure for that signoff/pending calls "
+      "unmet, with the reason the run's report gives (else signoff/pending):")
     p("")
     for r in rows:
         if r["reason"] and r["run"] and "Worst_v" in r["run"]:
             p(f"- {r['name']} ({r['run']['Worst']} {r['run']['Unit']} at {r['run']['Where']}, limit "
               f"{r['run']['Limit']}): {r['reason']}")
+        elif r["failing"]:
+            p(f"- {r['name']} (no figure in this run, limit {r['run']['Limit']} {r['run']['Unit']}): "
+              f"{r['reason']}")
     p("")
     p("Curves not made:")
     p("")

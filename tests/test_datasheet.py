@@ -134,6 +134,30 @@ def test_synthetic_run(tmp_path):
         assert f"datasheet_{stem}.png" in text
 
 
+def test_unmet_without_a_figure(tmp_path):
+    """A row the run gives no figure for, whose pending reason says unmet, is listed as missed."""
+    run = make_run(tmp_path)
+    a = abouts()
+    (run / "spec" / "table.md").write_text((run / "spec" / "table.md").read_text() +
+                                           f"| {a['inaccuracy']} | at most 2.5 |  | C |  |  |  | not measured |\n")
+    rep = json.loads((run / "report.json").read_text())
+    rep["checks"]["spec"]["items"].append(
+        {"name": "inaccuracy", "status": "fail",
+         "pending": "unmet on transistors, and the model is not built: a synthetic reason"})
+    (run / "report.json").write_text(json.dumps(rep))
+    out = tmp_path / "out"
+    r = datasheet(run, out)
+    assert r.returncode == 0, r.stderr
+    text = (out / "datasheet.md").read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("| inaccuracy |"))
+    assert line.endswith("| missed, no figure in this run: unmet on transistors, and the model is not "
+                         "built (signoff/pending) |")
+    assert ("- inaccuracy (no figure in this run, limit at most 2.5 C): unmet on transistors, and the "
+            "model is not built: a synthetic reason") in text
+    assert "- inaccuracy: " not in text
+    assert "| failing on the transistor conversion at 125 C (the model is not built) |" in text
+
+
 def test_commit_beside_the_run(tmp_path):
     run = make_run(tmp_path)
     Path(str(run) + ".commit").write_text("0123456789abcdef0123456789abcdef01234567\n")

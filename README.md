@@ -125,7 +125,8 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
 | Active supply current, whole macro converting | at most 50 | 32.37 | uA | tt | met (F) |
 | Power-down current of the analog blocks | at most 500 | 2.57 | nA | ff_hot | met (F) |
 | Integrator OTA phase margin with its loads (the lower chop state) | at least 55 | 61.1 | deg | ff_hot | met (F; 61.1 to 65.0) |
-| Quantization step, trim error and step, inaccuracy, model agreement, untrimmed offset (model) | | | | | not built (signoff/pending) |
+| Quantization step, trim error and step, model agreement, untrimmed offset (model) | | | | | not built (signoff/pending) |
+| Inaccuracy from -40 to 125 C after a one-point trim and the fixed second-order fit | within 2.5 | | C | 125 C | failing on the transistor conversion at 125 C: after the one-point trim at 25 C it reads low by more than the limit, from the fractional count's density error below (the RDAC's make-before-break overlap, design review G5), which a one-point trim cannot remove; the model is not built (signoff/pending) |
 | Thermal noise of a 512-cycle conversion, chopped .noise estimate (reported) | no limit | 7.45 | mC | ss_hot | 2.99 to 7.45 mC at five corners (F) |
 | Trimmed 128-cycle conversion against the same die's ideal ratio | at most 2 | 1.68 | counts | ff_hot | met at all five (F: 1.28 ss_hot, 0.46 ff_cold; T3: 0.33 tt, 0.24 ss_cold, 1.68 ff_hot) |
 | Its fractional count against the same die's ideal ratio (design review G5) | at most 0.4 | 1.164 | counts | ss_hot | missed (F: 1.164 ss_hot, 0.327 ff_cold; T3: 0.917 tt, 0.221 ss_cold, 1.038 ff_hot; signoff/pending after four attempts) |

@@ -1094,3 +1094,24 @@ run on it).
   failed to match, is a mismatch (the JSON's property entries counted: lvs_mismatches = 1 on that
   copy); anything else after the verdict still stops the check. tests/test_lvs_parse.py holds the
   report's form.
+
+## The inaccuracy after a one-point trim on the transistor conversion (design review G5)
+
+Issue 20, 2026-12-22. No simulation was run for this note; it records a report's run.
+
+- **Symptom.** The report behind issue 20 ran the whole macro on transistors (db_analog with the
+  drawn bridge's extraction, db_ctrl co-simulated, 1 MHz), trimmed the die at 25 C with
+  trim/db_trim.py on its own counts, then read it with the code held through model/fit.json from
+  128-cycle conversions at -40, 25 and 125 C: at tt, 1.8 V and on the ss die at 1.62 V the
+  reading was low at 125 C by more than the inaccuracy limit of 2.5 C. Its figures are the
+  report's; this project has not rerun that conversion, and no bench of it reads the fit after
+  the trim.
+- **Cause.** The loop balances at a density that departs from the die's own DC bridge ratio by the
+  error of the row trimmed_frac_count_error (0.917 counts in 128 at tt, run T3), the RDAC's
+  make-before-break overlap. It depends on the bit pattern, so on the density, so on the
+  temperature; a one-point trim at 25 C takes out only its 25 C part, and through the fit's slope
+  the rest reads as more than 2.5 C at 125 C. The benches judged the bridge alone (bridge_dc) and
+  the conversion against its own die's ratio at one temperature, never the two together.
+- **Fix.** None yet: the inaccuracy row is on signoff/pending as unmet on transistors (the model is
+  not built), and the fractional count's row stays missed after its four attempts (The DAC's
+  charge and the bit pattern; not tried: the architecture's return-to-zero timing).

@@ -3,7 +3,8 @@
 Every finding of the reviews, each with the test or run that answers it in this project and its
 status today: the design review of the architecture (R1 to R12), the second review of the plan
 (its cases 1 and 2), the review of the first cut (F1 to F9), the review of the corner closure (G1
-to G6) and the issue "Crossed corners".
+to G6), the issue "Crossed corners" and the inaccuracy found failing on the transistor
+conversion.
 Figures name the run that made them: runs C, K, M and X are the README's of the corner closure's
 earlier trees, run F this tree's (2026-12-21, the extracted bridge); "sim BENCH CORNER" is `signoff sim signoff/dense-bridge.toml BENCH --corner CORNER` of
 2026-12-20; doc/bridge.md, doc/chop.md and doc/layout.md hold the blocks' own runs.
@@ -67,3 +68,9 @@ bench's runs c1 to c5 (doc/failures.md, One die trimmed and converted) and the R
 | case | test or run that answers it | status today |
 |---|---|---|
 | ss at -40 C and 1.98 V; ff at 125 C and 1.62 V; ss transistors with low passives; ff transistors with high passives | `make crossed` (signoff/crossed.toml: the locked corners untouched, four crossings added): each leaf's shortest bench once, outside CI | run on the first cut's leaves, then on the corner closure's tree (doc/failures.md, Crossed corners, runs of 2026-12-21): bias, integrator, ota_loop (57.6 to 66.8 deg), wake-up (11.203 us) met at all four; the comparator's first input filter lost a 1 mV decision at ff with high passives (mended: half the resistance; met at all four since); the power-down deck stopped at two crossings under KLU (mended: sparse solver); the bridge's trimmed error at 125 C misses at the two low-passive crossings (+0.573, +0.768 C), as at ff_hot (pending, bridge_trim_err_hot), and its current reads 18.2 and 18.5 uA against its 18 uA share (a tt row); on the mirror selection's bridge (run x2, bridge_dc at the four crossings, 2026-12-21, second session): -40 C errors -0.37 to +0.18 C (met), 125 C errors -0.273, -0.006 C (met) and +0.804, +0.769 C at the two low-passive crossings (missed, as at ff_hot), margins 9.5 to 11.2 coarse steps at least, current 16.8 to 18.5 uA; on the binary rheostats' bridge (run XF, 2026-12-21, third session): nothing stopped working; every row met at the four crossings but the bridge's trimmed error at 125 C at the two low-passive ones (+0.592, +0.924 C), out of reach as at ff_hot (G3); the four combinations that complete the nine: G1, G2 |
+
+## Inaccuracy on the transistor conversion
+
+| case | test or run that answers it | status today |
+|---|---|---|
+| G5's density error changes with temperature; a one-point trim leaves it, and the trimmed conversion reads low at 125 C beyond 2.5 C | the model, not built | failing (signoff/pending, inaccuracy) |
