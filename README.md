@@ -110,6 +110,12 @@ the extracted bridge (capacitance only) and the other leaves' schematics:
   rows and figures as run H), both planted faults caught, the datasheet written into
   build/datasheet; 23.0 min wall; 103.1 CPU-minutes, within the budget of 150, on a machine shared
   with one helper's nice-19 ngspice runs;
+- **run L**, a clean clone's `.ci/run` of 549a676 (run I's circuit and benches; the inaccuracy
+  written as failing on the transistor conversion, documents only) on 2026-12-22: exit 0, pytest 151
+  passed and 2 listed misses, SIGNOFF PASS for the drawn bridge, SIGNOFF OPEN for the macro with
+  42 of 52 rows passed and every figure as run I, both planted faults caught; 18.3 min wall; 64.8
+  CPU-minutes as `make test` counts them, on this 8-core machine with nothing else running;
+  doc/datasheet.md and its plots are generated from this run (make datasheet);
 - **run T3**, `make corners`' command at the three corners CI leaves out (`signoff sim
   signoff/dense-bridge.toml trimmed --corner tt,ss_cold,ff_hot -j 3`), on the same circuit;
 - **runs A1**, the bridge benches at the corners and crossings (`signoff sim
